@@ -1,0 +1,55 @@
+# Emrip build and verification
+
+CONFIG  := signoff/emrip.toml
+PYTHON  ?= python3
+COSIM   := build/cosim/emrip_controller_cosim.so
+RTL     := rtl/emrip_controller.sv rtl/emrip_controller_cosim.sv
+
+.PHONY: all build typ loop sim test pytest signoff pending plots clean
+
+all: build
+
+build: $(COSIM)
+
+# Verilate the controller into the library that d_cosim loads
+$(COSIM): $(RTL)
+	@echo "== building the controller co-simulation library"
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/emrip_controller_cosim.sv build/cosim/emrip_controller_cosim.v
+	printf -- '--top-module emrip_controller_cosim\n-Wall\n' > build/cosim/verilator.args
+	cd build/cosim && ngspice vlnggen -- -f verilator.args emrip_controller_cosim.v \
+		../../rtl/emrip_controller.sv > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+	@test -f $(COSIM) || { tail -40 build/cosim/vlnggen.log; echo "no $(COSIM)"; exit 1; }
+
+typ: build
+	signoff sim $(CONFIG) function --corner tt --samples 0
+
+loop: build
+	signoff sim $(CONFIG) loop --corner tt --samples 0
+
+# Run one bench at one corner, e.g. make sim BENCH=step CORNER=tt
+BENCH  ?= function
+CORNER ?= tt
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Print the pending list whatever the verdict, then pass the verdict on
+test: build pytest
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+plots: build
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Emrip bench fixture
+
+* cell through 1 ohm with its decoupling
+Vcell cell 0 {vdd}
+Rcell cell vin 1
+Ccell vin 0 100n
+
+* logic rail
+Vlogic vlogic_source 0 {vlogic}
+Rlogic vlogic_source vlogic 1
+Clogic vlogic 0 10n
+
+* reference from the SoC
+Vref vref_source 0 0.3
+Rref vref_source vref 10k
+Cref vref 0 1p
+
+* 20 MHz clock through 50 ohm, 1 ns edges
+Vclk clk_source 0 pulse(0 {vlogic} 10n 1n 1n 24n 50n)
+Rclk clk_source clk 50
+
+* enable through 50 ohm
+Ven en_source 0 pwl(0 {en_initial} {ten} {en_initial} {ten + 1n} {vlogic})
+Ren en_source en 50
+
+* load: a current sink with a parallel resistor, measured by Vmeter
+Vmeter vout vload 0
+Rload vout 0 100meg
+

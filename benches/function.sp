@@ -1,0 +1,21 @@
+Emrip function: 10 uA then 100 uA
+.param en_initial=0 ten=20n
+.include circuit/emrip.spice
+.include benches/fixture.spice
+XEMRIP vin 0 vout vlogic vref clk en linear emrip
+
+* load plateaus with 10 ns edges
+* no load while the pump starts, then the 10 and 100 uA plateaus
+Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 5.5u 10u 5.51u 100u 8.5u 100u)
+
+.param vout_initial=2.195 eaout_initial=0.845
+.include benches/initial_state.spice
+.tran 1n 8.5u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata function.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) i(vmeter) i(vcell) i(vlogic)
+.endc
+.end

@@ -1,0 +1,33 @@
+* Emrip held discharge phase
+
+* blocks wired as in the top level, the divider fed through the injection source
+XEA vin 0 ena linear_v divider_top vref ib_ea eaout vfb_skip error_amp
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n isum_m_vi iref_m vi_converter
+XMC vin 0 vlogic ena isum_m iref_m linear linear_v mode_comparator
+XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n power_stage
+
+* I_SUM probe between the V-I converter and the mode comparator
+Vsense isum_m isum_m_vi 0
+
+* phases held through the output cells: PH2 high, PH1 low
+Vph1 ph1_core 0 0
+Vph2 ph2_core 0 {vlogic}
+XPH1A vlogic 0 ph1_core ph1_mid emrip_lv_inverter
+XPH1B vlogic 0 ph1_mid ph1 emrip_lv_inverter
+XPH2A vlogic 0 ph2_core ph2_mid emrip_lv_inverter
+XPH2B vlogic 0 ph2_mid ph2 emrip_lv_inverter
+
+* C_FLY held at its running average behind an inductor resonant near 1 kHz
+Lfly xps.ct fly_hold 320
+Vfly fly_hold xps.cb {vfly}
+
+* loop injection between VOUT and the divider
+Vinj divider_top vout dc 0 ac 1
+
+* EAOUT forcing, open unless a deck lowers rforce
+Rforce eaout eaout_force {rforce}
+Vforce eaout_force 0 {veaout}
+
+* S3 at its discharge-phase current
+Iload vload 0 {iheld}

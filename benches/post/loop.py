@@ -1,0 +1,60 @@
+"""Loop bench: loop gain of the held discharge phase."""
+
+import numpy as np
+
+import common
+import measure
+
+# Share of each cycle in the discharge phase, for the averaged model of the running pump
+PH2_DUTY = 0.5
+
+# Divider taps must stay flat to this frequency
+TAP_FLAT_TO = 5e6
+
+
+def tap_flatness(frequency, response):
+    """Largest gain (dB) and phase (degrees) departure from the lowest frequency."""
+    band = frequency <= TAP_FLAT_TO
+    if band.sum() < 2:
+        raise measure.MeasureError("no sweep points below 5 MHz")
+    relative = response[band] / response[0]
+    gain = 20 * np.log10(np.abs(relative))
+    phase = np.degrees(np.unwrap(np.angle(relative)))
+    return float(np.max(np.abs(gain))), float(np.max(np.abs(phase)))
+
+
+def margins(frequency, gain):
+    """Figures of the measured loop and of its duty-scaled average, with the worse margin."""
+    raw = measure.loop_figures(frequency, gain)
+    averaged = measure.loop_figures(frequency, PH2_DUTY * gain)
+    return raw, averaged, min(raw[1], averaged[1])
+
+
+def body():
+    point = common.data("loop_op.txt")
+    sweep = common.data("loop.txt")
+    frequency = sweep["scale"]
+    gain = measure.column(sweep, "loop_re") + 1j * measure.column(sweep, "loop_im")
+
+    # Operating point and divider taps first, so they print even when the margins cannot be read
+    measure.report("eaout_v", float(measure.column(point, "v(eaout)")[0]))
+    measure.report("isum_ua", 1e6 * float(measure.column(point, "i(vsense)")[0]))
+    measure.report("linear_v", float(measure.column(point, "v(linear_v)")[0]))
+    measure.report("dc_gain_db", 20 * np.log10(np.abs(gain[0])))
+    for name in ("fb", "skip"):
+        response = measure.column(sweep, f"{name}_re") + 1j * measure.column(sweep, f"{name}_im")
+        flat_db, flat_deg = tap_flatness(frequency, response)
+        measure.report(f"{name}_tap_flat_db", flat_db)
+        measure.report(f"{name}_tap_flat_deg", flat_deg)
+
+    raw, averaged, worst = margins(frequency, gain)
+    measure.report("pm_deg", worst)
+    measure.report("pm_raw_deg", raw[1])
+    measure.report("pm_duty_deg", averaged[1])
+    measure.report("fc_hz", raw[0])
+    measure.report("fc_duty_hz", averaged[0])
+    measure.report("gm_db", min(raw[2], averaged[2]))
+
+
+if __name__ == "__main__":
+    measure.main(body)

@@ -1,0 +1,34 @@
+"""Start-up bench: enable to within 2 % of the final VOUT."""
+
+import numpy as np
+
+import common
+import measure
+
+# Final value taken over the last stretch of the run
+FINAL_SPAN = 2e-6
+TOLERANCE = 0.02
+
+
+def body():
+    table = common.data("startup.txt")
+    time = table["scale"]
+    vout = measure.column(table, "v(vout)")
+    vin = measure.column(table, "v(vin)")
+    vmax = measure.column(table, "v(xemrip.xps.vmax)")
+    enables = measure.crossings(time, measure.column(table, "v(en)"), common.logic_level(), +1)
+    if len(enables) != 1:
+        raise measure.MeasureError(f"{len(enables)} rising edges of EN, expected one")
+    enable = enables[0]
+    final = measure.mean(time, vout, time[-1] - FINAL_SPAN, time[-1])
+    margin = measure.extreme(time, vmax - np.maximum(vin, vout), enable, time[-1], "min")
+    measure.report("final_v", final)
+    measure.report("vmax_margin_mv", 1e3 * margin)
+    settle = measure.settle_time(time, vout, enable, final, TOLERANCE)
+    if time[-1] - (enable + settle) < FINAL_SPAN:
+        raise measure.MeasureError("settles inside the span used for the final value")
+    measure.report("settle_us", 1e6 * settle)
+
+
+if __name__ == "__main__":
+    measure.main(body)

@@ -1,0 +1,22 @@
+Emrip regulation: steady state at one load
+.param iload=1e-4
+.param en_initial=0 ten=20n
+.param tstop={iload < 5e-6 ? 10u : 6u}
+.include circuit/emrip.spice
+.include benches/fixture.spice
+XEMRIP vin 0 vout vlogic vref clk en linear emrip
+
+* no load while the pump starts
+Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
+
+.param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
+.include benches/initial_state.spice
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic)
+.endc
+.end

@@ -1,0 +1,76 @@
+* Emrip skip comparator
+
+.subckt skip_comparator VIN VSS VLOGIC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ
+
+* Run logic
+XMENP ENA_B ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static logic
+XMENN ENA_B ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
+* The comparator stays biased in linear mode. Gating its tail with LINEAR_V kicked the
+* divider tap through the input pair's channel charge, and the tap took microseconds to recover.
+XMRUNP1 RUN ENA_B VIN VIN sg13_hv_pmos w=2u l=0.4u ; RUN = ENA
+XMRUNN1 RUN ENA_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMRUNP RUN_B RUN VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMRUNN RUN_B RUN VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Bias mirror
+XMB IB_SKIP IB_SKIP VIN VIN sg13_hv_pmos w=16u l=2u ng=2 ; 0.5 uA unit, weak inversion for headroom
+XMBOFF IB_SKIP ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the bias line at VIN when disabled
+
+* Leg gate switch
+* The diode stays biased in linear mode and only the leg gates are parked, so the
+* comparator wakes within a few tens of ns when skip mode returns.
+XMTGP BIAS RUN_B IB_SKIP VIN sg13_hv_pmos w=2u l=0.4u ; carries no DC current
+XMTGN BIAS RUN IB_SKIP VSS sg13_hv_nmos w=2u l=0.45u
+XMBIASOFF BIAS RUN VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the leg gates at VIN
+
+* Tail currents
+XMT TAIL BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=5 ; 2.5 uA
+XMT2 TAIL2 BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=4 ; 2 uA
+
+* Input pair
+XMI1 NODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=24u l=2u ng=2 ; well on source for gm
+XMI2 NODE_B VREF TAIL TAIL sg13_hv_pmos w=24u l=2u ng=2
+
+* First stage load
+* Resistor loads carry no threshold mismatch and keep both nodes near 0.3 V,
+* which suits the PMOS pair of the second stage.
+XRA NODE_A VSS VSS rppd w=0.5u l=472u ; 240 kohm
+XRB NODE_B VSS VSS rppd w=0.5u l=472u
+
+* Second stage
+XMS1 OUT NODE_A TAIL2 TAIL2 sg13_hv_pmos w=8u l=1u ; offset divided by the first stage gain
+XMS2 MIRROR NODE_B TAIL2 TAIL2 sg13_hv_pmos w=8u l=1u
+XMS3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=2u l=1u
+XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=2u l=1u
+
+* Hysteresis current
+* A small current is steered into the side that is already winning.
+XMH HYST BIAS VIN VIN sg13_hv_pmos w=1u l=9u ; about 7 nA for 1 mV
+XMHA NODE_A REQUEST_B HYST VIN sg13_hv_pmos w=1u l=0.4u
+XMHB NODE_B REQUEST HYST VIN sg13_hv_pmos w=1u l=0.4u
+
+* Parked output
+* OUT is parked low because a high OUT would feed the mirror through the
+* second stage pair in reverse. The gate below still returns PUMP_REQ low.
+XMOUTOFF OUT RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Request gate
+XMQP1 REQUEST_MID RUN_B VIN VIN sg13_hv_pmos w=2u l=0.4u ; REQUEST = RUN and not OUT
+XMQP2 REQUEST OUT REQUEST_MID VIN sg13_hv_pmos w=2u l=0.4u
+XMQN1 REQUEST RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMQN2 REQUEST OUT VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMQIP REQUEST_B REQUEST VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMQIN REQUEST_B REQUEST VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Down-shifter to VLOGIC
+XMDA LATCH_A REQUEST VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch
+XMDB LATCH_B REQUEST_B VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMLA LATCH_A LATCH_B VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
+XMLB LATCH_B LATCH_A VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
+XMOP PUMP_REQ LATCH_A VLOGIC VLOGIC sg13_lv_pmos w=1u l=0.13u
+XMON PUMP_REQ LATCH_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* Wire loads
+Cw_pump_req PUMP_REQ VSS 10f ; wire load estimate
+
+.ends skip_comparator

@@ -1,0 +1,90 @@
+# Design notes
+
+Each entry is a failure met while the first transistor cut of the pump was brought up at tt, with
+its cause and the fix. Figures are from the schematic, run at tt in ngspice 45 unless an entry says
+otherwise.
+
+## Simulation
+
+**Transient runs took 49 s for each microsecond of pumping.** ngspice lowers trtol to 1 as soon as
+an XSPICE device is present, and every clock edge then cost about 100 time points. The decks set
+xtrtol=7, which keeps trtol at its usual value with the bridges and d_cosim present (1.7 times
+fewer time points), and chgtol=1e-13 (another 1.7 times on the power stage alone). A 0.6 µs run of
+the power stage at 100 µA moved by 3 mV in average VOUT, 2 mV in ripple and 3 % in input current
+under chgtol=1e-13, against the default. The whole pump now runs at about 30 s for each pumped
+microsecond on one thread, and the PSP device evaluations take 85 % of it.
+
+**The operating point failed, or came out far from the .ic values.** With `.ic` on VOUT or EAOUT,
+gmin and source stepping failed and ngspice fell back to its transient operating point, which
+starts every other node at 0 V and often ended with NaN or in a wrong state (EAOUT near 0.15 V).
+The testbenches now find the operating point with EN low, where every block is off and the solve
+is easy, and hold VOUT, EAOUT, VMAX and the two plates of C_FLY through 100 Ω switches that open at
+2 ns (VMAX at 0.5 µs). The switches are bench elements on the IP's nodes and stand for `.ic`, and
+rshunt=1e12 gives every node a 1 TΩ path to ground (about 2 pA each).
+
+## Controller
+
+**C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
+the operating point and C_FLY took 1.75 µs to charge through the weak skip-mode drive of S2, while
+VOUT sagged. PH1 now follows EN at once (PH1 = EN and not PH2). Only the first toggle of PH2 waits
+for the release.
+
+## Mode window
+
+**The planned skip floor carried no load.** The power stage delivers nothing below I_SUM = 0.145 µA
+and needs 0.167, 0.212 and 0.320 µA for 10, 30 and 100 µA at 2.19 V, so I_SUM grows only 1.6 times
+from 25 to 100 µA and the output current follows (I_SUM − 0.105 µA)² roughly. A floor at 0.6 of
+the falling threshold then gives no capacity at all. The thresholds were moved up. The rising
+threshold is 0.44·I_REF2 (about 0.23 µA, near 40 µA of load), the falling one 32/36 of that
+(0.204 µA), and the floor 0.35·I_REF2 (0.18 µA, about 14 µA of capacity). The floor gap is 0.024 µA,
+which mirror mismatch can close. This is the failing case of design review R2, and the mismatch
+runs must decide it.
+
+**The mode comparator took 0.4 to 1.1 µs to decide.** Its decision node ran at I_SUM/4 against a
+few tens of nanoamperes. The comparison now runs at 2·I_SUM against 0.88·I_REF2, four times the
+current, for 1.3 µA more supply current.
+
+## Power stage
+
+**The PDRV follower starved in skip mode.** With every cycle running in skip mode, 1 µA of sink
+current barely covered the S3 gate charge, PDRV drifted up and S3 lost drive. The skip-mode sink
+is now 3 µA.
+
+**NDRV and PDRV came up a microsecond after enable.** The follower gates were charged by 0.1 µA from
+VMAX in skip mode. That is now 0.3 µA, so the rails follow I_SUM within 0.3 µs.
+
+**VMAX stays on VIN for about 0.9 µs after enable with VOUT charged.** The VMAX comparator selects
+VIN while disabled and its 0.4 µA bias is slow to flip, so S4's well pulls VOUT into VIN at about
+80 µA. This is open. The testbenches hold VMAX for the first 0.5 µs, and the start-up testbench
+starts from VOUT at 0 V, where the problem does not arise.
+
+## Error amplifier and skip comparator
+
+**Skip mode could not hold V_LIN between the floor and the rising threshold.** With 1.5 µA of tail
+the amplifier moved EAOUT by 25 mV in 1.5 µs and VOUT fell 30 mV/µs before the loop reacted. The
+tail is now 4 µA in both modes and 6 µA in linear mode. R_C and C_C went from 300 kΩ and 2 pF to
+450 kΩ and 1 pF, which settled the 100 µA loop within 1.5 µs instead of 2.5 µs.
+
+**Gating the skip comparator kicked the divider tap.** Its tail was cut in linear mode. The input
+pair's channel charge then moved VFB_SKIP by 20 to 30 mV each time the mode changed, and the
+543 kΩ tap took microseconds to recover, so the comparator saw VOUT 250 mV higher than it was and
+stopped pumping at 2.07 V. The comparator now stays biased in both modes, for about 5 µA more in
+linear mode.
+
+## CPU time
+
+Each testbench runs on one ngspice thread. Wall times at tt from the signoff run of 2026-12-19,
+with eight runs in parallel on eight cores:
+
+| Testbench | Simulated time | Wall time |
+|---|---|---|
+| function | 8.5 µs | 217 s (8 µs version) |
+| regulation at 0 µA | 16 µs | 404 s, since cut to 10 µs |
+| regulation at 10 to 100 µA | 4 µs | 113 to 122 s, since lengthened to 6 µs |
+| step | 11 µs | 275 s, since cut to 9.5 µs |
+| startup | 12 µs | 270 s, since cut to 11 µs |
+| loop | operating point and .ac | 78 s |
+| mode_window | operating points and DC sweeps | 243 s |
+
+The whole spec check took 828 s. Three testbenches ran over the 4-minute budget and were
+shortened, and their new times are measured by the next run.
