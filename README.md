@@ -22,7 +22,7 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 ## Results
 
 Every figure below is from the transistor schematic (no layout is extracted yet), simulated in
-ngspice by `signoff run signoff/emrip.toml` on 2026-12-19 at tt (1.5 V, 27 °C) unless a corner is
+ngspice by `signoff run signoff/emrip.toml` on a clean clone on 2026-12-19 at tt (1.5 V, 27 °C) unless a corner is
 named. The limits are the specification's. Only function_typ is met, so the run ends SIGNOFF OPEN
 with every other row in `signoff/pending`.
 
@@ -34,12 +34,13 @@ with every other row in `signoff/pending`.
 | ripple at 100 µA | 15 mV | 214 mV | no |
 | no-load current | 40 µA | 60.0 µA | no |
 | efficiency at 100 µA | 45 % | 49.4 %, 43.8 % at ff_hot | no |
-| load step, 10 to 100 µA | 80 mV | 99.3 mV rising, 56.0 mV falling | no |
-| phase margin at 100 µA | 50° | not measured, see `signoff/pending` | no |
+| load step, 10 to 100 µA | 80 mV | 99.3 mV rising, 56.0 mV falling, 217 mV at ss_cold | no |
+| phase margin at 100 µA | 50° | 25.4° (37.0° duty-scaled), crossover 1.06 MHz | no |
 | start-up at 50 µA | 10 µs | does not start from 0 V | no |
 
-The divider taps are flat to 5 MHz within 0.17 dB and 1.3° at tt with both input stages attached
-(loop testbench). The MIM area of the IP is 95,737 µm² in eight cap_cmim instances, under the 100,000 µm²
+The divider taps are flat to 5 MHz within 0.19 dB and 1.1° at tt and 0.62 dB and 2.2° at ff_hot,
+with both input stages attached (loop testbench). The held-phase loop has 54.8 dB of DC gain and
+sits at EAOUT = 0.793 V and I_SUM = 0.274 µA at tt. The MIM area of the IP is 95,737 µm² in eight cap_cmim instances, under the 100,000 µm²
 share of the kit's rule MIM.gR, as `tests/test_mim_area.py` computes from `circuit/`.
 
 ## Setup

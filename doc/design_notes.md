@@ -71,20 +71,28 @@ pair's channel charge then moved VFB_SKIP by 20 to 30 mV each time the mode chan
 stopped pumping at 2.07 V. The comparator now stays biased in both modes, for about 5 µA more in
 linear mode.
 
+## Efficiency
+
+Efficiency at 100 µA is the tightest row of the budget, so it is tracked from the first schematic.
+The regulation testbench gives 49.4 % at tt (signoff run of 2026-12-19) and 43.8 % at ff_hot
+(`signoff sim signoff/emrip.toml regulation --corner ff_hot --at iload=1e-4`, the same day),
+against the specification's 45 %. At ff_hot the loop has not settled in the window (176 mV of
+ripple), so the figure includes the cost of that swing, and the 10 MHz fallback is not tried yet.
+
 ## CPU time
 
-Each testbench runs on one ngspice thread. Wall times at tt from the signoff run of 2026-12-19,
-with eight runs in parallel on eight cores:
+Each testbench runs on one ngspice thread. Wall times at tt from the signoff run of 2026-12-19 on
+a clean clone, with eight runs in parallel on eight cores:
 
 | Testbench | Simulated time | Wall time |
 |---|---|---|
-| function | 8.5 µs | 217 s (8 µs version) |
-| regulation at 0 µA | 16 µs | 404 s, since cut to 10 µs |
-| regulation at 10 to 100 µA | 4 µs | 113 to 122 s, since lengthened to 6 µs |
-| step | 11 µs | 275 s, since cut to 9.5 µs |
-| startup | 12 µs | 270 s, since cut to 11 µs |
-| loop | operating point and .ac | 78 s |
-| mode_window | operating points and DC sweeps | 243 s |
+| function | 8.5 µs | 160 s |
+| regulation at 0 µA | 10 µs | 191 s |
+| regulation at 10 and 100 µA | 6 µs | 113 and 129 s |
+| step | 9.5 µs | 206 s |
+| startup | 11 µs | 247 s |
+| loop | operating point and .ac | 10 s |
+| mode_window | operating points and DC sweeps | 188 s, ending in a failed operating point |
 
-The whole spec check took 828 s. Three testbenches ran over the 4-minute budget and were
-shortened, and their new times are measured by the next run.
+The whole spec check took 761 s. Start-up runs 7 s over the 4-minute budget when it shares the
+machine with seven other runs.
