@@ -12,14 +12,15 @@ xtrtol=7, which keeps trtol at its usual value with the bridges and d_cosim pres
 fewer time points), and chgtol=1e-13 (another 1.7 times on the power stage alone). A 0.6 µs run of
 the power stage at 100 µA moved by 3 mV in average VOUT, 2 mV in ripple and 3 % in input current
 under chgtol=1e-13, against the default. The whole pump now runs at about 30 s for each pumped
-microsecond on one thread, and the PSP device evaluations take 85 % of it.
+microsecond on one thread, and the device evaluations take over 80 % of it.
 
 **The operating point failed, or came out far from the .ic values.** With `.ic` on VOUT or EAOUT,
 gmin and source stepping failed and ngspice fell back to its transient operating point, which
 starts every other node at 0 V and often ended with NaN or in a wrong state (EAOUT near 0.15 V).
 The testbenches now find the operating point with EN low, where every block is off and the solve
-is easy, and hold VOUT, EAOUT, VMAX and the two plates of C_FLY through 100 Ω switches that open at
-2 ns (VMAX at 0.5 µs). The switches are bench elements on the IP's nodes and stand for `.ic`, and
+is easy, and hold VOUT, EAOUT, VMAX and the two plates of C_FLY through 100 Ω switches. EAOUT and
+C_FLY are let go at 2 ns, VOUT and VMAX at 2.5 µs, when the bias lines and the VMAX comparator have
+started, and the loads follow. The switches are bench elements on the IP's nodes and stand for `.ic`, and
 rshunt=1e12 gives every node a 1 TΩ path to ground (about 2 pA each).
 
 ## Controller
@@ -35,14 +36,15 @@ for the release.
 and needs 0.167, 0.212 and 0.320 µA for 10, 30 and 100 µA at 2.19 V, so I_SUM grows only 1.6 times
 from 25 to 100 µA and the output current follows (I_SUM − 0.105 µA)² roughly. A floor at 0.6 of
 the falling threshold then gives no capacity at all. The thresholds were moved up. The rising
-threshold is 0.44·I_REF2 (about 0.23 µA, near 40 µA of load), the falling one 32/36 of that
-(0.204 µA), and the floor 0.35·I_REF2 (0.18 µA, about 14 µA of capacity). The floor gap is 0.024 µA,
-which mirror mismatch can close. This is the failing case of design review R2, and the mismatch
-runs must decide it.
+threshold is 0.47·I_REF2 (about 0.245 µA, near 45 µA of load), the falling one 32/36 of that
+(0.218 µA), and the floor 0.38·I_REF2 (0.20 µA, about 20 µA of capacity in the open-loop table of
+the power stage). The floor gap is 0.018 µA, which mirror mismatch can close. This is the failing
+case of design review R2, and the first-cut review (C1) shows that no ratio holds over the I_REF2
+spread.
 
 **The mode comparator took 0.4 to 1.1 µs to decide.** Its decision node ran at I_SUM/4 against a
-few tens of nanoamperes. The comparison now runs at 2·I_SUM against 0.88·I_REF2, four times the
-current, for 1.3 µA more supply current.
+few tens of nanoamperes. The comparison now runs at 2·I_SUM against 0.94·I_REF2, four times the
+current, for about 1 µA more supply current by arithmetic.
 
 ## Power stage
 
@@ -55,15 +57,16 @@ VMAX in skip mode. That is now 0.3 µA, so the rails follow I_SUM within 0.3 µs
 
 **VMAX stays on VIN for about 0.9 µs after enable with VOUT charged.** The VMAX comparator selects
 VIN while disabled and its 0.4 µA bias is slow to flip, so S4's well pulls VOUT into VIN at about
-80 µA. This is open. The testbenches hold VMAX for the first 0.5 µs, and the start-up testbench
-starts from VOUT at 0 V, where the problem does not arise.
+80 µA. This is open (first-cut review C4). The testbenches hold VMAX for the first 2.5 µs. The
+start-up testbench starts from VOUT at 0 V, where the problem does not arise, but there the pump
+does not start at all (first-cut review C2): VOUT ends at −0.46 V with the 50 µA load.
 
 ## Error amplifier and skip comparator
 
 **Skip mode could not hold V_LIN between the floor and the rising threshold.** With 1.5 µA of tail
 the amplifier moved EAOUT by 25 mV in 1.5 µs and VOUT fell 30 mV/µs before the loop reacted. The
-tail is now 4 µA in both modes and 6 µA in linear mode. R_C and C_C went from 300 kΩ and 2 pF to
-450 kΩ and 1 pF, which settled the 100 µA loop within 1.5 µs instead of 2.5 µs.
+tail is now 6 µA in both modes and 6.5 µA in linear mode. R_C and C_C went from 300 kΩ and 2 pF to
+450 kΩ and 1 pF, which settled a 100 µA start within 1.5 µs instead of about 2 µs.
 
 **Gating the skip comparator kicked the divider tap.** Its tail was cut in linear mode. The input
 pair's channel charge then moved VFB_SKIP by 20 to 30 mV each time the mode changed, and the
