@@ -46,6 +46,14 @@ spread.
 few tens of nanoamperes. The comparison now runs at 2·I_SUM against 0.94·I_REF2, four times the
 current, for about 1 µA more supply current by arithmetic.
 
+**The mode-window testbench finds no operating point.** Its DC sweeps force EAOUT through 10 Ω and
+stop where the mode comparator switches, and the floor point without load falls back to ngspice's
+transient operating point and ends in a state that contradicts itself (EAOUT at 10 mV with LINEAR_V
+high). A slow transient sweep of the forced EAOUT was tried instead. It ran through both edges, but
+it read 0.39 µA rising and 0.07 µA falling, far from the 0.245 and 0.218 µA that the mirror ratios
+give, so it is not trusted, and its floor phase without load stopped on "timestep too small". The
+committed testbench is still the DC version, and both rows stay pending.
+
 ## Power stage
 
 **The PDRV follower starved in skip mode.** With every cycle running in skip mode, 1 µA of sink
