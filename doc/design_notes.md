@@ -63,6 +63,11 @@ is now 3 µA.
 **NDRV and PDRV came up a microsecond after enable.** The follower gates were charged by 0.1 µA from
 VMAX in skip mode. That is now 0.3 µA, so the rails follow I_SUM within 0.3 µs.
 
+**Full follower bias in skip mode did not pay.** Running both followers and the gate shifts at
+their linear-mode bias in skip mode raised the skipped share at 0 µA from 6 to 67 % at tt, but the
+supply current rose from 60.0 to 62.6 µA, and the function testbench then stopped on "timestep too
+small" at 6.4 µs. The change was not kept.
+
 **VMAX stays on VIN for about 0.9 µs after enable with VOUT charged.** The VMAX comparator selects
 VIN while disabled and its 0.4 µA bias is slow to flip, so S4's well pulls VOUT into VIN at about
 80 µA. This is open (first-cut review C4). The testbenches hold VMAX for the first 2.5 µs. The
