@@ -61,7 +61,8 @@ current barely covered the S3 gate charge, PDRV drifted up and S3 lost drive. Th
 is now 3 µA.
 
 **NDRV and PDRV came up a microsecond after enable.** The follower gates were charged by 0.1 µA from
-VMAX in skip mode. That is now 0.3 µA, so the rails follow I_SUM within 0.3 µs.
+VMAX in skip mode. That is now 0.3 µA, which by arithmetic brings the rails up in about 0.3 µs.
+The rail delay after enable has not been measured since.
 
 **Full follower bias in skip mode did not pay.** Running both followers and the gate shifts at
 their linear-mode bias in skip mode raised the skipped share at 0 µA from 6 to 67 % at tt, but the
