@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build typ loop sim test pytest signoff pending plots clean
+.PHONY: all build typ loop loop-running ledger step-mismatch sim test pytest signoff pending plots clean
 
 all: build
 
@@ -27,6 +27,19 @@ typ: build
 loop: build
 	signoff sim $(CONFIG) loop --corner tt --samples 0
 
+# Inject into the running pump at three frequencies about its crossover
+loop-running: build
+	signoff sim $(CONFIG) loop_running --corner tt --samples 0 --at finj=5e5,1e6,2e6
+
+# Measure the supply ledger at no load and at full load
+ledger: build
+	signoff sim $(CONFIG) ledger --corner tt --samples 0 --at iload=0,1e-4
+
+# Run the load step on the mismatch samples at both extreme corners
+step-mismatch: build
+	signoff sim $(CONFIG) step --corner ss_cold --samples 10
+	signoff sim $(CONFIG) step --corner ff_hot --samples 10
+
 # Run one bench at one corner, e.g. make sim BENCH=step CORNER=tt
 BENCH  ?= function
 CORNER ?= tt
@@ -36,8 +49,10 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(CONFIG) signoff/power_stage.toml
+
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -45,7 +60,7 @@ pending:
 
 # Print the pending list whatever the verdict, then pass the verdict on
 test: build pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 plots: build

@@ -20,7 +20,11 @@ Vclk clk_source 0 pulse(0 {vlogic} 10n 1n 1n 24n 50n)
 Rclk clk_source clk 50
 
 * enable through 50 ohm
-Ven en_source 0 pwl(0 {en_initial} {ten} {en_initial} {ten + 1n} {vlogic})
+* A deck that turns EN off and on again sets ten_off and ten_on after including this file,
+* because the later definition of a parameter wins.
+.param ten_off=1 ten_on=2
+Ven en_source 0 pwl(0 {en_initial} {ten} {en_initial} {ten + 1n} {vlogic}
++ {ten_off} {vlogic} {ten_off + 1n} 0 {ten_on} 0 {ten_on + 1n} {vlogic})
 Ren en_source en 50
 
 * load: a current sink with a parallel resistor, measured by Vmeter

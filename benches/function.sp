@@ -5,12 +5,14 @@ Emrip function: 10 uA then 100 uA
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * load plateaus with 10 ns edges
-* no load while the pump starts, then the 10 and 100 uA plateaus
-Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 5.5u 10u 5.51u 100u 8.5u 100u)
+* No load while the pump starts, then the 10 and 100 uA plateaus. The 10 uA plateau lasts 6 us,
+* because its skip bursts repeat every 2 us or so and its window must hold two of them. The
+* 100 uA plateau lasts 4.5 us, because the loop takes about 2 us to leave the floor's drive.
+Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8.5u 10u 8.51u 100u 13u 100u)
 
 .param vout_initial=2.195 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 8.5u
+.tran 1n 13u
 
 .control
 set wr_singlescale

@@ -2,13 +2,14 @@
 
 * blocks wired as in the top level, the divider fed through the injection source
 XEA vin 0 ena linear_v divider_top vref ib_ea eaout vfb_skip error_amp
-XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n isum_m_vi iref_m vi_converter
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p_vi isum_n isum_m_vi iref_m vref vi_converter
 XMC vin 0 vlogic ena isum_m iref_m linear linear_v mode_comparator
 XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
 
-* I_SUM probe between the V-I converter and the mode comparator
+* I_SUM probes between the V-I converter and the mode comparator, and into R_P/4
 Vsense isum_m isum_m_vi 0
+Vsense_p isum_p isum_p_vi 0
 
 * phases held through the output cells: PH2 high, PH1 low
 Vph1 ph1_core 0 0
@@ -28,6 +29,12 @@ Vinj divider_top vout dc 0 ac 1
 * EAOUT forcing, open unless a deck lowers rforce
 Rforce eaout eaout_force {rforce}
 Vforce eaout_force 0 {veaout}
+
+* Linear mode held through 100 ohm
+* With PH2 held the floor alone can carry the load at the same VOUT, so the operating point
+* has a second solution in skip mode with the amplifier clamped. The bench holds the mode
+* flag high, as the running pump has it at 100 uA.
+Rlinear linear_v vin 100
 
 * S3 at its discharge-phase current
 Iload vload 0 {iheld}

@@ -7,21 +7,46 @@ Emrip loop gain: discharge phase held at the 100 uA operating point
 .include benches/fixture.spice
 .include benches/held_pump.spice
 
+* Give Newton more iterations, because with the default limit it and its stepping fail on the
+* whole pump and the transient fallback ends in a state that is not this one.
+.options itl1=2000 gminsteps=100 srcsteps=100
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Keep dynamic gmin and source stepping, and cut the transient fallback to 2 ns, so that an
+* operating point that fails stops the run
+optran 1 1 1 1n 2n 0
 op
-wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense)
+wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv)
 ac dec 40 10k 100meg
 let loop_gain = -v(vout)/v(divider_top)
 let tap_fb = v(xea.vfb)/v(divider_top)
 let tap_skip = v(vfb_skip)/v(divider_top)
 let loop_re = real(loop_gain)
 let loop_im = imag(loop_gain)
+* stages of the path: VFB to EAOUT, EAOUT to 4 I_SUM, 4 I_SUM to PDRV, PDRV to S3's gate, S3's gate to VOUT
+let stage_ea = v(eaout)/v(xea.vfb)
+let stage_vi = i(vsense_p)/v(eaout)
+let stage_pdrv = v(xps.pdrv)/i(vsense_p)
+let stage_gate = v(xps.s3_gate)/v(xps.pdrv)
+let stage_output = v(vout)/v(xps.s3_gate)
+let ea_re = real(stage_ea)
+let ea_im = imag(stage_ea)
+let vi_re = real(stage_vi)
+let vi_im = imag(stage_vi)
+let pdrv_re = real(stage_pdrv)
+let pdrv_im = imag(stage_pdrv)
+let gate_re = real(stage_gate)
+let gate_im = imag(stage_gate)
+let output_re = real(stage_output)
+let output_im = imag(stage_output)
 let fb_re = real(tap_fb)
 let fb_im = imag(tap_fb)
 let skip_re = real(tap_skip)
 let skip_im = imag(tap_skip)
 wrdata loop.txt loop_re loop_im fb_re fb_im skip_re skip_im
+wrdata loop_stages.txt ea_re ea_im vi_re vi_im pdrv_re pdrv_im gate_re gate_im output_re output_im
 .endc
 .end

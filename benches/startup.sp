@@ -4,7 +4,12 @@ Emrip start-up: enable with a 50 uA load
 .include benches/fixture.spice
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
-Iload vload 0 pwl(0 0 10n 50u)
+* 50 uA transistor sink
+* A mirror carries its current only above its saturation voltage (45 uA at 0.2 V, 49 uA at
+* 0.4 V), so it never drives VOUT below ground as an ideal sink would from 0 V.
+Isink_ref 0 sink_gate 50u
+XMsink_ref sink_gate sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; long L for output resistance
+XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 
 .tran 1n 11u
 

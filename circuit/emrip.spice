@@ -4,22 +4,30 @@
 
 * analog blocks
 XEA VIN VSS ENA LINEAR_V VOUT VREF IB_EA EAOUT VFB_SKIP error_amp
-XVI VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M vi_converter
+XVI VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M VREF vi_converter
 XMC VIN VSS VLOGIC ENA ISUM_M IREF_M LINEAR LINEAR_V mode_comparator
 XSC VIN VSS VLOGIC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
-XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N power_stage
+XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY power_stage
 
-* controller inputs
+* controller
+XCTL VLOGIC VSS CLK EN PUMP_REQ LINEAR READY PH1 PH2 emrip_control
+
+.ends emrip
+
+* Controller with its output cells
+.subckt emrip_control VLOGIC VSS CLK EN PUMP_REQ LINEAR READY PH1 PH2
+
+* inputs
 * The bridge thresholds follow the logic rail, so a low VLOGIC corner sees the same 30/70 % levels.
-ABIN [CLK EN PUMP_REQ LINEAR] [d_clk d_en d_pump_req d_linear] emrip_logic_in
+ABIN [CLK EN PUMP_REQ LINEAR READY] [d_clk d_en d_pump_req d_linear d_ready] emrip_logic_in
 .model emrip_logic_in adc_bridge(in_low={0.3*vlogic} in_high={0.7*vlogic}
 + rise_delay=10p fall_delay=10p)
 
-* controller
-ACTL [d_clk d_en d_pump_req d_linear] [d_ph1 d_ph2] emrip_controller
+* logic
+ACTL [d_clk d_en d_pump_req d_linear d_ready] [d_ph1 d_ph2] emrip_controller
 .model emrip_controller d_cosim simulation="$ROOT/build/cosim/emrip_controller_cosim.so" delay=10p
 
-* controller outputs
+* outputs
 ABOUT [d_ph1 d_ph2] [ph1_core ph2_core] emrip_logic_out
 .model emrip_logic_out dac_bridge(out_low=0 out_high={vlogic} out_undef={0.5*vlogic}
 + input_load=1f t_rise=100p t_fall=100p)
@@ -32,7 +40,7 @@ XPH2B VLOGIC VSS ph2_mid PH2 emrip_lv_inverter
 Cw_ph1 PH1 VSS 10f ; wire load estimate
 Cw_ph2 PH2 VSS 10f ; wire load estimate
 
-.ends emrip
+.ends emrip_control
 
 * lv inverter for the controller's output cells
 .subckt emrip_lv_inverter VLOGIC VSS A Y

@@ -22,46 +22,42 @@ XRB2 bottom1 VSS VSS rppd w=0.5u l=534.85u
 XCFF1 top2 VOUT cap_cmim w=19.83u l=19.83u ; feeds the top leg parasitics
 XCFF2 top4 VOUT cap_cmim w=11.94u l=11.94u
 XCFF3 top6 VOUT cap_cmim w=7.70u l=7.70u
-XCFF VFB VOUT cap_cmim w=14.14u l=14.14u ; 0.3 pF
-XCTAP VFB VSS cap_cmim w=25.82u l=25.82u ; 1 pF
+XCFF VFB VOUT cap_cmim w=17.3u l=17.3u ; 0.45 pF, sets the tap flat against XCTAP and the gates
+XCTAP VFB VSS cap_cmim w=31.6u l=31.6u ; 1.5 pF swamps the input gates, whose capacitance moves with corner
 
-* Control inverters
+* Enable inverter
 XMENP ENA_B ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static logic
 XMENN ENA_B ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMLNP LINEAR_B LINEAR_V VIN VIN sg13_hv_pmos w=1u l=0.4u
-XMLNN LINEAR_B LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Bias mirror
-XMB IB_EA IB_EA VIN VIN sg13_hv_pmos w=16u l=2u ng=2 ; 0.5 uA unit, weak inversion for tail headroom
+XMB IB_EA IB_EA VIN VIN sg13_hv_pmos w=8u l=2u ; 0.5 uA unit, low overdrive for tail headroom at 1.35 V
 XMBOFF IB_EA ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the bias line at VIN when disabled
 
 * Tail current
-XMTS TAIL IB_EA VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=12 ; 6 uA in both modes, so skip mode regulates at V_LIN too
-XMTL TAIL LINGATE VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=1 ; 0.5 uA more in linear mode
-
-* Linear leg gate switch
-* Switch the leg at its gate. A source switch drops 9 mV at 5 uA, which costs
-* the weak-inversion leg about 20 % of its current.
-XMPASSP LINGATE LINEAR_B IB_EA VIN sg13_hv_pmos w=2u l=0.4u ; carries no DC current
-XMPASSN LINGATE LINEAR_V IB_EA VSS sg13_hv_nmos w=2u l=0.45u
-XMLOFF LINGATE LINEAR_V VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the leg gate at VIN in skip mode
+* The tail runs at 12 uA in both modes. Switching it with LINEAR_V moved the channel
+* charge of the input pair and kicked the shared divider tap by 15 to 38 mV, which
+* the 470 kohm tap took over a microsecond to lose.
+XMT TAIL IB_EA VIN VIN sg13_hv_pmos w=8u l=2u m=24 ; 12 uA, 6 uA a side for the mirror pole
 
 * Input pair
 * VFB drives the diode side of the load, so EAOUT rises with VOUT. The wells sit
-* on VIN because the back bias raises the source node and lets EAOUT reach 0.95 V.
-XM1 MIR VFB TAIL VIN sg13_hv_pmos w=40u l=8u ng=4 ; large area for offset
-XM2 EAOUT VREF TAIL VIN sg13_hv_pmos w=40u l=8u ng=4
+* on VIN because the back bias raises the source node and lets EAOUT reach 1 V.
+XM1 MIR VFB TAIL VIN sg13_hv_pmos w=120u l=2u ng=12 ; 240 um2, a longer L lowers gm and leaves the offset
+XM2 EAOUT VREF TAIL VIN sg13_hv_pmos w=120u l=2u ng=12
 
 * Mirror load
-XM3 MIR MIR VSS VSS sg13_hv_nmos w=16u l=8u ng=2 ; near 0.74 V at 3 uA, mid output range
-XM4 EAOUT MIR VSS VSS sg13_hv_nmos w=16u l=8u ng=2
+XM3 MIR MIR VSS VSS sg13_hv_nmos w=24u l=8u ng=2 ; 192 um2, narrow drain for a small EAOUT capacitance
+XM4 EAOUT MIR VSS VSS sg13_hv_nmos w=24u l=8u ng=2
 
 * Disabled output
-XMOFF EAOUT ENA_B VSS VSS sg13_hv_nmos w=1u l=0.45u ; holds EAOUT at VSS when disabled
+* Park EAOUT at VIN while disabled, where the V-I converter asks for no more than the floor.
+* Parked at VSS it asked for full drive, and a restart from 2.2 V overshot to 2.49 V before the
+* amplifier had pulled C_C back.
+XMOFF EAOUT ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static
 
-* Compensation, tuned in closed loop
-XRC EAOUT COMP VSS rppd w=0.5u l=885u ; R_C 450 kohm
-XCC COMP VSS cap_cmim w=25.8u l=25.8u ; C_C 1 pF, zero near 350 kHz
+* Compensation
+XRC EAOUT COMP VSS rppd w=0.5u l=257u ; R_C 131 kohm, balances the zero against the EAOUT pole
+XCC COMP VSS cap_cmim w=67u l=67u ; C_C 6.7 pF, the MIM that the IP has left
 
 * Wire loads
 Cw_eaout EAOUT VSS 20f ; wire load estimate

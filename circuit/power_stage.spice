@@ -1,66 +1,109 @@
 * Emrip power stage
 
-.subckt power_stage VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N
+.subckt power_stage VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY
 
-* Invert ENA
+* Invert ENA and LINEAR_V
 XMEN ena_b ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMEP ena_b ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMLN linear_b LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMLP linear_b LINEAR_V VIN VIN sg13_hv_pmos w=1u l=0.4u
 
 * Derive the local bias
 * The block has no bias input. An rppd from VIN into an NMOS diode sets about
-* 0.5 uA while ENA is high, and every follower and comparator current is a copy.
-XMBS bias_top ena_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; on the VIN side, where it has headroom at 1.35 V
+* 0.5 uA while ENA is high, and every buffer and comparator current is a copy.
+XMBS bias_top ena_b VIN VIN sg13_hv_pmos w=2u l=0.4u
 XRB bias_top vbn VSS rppd w=0.5u l=3300u ; about 1.75 Mohm
 XMBD vbn vbn VSS VSS sg13_hv_nmos w=1u l=2u m=5 ; 0.1 uA per unit, weak inversion
-XMBO vbn ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; holds the NMOS mirrors off when disabled
+XMBO vbn ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+Cw_vbn vbn VSS 100f ; wire load estimate
 
-* Bias the gate shifts from VMAX
-* The follower gates sit one V_GS above NDRV and PDRV, which can be above VIN
-* at 1.35 V, so these sources run from VMAX.
-XMVS vmax_bias vbn VSS VSS sg13_hv_nmos w=1u l=2u m=3 ; 0.3 uA in skip mode, so the rails come up within 0.3 us of enable
-XMVL vmax_bias vbn vmax_bias_switch VSS sg13_hv_nmos w=1u l=2u m=2 ; 0.2 uA more in linear mode
-XMVW vmax_bias_switch LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMVD vmax_bias vmax_bias vmax vmax sg13_hv_pmos w=1u l=2u m=1
+* Mirror the bias to a PMOS line
+XMBN vbp vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2
+XMBP vbp vbp VIN VIN sg13_hv_pmos w=1u l=2u m=2 ; 0.1 uA per unit
+Cw_vbp vbp VSS 50f ; wire load estimate
 
 * Refer NDRV to the S2 replica
-XRN ISUM_N ndrv_rep VSS rppd w=0.5u l=480u ; R_N/4, 250 kohm
-XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=2u l=0.45u ; replica of S2 at low density
-XMHN ndrv_gate vmax_bias vmax vmax sg13_hv_pmos w=1u l=2u m=1
-XMDN ndrv_gate ndrv_gate ISUM_N VSS sg13_hv_nmos w=1u l=0.5u ; cancels the follower V_GS
-XMGN ndrv_gate ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; keeps the follower off when disabled
-XMKN1 ISUM_N vbn VSS VSS sg13_hv_nmos w=1u l=2u m=1 ; returns the diode current so R_N sees 4*I_SUM only
-XMKN2 ISUM_N vbn ndrv_return VSS sg13_hv_nmos w=1u l=2u m=4
-XMKN3 ndrv_return LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
+* R_N/4 lies in its own n-well tied to NDRV, which follows the node and cancels
+* most of the resistor's own capacitance (2.3 deg at 1 MHz on a grounded well).
+XRN ISUM_N ndrv_rep ndrv rppd w=0.5u l=480u ; R_N/4, 250 kohm
+XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; 45 um2 for 5 mV at 3 sigma against S2, L of S2
+Cw_isum_n ISUM_N VSS 5f ; wire load estimate
 
-* Buffer NDRV
-XMFN VIN ndrv_gate ndrv VSS sg13_hv_nmos w=1u l=0.5u m=20 ; density of XMDN at 10 uA
-XMSN1 ndrv vbn VSS VSS sg13_hv_nmos w=1u l=2u m=10 ; 1 uA in skip mode
-XMSN2 ndrv vbn ndrv_switch VSS sg13_hv_nmos w=1u l=2u m=90 ; 9 uA more in linear mode
-XMSN3 ndrv_switch LINEAR_V VSS VSS sg13_hv_nmos w=4u l=0.45u
-XMON ndrv ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; parks NDRV at 0 when disabled
-XCRN VSS ndrv VSS VSS sg13_hv_nmos w=20u l=10u m=7 ; about 6 pF
+* Compare NDRV with its reference
+XNT1 ndrv_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u m=4 ; 0.4 uA in skip mode
+XNT2 ndrv_tail vbn ndrv_tail_switch VSS sg13_hv_nmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
+XNT3 ndrv_tail_switch LINEAR_V VSS VSS sg13_hv_nmos w=2u l=0.45u ; a few mV at 1.6 uA
+XNA ndrv_a ISUM_N ndrv_tail VSS sg13_hv_nmos w=16u l=0.45u ; low V_GS leaves the tail 0.1 V at I_SUM = 0.15 uA
+XNB ndrv_b ndrv ndrv_tail VSS sg13_hv_nmos w=16u l=0.45u
+XNPB ndrv_b ndrv_b VIN VIN sg13_hv_pmos w=2u l=1u ; small mirror node, pole near 60 MHz
+XNPA ndrv_a ndrv_b VIN VIN sg13_hv_pmos w=2u l=1u
+XNPC ndrv_c ndrv_b VIN VIN sg13_hv_pmos w=2u l=1u
+XNNC ndrv_c ndrv_c VSS VSS sg13_hv_nmos w=2u l=1u ; unit of XNDN
+
+* Integrate into the pull-up gate
+* The series R and C make ndrv_a a proportional-plus-integral node. With the
+* reservoir that gives two integrators below the zero, so at 1 MHz the buffer lags
+* far less than a single pole at its crossover would. In skip mode the bias falls
+* fourfold and the open switch adds R to keep the damping.
+XRNI1 ndrv_a ndrv_pi VSS rppd w=0.5u l=480u ; 250 kohm
+XRNI2 ndrv_pi ndrv_int VSS rppd w=0.5u l=1440u ; 750 kohm more in skip mode
+XRNS1 ndrv_pi LINEAR_V ndrv_int VSS sg13_hv_nmos w=2u l=0.45u ; well below 750 kohm at 1.35 V
+XRNS2 ndrv_pi linear_b ndrv_int VIN sg13_hv_pmos w=2u l=0.4u
+XCNI VSS ndrv_int VSS VSS sg13_hv_pmos w=10u l=5u ; about 0.15 pF, n-well on VSS for a flatter C over 0.5 to 1.2 V
+
+* Drive NDRV push-pull
+XNUP ndrv ndrv_a VIN VIN sg13_hv_pmos w=12u l=0.4u ; sources the S2 gate charge, small gate for the R1 pole
+XNDN ndrv ndrv_c VSS VSS sg13_hv_nmos w=8u l=1u ; four times the branch, about 3 uA in linear mode
+XCRN VSS ndrv VSS VSS sg13_hv_nmos w=20u l=10u m=6 ; about 5 pF, 35 mV dip from the S2 gate charge
 Cw_ndrv ndrv VSS 50f ; wire load estimate
 
-* Refer PDRV to the S3 replica
-XMRP pdrv_rep pdrv_rep VIN VIN sg13_hv_pmos w=4u l=0.4u ; replica of S3 at low density
-XRP pdrv_rep ISUM_P VSS rppd w=0.5u l=480u ; R_P/4, 250 kohm
-XMHP pdrv_gate vmax_bias vmax vmax sg13_hv_pmos w=1u l=2u m=1
-XMDP pdrv_gate pdrv_gate ISUM_P VSS sg13_hv_nmos w=1u l=0.5u ; cancels the follower V_GS
-XMGP pdrv_gate ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; keeps the follower off when disabled
-XMKP1 ISUM_P vbn VSS VSS sg13_hv_nmos w=1u l=2u m=1 ; returns the diode current so R_P sees 4*I_SUM only
-XMKP2 ISUM_P vbn pdrv_return VSS sg13_hv_nmos w=1u l=2u m=4
-XMKP3 pdrv_return LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
+* Park NDRV when disabled
+XNOA ndrv_a ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+XNOD ndrv ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 
-* Buffer PDRV
-XMFP VIN pdrv_gate pdrv VSS sg13_hv_nmos w=1u l=0.5u m=20 ; density of XMDP at 10 uA
-XMSP1 pdrv vbn VSS VSS sg13_hv_nmos w=1u l=2u m=30 ; 3 uA in skip mode, above the S3 gate charge of every-cycle pumping
-XMSP2 pdrv vbn pdrv_switch VSS sg13_hv_nmos w=1u l=2u m=70 ; 7 uA more in linear mode
-XMSP3 pdrv_switch LINEAR_V VSS VSS sg13_hv_nmos w=4u l=0.45u
-XMOP pdrv ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks PDRV at VIN when disabled
-* Tie the PDRV reservoir to VIN, which keeps it inverted over the whole drive
-* range and holds the S3 gate-source voltage directly.
-XCRP VIN pdrv VIN VIN sg13_hv_pmos w=20u l=10u m=7 ; about 6 pF
+* Refer PDRV to the S3 replica
+* R_P/4 sits in an n-well on PDRV, as R_N/4 does on NDRV.
+XMRP pdrv_rep pdrv_rep VIN VIN sg13_hv_pmos w=32u l=0.4u ng=4 ; 12.8 um2 for 5 mV at 3 sigma against S3, L of S3
+XRP pdrv_rep ISUM_P pdrv rppd w=0.5u l=480u ; R_P/4, 250 kohm
+Cw_isum_p ISUM_P VSS 5f ; wire load estimate
+
+* Compare PDRV with its reference
+XPT3 pdrv_tail_switch linear_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; a few mV at 1.6 uA
+XPT1 pdrv_tail vbp VIN VIN sg13_hv_pmos w=1u l=2u m=4 ; 0.4 uA in skip mode
+XPT2 pdrv_tail vbp pdrv_tail_switch VIN sg13_hv_pmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
+XPA pdrv_a ISUM_P pdrv_tail VIN sg13_hv_pmos w=16u l=0.4u ; low V_SG for tail headroom
+XPB pdrv_b pdrv pdrv_tail VIN sg13_hv_pmos w=16u l=0.4u
+XPNB pdrv_b pdrv_b VSS VSS sg13_hv_nmos w=2u l=1u ; small mirror node, pole near 60 MHz
+XPNA pdrv_a pdrv_b VSS VSS sg13_hv_nmos w=2u l=1u
+XPNC pdrv_c pdrv_b VSS VSS sg13_hv_nmos w=2u l=1u
+XPPC pdrv_c pdrv_c VIN VIN sg13_hv_pmos w=2u l=1u ; unit of XPUP
+
+* Integrate into the pull-down gate
+XRPI1 pdrv_a pdrv_pi VSS rppd w=0.5u l=480u ; 250 kohm
+XRPI2 pdrv_pi pdrv_int VSS rppd w=0.5u l=1440u ; 750 kohm more in skip mode
+XRPS1 pdrv_pi LINEAR_V pdrv_int VSS sg13_hv_nmos w=2u l=0.45u ; well below 750 kohm at 1.35 V
+XRPS2 pdrv_pi linear_b pdrv_int VIN sg13_hv_pmos w=2u l=0.4u
+XCPI VSS pdrv_int VSS VSS sg13_hv_nmos w=10u l=5u ; about 0.17 pF in inversion
+
+* Drive PDRV push-pull
+XPDN pdrv pdrv_a VSS VSS sg13_hv_nmos w=6u l=0.45u ; sinks the S3 gate charge, small gate for the R1 pole
+XPUP pdrv pdrv_c VIN VIN sg13_hv_pmos w=8u l=1u ; four times the branch, about 3 uA in linear mode
+* Tie the PDRV reservoir to VIN, which holds the S3 gate-source voltage directly.
+XCRP VIN pdrv VIN VIN sg13_hv_pmos w=20u l=10u m=7 ; about 6 pF, 50 mV rise from the S3 gate charge
 Cw_pdrv pdrv VSS 50f ; wire load estimate
+
+* Park PDRV when disabled
+XPOA pdrv_a ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+XPOD pdrv ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+
+* Force full drive while VMAX sits on VIN
+* While the VMAX comparator selects VIN, NDRV goes to VIN and PDRV to VSS, so a
+* cold start never depends on the I_SUM that the amplifier has reached. The force waits for
+* READY, because the unbiased comparator reads VIN even with VOUT charged.
+XFN1 ndrv vmax_pick_vout force_n VIN sg13_hv_pmos w=4u l=0.4u ; outruns the 8 uA buffer sink
+XFN2 force_n ready_vin_b VIN VIN sg13_hv_pmos w=4u l=0.4u
+XFP1 pdrv vmax_pick_vin force_p VSS sg13_hv_nmos w=4u l=0.45u ; outruns the 8 uA buffer source
+XFP2 force_p ready_vin VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * Buffer the phases
 XIN1 ph1_b PH1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -154,22 +197,22 @@ XDRP4 s4_gate s4_hv vmax vmax sg13_hv_pmos w=3u l=0.4u
 Cw_s4_gate s4_gate VSS 20f ; wire load estimate
 
 * Drive S2 gate from NDRV
-XDRN2 s2_gate phase1_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-XDTN2 ndrv phase1_hv s2_gate VSS sg13_hv_nmos w=1u l=0.45u ; VMAX gate keeps it on at low NDRV
-XDTP2 ndrv phase1_hv_b s2_gate VIN sg13_hv_pmos w=1u l=0.4u
-Cw_s2_gate s2_gate VSS 10f ; wire load estimate
+XDRN2 s2_gate phase1_hv_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XDTN2 ndrv phase1_hv s2_gate VSS sg13_hv_nmos w=2u l=0.45u ; VMAX gate keeps it on at low NDRV
+XDTP2 ndrv phase1_hv_b s2_gate VIN sg13_hv_pmos w=2u l=0.4u
+Cw_s2_gate s2_gate VSS 20f ; wire load estimate
 
 * Drive S3 gate from PDRV
 * Pass PDRV through an NMOS alone. A PMOS in parallel would turn on one buffer
 * delay before XDRP3 turns off and dump shoot-through charge into PDRV.
-XDRP3 s3_gate s3_hv VIN VIN sg13_hv_pmos w=3u l=0.4u
-XDTN3 pdrv s3_hv s3_gate VSS sg13_hv_nmos w=2u l=0.45u ; VMAX gate passes every PDRV level
-Cw_s3_gate s3_gate VSS 15f ; wire load estimate
+XDRP3 s3_gate s3_hv VIN VIN sg13_hv_pmos w=6u l=0.4u
+XDTN3 pdrv s3_hv s3_gate VSS sg13_hv_nmos w=4u l=0.45u ; VMAX gate passes every PDRV level
+Cw_s3_gate s3_gate VSS 30f ; wire load estimate
 
 * Place the power switches
 XS1 ct s1_gate VIN s1_well sg13_hv_pmos w=48u l=0.4u ng=4 ; 270 ohm at 1.35 V, ss, 0 C
-XS2 cb s2_gate VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 ; 230 ohm at NDRV = 1.1 V, ss, 0 C
-XS3 cb s3_gate VIN VIN sg13_hv_pmos w=64u l=0.4u ng=8 ; 300 ohm at full drive, gate charge within the PDRV bias
+XS2 cb s2_gate VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8 ; twice the first cut, 0.17 V saturation voltage at 250 uA, ss, 0 C
+XS3 cb s3_gate VIN VIN sg13_hv_pmos w=128u l=0.4u ng=16 ; twice the first cut, 0.19 V saturation voltage at 250 uA, ss, 0 C
 XS4 VOUT s4_gate ct vmax sg13_hv_pmos w=28u l=0.4u ng=2 ; 260 ohm at VSG = 2.2 V, ss, 0 C
 
 * Switch S1 well to max(VIN, CT)
@@ -179,11 +222,11 @@ XMW2 s1_well VIN ct s1_well sg13_hv_pmos w=2u l=0.4u
 * Add C_FLY
 XCFLY cb ct cap_cmim w=73u l=73u m=10 ; 80 pF, bottom plate on CT for the smaller swing
 Cw_ct ct VSS 300f ; wire load estimate, MIM bottom plate included
-Cw_cb cb VSS 100f ; wire load estimate
+Cw_cb cb VSS 150f ; wire load estimate
 
 * Add C_OUT
-XCOUT VOUT VSS cap_cmim w=72u l=70u m=8 ; 60 pF
-XCOUTM VSS VOUT VSS VSS sg13_hv_nmos w=50u l=20u m=124 ; 540 pF in inversion, placed under the MIM
+XCOUT VOUT VSS cap_cmim w=72u l=69.5u m=8 ; 60 pF, l trimmed to keep the IP under its MIM share
+XCOUTM VSS VOUT VSS VSS sg13_hv_nmos w=50u l=20u m=170 ; about 780 pF in inversion, under and beside the MIM
 Cw_vout VOUT VSS 200f ; wire load estimate
 
 * Compare VOUT with VIN + 0.25 V
@@ -205,13 +248,54 @@ XMQN1 vmax_pick_vin vmax_detect VSS VSS sg13_hv_nmos w=0.5u l=2u ; long L limits
 XMQP1 vmax_pick_vin vmax_detect vmax vmax sg13_hv_pmos w=0.5u l=2u
 XMQN2 vmax_pick_vout vmax_pick_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMQP2 vmax_pick_vout vmax_pick_vin vmax vmax sg13_hv_pmos w=2u l=0.4u
-XMQN3 vmax_gate_vout vmax_pick_vout VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMQP3 vmax_gate_vout vmax_pick_vout vmax vmax sg13_hv_pmos w=2u l=0.4u
+
+* Time the comparator start
+* The bias itself discharges the timer, so READY waits for the bias and for the
+* comparator that runs on it. XRT3 snaps the node once the inverter trips.
+XRT1 ready_timer ENA VIN VIN sg13_hv_pmos w=2u l=0.4u
+XRT2 ready_timer vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2 ; 0.2 uA, about 0.3 us after the bias
+XRT3 ready_timer ready_vin VSS VSS sg13_hv_nmos w=0.5u l=1u ; weak, so XRT1 resets it at disable
+XRTC VSS ready_timer VSS VSS sg13_hv_nmos w=10u l=2u ; about 0.08 pF above threshold
+XRI1 ready_vin ready_timer VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar current on the slow ramp
+XRI2 ready_vin ready_timer VIN VIN sg13_hv_pmos w=1u l=1u
+XRI3 ready_vin_b ready_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
+XRI4 ready_vin_b ready_vin VIN VIN sg13_hv_pmos w=2u l=0.4u
+
+* Shift the start flag to VMAX
+XRU1 ready_hv_b ready_vin VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the PMOS at VIN = 1.35 V
+XRU2 ready_hv ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XRU3 ready_hv_b ready_hv vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+XRU4 ready_hv ready_hv_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+
+* Gate the selector until the flag is set
+XGVIN1 vmax_gate_vin ready_hv vmax vmax sg13_hv_pmos w=1u l=0.4u ; drives the 4 um selector
+XGVIN2 vmax_gate_vin vmax_pick_vin vmax vmax sg13_hv_pmos w=1u l=0.4u
+XGVIN3 vmax_gate_vin ready_hv gvin_mid VSS sg13_hv_nmos w=1u l=0.45u
+XGVIN4 gvin_mid vmax_pick_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
+XGVO1 vmax_gate_vout ready_hv vmax vmax sg13_hv_pmos w=2u l=0.4u ; drives the 10 um selector
+XGVO2 vmax_gate_vout vmax_pick_vout vmax vmax sg13_hv_pmos w=2u l=0.4u
+XGVO3 vmax_gate_vout ready_hv gvout_mid VSS sg13_hv_nmos w=2u l=0.45u
+XGVO4 gvout_mid vmax_pick_vout VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * Select VMAX
-XSVI vmax vmax_pick_vout VIN vmax sg13_hv_pmos w=4u l=0.4u ; on while VIN is selected
+XSVI vmax vmax_gate_vin VIN vmax sg13_hv_pmos w=4u l=0.4u ; on while VIN is selected
 XSVO vmax vmax_gate_vout VOUT vmax sg13_hv_pmos w=10u l=0.4u ; on while VOUT is selected
 XCVM VSS vmax VSS VSS sg13_hv_nmos w=20u l=10u m=24 ; about 20 pF
 Cw_vmax vmax VSS 100f ; wire load estimate
+
+* Hold VMAX while the selector is open
+XPVI vmax VOUT VIN vmax sg13_hv_pmos w=4u l=0.4u ; carries leakage only, the reservoir feeds the edges
+XPVO vmax VIN VOUT vmax sg13_hv_pmos w=4u l=0.4u
+
+* Shift READY down to VLOGIC
+XRD1 ready_lv_b ready_vin VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch at VLOGIC = 1.32 V
+XRD2 ready_lv ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XRL1 ready_lv ready_lv_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; weak latch
+XRL2 ready_lv ready_lv_b VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u
+XRL3 ready_lv_b ready_lv VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XRL4 ready_lv_b ready_lv VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u
+XRO1 READY ready_lv_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRO2 READY ready_lv_b VLOGIC VLOGIC sg13_lv_pmos w=1u l=0.13u
+Cw_ready READY VSS 10f ; wire load estimate
 
 .ends power_stage

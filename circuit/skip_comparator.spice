@@ -24,41 +24,51 @@ XMTGN BIAS RUN IB_SKIP VSS sg13_hv_nmos w=2u l=0.45u
 XMBIASOFF BIAS RUN VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the leg gates at VIN
 
 * Tail currents
-XMT TAIL BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=5 ; 2.5 uA
-XMT2 TAIL2 BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=4 ; 2 uA
+XMT TAIL BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=8 ; 4 uA, sets the first stage time constant
+XMT2 TAIL2 BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=3 ; 1.5 uA, keeps the total near 6.5 uA
 
 * Input pair
-XMI1 NODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=24u l=2u ng=2 ; well on source for gm
-XMI2 NODE_B VREF TAIL TAIL sg13_hv_pmos w=24u l=2u ng=2
+XMI1 NODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
+XMI2 NODE_B VREF TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10
 
 * First stage load
 * Resistor loads carry no threshold mismatch and keep both nodes near 0.3 V,
 * which suits the PMOS pair of the second stage.
-XRA NODE_A VSS VSS rppd w=0.5u l=472u ; 240 kohm
-XRB NODE_B VSS VSS rppd w=0.5u l=472u
+XRA NODE_A VSS VSS rppd w=0.5u l=295u ; 150 kohm, 0.3 V at 2 uA
+XRB NODE_B VSS VSS rppd w=0.5u l=295u
 
 * Second stage
-XMS1 OUT NODE_A TAIL2 TAIL2 sg13_hv_pmos w=8u l=1u ; offset divided by the first stage gain
-XMS2 MIRROR NODE_B TAIL2 TAIL2 sg13_hv_pmos w=8u l=1u
-XMS3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=2u l=1u
-XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=2u l=1u
+XMS1 OUT NODE_A TAIL2 TAIL2 sg13_hv_pmos w=16u l=2u ng=2 ; 32 um2, offset divided by the first stage gain
+XMS2 MIRROR NODE_B TAIL2 TAIL2 sg13_hv_pmos w=16u l=2u ng=2
+XMS3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ; 64 um2, its offset divides by the first stage gain only
+XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=8u l=8u
 
 * Hysteresis current
 * A small current is steered into the side that is already winning.
-XMH HYST BIAS VIN VIN sg13_hv_pmos w=1u l=9u ; about 7 nA for 1 mV
+XMH HYST BIAS VIN VIN sg13_hv_pmos w=1u l=27u ; about 2.3 nA for 0.4 mV
 XMHA NODE_A REQUEST_B HYST VIN sg13_hv_pmos w=1u l=0.4u
 XMHB NODE_B REQUEST HYST VIN sg13_hv_pmos w=1u l=0.4u
 
+* Decision stage
+* OUT only reaches about 1 V, which left a VIN gate half on at 1.6 V. A copy of the
+* mirror device against a current source trips where OUT crosses the mirror voltage
+* at every corner, and its crowbar current is limited to the source.
+XMCS DECIDE OUT VSS VSS sg13_hv_nmos w=1u l=1u ; XMS3 density in a small gate, 0.75 uA at balance
+XMCSL DECIDE BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 ; one 0.5 uA bias unit, below the 0.75 uA at balance
+XMFP OUT_FULL DECIDE VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, full-swing input
+XMFN OUT_FULL DECIDE VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 * Parked output
 * OUT is parked low because a high OUT would feed the mirror through the
-* second stage pair in reverse. The gate below still returns PUMP_REQ low.
+* second stage pair in reverse. DECIDE is parked low, so PUMP_REQ returns low.
 XMOUTOFF OUT RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMDECOFF DECIDE RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ; minimum size, static
 
 * Request gate
-XMQP1 REQUEST_MID RUN_B VIN VIN sg13_hv_pmos w=2u l=0.4u ; REQUEST = RUN and not OUT
-XMQP2 REQUEST OUT REQUEST_MID VIN sg13_hv_pmos w=2u l=0.4u
+XMQP1 REQUEST_MID RUN_B VIN VIN sg13_hv_pmos w=2u l=0.4u ; REQUEST = RUN and not OUT_FULL
+XMQP2 REQUEST OUT_FULL REQUEST_MID VIN sg13_hv_pmos w=2u l=0.4u
 XMQN1 REQUEST RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMQN2 REQUEST OUT VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMQN2 REQUEST OUT_FULL VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMQIP REQUEST_B REQUEST VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMQIN REQUEST_B REQUEST VSS VSS sg13_hv_nmos w=1u l=0.45u
 

@@ -1,6 +1,6 @@
 * Emrip V-I converter
 
-.subckt vi_converter VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M
+.subckt vi_converter VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M VREF
 
 * Up-shift EN to VIN
 XMen_p en_b EN VLOGIC VLOGIC sg13_lv_pmos w=0.6u l=0.13u
@@ -15,23 +15,24 @@ XMbuf_p1 ena_b shift VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMbuf_n1 ena_b shift VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMbuf_p2 ENA ena_b VIN VIN sg13_hv_pmos w=6u l=0.4u ng=2 ; 0.5 pF in under 20 ns
 XMbuf_n2 ENA ena_b VSS VSS sg13_hv_nmos w=3u l=0.45u
+Cw_ena ENA VSS 50f ; wire load estimate
 
 * Invert the mode flag
 XMlin_p linear_b LINEAR_V VIN VIN sg13_hv_pmos w=0.5u l=0.4u
 XMlin_n linear_b LINEAR_V VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* Set I_REF2 = VGS/R1
+* Bias core, I = VGS(XM1)/R_BIAS
 XMp_diode mirror_gate mirror_gate VIN VIN sg13_hv_pmos w=1u l=2u ; half unit, 0.25 uA
-XMp_r1 ref_gate mirror_gate VIN VIN sg13_hv_pmos w=2u l=2u ; 0.5 uA into R1
+XMp_r1 ref_gate mirror_gate VIN VIN sg13_hv_pmos w=2u l=2u ; 0.5 uA into R_BIAS
 XMp_load ref_drain mirror_gate VIN VIN sg13_hv_pmos w=2u l=2u
 XMp_bank bank_gate mirror_gate VIN VIN sg13_hv_pmos w=2u l=2u
-XR1 ref_gate VSS VSS rppd w=0.5u l=128u b=19 ; 1.3 Mohm
+XR_bias ref_gate VSS VSS rppd w=0.5u l=128u b=19 ; 1.3 Mohm
 XM1 ref_drain ref_gate VSS VSS sg13_hv_nmos w=2u l=2u ; the only VGS in the loop
 XM2 mirror_gate ref_drain stage_source VSS sg13_hv_nmos w=2u l=2u
 XR_stage stage_source VSS VSS rppd w=0.5u l=96u b=19 ; 1 Mohm, cuts the loop gain so that 1.2 pF compensates it
 XMcomp VSS ref_drain VSS VSS sg13_hv_nmos w=16u l=16u ; dominant pole, inverted at 0.8 V or more
 
-* Start the reference
+* Start the bias core
 * The follower alone stalls near the threshold of M2 at ss and 1.35 V (over 5 us),
 * so a kick into ref_drain runs from ENA rising until the mirror conducts.
 XMsu_on start_supply ena_b VIN VIN sg13_hv_pmos w=0.5u l=0.4u
@@ -40,47 +41,139 @@ XMsu_kick ref_drain start_sense start_supply VIN sg13_hv_pmos w=1u l=0.4u
 XMsu_sense start_sense mirror_gate VIN VIN sg13_hv_pmos w=0.5u l=2u
 XMsu_reset start_sense ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* Disable the reference
-XMoff_gate mirror_gate ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMoff_drain ref_drain ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMoff_bank bank_gate ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMoff_sum sum_sink ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* Copy I_REF2 in 0.05 uA units
+* Copy the bias in 0.05 uA units
 XMbank bank_gate bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
 XMib_ea IB_EA bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
 XMib_skip IB_SKIP bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
-XMiref_m IREF_M bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
-XMiref1 sum bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=8 ; I_REF1 = 0.4 uA
-XMiskip clamp_gate bank_gate VSS VSS sg13_hv_nmos w=2u l=2u m=1 ; I_SKIP = 2 x 0.1 uA = 0.38 x I_REF2, a floor that carries about 20 uA
+Cw_ib_ea IB_EA VSS 20f ; wire load estimate
+Cw_ib_skip IB_SKIP VSS 20f ; wire load estimate
 
-* Convert EAOUT to I_EA
-XMvi ea_mirror EAOUT vi_source VSS sg13_hv_nmos w=10u l=1u ; wide for a low VGS
-XR2 vi_source vi_bottom VSS rppd w=0.5u l=63u b=19 ; 0.65 Mohm, I_SUM reaches zero near 0.95 V
-XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
+* Disable the bias
+XMoff_gate mirror_gate ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
+XMoff_drain ref_drain ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMoff_bank bank_gate ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* Form I_SUM = K2 (I_REF1 - K1 I_EA)
-XMp_ea ea_mirror ea_mirror VIN VIN sg13_hv_pmos w=1u l=1u ; small gates keep the pole above 20 MHz
-XMp_k1 sum ea_mirror VIN VIN sg13_hv_pmos w=1u l=1u ; K1 = 1
-XMp_sum sum sum VIN VIN sg13_hv_pmos w=1u l=1u ; carries I_SUM/2
-XMp_k2 sum_sink sum VIN VIN sg13_hv_pmos w=1u l=1u m=2 ; K2 = 2
-XMn_sum sum_sink sum_sink VSS VSS sg13_hv_nmos w=1.5u l=1.5u m=2
+* Force VREF across R1
+* The pair's wells sit on VIN. The back bias lifts the tail node, which gives
+* ota_out the headroom for the follower gate at 1.35 V and 0 C.
+XMota_tail ota_tail mirror_gate VIN VIN sg13_hv_pmos w=2u l=2u ; 0.5 uA
+XMota_a ota_mirror VREF ota_tail VIN sg13_hv_pmos w=4u l=2u
+XMota_b ota_out vr1 ota_tail VIN sg13_hv_pmos w=4u l=2u
+XMota_na ota_mirror ota_mirror VSS VSS sg13_hv_nmos w=1u l=2u
+XMota_nb ota_out ota_mirror VSS VSS sg13_hv_nmos w=1u l=2u
+XCota ota_out VSS cap_cmim w=11.5u l=11.5u ; 0.2 pF, the loop's dominant pole
+XMota_off ota_out ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMfollow bank_p ota_out vr1 VSS sg13_hv_nmos w=20u l=1u ; weak inversion for a low VGS
+XR1a vr1 r1_mid VSS rppd w=0.5u l=480u ; R1 = 2 x R_N/4, 500 kohm in two equal segments
+XR1b r1_mid VSS VSS rppd w=0.5u l=480u
 
-* Copy I_SUM to the outputs
-XMisum_n ISUM_N sum VIN VIN sg13_hv_pmos w=1u l=1u m=8 ; 4 x I_SUM
-XMisum_p ISUM_P sum_sink VSS VSS sg13_hv_nmos w=1.5u l=1.5u m=8 ; 4 x I_SUM, L for output resistance at 0.25 V
-XMisum_m ISUM_M sum_sink VSS VSS sg13_hv_nmos w=1.5u l=1.5u m=2 ; 1 x I_SUM
+* Mirror I_REF2 into the PMOS bank
+XMbank_p bank_p bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; 0.6 uA at about 0.2 V of overdrive
+XMbank_p_off bank_p ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
+XMbank_n_feed bank_n bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REF2 into the NMOS bank
 
-* Hold I_SUM at the skip floor
-XMp_floor clamp_gate sum VIN VIN sg13_hv_pmos w=1u l=1u ; I_SUM/2 against I_SKIP/2
-* Park clamp_gate one NMOS VGS above VSS instead of at VIN, so that the clamp
-* takes over within about 0.5 us after the mode changes.
-XMfloor_park clamp_gate clamp_gate VSS VSS sg13_hv_nmos w=4u l=1u
-* The source resistor keeps the clamp loop stable when R_C of the amplifier is
-* large. It also limits the clamp to about 3 uA, above the 1 uA of the skip-mode OTA.
-XR_clamp EAOUT clamp_source VSS rppd w=0.5u l=48u b=1 ; 50 kohm
-XMclamp clamp_drain clamp_gate clamp_source clamp_source sg13_hv_pmos w=8u l=0.4u ng=2 ; own well, no body effect
-XMclamp_skip clamp_drain linear_b clamp_foot VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
-XMclamp_on clamp_foot ENA VSS VSS sg13_hv_nmos w=2u l=0.45u
+* Build the NMOS bank, unit u = I_REF2/17
+* Every unit is 0.3/17 um, 5.1 um2, at about 0.18 V of overdrive. The diode
+* holds 17 units. Units that set a threshold or the floor are separate instances.
+XMbank_n bank_n bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=17
+XMbank_n_off bank_n ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* Convert EAOUT on the drive path
+XMvi_d vi_drain_d EAOUT vi_source_d VSS sg13_hv_nmos w=20u l=1u ; weak inversion for a low VGS, the mode path's geometry
+XR2_d vi_source_d vi_bottom VSS rppd w=0.5u l=33u b=19 ; 343 kohm, 2 uA/V with I_SUM at zero near 0.94 V
+XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I stages and the replica, 20 mV at 2 uA
+
+* Sum the drive path, I_SUM = I_SKIP + max(0, I_REST - I_EA) in skip mode
+* In skip mode the V-I stage draws only on I_REST, and the surplus reaches the
+* summing diode through the common-gate XMpass_d, so the floor cannot be undercut.
+XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
+XMskip_d sum_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
+XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V
+XMbypass_d vi_drain_d LINEAR_V sum_d VSS sg13_hv_nmos w=1u l=0.45u ; shorts the floor out in linear mode
+
+* Copy 4 I_SUM to the power stage
+XMsum_d sum_d sum_d VSS VSS sg13_hv_nmos w=1u l=0.5u ; small gates keep this pole near 40 MHz
+XMisum_p ISUM_P sum_d VSS VSS sg13_hv_nmos w=1u l=0.5u m=4
+XMsum_feed sum_p sum_d VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMsum_pd sum_p sum_p VIN VIN sg13_hv_pmos w=1u l=1u ; l=1u holds the ISUM_N copy within a few percent
+XMisum_n ISUM_N sum_p VIN VIN sg13_hv_pmos w=1u l=1u m=4
+XMsum_off sum_d ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+Cw_isum_p ISUM_P VSS 20f ; wire load estimate
+Cw_isum_n ISUM_N VSS 20f ; wire load estimate
+
+* Convert EAOUT on the mode path, a copy of the drive path
+XMvi_m vi_drain_m EAOUT vi_source_m VSS sg13_hv_nmos w=20u l=1u ; 1.6 mV sigma, about 2 % of the floor
+XR2_m vi_source_m vi_bottom VSS rppd w=0.5u l=33u b=19
+* I_SUM is about a quarter of I_REST + I_SKIP - I_EA, so every percent of error in
+* I_EA or I_REST moves the mode path's I_SUM by about 4 %. This mirror and I_REST
+* are therefore sized for about 0.5 % sigma, at the cost of a pole near 1 MHz.
+XMea_m vi_drain_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
+XMea_copy rest_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
+
+* Sum the mode path into ISUM_M with the same floor
+XMrest_m rest_m bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=17 ; I_REST = 17 u
+XMpass_m ISUM_M bank_n rest_m VSS sg13_hv_nmos w=20u l=1u ; common gate in weak inversion, rest_m sits about 0.25 V up
+* Bypass the floor with a transmission gate. ISUM_M rises to about VIN - 0.5 V
+* as I_SUM falls to zero, where an NMOS alone opens and strands the floor units.
+XMbypass_m ISUM_M LINEAR_V rest_m VSS sg13_hv_nmos w=1u l=0.45u
+XMbypass_mp ISUM_M linear_b rest_m VIN sg13_hv_pmos w=1u l=0.4u
+XMfloor1 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfloor2 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfloor3 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfloor4 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfloor5 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfloor6 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+Cw_isum_m ISUM_M VSS 10f ; wire load estimate
+
+* Set the mode thresholds against 4 I_SUM
+* Falling threshold 20 units (5 u of I_SUM), rising 28 units (7 u) with the
+* eight switched units, which conduct in skip mode only.
+XMfall1 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall2 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall3 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall4 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall5 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall6 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall7 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall8 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall9 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall10 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall11 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall12 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall13 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall14 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall15 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall16 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall17 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall18 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall19 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMfall20 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise1 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise2 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise3 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise4 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise5 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise6 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise7 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise8 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMrise_on threshold_skip linear_b threshold VSS sg13_hv_nmos w=1u l=0.45u
+* Cascode the units so that their drains stay off the decision node
+XMcascode IREF_M cascode_gate threshold VSS sg13_hv_nmos w=20u l=1u ; weak inversion
+XMcascode_feed cascode_gate bank_p VIN VIN sg13_hv_pmos w=0.85u l=3u ; 4 u
+XMcascode_bias cascode_gate cascode_gate VSS VSS sg13_hv_nmos w=0.3u l=17u ; a unit at 4 u, so threshold sits about 0.35 V up
+Cw_iref_m IREF_M VSS 5f ; wire load estimate, the mode comparator sits beside
+
+* Clamp EAOUT in skip mode
+* XMrep is the V-I stage at a quarter scale carrying I_REST + 1 u, so clamp_ref
+* lies where I_SUM would fall to 5 u without the floor. The pair then shunts EAOUT
+* there, 1 u of I_SUM beyond the point where the floor takes over. A deeper clamp
+* left EAOUT that much further to travel after a step to full load.
+XMrep_feed clamp_ref bank_p VIN VIN sg13_hv_pmos w=0.954u l=3u ; 4.5 u
+XMrep clamp_ref clamp_ref rep_source VSS sg13_hv_nmos w=5u l=1u ; a quarter of XMvi_m at its density
+XR_rep rep_source vi_bottom VSS rppd w=0.5u l=132u b=19 ; 4 x R2
+XMclamp_a VIN clamp_ref clamp_tail VSS sg13_hv_nmos w=4u l=1u ; weak inversion, the tail moves over about 0.15 V
+XMclamp_b EAOUT EAOUT clamp_tail VSS sg13_hv_nmos w=4u l=1u
+XMclamp_tail clamp_tail bank_gate clamp_foot VSS sg13_hv_nmos w=1u l=2u m=20 ; 1 uA
+XMclamp_on clamp_foot linear_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
 
 .ends

@@ -99,8 +99,9 @@ Review of the first transistor cut
 The first cut changed the plan in six places: the mode-window ratios, PH1 following EN, the skip
 comparator biased in both modes, the amplifier's tail, the follower biases and the polarity of
 the NDRV follower. A reviewer who was given only the specification, the plan and the list of
-changes worked cases through them by hand arithmetic, with no simulation. None of its findings is
-fixed yet, so each stands in ``signoff/pending`` under its own key.
+changes worked cases through them by hand arithmetic, with no simulation. The second transistor
+cut answers C1, C2 and C4 in its blocks. A finding whose covering run still misses stays in
+``signoff/pending`` under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +117,20 @@ fixed yet, so each stands in ``signoff/pending`` under its own key.
        (1.6σ of mirror mismatch), and at −20 % the falling threshold (0.174 µA) leaves 10 µA
        only 4 %. No ratio gives 3σ at both ends while I_REF2 carries a V_GS.
      - serious
-     - Not made yet. Proposed: derive I_REF2 from VREF across an rppd matched to R_N and R_P,
-       and size the mode mirrors for about 1.5 % σ.
-     - ``mode_window`` and ``function`` at every corner and on the mismatch samples (rows
-       function, function_mismatch, mode_window_floor_gap, mode_window_linear_gap).
+     - I_REF2 is VREF across two rppd segments of the R_N/4 geometry. The floor and both
+       thresholds are unit instances of one NMOS bank, sized for about 1.4 % σ per ratio, with
+       the floor between the thresholds.
+     - ``mode_window`` at every corner and on ten mismatch samples (rows mode_window_floor_gap,
+       mode_window_linear_gap and their mismatch rows). The window in load terms still needs
+       ``function`` and ``step`` on the new power stage.
    * - C2
      - With VMAX on VIN at 1.35 V, the NDRV follower's gate needs two V_GS plus I_SUM·R_N and a
        current source, so NDRV clips below V_GS,RN, S2 stays off and a cold start can lock.
      - serious
-     - Not made yet. Proposed: a PMOS follower from VIN for NDRV, or S2's gate held at VIN while
-       VMAX is on VIN.
-     - ``startup`` from VOUT at 0 V at every corner (row startup).
+     - Both drive buffers run from VIN, and NDRV is forced to VIN (PDRV to VSS) while READY
+       is high and the VMAX comparator selects VIN.
+     - ``power_stage_startup`` from VOUT at 0 V at every corner (the power stage alone), then
+       ``startup`` on the whole pump (row startup).
    * - C3
      - Between the floor capacity and the rising threshold (about 22 to 45 µA at tt) the linear
        loop runs on skip-mode follower biases, whose poles fall to 0.5 and 1.5 MHz.
@@ -138,11 +142,229 @@ fixed yet, so each stands in ``signoff/pending`` under its own key.
        into VIN, and S4's well junction is forward biased. The testbenches meet the same fault
        at enable and hold VMAX for 2.5 µs.
      - moderate
-     - Not made yet. Proposed: an unbiased cross-coupled PMOS max selector for VMAX beside the
-       comparator.
-     - No testbench yet. An EN-low run from a steady 2.2 V is listed as pending.
+     - An unbiased cross-coupled PMOS pair holds VMAX near max(VIN, VOUT). Both selector
+       switches stay open until READY, and the controller holds PH2 low until READY.
+     - ``power_stage_startup`` prints the time from ENA to READY and the VMAX margin, and
+       ``enable`` runs EN low for 2 µs from a steady 2.2 V (row enable_drop).
    * - C5
      - The extra bias raises the no-load budget from 24 to about 32 µA, over the 28 µA target.
      - minor
      - Not made yet. Proposed: lower the skip-mode amplifier tail once the step allows it.
      - ``regulation`` at 0 µA (row noload_current).
+
+Review of the first transistor cut and of the revised plan
+----------------------------------------------------------
+
+The first cut's netlists and its function run at tt were read and its waveform plotted (V1 to
+V8), and the revised plan was worked through by hand arithmetic (W1 to W8). Two further cases
+came from a second reading of the plan and the specification (S1 and S2). The second transistor
+cut takes each of them into its blocks and testbenches. Where the covering run still misses, the
+row stays in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The function run counted a 10 µA window that held 0.3 µs of silence and then every cycle
+       pumped, with VOUT still moving, as a good skip plateau.
+     - serious
+     - A plateau counts only in steady state. A linear plateau's halves, fitted line and
+       quarter averages must agree within 4 mV. A skip plateau must hold at least two bursts
+       that start in its window, at VOUT levels within 4 mV of each other, and its VOUT is
+       averaged over whole burst periods. The 10 µA plateau lasts 6 µs so that its window can
+       hold two bursts.
+     - ``function`` (rows function_typ, function, function_mismatch), and
+       ``tests/test_function_post.py`` with a ramping, an all-pumped, a silence-then-pumped and
+       a ringing record, each of which must fail.
+   * - V2
+     - Skip mode started to pump only near 2.16 V against V_SKIP = 2.208 V.
+     - serious
+     - The skip comparator was not at fault: the input pairs' channel charge lifted the shared
+       tap by 66 mV as their tails came up, and by 15 to 38 mV when the amplifier's tail
+       switched with the mode. The amplifier now runs a constant bias, the comparator stays
+       biased, and the testbenches hold the tap with VOUT until the bias has settled.
+     - ``skip_comparator`` (rows skip_threshold, skip_threshold_mismatch, skip_delay) and
+       ``function``.
+   * - V3
+     - With every cycle pumping at the floor, VOUT still fell at 10 µA, because the floor sat
+       below the falling threshold.
+     - serious
+     - The floor lies between the thresholds, as a current limit on each V-I stage.
+     - ``mode_window`` (rows mode_window_floor_gap, mode_window_linear_gap), ``function``.
+   * - V4
+     - Mode-window ratio devices of 10 to 50 nA in weak inversion, and copies written with m
+       that share one mismatch draw.
+     - serious
+     - Unit instances of one NMOS bank in strong inversion, each written on its own line.
+     - ``mode_window`` on ten samples (rows mode_window_floor_gap_mismatch,
+       mode_window_linear_gap_mismatch), ``function_mismatch``.
+   * - V5
+     - The pump did not start from 0 V with S2's drive under VMAX, and the ideal bench load
+       drove VOUT to −0.46 V.
+     - serious
+     - Drive buffers on VIN with full drive forced while VMAX sits on VIN, and a transistor
+       sink in the startup testbench.
+     - ``power_stage_startup`` and ``startup`` (row startup).
+   * - V6
+     - Five poles at five times the crossover cost 57°, and the first cut kept 25°.
+     - serious
+     - A total lag budget at the held-phase crossover. The loop testbench prints each stage's
+       lag at its crossover.
+     - ``loop`` (row phase_margin, lag_*_deg figures), ``ota`` (row eaout_lag),
+       ``power_stage_lag`` (row pdrv_lag of the power stage's own configuration).
+   * - V7
+     - The mode-window testbench printed no figure.
+     - moderate
+     - The V-I converter and the mode comparator alone, with EAOUT ramped slowly through
+       100 kΩ each way and the floor read in skip mode.
+     - ``mode_window``.
+   * - V8
+     - 60 µA at no load with 94 % of cycles pumped.
+     - moderate
+     - The floor moved up, and a supply ledger was built.
+     - ``regulation`` at 0 µA (row noload_current) and ``make ledger``.
+   * - W1
+     - Matched ratio devices on the summing nodes put poles near 0.9 MHz into the loop.
+     - serious
+     - A small fast drive path and a separate matched mode path.
+     - ``loop`` (lag_vi_deg), ``mode_window`` on the samples.
+   * - W2
+     - The OTA's mirror node had no line in the lag budget, about 12° at 1 MHz.
+     - serious
+     - About 6 µA a side, constant in both modes; the offset is 1.9 mV at 3σ.
+     - ``ota`` (rows eaout_lag, ota_offset_mismatch), ``loop``.
+   * - W3
+     - One-way followers returned the switches' gate charge only through their bias.
+     - serious
+     - Push-pull buffers for NDRV and PDRV, with mode-switched bias.
+     - ``power_stage_lag``, ``function`` at 10 µA.
+   * - W4
+     - 600 pF at a 0.5 MHz running crossover gave about 83 mV of load step.
+     - serious
+     - C_OUT of about 830 pF (60 pF of MIM and hv NMOS gate capacitance).
+     - ``step`` (row load_step), ``make step-mismatch``.
+   * - W5
+     - S2 and S3 could not both stay saturated at 100 µA and 1.35 V.
+     - moderate
+     - Both switches doubled. At ss_cold they still need 0.36 V against 0.29 V, and keep 0.87
+       and 0.81 of their saturated gain.
+     - ``loop`` and ``regulation`` at ss_cold.
+   * - W6
+     - VMAX could sag 0.45 V in the first microsecond after a restart at 1.6 V.
+     - moderate
+     - The passive VMAX pair, selector switches held open until READY, and the controller
+       waiting for READY before PH2.
+     - ``enable`` (rows enable_drop, vmax_margin_mv at every corner).
+   * - W7
+     - Steady plateaus broke the run-time cap.
+     - moderate
+     - Initial conditions on VOUT, VMAX, EAOUT, the C_FLY plates and the divider tap. The
+       function run still takes about 12.5 µs of simulated time.
+     - The CPU table in the design notes.
+   * - W8
+     - The efficiency ledger did not match the first cut and had no VLOGIC line.
+     - moderate
+     - A per-block ledger from VIN and VLOGIC at 0 and 100 µA.
+     - ``make ledger``, ``regulation`` (row efficiency).
+   * - S1
+     - With I_SKIP at 0.6 of the falling threshold, the floor carried about 11 µA at a 30 µA
+       boundary, so 10 µA could run every cycle in skip mode and still pass the function check.
+     - serious
+     - The floor lies above the falling threshold, and a skip plateau must show bursts that
+       start and stop in its window.
+     - ``mode_window``, ``function``.
+   * - S2
+     - Blocks that each met a pole at five times the crossover left about 19° of margin.
+     - serious
+     - The same total lag budget as V6.
+     - ``loop`` (row phase_margin and the per-stage lags).
+
+Review of the second transistor cut
+-----------------------------------
+
+A fresh reviewer read only the specification and the plan with a list of the second cut's
+changes, and worked cases by hand arithmetic (no simulation). Its ten findings are below, each
+with what the schematic runs at tt showed where one was made. A finding that is not fixed stands
+in ``signoff/pending`` under its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The doubled S2 and S3 could leave 70 and 100 µA in skip mode, because the thresholds are
+       fixed overdrives above the replica.
+     - serious
+     - Wrong for this cut. The power stage testbench on the doubled switches needs 0.310 µA of
+       I_SUM for 100 µA at tt, above the 0.251 µA rising threshold, and ``function`` runs
+       100 µA in linear mode. The loop testbench still holds LINEAR_V, because with PH2 held
+       the floor can carry the load, which the running pump never asks of it.
+     - ``power_stage``, ``function``, ``regulation`` at 100 µA (linear = 1).
+   * - X2
+     - I_SUM is about a quarter of I_REST + I_SKIP − I_EA, so a mismatch between the drive and
+       mode paths' V-I devices moves the mode path's reading by several times as much, and
+       ``mode_window`` reads the mode path alone.
+     - serious
+     - Open. Proposed: feed the mode comparator and the clamp from a fifth copy of the drive
+       path's own summing mirror.
+     - ``function_mismatch`` and ``mode_window`` on the samples (review_x2 in the pending list).
+   * - X3
+     - The load step pays for a clamp 3 u beyond the floor, the skip comparator's and the
+       synchroniser's latency, and a 16 mV set-point gap that the amplifier's 1.9 mV offset
+       now needs to be about 20 mV.
+     - serious
+     - The clamp now sits 1 u beyond the floor, which cut the rising step at tt from 46.5 to
+       35.5 mV. The latency and the offset are open.
+     - ``step`` (row load_step), ``make step-mismatch`` (review_x3).
+   * - X4
+     - The R_C·C_C zero and EAOUT's pole cannot fit 9° with 6.7 pF of C_C and about 0.2 pF on
+       EAOUT.
+     - serious
+     - Open. Proposed: move C_OUT's MIM into MOS capacitance and give C_C about 30 pF.
+     - ``ota`` (row eaout_lag), ``loop`` (row phase_margin, 58.7° at tt).
+   * - X5
+     - The constant 12 µA amplifier, the 6.5 µA comparator and the clamp put the no-load
+       current near its limit by arithmetic.
+     - moderate
+     - Confirmed and worse: ``regulation`` at 10 µA draws 69.4 µA from VIN at tt. Open.
+     - ``regulation`` at 0 µA (row noload_current), ``make ledger``.
+   * - X6
+     - During start-up CT rises about 0.9 V above VMAX while VMAX sits on VIN, so S1 conducts
+       back into VIN and S4's junction conducts into its well.
+     - serious
+     - Open. ``startup`` at tt prints a VMAX margin of −369 mV.
+     - ``startup`` (vmax_margin_mv), review_x6.
+   * - X7
+     - S2 and S3 still need about 0.31 V of saturation voltage at ss_cold against 0.29 V.
+     - moderate
+     - Open, as W5.
+     - ``loop`` and ``regulation`` at ss_cold.
+   * - X8
+     - The switches' gate charge sags NDRV and PDRV by 26 and 38 mV against 5 and 6 pF, and the
+       skip-mode bias cannot restore them within a phase.
+     - moderate
+     - Not run yet.
+     - ``regulation`` at 10 µA (review_x8).
+   * - X9
+     - The bench holds hide the tap and VREF kicks at enable.
+     - moderate
+     - The holds only set the initial state and are let go before any window. ``startup`` and
+       ``enable`` run with none and include the kick (7.2 µs to settle at tt). A fix at the
+       cause, pre-biasing the pairs' tails while EN is low, is open.
+     - ``startup``, ``enable`` (review_x9).
+   * - X10
+     - The longest runs break the 6-minute cap.
+     - moderate
+     - Open. The function testbench now needs 13 µs of simulated time.
+     - The CPU table in the design notes.

@@ -42,3 +42,60 @@ def test_tap_flatness_of_a_flat_tap():
     gain_db, phase_deg = loop.tap_flatness(frequency, np.full(frequency.shape, 0.137 + 0j))
     assert gain_db == pytest.approx(0.0, abs=1e-9)
     assert phase_deg == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stage_lag_of_a_pole_and_an_inverting_pole():
+    frequency = np.logspace(3, 8, 501)
+    s = 1j * frequency
+    pole = 2.0 / (1 + s / 1e6)
+    assert loop.stage_lag(frequency, pole, 1e6, 0.0) == pytest.approx(45.0, abs=0.1)
+    assert loop.stage_lag(frequency, -pole, 1e6, 180.0) == pytest.approx(45.0, abs=0.1)
+    assert loop.stage_lag(frequency, pole, 3e6, 0.0) == pytest.approx(np.degrees(np.arctan(3.0)), abs=0.1)
+
+
+def test_stage_lag_of_an_integrator_with_a_zero():
+    frequency = np.logspace(3, 8, 501)
+    s = 1j * frequency
+    # A zero a decade below the frequency leaves 5.7 degrees of the integrator's 90
+    stage = (1 + s / 1e5) / (s / 1e3)
+    assert loop.stage_lag(frequency, stage, 1e6, 0.0) == pytest.approx(
+        np.degrees(np.arctan(1e5 / 1e6)), abs=0.1)
+    # An inverting integrator with a pole at 10 MHz lags its ideal by the pole alone
+    output = -1e6 / (s * (1 + s / 1e7))
+    assert loop.stage_lag(frequency, output, 1e6, 90.0) == pytest.approx(
+        np.degrees(np.arctan(0.1)), abs=0.1)
+
+
+def test_running_loop_gain_of_a_known_response(tmp_path, monkeypatch, capsys):
+    import loop_running
+    time = np.arange(0, 8e-6, 1e-9)
+    frequency = 1e6
+    start = 3e-6
+    injected = np.where(time > start, 3e-3 * np.sin(2 * np.pi * frequency * (time - start)), 0.0)
+    # The loop answers with gain 1.5 and a phase of -140 degrees, on top of 20 MHz ripple
+    gain = 1.5 * np.exp(1j * np.radians(-140))
+    # With T = -vout/top and top = vout + injected, vout = -T/(1+T) * injected
+    ratio = -gain / (1 + gain)
+    vout = 2.19 + 2e-3 * np.sin(2 * np.pi * 20e6 * time) + np.where(
+        time > start, 3e-3 * np.abs(ratio) * np.sin(2 * np.pi * frequency * (time - start) + np.angle(ratio)), 0.0)
+    names = ["time", "v(vout)", "v(divider_top)", "v(linear)"]
+    data = np.column_stack([time, vout, vout + injected, np.full_like(time, 1.2)])
+    np.savetxt(tmp_path / "loop_running.txt", data, header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    loop_running.body()
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(found["gain_db"]) == pytest.approx(20 * np.log10(1.5), abs=0.05)
+    assert float(found["phase_deg"]) == pytest.approx(-140.0, abs=0.5)
+
+
+def test_running_loop_gain_fails_without_injection(tmp_path, monkeypatch):
+    import loop_running
+    time = np.arange(0, 8e-6, 1e-9)
+    vout = np.full_like(time, 2.19)
+    names = ["time", "v(vout)", "v(divider_top)", "v(linear)"]
+    np.savetxt(tmp_path / "loop_running.txt", np.column_stack([time, vout, vout, vout]),
+               header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(loop_running.measure.MeasureError):
+        loop_running.body()

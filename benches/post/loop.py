@@ -23,6 +23,19 @@ def tap_flatness(frequency, response):
     return float(np.max(np.abs(gain))), float(np.max(np.abs(phase)))
 
 
+# Stages of the loop path from VFB to VOUT, each with its ideal phase in degrees: the amplifier
+# above its R_C zero, two inverting current steps, the pass gate, and C_OUT as an inverting
+# integrator against S3
+STAGES = {"ea": 0.0, "vi": 180.0, "pdrv": 180.0, "gate": 0.0, "output": 90.0}
+
+
+def stage_lag(frequency, response, at, ideal):
+    """Phase lag of a stage at a frequency behind its ideal phase, in (-180, 180]."""
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    lag = ideal - np.interp(np.log10(at), np.log10(frequency), phase)
+    return float(-((-lag + 180.0) % 360.0 - 180.0))
+
+
 def margins(frequency, gain):
     """Figures of the measured loop and of its duty-scaled average, with the worse margin."""
     raw = measure.loop_figures(frequency, gain)
@@ -40,6 +53,8 @@ def body():
     measure.report("eaout_v", float(measure.column(point, "v(eaout)")[0]))
     measure.report("isum_ua", 1e6 * float(measure.column(point, "i(vsense)")[0]))
     measure.report("linear_v", float(measure.column(point, "v(linear_v)")[0]))
+    measure.report("vout_v", float(measure.column(point, "v(vout)")[0]))
+    measure.report("pdrv_v", float(measure.column(point, "v(xps.pdrv)")[0]))
     measure.report("dc_gain_db", 20 * np.log10(np.abs(gain[0])))
     for name in ("fb", "skip"):
         response = measure.column(sweep, f"{name}_re") + 1j * measure.column(sweep, f"{name}_im")
@@ -54,6 +69,18 @@ def body():
     measure.report("fc_hz", raw[0])
     measure.report("fc_duty_hz", averaged[0])
     measure.report("gm_db", min(raw[2], averaged[2]))
+
+    # Lag of each stage at the measured crossover, for the lag budget
+    stages = common.data("loop_stages.txt")
+    if not np.allclose(stages["scale"], frequency):
+        raise measure.MeasureError("the stage sweep does not match the loop sweep")
+    total = 0.0
+    for name, ideal in STAGES.items():
+        response = measure.column(stages, f"{name}_re") + 1j * measure.column(stages, f"{name}_im")
+        lag = stage_lag(frequency, response, raw[0], ideal)
+        total += lag
+        measure.report(f"lag_{name}_deg", lag)
+    measure.report("lag_total_deg", total)
 
 
 if __name__ == "__main__":

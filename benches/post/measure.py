@@ -103,13 +103,19 @@ def high_fraction(time, values, level, start, stop):
     return float(np.sum(widths * high[:-1]) / (stop - start))
 
 
+def pulse_count(time, phase, level, start, stop):
+    """Rising edges of a phase inside a window."""
+    _span(time, start, stop)
+    pulses = crossings(time, phase, level, +1)
+    return int(np.count_nonzero((pulses >= start) & (pulses < stop)))
+
+
 def skipped_percent(time, phase, level, period, start, stop):
     """Share of clock cycles in a window that had no pump pulse."""
     cycles = (stop - start) / period
     if cycles < 1:
         raise MeasureError("window shorter than one clock period")
-    pulses = crossings(time, phase, level, +1)
-    count = np.count_nonzero((pulses >= start) & (pulses < stop))
+    count = pulse_count(time, phase, level, start, stop)
     if count > math.ceil(cycles) + 1:
         raise MeasureError(f"{count} pump pulses in {cycles:.1f} clock cycles")
     return max(0.0, 100.0 * (1.0 - count / cycles))

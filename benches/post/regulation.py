@@ -5,11 +5,18 @@ import numpy as np
 import common
 import measure
 
+# The loop takes the new load within this long
+SETTLE = 1.5e-6
+
 
 def body():
     table = common.data("regulation.txt")
     time = table["scale"]
-    start, stop = common.steady_window(time[0], time[-1])
+    # Judge the window that starts a settling time after the load reaches its level
+    load_edge = max(measure.plateaus(time, measure.column(table, "i(vmeter)"))[-1][0], common.HOLD_RELEASE)
+    start, stop = load_edge + SETTLE, time[-1]
+    if stop - start < SETTLE:
+        raise measure.MeasureError(f"the run ends {(stop - load_edge) * 1e6:.2f} us after the load edge")
     figures = common.plateau_figures(table, start, stop)
 
     vout = measure.column(table, "v(vout)")
@@ -27,13 +34,26 @@ def body():
         raise measure.MeasureError(f"input power {input_power:.3g} W is not positive")
     margin = measure.extreme(time, vmax - np.maximum(vin, vout), start, stop, "min")
 
-    measure.report("vout_v", figures["vout_v"])
+    # A skip limit cycle is averaged over whole burst periods
+    linear = figures["linear"] >= 0.5
+    measure.report("vout_v", figures["vout_v"] if linear else figures["vout_periods_v"])
     measure.report("ripple_mv", figures["ripple_mv"])
     measure.report("iin_ua", 1e6 * measure.mean(time, cell, start, stop))
     measure.report("eff_pct", 100.0 * output_power / input_power)
     measure.report("linear", figures["linear"])
     measure.report("skipped_pct", figures["skipped_pct"])
     measure.report("vmax_margin_mv", 1e3 * margin)
+    measure.report("drift_mv", figures["drift_mv"])
+
+    # Figures of a window that still ramps or rings describe no steady state
+    checks = common.steady_checks(figures, linear)
+    failed = [name for name, good in checks.items() if not good]
+    if failed:
+        raise measure.MeasureError(f"the window {start * 1e6:.2f} to {stop * 1e6:.2f} us is not in "
+                                   f"steady state: {', '.join(failed)} failed (halves "
+                                   f"{figures['halves_mv']:+.1f} mV, drift {figures['drift_mv']:+.1f} mV, "
+                                   f"quarters {figures['quarters_mv']:.1f} mV, {figures['bursts']} "
+                                   f"bursts starting {figures['burst_spread_mv']:.1f} mV apart)")
 
 
 if __name__ == "__main__":

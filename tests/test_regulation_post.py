@@ -1,0 +1,60 @@
+"""Regulation bench records through its post script."""
+
+import numpy as np
+import pytest
+
+import regulation
+
+PERIOD = 50e-9
+STEP = 1e-9
+STOP = 6e-6
+
+
+def record(tmp_path, vout_of_time):
+    time = np.arange(0.0, STOP + STEP / 2, STEP)
+    phase_in_cycle = np.mod(time, PERIOD) / PERIOD
+    clock = np.where(phase_in_cycle < 0.5, 1.2, 0.0)
+    ph2 = np.where((phase_in_cycle > 0.02) & (phase_in_cycle < 0.48), 1.2, 0.0)
+    load = np.where(time < 2.5e-6, 0.0, 100e-6)
+    vout = vout_of_time(time)
+    columns = {
+        "time": time, "v(vout)": vout, "v(clk)": clock, "v(vin)": np.full_like(time, 1.5),
+        "v(linear)": np.full_like(time, 1.2), "v(xemrip.ph2)": ph2,
+        "v(xemrip.xps.vmax)": vout + 0.01, "i(vmeter)": load,
+        "i(vcell)": np.full_like(time, -300e-6), "i(vlogic)": np.full_like(time, -5e-6),
+    }
+    names = list(columns)
+    np.savetxt(tmp_path / "regulation.txt", np.column_stack([columns[n] for n in names]),
+               header=" ".join(names), comments="")
+    return tmp_path
+
+
+def figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    regulation.body()
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def test_steady_linear_record(tmp_path, monkeypatch, capsys):
+    record(tmp_path, lambda t: 2.19 + 0.002 * np.sin(2 * np.pi * t / PERIOD))
+    found = figures(tmp_path, monkeypatch, capsys)
+    assert found["vout_v"] == pytest.approx(2.19, abs=1e-4)
+    assert found["ripple_mv"] == pytest.approx(4.0, abs=0.05)
+    assert found["iin_ua"] == pytest.approx(300.0, abs=0.01)
+    # 219 uW out of 450 uW from the cell and 6 uW from the logic rail
+    assert found["eff_pct"] == pytest.approx(100 * 219 / 456, abs=0.05)
+    assert found["vmax_margin_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_ramping_record_fails(tmp_path, monkeypatch):
+    record(tmp_path, lambda t: 2.17 + 0.004e6 * t)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    with pytest.raises(regulation.measure.MeasureError, match="steady state"):
+        regulation.body()
