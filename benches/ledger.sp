@@ -1,7 +1,8 @@
 Emrip supply ledger: current of each block at one load
 .param iload=0
 .param en_initial=0 ten=20n
-.param tstop={iload < 5e-6 ? 10u : 6u}
+* At no load a skip period lasts about 15 us, so the window must be long enough for two
+.param tstop={iload < 5e-6 ? 40u : 6u}
 .include circuit/emrip.spice
 .include benches/fixture.spice
 .include benches/running_pump.spice

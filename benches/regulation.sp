@@ -1,7 +1,8 @@
 Emrip regulation: steady state at one load
 .param iload=1e-4
 .param en_initial=0 ten=20n
-.param tstop={iload < 40e-6 ? 10u : 6u}
+* A skip period lasts about 15 us at no load and 2 us at 10 uA, and the window must hold two
+.param tstop={iload < 5e-6 ? 40u : (iload < 40e-6 ? 10u : 6u)}
 .include circuit/emrip.spice
 .include benches/fixture.spice
 XEMRIP vin 0 vout vlogic vref clk en linear emrip

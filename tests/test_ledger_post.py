@@ -17,7 +17,7 @@ def record(tmp_path, runs):
     pumping = np.array([runs(n) for n in cycle])
     ph2 = np.where(pumping & (phase_in_cycle > 0.02) & (phase_in_cycle < 0.48), 1.2, 0.0)
     # S4 delivers 2 uA for the 23 ns of each pumped PH2, about 46 fC a cycle
-    s4 = np.where(ph2 > 0.6, -2e-6, 0.0)
+    s4 = np.where(ph2 > 0.6, 2e-6, 0.0)
     columns = {"time": time, "v(vout)": np.full_like(time, 2.2),
                "v(clk)": np.where(phase_in_cycle < 0.5, 1.2, 0.0), "v(vin)": np.full_like(time, 1.5),
                "v(linear)": np.zeros_like(time), "v(xemrip.ph2)": ph2, "i(vmeter)": np.zeros_like(time),

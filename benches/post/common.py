@@ -132,6 +132,7 @@ def plateau_figures(table, start, stop):
         "burst_spread_mv": 1e3 * float(np.ptp(levels)) if len(levels) else math.inf,
         "vout_v": measure.mean(time, vout, start, stop),
         "vout_periods_v": measure.mean(time, vout, *whole),
+        "periods": whole,
         "ripple_mv": 1e3 * measure.peak_to_peak(time, vout, start, stop),
         "linear": measure.high_fraction(time, measure.column(table, "v(linear)"), level, start, stop),
         "skipped_pct": measure.skipped_percent(time, measure.column(table, "v(xemrip.ph2)"),

@@ -11,6 +11,13 @@ def body():
     table = common.data("ledger.txt")
     time = table["scale"]
     start, stop = common.steady_window(time[0], time[-1])
+
+    # Take whole skip periods where the window holds two bursts or more
+    period = common.clock_period(table, start, stop)
+    starts = common.burst_starts(time, measure.column(table, "v(xemrip.ph2)"), common.logic_level(),
+                                 period, start, stop)
+    if len(starts) >= 2:
+        start, stop = float(starts[0]), float(starts[-1])
     span = stop - start
 
     def average(name):
@@ -27,14 +34,13 @@ def body():
     measure.report("idivider_ua", 1e6 * average("i(vm_div)"))
 
     # Cycles that run, and the charge of each
-    period = common.clock_period(table, start, stop)
     pumped = measure.pulse_count(time, measure.column(table, "v(xemrip.ph2)"), common.logic_level(),
                                  start, stop)
     measure.report("run_pct", 100.0 * pumped * period / span)
     if pumped == 0:
         raise measure.MeasureError("no cycle ran in the window, so no charge per cycle")
-    # S4's channel current is negative into VOUT as the model reports it
-    delivered = -average("s4") * span / pumped
+    # The model gives S4's channel current as positive from CT into VOUT
+    delivered = average("s4") * span / pumped
     # In steady state C_OUT gains nothing, so what S4 delivered beyond the load and the divider
     # went back into the pump through its VOUT pin
     outside = (average("i(vmeter)") + average("i(vm_div)")) * span / pumped

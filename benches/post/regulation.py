@@ -19,6 +19,10 @@ def body():
         raise measure.MeasureError(f"the run ends {(stop - load_edge) * 1e6:.2f} us after the load edge")
     figures = common.plateau_figures(table, start, stop)
 
+    # Average a skip limit cycle over whole burst periods, a linear plateau over the window
+    linear = figures["linear"] >= 0.5
+    low, high = (start, stop) if linear else figures["periods"]
+
     vout = measure.column(table, "v(vout)")
     vin = measure.column(table, "v(vin)")
     load = measure.column(table, "i(vmeter)")
@@ -27,18 +31,16 @@ def body():
     vmax = measure.column(table, "v(xemrip.xps.vmax)")
 
     # Efficiency counts the logic rail as an input too
-    output_power = measure.mean(time, vout * load, start, stop)
-    input_power = (measure.mean(time, vin * cell, start, stop)
-                   + measure.env_float("SIGNOFF_VLOGIC") * measure.mean(time, logic, start, stop))
+    output_power = measure.mean(time, vout * load, low, high)
+    input_power = (measure.mean(time, vin * cell, low, high)
+                   + measure.env_float("SIGNOFF_VLOGIC") * measure.mean(time, logic, low, high))
     if input_power <= 0:
         raise measure.MeasureError(f"input power {input_power:.3g} W is not positive")
     margin = measure.extreme(time, vmax - np.maximum(vin, vout), start, stop, "min")
 
-    # A skip limit cycle is averaged over whole burst periods
-    linear = figures["linear"] >= 0.5
-    measure.report("vout_v", figures["vout_v"] if linear else figures["vout_periods_v"])
+    measure.report("vout_v", measure.mean(time, vout, low, high))
     measure.report("ripple_mv", figures["ripple_mv"])
-    measure.report("iin_ua", 1e6 * measure.mean(time, cell, start, stop))
+    measure.report("iin_ua", 1e6 * measure.mean(time, cell, low, high))
     measure.report("eff_pct", 100.0 * output_power / input_power)
     measure.report("linear", figures["linear"])
     measure.report("skipped_pct", figures["skipped_pct"])
