@@ -337,7 +337,9 @@ in ``signoff/pending`` under its key.
      - The constant 12 µA amplifier, the 6.5 µA comparator and the clamp put the no-load
        current near its limit by arithmetic.
      - moderate
-     - Confirmed and worse: ``regulation`` at 10 µA draws 69.4 µA from VIN at tt. Open.
+     - Near the limit as found: at no load the pump draws 36.4 µA from VIN at tt over whole
+       skip periods, under the 40 µA limit and over the 28 µA target. The amplifier alone
+       draws 13.0 µA. Open as C5.
      - ``regulation`` at 0 µA (row noload_current), ``make ledger``.
    * - X6
      - During start-up CT rises about 0.9 V above VMAX while VMAX sits on VIN, so S1 conducts

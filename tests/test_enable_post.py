@@ -25,36 +25,20 @@ def record(tmp_path, enable_level=None, vmax_sag=0.0):
     np.savetxt(tmp_path / "enable.txt", data, header=" ".join(names), comments="")
 
 
-def figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
-    enable.body()
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
-
-
-def test_drop_and_margin_of_a_known_record(tmp_path, monkeypatch, capsys):
+def test_drop_and_margin_of_a_known_record(tmp_path, post_figures):
     record(tmp_path, vmax_sag=0.050)
-    found = figures(tmp_path, monkeypatch, capsys)
+    found = post_figures(enable.body, tmp_path)
     assert found["drop_mv"] == pytest.approx(3.0, abs=0.01)
     assert found["vmax_margin_mv"] == pytest.approx(-48.0, abs=0.01)
     assert found["final_v"] == pytest.approx(2.2, abs=1e-6)
 
 
-def test_enable_that_never_falls_fails(tmp_path, monkeypatch):
+def test_enable_that_never_falls_fails(tmp_path, post_figures):
     record(tmp_path, enable_level=lambda time: np.where(time > 20e-9, 1.2, 0.0))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
     with pytest.raises(enable.measure.MeasureError):
-        enable.body()
+        post_figures(enable.body, tmp_path)
 
 
-def test_missing_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+def test_missing_record_fails(tmp_path, post_figures):
     with pytest.raises(enable.measure.MeasureError):
-        enable.body()
+        post_figures(enable.body, tmp_path)

@@ -38,19 +38,11 @@ def record(skip_vout, skip_pumps, linear_vout=None):
     return columns
 
 
-def run(tmp_path, monkeypatch, capsys, columns):
+def run(tmp_path, post_figures, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     np.savetxt(tmp_path / "function.txt", data, header=" ".join(names), comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
-    function.body()
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return figures
+    return post_figures(function.body, tmp_path)
 
 
 def bursts(cycle):
@@ -62,8 +54,8 @@ def sawtooth(time):
     return 2.205 + 0.004 * (np.mod(time, 5 * PERIOD) / (5 * PERIOD) - 0.5)
 
 
-def test_steady_plateaus_both_count(tmp_path, monkeypatch, capsys):
-    figures = run(tmp_path, monkeypatch, capsys, record(sawtooth, bursts))
+def test_steady_plateaus_both_count(tmp_path, post_figures):
+    figures = run(tmp_path, post_figures, record(sawtooth, bursts))
     assert figures["plateaus_ok"] == 2
     assert figures["skipped_10ua_pct"] == pytest.approx(60.0, abs=3.5)
     # The sawtooth averages to 2.205 V over whole burst periods
@@ -71,40 +63,38 @@ def test_steady_plateaus_both_count(tmp_path, monkeypatch, capsys):
     assert figures["bursts_10ua"] == pytest.approx(4.5e-6 / (5 * PERIOD), abs=1)
 
 
-def test_ramping_plateau_fails(tmp_path, monkeypatch, capsys):
+def test_ramping_plateau_fails(tmp_path, post_figures):
     def ramp(time):
         return 2.205 - 0.020 * (time - SKIP_EDGE) / (LINEAR_EDGE - SKIP_EDGE)
-    figures = run(tmp_path, monkeypatch, capsys, record(ramp, bursts))
+    figures = run(tmp_path, post_figures, record(ramp, bursts))
     assert figures["plateaus_ok"] == 1
     assert figures["bursts_10ua"] == pytest.approx(18, abs=1)
 
 
-def test_all_pumped_plateau_fails(tmp_path, monkeypatch, capsys):
-    figures = run(tmp_path, monkeypatch, capsys, record(sawtooth, lambda cycle: True))
+def test_all_pumped_plateau_fails(tmp_path, post_figures):
+    figures = run(tmp_path, post_figures, record(sawtooth, lambda cycle: True))
     assert figures["plateaus_ok"] == 1
     assert figures["skipped_10ua_pct"] == pytest.approx(0.0, abs=3.5)
 
 
-def test_silence_then_every_cycle_fails(tmp_path, monkeypatch, capsys):
+def test_silence_then_every_cycle_fails(tmp_path, post_figures):
     # The first cut's case: no cycle runs for the first 0.3 us of the window, then every cycle
     # runs, with a dip in VOUT whose halves and fitted line both look flat
     middle = 0.5 * (4.0e-6 + LINEAR_EDGE)
     first_pump = int(4.3e-6 / PERIOD)
-    figures = run(tmp_path, monkeypatch, capsys,
+    figures = run(tmp_path, post_figures,
                   record(lambda t: 2.155 + 0.010 * ((t - middle) / 2.25e-6) ** 2,
                          lambda cycle: cycle >= first_pump))
     assert figures["plateaus_ok"] == 1
 
 
-def test_ringing_linear_plateau_fails(tmp_path, monkeypatch, capsys):
+def test_ringing_linear_plateau_fails(tmp_path, post_figures):
     def ringing(time):
         return 2.19 + 0.012 * np.exp(-(time - LINEAR_EDGE) / 4e-6) * np.sin(2 * np.pi * 0.9e6 * time)
-    figures = run(tmp_path, monkeypatch, capsys, record(sawtooth, bursts, ringing))
+    figures = run(tmp_path, post_figures, record(sawtooth, bursts, ringing))
     assert figures["plateaus_ok"] == 1
 
 
-def test_missing_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+def test_missing_record_fails(tmp_path, post_figures):
     with pytest.raises(function.measure.MeasureError):
-        function.body()
+        post_figures(function.body, tmp_path)

@@ -32,17 +32,9 @@ def record(tmp_path, runs):
                header=" ".join(names), comments="")
 
 
-def figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
-    ledger.body()
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
-
-
-def test_ledger_of_a_known_record(tmp_path, monkeypatch, capsys):
+def test_ledger_of_a_known_record(tmp_path, post_figures):
     record(tmp_path, lambda cycle: cycle % 4 == 0)
-    found = figures(tmp_path, monkeypatch, capsys)
+    found = post_figures(ledger.body, tmp_path)
     assert found["iin_ua"] == pytest.approx(30.0, abs=1e-6)
     assert found["iin_sc_ua"] == pytest.approx(4.0, abs=1e-6)
     assert found["run_pct"] == pytest.approx(25.0, abs=0.6)
@@ -53,9 +45,7 @@ def test_ledger_of_a_known_record(tmp_path, monkeypatch, capsys):
     assert found["taken_back_pc"] == pytest.approx(found["delivered_pc"] - found["divider_pc"], abs=1e-6)
 
 
-def test_ledger_without_pumped_cycles_fails(tmp_path, monkeypatch):
+def test_ledger_without_pumped_cycles_fails(tmp_path, post_figures):
     record(tmp_path, lambda cycle: False)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
     with pytest.raises(ledger.measure.MeasureError):
-        ledger.body()
+        post_figures(ledger.body, tmp_path)

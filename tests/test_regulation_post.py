@@ -29,21 +29,9 @@ def record(tmp_path, vout_of_time):
     return tmp_path
 
 
-def figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
-    regulation.body()
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
-
-
-def test_steady_linear_record(tmp_path, monkeypatch, capsys):
+def test_steady_linear_record(tmp_path, post_figures):
     record(tmp_path, lambda t: 2.19 + 0.002 * np.sin(2 * np.pi * t / PERIOD))
-    found = figures(tmp_path, monkeypatch, capsys)
+    found = post_figures(regulation.body, tmp_path)
     assert found["vout_v"] == pytest.approx(2.19, abs=1e-4)
     assert found["ripple_mv"] == pytest.approx(4.0, abs=0.05)
     assert found["iin_ua"] == pytest.approx(300.0, abs=0.01)
@@ -52,9 +40,7 @@ def test_steady_linear_record(tmp_path, monkeypatch, capsys):
     assert found["vmax_margin_mv"] == pytest.approx(10.0, abs=0.01)
 
 
-def test_ramping_record_fails(tmp_path, monkeypatch):
+def test_ramping_record_fails(tmp_path, post_figures):
     record(tmp_path, lambda t: 2.17 + 0.004e6 * t)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
     with pytest.raises(regulation.measure.MeasureError, match="steady state"):
-        regulation.body()
+        post_figures(regulation.body, tmp_path)

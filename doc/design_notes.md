@@ -1,8 +1,9 @@
 # Design notes
 
-Each entry is a failure met while the first transistor cut of the pump was brought up at tt, with
-its cause and the fix. Figures are from the schematic, run at tt in ngspice 45 unless an entry says
-otherwise.
+Each entry is a failure met while the pump was brought up, with its cause and the fix. The first
+transistor cut's entries come first in each section, then those of the second cut. Figures are
+from the schematic in ngspice 45, from `signoff sim` at tt unless an entry names a corner or
+another run.
 
 ## Simulation
 
@@ -23,6 +24,29 @@ C_FLY are let go at 2 ns, VOUT and VMAX at 2.5 µs, when the bias lines and the 
 started, and the loads follow. The switches are bench elements on the IP's nodes and stand for `.ic`, and
 rshunt=1e12 gives every node a 1 TΩ path to ground (about 2 pA each).
 
+**The function run stopped on "timestep too small" at 5.09 µs.** It happened on the second cut at
+tt with reltol=1e-3. Six runs of the same deck with one option changed each were compared:
+maxord=2 stopped at the same kind of step, while klu, vntol=1e-5 with abstol=1e-11, and
+reltol=3e-4 ran through, the last at 56 s for each simulated microsecond against 29 s. The KLU run
+gave the same waveform as the reltol=3e-4 run to the eye, so every deck now runs with klu. Whether
+this cures the stops at the other corners and on the mismatch samples is shown only by the whole
+signoff run.
+
+**The divider tap and VREF were kicked at enable.** When the bias lines came up, the input pairs'
+tails rose from ground, and their gate charge lifted the tap by up to 0.22 V and VREF by 16 mV.
+The tap settles through about 0.5 MΩ with a time constant near 2 µs. The amplifier then saw VOUT
+far from its value and wound EAOUT down against the held VOUT, so the pump ran in linear mode
+into the 100 Ω hold and VOUT overshot to 2.25 V at its release. The testbenches now hold the tap
+(VOUT times 0.3/2.192) and EAOUT with VOUT until 2.5 µs. The kick itself is a fault of the
+circuit, which the startup and enable testbenches still include (design review X9).
+
+**The loop testbench's operating point failed with the second cut.** Newton, gmin stepping and
+source stepping all failed, and the transient fallback ended in a state with VOUT near −0.7 V.
+With itl1=2000 and dynamic gmin stepping the solve converges at tt. The testbench also found a
+second solution in skip mode, because with PH2 held the floor alone can carry the load at the
+same VOUT, so it holds LINEAR_V high through 100 Ω, as the running pump has it at 100 µA. The
+operating point still fails at ss_cold and ff_hot.
+
 ## Controller
 
 **C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
@@ -30,31 +54,90 @@ the operating point and C_FLY took 1.75 µs to charge through the weak skip-mode
 VOUT sagged. PH1 now follows EN at once (PH1 = EN and not PH2). Only the first toggle of PH2 waits
 for the release.
 
-## Mode window
+**High-side gate charge could be drawn from a VMAX that nothing drove.** The controller now takes
+READY from the power stage through one synchronising flop, and a cycle runs only when READY and
+LINEAR or PUMP_REQ were high at the rising edge. PH1 still follows EN at once.
 
-**The planned skip floor carried no load.** The power stage delivers nothing below I_SUM = 0.145 µA
-and needs 0.167, 0.212 and 0.320 µA for 10, 30 and 100 µA at 2.19 V, so I_SUM grows only 1.6 times
-from 25 to 100 µA and the output current follows (I_SUM − 0.105 µA)² roughly. A floor at 0.6 of
-the falling threshold then gives no capacity at all. The thresholds were moved up. The rising
-threshold is 0.47·I_REF2 (about 0.245 µA, near 45 µA of load), the falling one 32/36 of that
-(0.218 µA), and the floor 0.38·I_REF2 (0.20 µA, about 20 µA of capacity in the open-loop table of
-the power stage). The floor gap is 0.018 µA, which mirror mismatch can close. This is the failing
-case of design review R2, and the first-cut review (C1) shows that no ratio holds over the I_REF2
-spread.
+## V-I converter and mode window
 
-**The mode comparator took 0.4 to 1.1 µs to decide.** Its decision node ran at I_SUM/4 against a
-few tens of nanoamperes. The comparison now runs at 2·I_SUM against 0.94·I_REF2, four times the
-current, for about 1 µA more supply current by arithmetic.
+I_REF2 is VREF forced across R1 by a small OTA and an NMOS follower. R1 is two rppd segments of
+w=0.5u and l=480u in series, each the geometry of R_N/4 and R_P/4, so I_REF2 is about 0.6 µA and
+tracks the replica resistors. I_REF2 feeds a PMOS bank and, through one PMOS copy, an NMOS bank
+of unit u = I_REF2/17. The floor and both thresholds are separate unit instances of that NMOS
+bank, and the mode comparator compares 4·I_SUM against them.
 
-**The mode-window testbench finds no operating point.** Its DC sweeps force EAOUT through 10 Ω and
-stop where the mode comparator switches, and the floor point without load falls back to ngspice's
-transient operating point and ends in a state that contradicts itself (EAOUT at 10 mV with LINEAR_V
-high). A slow transient sweep of the forced EAOUT was tried instead. It ran through both edges, but
-it read 0.39 µA rising and 0.07 µA falling, far from the 0.245 and 0.218 µA that the mirror ratios
-give, so it is not trusted, and its floor phase without load stopped on "timestep too small". The
-committed testbench is still the DC version, and both rows stay pending.
+| Quantity | Instances | In units u |
+|---|---|---|
+| skip floor I_SKIP | `XMfloor1` to `XMfloor6` | 6 |
+| falling threshold | `XMfall1` to `XMfall20`, against 4·I_SUM | 5 |
+| rising threshold | `XMfall*` and `XMrise1` to `XMrise8`, against 4·I_SUM | 7 |
+| drive-path floor | `XMskip_d` (a PMOS copy, 1.27/17 of `XMbank_p`) | 6 |
+
+The skip floor is a current limit, not a loop. In skip mode each V-I stage draws only on I_REST,
+and the surplus I_REST − I_EA reaches the summing node through a common-gate device, so
+I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode a switch shorts the common-gate device
+out and I_SUM = I_REST + I_SKIP − I_EA. A shunt clamp on EAOUT, a differential pair with 1 µA of
+tail referred to a quarter-scale replica of the V-I stage, holds EAOUT about 3 u of I_SUM beyond
+the point where the floor takes over, so the amplifier does not wind up. An EAOUT clamp that
+closes a loop through the matched mode path was not built, because its loop runs through the
+amplifier's R_C·C_C and the mode path's 1 MHz poles and cannot be both accurate and stable.
+
+The figures below are from `signoff sim` on the schematic. The gaps are shares of I_SKIP.
+
+| Corner | Falling (µA) | Floor (µA) | Rising (µA) | Floor gap | Linear gap |
+|---|---|---|---|---|---|
+| tt | 0.171 | 0.215 | 0.251 | 20.5 % | 17.0 % |
+| ss_cold | 0.151 | 0.193 | 0.230 | 21.8 % | 19.1 % |
+| ff_hot | 0.192 | 0.238 | 0.277 | 19.6 % | 16.3 % |
+| tt, 10 mismatch samples | 0.154 to 0.182 | 0.200 to 0.232 | 0.229 to 0.267 | 18.8 to 22.8 % | 14.4 to 18.7 % |
+
+By the ratios the floor is 6 u (0.216 µA at tt) and the thresholds 7 u and 5 u (0.252 and
+0.180 µA). The floor and the rising threshold read within 0.5 % of that. The falling threshold
+reads 5 % low because the testbench ramps I_SUM down at about 0.015 µA/µs and the decision node
+takes about 0.6 µs to leave its linear-mode level. By the ratios alone the floor gap is 16.7 %.
+
+**The mode path's I_SUM could not fall below 0.27 µA in one mismatch sample.** I_SUM is about a
+quarter of I_REST + I_SKIP − I_EA, so a 10 % error in I_REST or I_EA moves it by 40 %. I_REST
+was one 0.3/1 µm device and the I_EA mirror 2/1 µm, and in sample 3 the pump stayed linear with
+EAOUT at its upper limit. I_REST is now 17 bank units and the I_EA mirror 9.5/8 µm, each near
+0.5 % of sigma, which costs a pole near 1 MHz on the mode path.
+
+**The floor units stayed on in linear mode.** ISUM_M rises to about VIN − 0.5 V as I_SUM goes to
+zero, where the NMOS bypass of the floor lost its gate drive and left the floor units sinking
+from ISUM_M. The bypass is now a transmission gate.
+
+**The threshold units worked in triode.** With the cascode gate on the bank line, the units sat
+at 0.12 V of drain voltage and the thresholds read 15 % low. The cascode gate now comes from a
+unit diode at 4 u, which puts the units at about 0.35 V.
+
+**The NMOS bank took 5 µs to settle.** Its gates held about 4 pF against the 0.6 µA of I_REF2.
+The units were shrunk to 0.3/17 µm, which still gives about 1.4 % of sigma per ratio. A start-up
+kick into the bank was tried and removed. Once the units were small it no longer shortened the
+settling, it leaked about 4 % into the bank at ss_cold while armed, and the loop testbench's
+operating point failed with it. I_REF2 itself is within 2 % in 0.54 to 0.83 µs after EN, but the
+bank copies take 2.1 to 2.6 µs, which is open.
+
+**The mode comparator read late on a slow ramp.** Its decision node slewed half the supply on a
+10 % overdrive of a few tens of nanoamperes. A follower pair around the first inverter now holds
+the node within a V_GS of the inverter output. The falling edge still lags by about 0.6 µs on
+the testbench ramp.
+
+**Two mismatch samples stopped on "timestep too small".** Both stopped at the rising mode edge
+with reltol=1e-3. The mode-window testbench now sets reltol=1e-4, and all ten samples run.
+
+**The drive and mode paths disagreed by 10 % in I_SUM.** Their V-I devices had the same W/L at
+different lengths, so their V_GS differed by about 14 mV. Both are now 20/1 µm. A 5 % offset
+remains, from the small copies into ISUM_P.
+
+**The clamp left EAOUT 3 u of I_SUM to travel after a step to full load.** In skip mode the
+shunt clamp held EAOUT where the linear-mode I_SUM would be 3 u, half the floor, and every volt
+of that travel after a 10 to 100 µA step added droop without adding drive. The clamp now sits
+where I_SUM would be 5 u. The rising step at tt fell from 46.5 to 35.5 mV.
 
 ## Power stage
+
+The first cut's entries below describe its one-way followers, which the second cut replaced with
+push-pull buffers.
 
 **The PDRV follower starved in skip mode.** With every cycle running in skip mode, 1 µA of sink
 current barely covered the S3 gate charge, PDRV drifted up and S3 lost drive. The skip-mode sink
@@ -75,6 +158,45 @@ VIN while disabled and its 0.4 µA bias is slow to flip, so S4's well pulls VOUT
 start-up testbench starts from VOUT at 0 V, where the problem does not arise, but there the pump
 does not start at all (first-cut review C2): VOUT ends at −0.46 V with the 50 µA load.
 
+**The drive rails stayed wrong for 1.5 µs after enable.** The unbiased VMAX comparator reads VIN
+even with VOUT charged, so the start-up force drove NDRV to VIN and PDRV to VSS, and the buffers
+slewed back through their one-way current limits of a few µA. The force now waits for READY.
+
+**The NDRV and PDRV tails ran out of headroom at low I_SUM.** The buffer pairs ran at a higher
+current density than the replicas, so the tail node sat only I_SUM·R − 0.17 V above ground and
+collapsed below about 0.17 µA of I_SUM. The pairs became wide short devices (16/0.45 µm and
+16/0.4 µm). That leaves 0.21 V of tail at the 100 µA level, and pairs that size also halve their
+offset.
+
+**R_N/4 lagged 4 to 5° at 1 MHz.** The resistor's own capacitance gives 2.3° even on a grounded
+well, and each 10 fF of load adds 1°. Each R/4 now sits in an n-well tied to its own drive rail,
+which follows the node. The lag is 2.2 to 2.7° with a 10 fF load from the V-I converter. The
+layout must draw those wells.
+
+**The drive buffers lagged 7 to 8° at 1 MHz.** The first design used a 10 pF reservoir and a
+360 kΩ integrator resistor, which made a pole near 11 MHz with the pull-up's gate. The reservoirs
+went to 5 and 6 pF, the resistor to 250 kΩ and the integrator capacitor to 0.15 pF. The
+linear-mode tail went to 2 µA, because ss_cold still lagged 4.3°. The lag is now 1.5 to 2.95° at
+the three corners (power_stage_lag).
+
+**The stepped I_SUM runs stopped on "timestep too small".** This happened at a switch edge at
+ss_cold and ff_hot. The power stage's own transient decks set reltol=3e-4, which costs about 20 %
+more CPU.
+
+**The output current crept within each I_SUM level.** With both regulated switches saturated,
+C_FLY finds its voltage only through their output conductance, which takes about 0.5 µs. Levels
+now last 0.7 µs, and the post script rejects a level whose two window halves differ by more than
+2 % or 2 µA.
+
+**Full drive at ss_cold is 268 µA against the 550 µA of the start-up budget.** S1 is the main
+limit. Doubling S1 gave 357 µA and doubling S4 gave 300 µA in trials, and neither was kept,
+because their gate charge is not priced yet. The whole pump still settles in 7.2 µs at tt
+(startup). This is open at ss_cold.
+
+**S2 and S3 are still short of saturation at ss_cold.** At twice the first cut's widths they need
+0.174 and 0.187 V of saturation voltage against the 0.29 V left, and keep about 0.87 and 0.81 of
+their saturated gain (a DC run). This is open (design review W5 and X7).
+
 ## Error amplifier and skip comparator
 
 **Skip mode could not hold V_LIN between the floor and the rising threshold.** With 1.5 µA of tail
@@ -88,28 +210,154 @@ pair's channel charge then moved VFB_SKIP by 20 to 30 mV each time the mode chan
 stopped pumping at 2.07 V. The comparator now stays biased in both modes, for about 5 µA more in
 linear mode.
 
-## Efficiency
+**Skip mode started to pump only near 2.16 V.** The first cut's function run at tt was repeated
+to 5 µs with the divider taps and the skip comparator's nodes saved. The comparator alone trips
+within 1 mV of VREF (skip_comparator testbench), so the fault was on the tap. When the bias
+lines came up at 1.0 µs, the two input pairs' tails rose from ground and their channel charge
+lifted VFB_SKIP 66 mV above VOUT times the divider ratio. The 470 kΩ tap lost that with a time
+constant of about 1.2 µs, and the fall of EAOUT when LINEAR fell at 1.9 µs added a smaller kick
+through VREF and the OTA's tail. The comparator therefore saw VOUT above V_SKIP until 4.3 µs. Any
+change of either input pair's current moves the tap the same way. With the amplifier's tail
+switched between 4 and 24 µA by LINEAR_V, the ota testbench measured tap kicks of 38 mV and
+15 mV at the two mode changes. The amplifier now runs at a constant 12 µA, and the comparator
+stays biased in both modes, which leaves 0.1 mV at tt and 0.9 mV at ff_hot at a mode change
+(tap_kick_mv). The kick at enable remains, because the tails must start from ground.
 
-Efficiency at 100 µA is the tightest row of the budget, so it is tracked from the first schematic.
-The regulation testbench gives 49.4 % at tt (signoff run of 2026-12-19) and 43.8 % at ff_hot
-(`signoff sim signoff/emrip.toml regulation --corner ff_hot --at iload=1e-4`, the same day),
-against the specification's 45 %. At ff_hot the loop has not settled in the window (176 mV of
-ripple), so the figure includes the cost of that swing, and the 10 MHz fallback is not tried yet.
+**The skip comparator drew 13 µA at ff_hot.** Its second stage only pulls OUT up to about 1 V,
+which left the PMOS of the request gate half on at VIN = 1.6 V, and the trip point moved to
+0.86 mV. A decision stage was added: a small copy of the mirror device against a 0.5 µA source,
+so it trips where OUT crosses the mirror voltage at every corner and its crowbar current is
+limited to the source. The comparator now draws 6.5 µA at every corner.
+
+**A 5 mV step through the bench resistance read 130 to 240 ns.** Behind R_TAP with 1 pF, the
+tap took only half of each step at once, because the comparator's 600 µm² input gate is about
+as large, and the rest came with the tap's time constant. Behind the compensated divider the tap
+takes the whole step. The testbench therefore runs the overdrive steps a second time with 20 pF
+across R_TAP, and keeps 1 pF for the slow ramps, where the kickback must see the tap's real
+capacitance.
+
+**Removing XCTAP left the taps flat only at tt.** XCTAP was dropped to free MIM for C_C, so the
+divider's bottom capacitance was the two input gates alone. Their capacitance moves with corner,
+and the taps rose by 5.4 dB at ff_hot. XCTAP is back at 1.5 pF with XCFF at 0.45 pF. Both taps then stay
+within 0.63 dB and 4.6° to 5 MHz at every corner in the ota testbench, and within 4.95° at
+ff_hot in the loop testbench.
+
+**The amplifier's servo testbench found false operating points.** An integrating servo on VOUT
+that held EAOUT at 0.8 V left one mismatch sample with VOUT at 3×10⁸ V, and a bounded servo left
+every sample at its bound. The ota testbench now sweeps VOUT, reads the offset at which EAOUT
+crosses 0.8 V, and sets VOUT there for the operating point and the AC.
+
+**EAOUT lags 19 to 22° at 1 MHz, against a budget of 12°.** The first cut's amplifier lagged
+44° at tt in the ota testbench. The new one runs 6 µA a side with a 240 µm² PMOS pair and a
+192 µm² NMOS mirror (gm of 91 to 103 µS), R_C of 131 kΩ and C_C of 6.7 pF, which keeps the
+plateau gain near the first cut's (22 dB at 1 MHz). The zero near 180 kHz costs about 10° and
+EAOUT's own capacitance (an estimated 0.15 pF, of which the V-I converter's input is a measured
+41 fF) costs about as much against R_C. For one zero and one pole the lag at f cannot fall below about
+2·sqrt(C_EAOUT/C_C) radians whatever R_C is, which is 17° here, so the budget needs about four
+times the C_C that the MIM leaves, or a smaller EAOUT. This is open.
+
+**The amplifier's offset is 1.9 mV at 3σ.** Ten samples at tt gave σ = 0.59 mV, in line with the
+pair (0.41 mV) and the mirror referred to the input (about 0.43 mV). Doubling the pair's length
+lowered gm to 79 µS and left σ at 0.57 mV. The mirror's term falls only with its length, and a
+longer mirror either leaves the headroom at 1.35 V or drops its pole below 5 MHz. With 1.9 mV for
+the amplifier and 1.1 mV for the skip comparator, 3σ of the two is 2.2 mV at VFB, so
+V_SKIP − V_LIN must grow from 16 mV to about 22 mV to keep 3σ between the set points.
+
+**The skip comparator takes 94 to 138 ns for a 5 mV step, against 45 ns.** Its first stage
+needs a 600 µm² pair for the offset, and its resistor loads settle with about 40 ns. The second
+stage then has to carry OUT from a rail to the decision level with a few hundred nanoamperes.
+Twice the current in both stages (10 µA in all) reached 77 and 96 ns, and a 400 kΩ clamp from
+OUT to the mirror with a 1 µA decision stage reached 83 and 80 ns. Neither change was kept. This
+is open.
+
+## Whole pump
+
+**A 10 µA plateau in skip mode is a limit cycle slower than its window.** On the second cut at tt
+a burst runs from about 2.203 V to 2.226 V, and the pump then rests for about 1.6 µs, so one
+skip period lasts about 2.2 µs (function). The first plateau check split a 1.5 µs window into
+halves and asked each half for pumped and skipped cycles, which no steady skip plateau of this
+period can meet. A skip plateau now counts when at least two bursts start in its window at VOUT
+levels within 4 mV of each other, and its VOUT is averaged over whole burst periods. The 10 µA
+plateau lasts 6 µs, and its window starts 1.5 µs after the load edge. The function run at tt
+meets both plateaus: 2.2134 V in skip mode with 24.6 mV pk-pk and 73 % of cycles skipped, and
+2.1916 V in linear mode with 8.1 mV pk-pk (signoff run of 2026-12-19).
+
+**The 100 µA plateau settled for about 2 µs after the mode change.** After the step the pump
+pumps every cycle at the floor until I_SUM crosses the rising threshold, about 0.8 µs after the
+edge, and the amplifier then carries EAOUT to the full-load level through C_C. The 100 µA
+plateau lasts 4.5 µs and is judged from 2.5 µs after its edge.
+
+**A restart from 2.2 V overshot to 2.49 V.** The amplifier parked EAOUT at VSS while disabled,
+which the V-I converter reads as full drive, and on restart the pump ran in linear mode at full
+drive until the amplifier had pulled C_C back. EAOUT now parks at VIN, and the restart in the
+enable testbench dips by 23.6 mV with no overshoot at tt.
+
+**The pump does not regulate at ss_cold.** At ss_cold the bias copies settle after the bench
+holds are let go at 2.5 µs, and the input pairs' tails, coming up late, kick the divider tap.
+Both comparators then read VOUT as high: in a 3.5 µs run at 100 µA the pump stopped at 3.2 µs
+and VOUT fell from 2.20 to 2.10 V. Every ss_cold run that starts with EN low and pumps from the
+start (function, step, enable) also stops on "timestep too small" at 1.06 µs, and startup at
+3.49 µs. This is open.
+
+## Loop
+
+The held-phase loop testbench at tt (signoff run of 2026-12-19) crosses at 1.19 MHz with 58.7°
+of margin, and at 0.61 MHz with 65.1° when its gain is scaled by the PH2 duty. The lag of each
+stage beyond its ideal phase at the 1.19 MHz crossover is below.
+
+| Stage | Lag | Budget |
+|---|---|---|
+| VFB to EAOUT | 27.0° | 12° |
+| EAOUT to 4·I_SUM | 3.4° | 6° |
+| 4·I_SUM to PDRV | 4.4° | 6° |
+| PDRV to S3's gate | 0.1° | 3° |
+| S3's gate to VOUT, against an integrator | −2.1° | 3° |
+
+The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
+100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
+figures within 0.5 dB and 4.7°, so the running crossover is near 0.6 MHz with about 60° of
+margin.
+
+| Frequency | Running pump | Held phase, duty-scaled | Held phase, as measured |
+|---|---|---|---|
+| 0.5 MHz | 1.91 dB, −119.8° | 1.89 dB, −115.1° | 7.91 dB |
+| 1 MHz | −4.96 dB, −120.7° | −4.46 dB, −118.4° | 1.56 dB |
+| 2 MHz | −10.82 dB, −139.9° | −10.63 dB, −136.6° | −4.61 dB |
+
+## Supply ledger and efficiency
+
+`make ledger` runs the whole pump with a meter on every block's supply pins. The no-load run lasts
+40 µs and its figures are averaged over whole skip periods. The 100 µA run lasts 6 µs. Both are
+from `signoff sim` at tt on 2026-12-19.
+
+| Block | VIN at no load (µA) | VIN at 100 µA (µA) | VLOGIC at 100 µA (µA) |
+|---|---|---|---|
+| error_amp | 12.96 | 12.97 | |
+| vi_converter | 7.90 | 7.37 | 0.00 |
+| mode_comparator | 1.19 | 1.39 | 0.00 |
+| skip_comparator | 6.78 | 6.29 | 0.01 |
+| power_stage | 7.42 | 252.25 | 5.87 |
+| controller and its output cells | | | 1.40 |
+| total | 36.27 | 273.62 | 7.21 |
+
+At no load 2 % of cycles run. Each pumped cycle delivers 4.01 pC through S4 and the pump takes
+2.62 pC of it back from VOUT and VMAX, while the divider takes 1.39 pC for each pumped cycle. A
+pumped cycle therefore delivers 1.53 times what it takes back, against the factor of 2 of the
+plan. At 100 µA S4 delivers 6.42 pC a cycle, of which 1.39 pC returns into the pump.
+
+The regulation testbench's own no-load run, 40 µs long and averaged over whole skip periods,
+gives 36.4 µA from VIN at tt (`signoff sim`, 2026-12-19), against the specification's 40 µA.
+The ff_hot run of the same length shows one burst only, so it gives no figure.
+
+The regulation testbench gives 50.3 % at 100 µA at tt and 47.2 % at ff_hot (signoff run of
+2026-12-19, the ff_hot window still drifting by 7.5 mV). Both meet the specification's 45 %, so
+the 10 MHz fallback is not taken. ss_cold gives no figure yet.
 
 ## CPU time
 
-Each testbench runs on one ngspice thread. Wall times at tt from the signoff run of 2026-12-19 on
-a clean clone, with eight runs in parallel on eight cores:
-
-| Testbench | Simulated time | Wall time |
-|---|---|---|
-| function | 8.5 µs | 160 s |
-| regulation at 0 µA | 10 µs | 191 s |
-| regulation at 10 and 100 µA | 6 µs | 113 and 129 s |
-| step | 9.5 µs | 206 s |
-| startup | 11 µs | 247 s |
-| loop | operating point and .ac | 10 s |
-| mode_window | operating points and DC sweeps | 188 s, ending in a failed operating point |
-
-The whole spec check took 761 s. Start-up runs 7 s over the 4-minute budget when it shares the
-machine with seven other runs.
+Each testbench runs on one ngspice thread with klu. The whole signoff run of the models
+configuration on 2026-12-19 took 35.5 minutes on eight cores (235 CPU minutes), with one more
+run beside it. The function run at tt, 13 µs of simulated time, took 604 s with eight runs in
+parallel. Times of the other testbenches were not taken separately in that run. In `signoff sim`
+runs of the same day the loop testbench took under a minute, mode_window about 15 s, bias about
+5 s and skip_comparator and ota under a minute each.
