@@ -355,9 +355,10 @@ the 10 MHz fallback is not taken. ss_cold gives no figure yet.
 
 ## CPU time
 
-Each testbench runs on one ngspice thread with klu. The whole signoff run of the models
-configuration on 2026-12-19 took 35.5 minutes on eight cores (235 CPU minutes), with one more
-run beside it. The function run at tt, 13 µs of simulated time, took 604 s with eight runs in
+Each testbench runs on one ngspice thread with klu. The spec check of the models configuration
+took 1,981 s on eight cores in `.ci/run` on a clean clone on 2026-12-19, with the 40 µs no-load
+regulation runs, and the whole `.ci/run` about 35 minutes. An earlier whole run that day, with
+10 µs no-load runs and one more run beside it, took 35.5 minutes (235 CPU minutes). The function run at tt, 13 µs of simulated time, took 604 s with eight runs in
 parallel. Times of the other testbenches were not taken separately in that run. In `signoff sim`
 runs of the same day the loop testbench took under a minute, mode_window about 15 s, bias about
 5 s and skip_comparator and ota under a minute each.
