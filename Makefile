@@ -37,8 +37,9 @@ ledger: build
 
 # Run the load step on the mismatch samples at both extreme corners
 step-mismatch: build
-	signoff sim $(CONFIG) step --corner ss_cold --samples 10
-	signoff sim $(CONFIG) step --corner ff_hot --samples 10
+	@status=0; for corner in ss_cold ff_hot; do \
+		signoff sim $(CONFIG) step --corner $$corner --samples 10 || status=$$?; \
+	done; exit $$status
 
 # Run one bench at one corner, e.g. make sim BENCH=step CORNER=tt
 BENCH  ?= function

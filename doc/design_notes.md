@@ -299,6 +299,27 @@ and VOUT fell from 2.20 to 2.10 V. Every ss_cold run that starts with EN low and
 start (function, step, enable) also stops on "timestep too small" at 1.06 µs, and startup at
 3.49 µs. This is open.
 
+## Load step on the mismatch samples
+
+`make step-mismatch` ran the step testbench on the ten fixed-seed mismatch samples at ss_cold and
+ff_hot on 2026-12-19 (`signoff sim`). Every edge that ran at ff_hot stays within the
+specification's 80 mV, but two samples stay in linear mode after the falling edge, which the
+mode window on mismatch explains (design review X2). At ss_cold the pump does not regulate (see
+above), so the deviations there describe that fault rather than the loop.
+
+| Sample | ss_cold rise / fall (mV) | ff_hot rise / fall (mV) | ff_hot linear share after the fall |
+|---|---|---|---|
+| 1 | 329.3 / 141.8 | 42.7 / 55.0 | 0.61 |
+| 2 | 327.0 / 143.8 | stops at 2.54 µs | |
+| 3 | 327.7 / 138.7 | 47.8 / 43.7 | 0 |
+| 4 | stops at 1.79 µs | 55.7 / 44.3 | 0 |
+| 5 | 322.3 / 141.9 | 45.9 / 37.3 | 0 |
+| 6 | 311.5 / 142.5 | 69.8 / 49.8 | 0 |
+| 7 | stops at 2.44 µs | 56.0 / 33.3 | 0 |
+| 8 | 322.6 / 145.3 | 41.1 / 31.1 | 0 |
+| 9 | stops at 2.64 µs | 44.6 / 60.9 | 1 |
+| 10 | 318.6 / 140.5 | 76.6 / 63.1 | 0 |
+
 ## Loop
 
 The held-phase loop testbench at tt (signoff run of 2026-12-19) crosses at 1.19 MHz with 58.7°
