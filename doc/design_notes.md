@@ -292,6 +292,16 @@ which the V-I converter reads as full drive, and on restart the pump ran in line
 drive until the amplifier had pulled C_C back. EAOUT now parks at VIN, and the restart in the
 enable testbench dips by 23.6 mV with no overshoot at tt.
 
+**Three testbenches read their figure against a window that is not steady.** The waveforms of
+the CI run at tt show it. The step testbench's 10 µA reference holds one burst after the hold and
+then a decay, not a skip cycle, so 35.5 and 41.8 mV are measured from a moving level. The
+startup testbench's final value, 2.176 V, is taken over a window that still rises by about
+10 mV, so 7.17 µs is optimistic; the 2 % band of 2.192 V is reached near 7.5 µs by the
+waveform. The enable testbench disables a VOUT that is still decaying from 2.228 V after the hold
+release, and on restart VMAX and the drivers pull VOUT down by 17 mV before the first bursts.
+Each needs a longer lead-in or initial conditions at its own steady state, and each row stays
+pending.
+
 **The pump does not regulate at ss_cold.** At ss_cold the bias copies settle after the bench
 holds are let go at 2.5 µs, and the input pairs' tails, coming up late, kick the divider tap.
 Both comparators then read VOUT as high: in a 3.5 µs run at 100 µA the pump stopped at 3.2 µs
