@@ -40,7 +40,9 @@ regulation after enable.
 | phase margin at 100 µA | 50° | 58.7° (65.1° duty-scaled) | no (ss_cold, ff_hot) |
 | start-up at 50 µA | 10 µs | 7.17 µs, 5.93 µs at ff_hot | no (ss_cold) |
 
-The running pump's loop gain, measured by transient injection at 0.5, 1 and 2 MHz (`make
+The load-step, start-up and enable figures are read against windows that the tt waveforms show
+are not yet steady, as the design notes explain, so they stay pending as well. The running pump's
+loop gain, measured by transient injection at 0.5, 1 and 2 MHz (`make
 loop-running`), agrees with the duty-scaled held-phase loop within 0.5 dB and 4.7°. The MIM area
 of the IP is 99,836 µm² in nine cap_cmim instances, under the 100,000 µm² share of the kit's rule
 MIM.gR, as `tests/test_mim_area.py` computes from `circuit/`. The block testbenches and their
