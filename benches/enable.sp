@@ -7,7 +7,10 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 Iload vload 0 0
 
-.param vout_initial=2.195 eaout_initial=0.845
+* Start VOUT inside the no-load skip band, about the 2.218 V average of the regulation run at
+* tt, so the hold ends in the rest of a skip cycle. A hold below the skip threshold ends in a
+* burst that the lagging divider tap carries past its usual top.
+.param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 .tran 1n 10u
 
@@ -15,6 +18,6 @@ Iload vload 0 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata enable.txt v(vout) v(vin) v(en) v(linear) v(xemrip.xps.vmax)
+wrdata enable.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 .endc
 .end

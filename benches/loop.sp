@@ -6,6 +6,7 @@ Emrip loop gain: discharge phase held at the 100 uA operating point
 .include circuit/emrip.spice
 .include benches/fixture.spice
 .include benches/held_pump.spice
+.include benches/held_guess.spice
 
 * Give Newton more iterations, because with the default limit it and its stepping fail on the
 * whole pump and the transient fallback ends in a state that is not this one.
@@ -15,11 +16,11 @@ Emrip loop gain: discharge phase held at the 100 uA operating point
 set wr_singlescale
 set wr_vecnames
 
-* Keep dynamic gmin and source stepping, and cut the transient fallback to 2 ns, so that an
-* operating point that fails stops the run
+* Keep dynamic gmin and source stepping, and cut the transient fallback to 2 ns. Its end is no
+* operating point, so the post script rejects any point that does not regulate.
 optran 1 1 1 1n 2n 0
 op
-wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv)
+wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)
 ac dec 40 10k 100meg
 let loop_gain = -v(vout)/v(divider_top)
 let tap_fb = v(xea.vfb)/v(divider_top)

@@ -18,6 +18,6 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 set wr_singlescale
 set wr_vecnames
 run
-wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic)
+wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic) v(xemrip.xps.ct) v(xemrip.xps.cb)
 .endc
 .end

@@ -11,12 +11,14 @@ Isink_ref 0 sink_gate 50u
 XMsink_ref sink_gate sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; long L for output resistance
 XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 
-.tran 1n 11u
+* Run on until the last microsecond, where the final value is read, is steady. VOUT creeps up
+* for several microseconds after the mode change while the tap loses its kick from enable.
+.tran 1n 13u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(vout) v(vin) v(en) v(linear) v(xemrip.xps.vmax)
+wrdata startup.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 .endc
 .end

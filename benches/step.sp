@@ -5,11 +5,16 @@ Emrip load step: 10 to 100 to 10 uA, 10 ns edges
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * no load while the pump starts, then 10, 100 and 10 uA
-Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 4.5u 10u 4.51u 100u 7u 100u 7.01u 10u 9.5u 10u)
+* The 10 uA lead-in holds two skip periods of about 2.4 us after the hold, so the rising edge is
+* read against whole burst periods. The 100 uA plateau settles for about 2.5 us after its mode
+* change before the falling edge is read against it.
+Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.8u 10u 6.81u 100u 10.5u 100u 10.51u 10u 12.5u 10u)
 
-.param vout_initial=2.195 eaout_initial=0.845
+* Start VOUT near the top of a burst, so the hold ends in the rest of a skip cycle and costs
+* no pumping.
+.param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 9.5u
+.tran 1n 12.5u
 
 .control
 set wr_singlescale

@@ -5,23 +5,31 @@ import pytest
 
 import enable
 
+PERIOD = 50e-9
 OFF = 4e-6
 ON = 6e-6
 STOP = 10e-6
 
 
-def record(tmp_path, enable_level=None, vmax_sag=0.0):
-    time = np.linspace(0, STOP, 10001)
+def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None):
+    time = np.linspace(0, STOP, 20001)
     en = np.where((time > 20e-9) & ((time < OFF) | (time > ON)), 1.2, 0.0)
     if enable_level is not None:
         en = enable_level(time)
     # 3 mV lost linearly while disabled, recovered 1 us after EN returns
     vout = 2.2 - 0.003 * np.clip((time - OFF) / (ON - OFF), 0, 1)
     vout = vout + 0.003 * np.clip((time - ON) / 1e-6, 0, 1)
+    if lead_in is not None:
+        vout = np.where(time < OFF, lead_in(time), vout)
+    phase_in_cycle = np.mod(time, PERIOD) / PERIOD
+    clock = np.where(phase_in_cycle < 0.5, 1.2, 0.0)
+    runs = pumped(time) if pumped is not None else np.zeros_like(time, dtype=bool)
+    ph2 = np.where(runs & (phase_in_cycle > 0.02) & (phase_in_cycle < 0.48), 1.2, 0.0)
     vin = np.full_like(time, 1.5)
     vmax = vout + 0.002 - vmax_sag * ((time > OFF) & (time < ON))
-    names = ["time", "v(vout)", "v(vin)", "v(en)", "v(linear)", "v(xemrip.xps.vmax)"]
-    data = np.column_stack([time, vout, vin, en, np.zeros_like(time), vmax])
+    names = ["time", "v(vout)", "v(clk)", "v(vin)", "v(en)", "v(linear)", "v(xemrip.ph2)",
+             "v(xemrip.xps.vmax)"]
+    data = np.column_stack([time, vout, clock, vin, en, np.zeros_like(time), ph2, vmax])
     np.savetxt(tmp_path / "enable.txt", data, header=" ".join(names), comments="")
 
 
@@ -31,6 +39,29 @@ def test_drop_and_margin_of_a_known_record(tmp_path, post_figures):
     assert found["drop_mv"] == pytest.approx(3.0, abs=0.01)
     assert found["vmax_margin_mv"] == pytest.approx(-48.0, abs=0.01)
     assert found["final_v"] == pytest.approx(2.2, abs=1e-6)
+    assert found["vout_before_v"] == pytest.approx(2.2, abs=1e-6)
+
+
+def test_slow_rest_decay_counts_as_steady(tmp_path, post_figures):
+    # 1.3 mV/us, the rest of a no-load skip cycle, moves the reference by under 4 mV
+    record(tmp_path, lead_in=lambda t: 2.2 + 1.3e3 * (OFF - t))
+    found = post_figures(enable.body, tmp_path)
+    assert found["vout_before_v"] == pytest.approx(2.2 + 0.00065, abs=1e-5)
+    assert found["drop_mv"] == pytest.approx(3.65, abs=0.01)
+
+
+def test_decay_from_the_release_fails(tmp_path, post_figures):
+    # VOUT still falls 10 mV/us through the reference window, as after a hold release
+    record(tmp_path, lead_in=lambda t: 2.2 + 10e3 * (OFF - t))
+    with pytest.raises(enable.measure.MeasureError, match="not in steady state"):
+        post_figures(enable.body, tmp_path)
+
+
+def test_burst_in_the_reference_fails(tmp_path, post_figures):
+    # A burst that runs while EN falls leaves no rest to read the drop from
+    record(tmp_path, pumped=lambda t: (t > OFF - 0.4e-6) & (t < OFF))
+    with pytest.raises(enable.measure.MeasureError, match="not in steady state"):
+        post_figures(enable.body, tmp_path)
 
 
 def test_enable_that_never_falls_fails(tmp_path, post_figures):

@@ -99,3 +99,38 @@ def test_running_loop_gain_fails_without_injection(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(loop_running.measure.MeasureError):
         loop_running.body()
+
+
+def loop_record(folder, vout, vfb):
+    """A held-phase loop record: an integrator crossing near 1 MHz behind poles at 5 and 20 MHz."""
+    frequency = np.logspace(4, 8, 161)
+    s = 2j * np.pi * frequency
+    gain = 2 * np.pi * 1e6 / s / (1 + s / (2 * np.pi * 5e6)) / (1 + s / (2 * np.pi * 20e6))
+    flat = np.ones_like(frequency)
+    zero = np.zeros_like(frequency)
+    np.savetxt(folder / "loop.txt", np.column_stack([frequency, gain.real, gain.imag, flat, zero, flat, zero]),
+               header="frequency loop_re loop_im fb_re fb_im skip_re skip_im", comments="")
+    names = ["frequency"] + [f"{stage}_{part}" for stage in loop.STAGES for part in ("re", "im")]
+    np.savetxt(folder / "loop_stages.txt", np.column_stack([frequency] + [flat, zero] * len(loop.STAGES)),
+               header=" ".join(names), comments="")
+    point = "cell v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)"
+    np.savetxt(folder / "loop_op.txt", [[1.5, 0.82, vout, 1.5, 0.23e-6, vout, 0.72, vfb, 0.3, 200e-6]],
+               header=point, comments="")
+
+
+def test_loop_margin_of_a_regulated_point(tmp_path, post_figures):
+    loop_record(tmp_path, 2.1925, 0.3001)
+    found = post_figures(loop.body, tmp_path)
+    # The raw loop crosses near 1 MHz with 90 deg less the lag of the two poles
+    crossing = found["fc_hz"]
+    assert crossing == pytest.approx(0.98e6, rel=0.02)
+    assert found["pm_raw_deg"] == pytest.approx(
+        90 - np.degrees(np.arctan(crossing / 5e6) + np.arctan(crossing / 20e6)), abs=0.5)
+    assert found["iheld_ua"] == pytest.approx(200.0)
+
+
+def test_loop_at_a_point_that_does_not_regulate_fails(tmp_path, post_figures):
+    # The state that a 2 ns transient fallback leaves: VOUT at 1.05 V and VFB far below VREF
+    loop_record(tmp_path, 1.05, 0.144)
+    with pytest.raises(loop.measure.MeasureError, match="does not regulate"):
+        post_figures(loop.body, tmp_path)

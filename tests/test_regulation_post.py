@@ -21,6 +21,7 @@ def record(tmp_path, vout_of_time):
         "time": time, "v(vout)": vout, "v(clk)": clock, "v(vin)": np.full_like(time, 1.5),
         "v(linear)": np.full_like(time, 1.2), "v(xemrip.ph2)": ph2,
         "v(xemrip.xps.vmax)": vout + 0.01, "i(vmeter)": load,
+        "v(xemrip.xps.ct)": vout + 0.05, "v(xemrip.xps.cb)": vout - 1.26,
         "i(vcell)": np.full_like(time, -300e-6), "i(vlogic)": np.full_like(time, -5e-6),
     }
     names = list(columns)
@@ -38,6 +39,7 @@ def test_steady_linear_record(tmp_path, post_figures):
     # 219 uW out of 450 uW from the cell and 6 uW from the logic rail
     assert found["eff_pct"] == pytest.approx(100 * 219 / 456, abs=0.05)
     assert found["vmax_margin_mv"] == pytest.approx(10.0, abs=0.01)
+    assert found["fly_v"] == pytest.approx(1.31, abs=1e-6)
 
 
 def test_ramping_record_fails(tmp_path, post_figures):

@@ -112,6 +112,27 @@ def steady_checks(figures, linear_expected):
     }
 
 
+def steady_reference(table, start, stop, linear_expected):
+    """Figures of a window that a bench reads another figure against, with its level and the
+    names of the checks that it fails.
+
+    The level is the average VOUT over the window in linear mode and over whole burst periods in
+    skip mode. A window in the other mode fails, as does one that is not steady.
+    """
+    figures = plateau_figures(table, start, stop)
+    checks = {"mode": in_mode(figures["linear"], linear_expected),
+              **steady_checks(figures, linear_expected)}
+    figures["level_v"] = figures["vout_v"] if linear_expected else figures["vout_periods_v"]
+    figures["failed"] = [name for name, good in checks.items() if not good]
+    return figures
+
+
+def steady_summary(figures):
+    return (f"halves {figures['halves_mv']:+.1f} mV, drift {figures['drift_mv']:+.1f} mV, "
+            f"quarters {figures['quarters_mv']:.1f} mV, {figures['bursts']} bursts starting "
+            f"{figures['burst_spread_mv']:.1f} mV apart")
+
+
 def plateau_figures(table, start, stop):
     """Average VOUT, ripple, LINEAR share and skipped cycles over a window."""
     time = table["scale"]

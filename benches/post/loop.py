@@ -11,6 +11,9 @@ PH2_DUTY = 0.5
 # Divider taps must stay flat to this frequency
 TAP_FLAT_TO = 5e6
 
+# The held operating point regulates VFB onto VREF within this
+REGULATED_MV = 2.0
+
 
 def tap_flatness(frequency, response):
     """Largest gain (dB) and phase (degrees) departure from the lowest frequency."""
@@ -50,11 +53,20 @@ def body():
     gain = measure.column(sweep, "loop_re") + 1j * measure.column(sweep, "loop_im")
 
     # Operating point and divider taps first, so they print even when the margins cannot be read
+    vout = float(measure.column(point, "v(vout)")[0])
+    error_mv = 1e3 * float(measure.column(point, "v(xea.vfb)")[0] - measure.column(point, "v(vref)")[0])
     measure.report("eaout_v", float(measure.column(point, "v(eaout)")[0]))
     measure.report("isum_ua", 1e6 * float(measure.column(point, "i(vsense)")[0]))
     measure.report("linear_v", float(measure.column(point, "v(linear_v)")[0]))
-    measure.report("vout_v", float(measure.column(point, "v(vout)")[0]))
+    measure.report("vout_v", vout)
     measure.report("pdrv_v", float(measure.column(point, "v(xps.pdrv)")[0]))
+    measure.report("iheld_ua", 1e6 * float(measure.column(point, "i(vmeter)")[0]))
+    measure.report("vfb_error_mv", error_mv)
+
+    # A loop gain read about a point that does not regulate describes another circuit
+    if abs(error_mv) > REGULATED_MV or not common.vout_ok(vout):
+        raise measure.MeasureError(f"the held operating point does not regulate (VOUT {vout:.4f} V, "
+                                   f"VFB {error_mv:+.1f} mV from VREF)")
     measure.report("dc_gain_db", 20 * np.log10(np.abs(gain[0])))
     for name in ("fb", "skip"):
         response = measure.column(sweep, f"{name}_re") + 1j * measure.column(sweep, f"{name}_im")

@@ -47,15 +47,17 @@ def body():
     measure.report("vmax_margin_mv", 1e3 * margin)
     measure.report("drift_mv", figures["drift_mv"])
 
+    # Average C_FLY voltage, which the held-phase loop testbench holds
+    fly = measure.column(table, "v(xemrip.xps.ct)") - measure.column(table, "v(xemrip.xps.cb)")
+    measure.report("fly_v", measure.mean(time, fly, low, high))
+
     # Figures of a window that still ramps or rings describe no steady state
     checks = common.steady_checks(figures, linear)
     failed = [name for name, good in checks.items() if not good]
     if failed:
         raise measure.MeasureError(f"the window {start * 1e6:.2f} to {stop * 1e6:.2f} us is not in "
-                                   f"steady state: {', '.join(failed)} failed (halves "
-                                   f"{figures['halves_mv']:+.1f} mV, drift {figures['drift_mv']:+.1f} mV, "
-                                   f"quarters {figures['quarters_mv']:.1f} mV, {figures['bursts']} "
-                                   f"bursts starting {figures['burst_spread_mv']:.1f} mV apart)")
+                                   f"steady state: {', '.join(failed)} failed "
+                                   f"({common.steady_summary(figures)})")
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import numpy as np
 import common
 import measure
 
-# Final value taken over the last stretch of the run
-FINAL_SPAN = 2e-6
+# Final value taken over the last stretch of the run, which must be steady
+FINAL_SPAN = 1e-6
 TOLERANCE = 0.02
 
 
@@ -20,10 +20,22 @@ def body():
     if len(enables) != 1:
         raise measure.MeasureError(f"{len(enables)} rising edges of EN, expected one")
     enable = enables[0]
-    final = measure.mean(time, vout, time[-1] - FINAL_SPAN, time[-1])
     margin = measure.extreme(time, vmax - np.maximum(vin, vout), enable, time[-1], "min")
-    measure.report("final_v", final)
     measure.report("vmax_margin_mv", 1e3 * margin)
+
+    # Judge the final window in the mode that it runs in, so a pump that hunts fails
+    start, stop = time[-1] - FINAL_SPAN, time[-1]
+    linear = measure.high_fraction(time, measure.column(table, "v(linear)"), common.logic_level(),
+                                   start, stop) >= 0.5
+    reference = common.steady_reference(table, start, stop, linear)
+    final = reference["level_v"]
+    verdict = "steady" if not reference["failed"] else "not steady: " + ", ".join(reference["failed"])
+    print(f"final {final:.4f} V over {start * 1e6:.2f} to {stop * 1e6:.2f} us "
+          f"({'linear' if linear else 'skip'}, {common.steady_summary(reference)}), {verdict}")
+    measure.report("final_v", final)
+    if reference["failed"]:
+        raise measure.MeasureError("the final window is not in steady state, so it gives no final value")
+
     settle = measure.settle_time(time, vout, enable, final, TOLERANCE)
     if time[-1] - (enable + settle) < FINAL_SPAN:
         raise measure.MeasureError("settles inside the span used for the final value")

@@ -44,8 +44,27 @@ circuit, which the startup and enable testbenches still include (design review X
 source stepping all failed, and the transient fallback ended in a state with VOUT near −0.7 V.
 With itl1=2000 and dynamic gmin stepping the solve converges at tt. The testbench also found a
 second solution in skip mode, because with PH2 held the floor alone can carry the load at the
-same VOUT, so it holds LINEAR_V high through 100 Ω, as the running pump has it at 100 µA. The
-operating point still fails at ss_cold and ff_hot.
+same VOUT, so it holds LINEAR_V high through 100 Ω, as the running pump has it at 100 µA.
+
+**The loop testbench read ss_cold and ff_hot from a transient that had not started.** At both
+corners Newton, dynamic and true gmin stepping and source stepping all fail on the held pump, and
+ngspice then takes the end of its 2 ns transient fallback as the operating point. At that instant
+VIN has charged its 100 nF through 1 Ω only to 0.93 V (ss_cold), so the VOUT of 1.05 and 0.87 V
+that the testbench printed belonged to no DC solution, and the AC sweep ran about it. The held
+point exists. A 25 µs transient of the held testbench from EN low (C_FLY held through 100 Ω in
+place of the inductor, the load ramped in over 1 µs) settles at ss_cold with VOUT at 2.1925 V,
+EAOUT at 0.869 V, PDRV at 0.479 V and 0.245 µA of I_SUM, and at ff_hot with VOUT at 2.1927 V,
+EAOUT at 0.743 V and PDRV at 0.931 V. Seeded with those node voltages, the operating point
+converges at once at both corners. At ss_cold, seeds of the power stage, the V-I converter, the
+skip comparator and the top-level nodes were each needed, while the amplifier's and the mode
+comparator's were not, so no single node is to blame. There, a tt-valued seed (as it stands or
+shifted with VIN), a C_FLY voltage of 1.18 V, a transistor load in place of the ideal sink and
+gmin=1e-10 each left the solve failing, and a 30 µs optran fallback stopped without a point. The loop testbench
+now seeds every node from `benches/held_guess.spice`, whose columns are those transient end
+states (tt from its own operating point), chosen by vdd. The post script rejects an operating
+point whose VFB is more than 2 mV from VREF or whose VOUT is outside 2.2 V ±3 %, so a fallback
+state can no longer give a figure. A circuit change that moves the held state far enough needs
+new columns.
 
 ## Controller
 
@@ -292,15 +311,32 @@ which the V-I converter reads as full drive, and on restart the pump ran in line
 drive until the amplifier had pulled C_C back. EAOUT now parks at VIN, and the restart in the
 enable testbench dips by 23.6 mV with no overshoot at tt.
 
-**Three testbenches read their figure against a window that is not steady.** The waveforms of
-the CI run at tt show it. The step testbench's 10 µA reference holds one burst after the hold and
-then a decay, not a skip cycle, so 35.5 and 41.8 mV are measured from a moving level. The
-startup testbench's final value, 2.176 V, is taken over a window that still rises by about
-10 mV, so 7.17 µs is optimistic; the 2 % band of 2.192 V is reached near 7.5 µs by the
-waveform. The enable testbench disables a VOUT that is still decaying from 2.228 V after the hold
-release, and on restart VMAX and the drivers pull VOUT down by 17 mV before the first bursts.
-Each needs a longer lead-in or initial conditions at its own steady state, and each row stays
-pending.
+**Three testbenches read their figure against a window that was not steady.** The waveforms of
+the CI run at tt showed it. The step testbench's 10 µA reference held one burst after the hold
+and then a decay, not a skip cycle, and its 100 µA reference ran across the mode change. The
+startup testbench's final value, 2.176 V, was taken over a window that still rose by about
+10 mV, so 7.17 µs was optimistic. The enable testbench held VOUT at 2.195 V, below the skip
+threshold, so the release ran a burst that the lagging tap carried to 2.228 V.
+
+Each reference window is now judged by the rules of the function testbench, and a figure read
+against a window that fails them is not printed, so the run fails. A skip window must hold two
+bursts that start within 4 mV of each other and is averaged over whole burst periods. A linear
+window must agree within 4 mV in its halves, its fitted line and its quarters. The lead-ins
+changed as follows.
+
+| Testbench | Lead-in | Reference window |
+|---|---|---|
+| step | VOUT held at 2.218 V, so the hold ends in the rest of a skip cycle. 10 µA from 2.51 to 6.8 µs, 100 µA to 10.5 µs, 10 µA to 12.5 µs | rising edge: 0.5 µs after the 10 µA edge to the step, in skip mode. Falling edge: 2.5 µs after the 100 µA edge to the step, in linear mode |
+| startup | the run ends at 13 µs instead of 11 µs | the last microsecond, in the mode that it runs in |
+| enable | VOUT held at 2.218 V, inside the no-load skip band | the microsecond before EN falls, in skip mode with no cycle pumped |
+
+A skip period at no load lasts about 15 µs, longer than the enable run, so its reference is a
+rest of the skip cycle instead of whole periods. At tt VOUT falls by 1.28 mV/µs both in the rest
+after the release and in the rest of the restarted pump, which is the divider and the pump's own
+draw, so the rest after the release is the pump's own. The enable run's restart still pulls VOUT
+down by 17 mV, from 2.213 to 2.196 V. The mode comparator reads linear mode for 1.3 µs after EN
+rises, and the pump runs every cycle from 6.8 to 7.35 µs while VOUT is above the linear set point,
+with VMAX dipping 17 mV below VOUT. This is a fault of the circuit and is open.
 
 **The pump does not regulate at ss_cold.** At ss_cold the bias copies settle after the bench
 holds are let go at 2.5 µs, and the input pairs' tails, coming up late, kick the divider tap.
@@ -332,17 +368,28 @@ above), so the deviations there describe that fault rather than the loop.
 
 ## Loop
 
-The held-phase loop testbench at tt (signoff run of 2026-12-19) crosses at 1.19 MHz with 58.7°
-of margin, and at 0.61 MHz with 65.1° when its gain is scaled by the PH2 duty. The lag of each
-stage beyond its ideal phase at the 1.19 MHz crossover is below.
+The held-phase loop testbench at tt crosses at 1.19 MHz with 58.7° of margin, and at 0.61 MHz
+with 65.1° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` on
+2026-12-19, with the operating point seeded from `benches/held_guess.spice`. The lag of each
+stage is taken beyond its ideal phase at the measured crossover.
 
-| Stage | Lag | Budget |
-|---|---|---|
-| VFB to EAOUT | 27.0° | 12° |
-| EAOUT to 4·I_SUM | 3.4° | 6° |
-| 4·I_SUM to PDRV | 4.4° | 6° |
-| PDRV to S3's gate | 0.1° | 3° |
-| S3's gate to VOUT, against an integrator | −2.1° | 3° |
+| Figure | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| crossover, as measured | 1.193 MHz | 1.186 MHz | 0.991 MHz | |
+| phase margin, as measured | 58.7° | 57.2° | 59.7° | 60° (limit 50°) |
+| phase margin, duty-scaled | 65.1° | 67.0° | 60.9° | |
+| gain margin, the lower | 11.5 dB | 9.6 dB | 14.0 dB | |
+| VFB to EAOUT | 27.0° | 26.3° | 27.5° | 12° |
+| EAOUT to 4·I_SUM | 3.4° | 5.4° | 3.4° | 6° |
+| 4·I_SUM to PDRV | 4.4° | 5.1° | 2.9° | 6° |
+| PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
+| S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
+
+C_FLY is held at 1.31 V, the tt average of the 100 µA regulation run, at every corner, because
+the pump does not regulate at ss_cold yet. A lower hold moves S3 toward triode. At ss_cold,
+1.2 V and 1.15 V gave 60.1° and 63.8°, and at ff_hot 1.4 V and 1.45 V gave 59.5° and 59.4°, so
+the 1.31 V hold gives the lower margin at both corners. The regulation testbench now prints the
+average C_FLY voltage as fly_v.
 
 The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
 100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
