@@ -330,6 +330,35 @@ changed as follows.
 | startup | the run ends at 13 µs instead of 11 µs | the last microsecond, in the mode that it runs in |
 | enable | VOUT held at 2.218 V, inside the no-load skip band | the microsecond before EN falls, in skip mode with no cycle pumped |
 
+The figures below are from `signoff sim` on the schematic on 2026-12-19. A run whose reference
+fails gives no figure, and its reason is in the table.
+
+| Testbench | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| step, rising edge | 44.7 mV from 2.2129 V (bursts 0.4 mV apart) | 41.8 mV from 2.2141 V, in the log only because the run fails on the falling edge | stops on "timestep too small" at 1.54 µs |
+| step, falling edge | 28.8 mV from 2.1912 V (drift 3.1 mV) | no figure, the 100 µA level still rises 6.8 mV in its window | as above |
+| startup, settle_us | 7.57 µs to 2.1886 V (drift 2.4 mV) | 5.93 µs to 2.1921 V (drift 0.5 mV) | see below |
+| enable, drop_mv | 2.68 mV from 2.2168 V | 2.93 mV from 2.2164 V | stops at 1.54 µs |
+
+Every one of these testbenches prints vmax_margin_mv, VMAX less the higher of VIN and VOUT,
+as its lowest value after the bench holds are let go: over the judged window in regulation, from
+the first load edge in step, from EN rising in startup, and from the hold release in enable, so
+the disabled stretch and the restart are included. At ss_cold only the regulation run prints it
+(2.0 mV at 100 µA, in a run that fails because the pump stops pumping), because the other three
+stop on "timestep too small" (step and enable at 1.54 µs, startup at 3.49 µs).
+
+| Testbench | tt | ff_hot |
+|---|---|---|
+| regulation, 100 µA | not run here | −16.2 mV, in a run that fails its steady check (drift 7.5 mV) |
+| step | −20.6 mV | −20.9 mV, in the log of a run that fails |
+| startup | −323.5 mV | −390.1 mV |
+| enable | −16.6 mV | −17.2 mV |
+
+The start-up margin comes from the stretch in which VMAX still sits on VIN. At tt its lowest
+point is at 3.99 µs, with VOUT at 1.796 V, 0.30 V above VIN and past the comparator's 0.25 V
+threshold, and VMAX 27 mV below VIN, so S4's drain junction is 0.32 V forward (design review
+X6). After 8 µs the lowest margin of that run is −16.2 mV.
+
 A skip period at no load lasts about 15 µs, longer than the enable run, so its reference is a
 rest of the skip cycle instead of whole periods. At tt VOUT falls by 1.28 mV/µs both in the rest
 after the release and in the rest of the restarted pump, which is the divider and the pump's own
@@ -386,10 +415,11 @@ stage is taken beyond its ideal phase at the measured crossover.
 | S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
 
 C_FLY is held at 1.31 V, the tt average of the 100 µA regulation run, at every corner, because
-the pump does not regulate at ss_cold yet. A lower hold moves S3 toward triode. At ss_cold,
-1.2 V and 1.15 V gave 60.1° and 63.8°, and at ff_hot 1.4 V and 1.45 V gave 59.5° and 59.4°, so
-the 1.31 V hold gives the lower margin at both corners. The regulation testbench now prints the
-average C_FLY voltage as fly_v.
+the pump does not regulate at ss_cold yet. The regulation testbench now prints that average as
+fly_v, and at ff_hot it reads 1.01 V (from a window that still drifts by 7.5 mV). A lower hold
+moves S3 toward triode and lowers the output stage's gain. At ss_cold, holds of 1.2 and 1.15 V
+gave 60.1° and 63.8°, and at ff_hot, 1.01, 1.4 and 1.45 V gave 62.4°, 59.5° and 59.4°, so the
+1.31 V hold gives close to the lowest margin at both corners.
 
 The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
 100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
@@ -440,3 +470,11 @@ regulation runs, and the whole `.ci/run` about 35 minutes. An earlier whole run 
 parallel. Times of the other testbenches were not taken separately in that run. In `signoff sim`
 runs of the same day the loop testbench took under a minute, mode_window about 15 s, bias about
 5 s and skip_comparator and ota under a minute each.
+
+With the steady lead-ins, `signoff sim` runs at tt on a shared machine (load near 10 on eight
+cores, each run at full use of its one thread) took 7.1 minutes for step (12.5 µs, 22,800 time
+points), 10.0 minutes for startup (13 µs, 26,800 points) and 4.0 minutes for enable (10 µs,
+14,100 points). Step and startup are over the 6-minute cap. A pumped microsecond costs about
+2,350 time points and an idle one about 1,250, because the clock edges still set time points.
+The loop testbench now takes about 5 s at each corner, because its seeded operating point
+converges at once.
