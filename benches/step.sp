@@ -5,16 +5,16 @@ Emrip load step: 10 to 100 to 10 uA, 10 ns edges
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * no load while the pump starts, then 10, 100 and 10 uA
-* The 10 uA lead-in holds two skip periods of about 2.4 us after the hold, so the rising edge is
-* read against whole burst periods. The 100 uA plateau settles for about 2.5 us after its mode
-* change before the falling edge is read against it.
-Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.8u 10u 6.81u 100u 10.5u 100u 10.51u 10u 12.5u 10u)
+* The 10 uA lead-in holds two burst starts about 2.2 us apart after the hold, so the rising edge
+* is read against a whole burst period. The 100 uA level still creeps for about 3.5 us after the
+* edge at ff_hot, so the falling edge waits 4.8 us.
+Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u 13u 10u)
 
 * Start VOUT near the top of a burst, so the hold ends in the rest of a skip cycle and costs
 * no pumping.
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 12.5u
+.tran 1n 13u
 
 .control
 set wr_singlescale

@@ -8,9 +8,9 @@ import step
 PERIOD = 50e-9
 STEP = 1e-9
 LOAD_EDGE = 2.51e-6
-RISE = 6.81e-6
-FALL = 10.51e-6
-STOP = 12.5e-6
+RISE = 6.51e-6
+FALL = 11.31e-6
+STOP = 13e-6
 
 # A skip cycle of 40 clock periods: 14 pumped cycles, then a rest of 26
 SKIP_CYCLES = 40
@@ -82,8 +82,8 @@ def test_one_burst_then_a_decay_fails(tmp_path, post_figures):
 
 
 def test_ramping_linear_plateau_fails(tmp_path, post_figures):
-    # VOUT still climbs 10 mV over the 100 uA reference window, as after a mode change
-    record(tmp_path, linear_vout=lambda t: linear_level(t) - 0.010 * (FALL - t) / 1.2e-6)
+    # VOUT still climbs 8 mV over the 1.2 us reference window, as after a mode change
+    record(tmp_path, linear_vout=lambda t: linear_level(t) - 0.008 * (FALL - t) / 1.2e-6)
     with pytest.raises(step.measure.MeasureError, match="fall edge is not in steady state"):
         post_figures(step.body, tmp_path)
 

@@ -8,6 +8,9 @@ import measure
 # Each reference window starts this long after its load edge and ends at the next edge
 SETTLE = {False: 0.5e-6, True: 2.5e-6}
 
+# A linear reference is the last stretch of this length before its edge
+LINEAR_SPAN = 1.2e-6
+
 
 def body():
     table = common.data("step.txt")
@@ -26,6 +29,8 @@ def body():
         edge = before[1]
         linear_expected = common.expected_linear(before[2])
         start = before[0] + SETTLE[linear_expected]
+        if linear_expected:
+            start = max(start, edge - LINEAR_SPAN)
         if edge - start < 1e-6:
             raise measure.MeasureError(f"the {before[2] * 1e6:.0f} uA plateau leaves "
                                        f"{(edge - start) * 1e6:.2f} us for its reference window")

@@ -326,17 +326,20 @@ changed as follows.
 
 | Testbench | Lead-in | Reference window |
 |---|---|---|
-| step | VOUT held at 2.218 V, so the hold ends in the rest of a skip cycle. 10 µA from 2.51 to 6.8 µs, 100 µA to 10.5 µs, 10 µA to 12.5 µs | rising edge: 0.5 µs after the 10 µA edge to the step, in skip mode. Falling edge: 2.5 µs after the 100 µA edge to the step, in linear mode |
+| step | VOUT held at 2.218 V, so the hold ends in the rest of a skip cycle. 10 µA from 2.51 to 6.5 µs, 100 µA to 11.3 µs, 10 µA to 13 µs | rising edge: 0.5 µs after the 10 µA edge to the step, in skip mode. Falling edge: the last 1.2 µs before it, in linear mode |
 | startup | the run ends at 13 µs instead of 11 µs | the last microsecond, in the mode that it runs in |
 | enable | VOUT held at 2.218 V, inside the no-load skip band | the microsecond before EN falls, in skip mode with no cycle pumped |
 
-The figures below are from `signoff sim` on the schematic on 2026-12-19. A run whose reference
-fails gives no figure, and its reason is in the table.
+The figures below are from `signoff sim` on the schematic on 2026-12-19. A first step deck,
+with the falling edge at 10.5 µs, gave no figure at ff_hot, because the 100 µA level there still
+rose 6.8 mV across its reference from 2.5 µs after the edge. The edge now comes 4.8 µs after the
+rising one. The rising edge now comes at the top of a burst, so the pump waits for VOUT to fall
+to the skip threshold before it answers the load.
 
 | Testbench | tt | ff_hot | ss_cold |
 |---|---|---|---|
-| step, rising edge | 44.7 mV from 2.2129 V (bursts 0.4 mV apart) | 41.8 mV from 2.2141 V, in the log only because the run fails on the falling edge | stops on "timestep too small" at 1.54 µs |
-| step, falling edge | 28.8 mV from 2.1912 V (drift 3.1 mV) | no figure, the 100 µA level still rises 6.8 mV in its window | as above |
+| step, rising edge | 46.7 mV from 2.2129 V (bursts 0.4 mV apart) | 43.6 mV from 2.2141 V (bursts 0.4 mV apart) | stops on "timestep too small" at 1.54 µs |
+| step, falling edge | 27.8 mV from 2.1922 V (drift 0.3 mV) | 30.0 mV from 2.1923 V (drift 0.5 mV) | as above |
 | startup, settle_us | 7.57 µs to 2.1886 V (drift 2.4 mV) | 5.93 µs to 2.1921 V (drift 0.5 mV) | see below |
 | enable, drop_mv | 2.68 mV from 2.2168 V | 2.93 mV from 2.2164 V | stops at 1.54 µs |
 
@@ -350,7 +353,7 @@ stop on "timestep too small" (step and enable at 1.54 µs, startup at 3.49 µs).
 | Testbench | tt | ff_hot |
 |---|---|---|
 | regulation, 100 µA | not run here | −16.2 mV, in a run that fails its steady check (drift 7.5 mV) |
-| step | −20.6 mV | −20.9 mV, in the log of a run that fails |
+| step | −19.7 mV | −20.9 mV |
 | startup | −323.5 mV | −390.1 mV |
 | enable | −16.6 mV | −17.2 mV |
 
@@ -472,7 +475,7 @@ runs of the same day the loop testbench took under a minute, mode_window about 1
 5 s and skip_comparator and ota under a minute each.
 
 With the steady lead-ins, `signoff sim` runs at tt on a shared machine (load near 10 on eight
-cores, each run at full use of its one thread) took 7.1 minutes for step (12.5 µs, 22,800 time
+cores, each run at full use of its one thread) took 8.2 minutes for step (13 µs, 24,300 time
 points), 10.0 minutes for startup (13 µs, 26,800 points) and 4.0 minutes for enable (10 µs,
 14,100 points). Step and startup are over the 6-minute cap. A pumped microsecond costs about
 2,350 time points and an idle one about 1,250, because the clock edges still set time points.
