@@ -1,7 +1,8 @@
 Emrip loop gain: discharge phase held at the 100 uA operating point
 * Twice the 100 uA load flows while PH2 is held, as in the running pump's discharge half.
-* vfly is the average C_FLY voltage of a 100 uA regulation run at tt (1.31 V). It stays at every
-* corner, because lower holds, as the running pump has at ff_hot, gave more margin.
+* vfly holds C_FLY at 1.31 V at every corner. The 100 uA regulation run averages 1.17 V at tt
+* and 1.01 V at ff_hot, and a lower hold moves S3 toward triode and gives more margin, so the
+* hold sits above them on purpose.
 .param iheld=200u vfly=1.31 rforce=1e15 veaout=0
 .param en_initial={vlogic} ten=1n
 .include circuit/emrip.spice

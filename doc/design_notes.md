@@ -59,9 +59,9 @@ converges at once at both corners. At ss_cold, seeds of the power stage, the V-I
 skip comparator and the top-level nodes were each needed, while the amplifier's and the mode
 comparator's were not, so no single node is to blame. There, a tt-valued seed (as it stands or
 shifted with VIN), a C_FLY voltage of 1.18 V, a transistor load in place of the ideal sink and
-gmin=1e-10 each left the solve failing, and a 30 µs optran fallback stopped without a point. The loop testbench
-now seeds every node from `benches/held_guess.spice`, whose columns are those transient end
-states (tt from its own operating point), chosen by vdd. The post script rejects an operating
+gmin=1e-10 each left the solve failing, and a 30 µs optran fallback stopped without a point.
+The loop testbench now seeds every node from `benches/held_guess.spice`, whose columns are those
+transient end states (tt from its own operating point), chosen by vdd. The post script rejects an operating
 point whose VFB is more than 2 mV from VREF or whose VOUT is outside 2.2 V ±3 %, so a fallback
 state can no longer give a figure. A circuit change that moves the held state far enough needs
 new columns.
@@ -333,14 +333,14 @@ changed as follows.
 The figures below are from `signoff sim` on the schematic on 2026-12-19. A first step deck,
 with the falling edge at 10.5 µs, gave no figure at ff_hot, because the 100 µA level there still
 rose 6.8 mV across its reference from 2.5 µs after the edge. The edge now comes 4.8 µs after the
-rising one. The rising edge now comes at the top of a burst, so the pump waits for VOUT to fall
-to the skip threshold before it answers the load.
+rising one. At tt and ff_hot the rising edge comes at the top of a burst, so the pump waits for
+VOUT to fall to the skip threshold before it answers the load.
 
 | Testbench | tt | ff_hot | ss_cold |
 |---|---|---|---|
 | step, rising edge | 46.7 mV from 2.2129 V (bursts 0.4 mV apart) | 43.6 mV from 2.2141 V (bursts 0.4 mV apart) | stops on "timestep too small" at 1.54 µs |
 | step, falling edge | 27.8 mV from 2.1922 V (drift 0.3 mV) | 30.0 mV from 2.1923 V (drift 0.5 mV) | as above |
-| startup, settle_us | 7.57 µs to 2.1886 V (drift 2.4 mV) | 5.93 µs to 2.1921 V (drift 0.5 mV) | see below |
+| startup, settle_us | 7.57 µs to 2.1886 V (drift 2.4 mV) | 5.93 µs to 2.1921 V (drift 0.5 mV) | stops at 3.49 µs |
 | enable, drop_mv | 2.68 mV from 2.2168 V | 2.93 mV from 2.2164 V | stops at 1.54 µs |
 
 Every one of these testbenches prints vmax_margin_mv, VMAX less the higher of VIN and VOUT,
@@ -352,7 +352,7 @@ stop on "timestep too small" (step and enable at 1.54 µs, startup at 3.49 µs).
 
 | Testbench | tt | ff_hot |
 |---|---|---|
-| regulation, 100 µA | not run here | −16.2 mV, in a run that fails its steady check (drift 7.5 mV) |
+| regulation, 100 µA | −16.1 mV | −16.2 mV, in a run that fails its steady check (drift 7.5 mV) |
 | step | −19.7 mV | −20.9 mV |
 | startup | −323.5 mV | −390.1 mV |
 | enable | −16.6 mV | −17.2 mV |
@@ -417,12 +417,14 @@ stage is taken beyond its ideal phase at the measured crossover.
 | PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
 | S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
 
-C_FLY is held at 1.31 V, the tt average of the 100 µA regulation run, at every corner, because
-the pump does not regulate at ss_cold yet. The regulation testbench now prints that average as
-fly_v, and at ff_hot it reads 1.01 V (from a window that still drifts by 7.5 mV). A lower hold
-moves S3 toward triode and lowers the output stage's gain. At ss_cold, holds of 1.2 and 1.15 V
-gave 60.1° and 63.8°, and at ff_hot, 1.01, 1.4 and 1.45 V gave 62.4°, 59.5° and 59.4°, so the
-1.31 V hold gives close to the lowest margin at both corners.
+C_FLY is held at 1.31 V at every corner, the tt value that the testbench was written with. The
+regulation testbench now prints the average C_FLY voltage as fly_v, and on this
+cut it reads 1.169 V at tt and 1.011 V at ff_hot (from a window that still drifts by 7.5 mV).
+A lower hold moves S3 toward triode and lowers the output stage's gain, which raises the margin.
+At tt a 1.169 V hold gave 59.7°, at ss_cold holds of 1.4, 1.2 and 1.15 V gave 56.4°, 60.1° and
+63.8°, and at ff_hot holds of 1.01, 1.4 and 1.45 V gave 62.4°, 59.5° and 59.4°. The 1.31 V hold
+therefore lies above the running pump's C_FLY voltage and reads a lower margin than it at tt
+and ff_hot. The pump does not regulate at ss_cold yet, so its own hold is not known.
 
 The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
 100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
