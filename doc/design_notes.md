@@ -357,6 +357,11 @@ stop on "timestep too small" (step and enable at 1.54 µs, startup at 3.49 µs).
 | startup | −323.5 mV | −390.1 mV |
 | enable | −16.6 mV | −17.2 mV |
 
+The stop at 1.54 µs is numerical. The step deck that signoff wrote for ss_cold, run in ngspice
+alone with reltol=3e-4 in place of 1e-3, ran to its end in about 11 minutes. No burst started
+after 3.3 µs, VOUT fell from 2.23 to 2.19 V at 10 µA and to 1.90 V after the step, and the post
+script rejected both references, which is the pump's failure to regulate at ss_cold below.
+
 The start-up margin comes from the stretch in which VMAX still sits on VIN. At tt its lowest
 point is at 3.99 µs, with VOUT at 1.796 V, 0.30 V above VIN and past the comparator's 0.25 V
 threshold, and VMAX 27 mV below VIN, so S4's drain junction is 0.32 V forward (design review
