@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build typ loop loop-running ledger step-mismatch sim test pytest signoff pending plots clean
+.PHONY: all build typ loop loop-running held-guess ledger step-mismatch sim test pytest signoff pending plots clean
 
 all: build
 
@@ -30,6 +30,11 @@ loop: build
 # Inject into the running pump at three frequencies about its crossover
 loop-running: build
 	signoff sim $(CONFIG) loop_running --corner tt --samples 0 --at finj=5e5,1e6,2e6
+
+# Settle the held pump at each corner and write the loop testbench's seed from it
+held-guess: build
+	signoff sim $(CONFIG) held_settle --samples 0
+	$(PYTHON) benches/make_held_guess.py
 
 # Measure the supply ledger at no load and at full load
 ledger: build

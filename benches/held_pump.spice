@@ -19,10 +19,6 @@ XPH1B vlogic 0 ph1_mid ph1 emrip_lv_inverter
 XPH2A vlogic 0 ph2_core ph2_mid emrip_lv_inverter
 XPH2B vlogic 0 ph2_mid ph2 emrip_lv_inverter
 
-* C_FLY held at its running average behind an inductor resonant near 1 kHz
-Lfly xps.ct fly_hold 320
-Vfly fly_hold xps.cb {vfly}
-
 * loop injection between VOUT and the divider
 Vinj divider_top vout dc 0 ac 1
 
@@ -36,5 +32,4 @@ Vforce eaout_force 0 {veaout}
 * flag high, as the running pump has it at 100 uA.
 Rlinear linear_v vin 100
 
-* S3 at its discharge-phase current
-Iload vload 0 {iheld}
+* C_FLY hold and S3 load are the deck's own

@@ -10,6 +10,13 @@ Emrip loop gain: discharge phase held at the 100 uA operating point
 .include benches/held_pump.spice
 .include benches/held_guess.spice
 
+* C_FLY held at its running average behind an inductor resonant near 1 kHz
+Lfly xps.ct fly_hold 320
+Vfly fly_hold xps.cb {vfly}
+
+* S3 at its discharge-phase current
+Iload vload 0 {iheld}
+
 * Give Newton more iterations, because with the default limit it and its stepping fail on the
 * whole pump and the transient fallback ends in a state that is not this one.
 .options itl1=2000 gminsteps=100 srcsteps=100
