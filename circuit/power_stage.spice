@@ -15,19 +15,16 @@ XMBS bias_top ena_b VIN VIN sg13_hv_pmos w=2u l=0.4u
 XRB bias_top vbn VSS rppd w=0.5u l=3300u ; about 1.75 Mohm
 XMBD vbn vbn VSS VSS sg13_hv_nmos w=1u l=2u m=5 ; 0.1 uA per unit, weak inversion
 XMBO vbn ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-Cw_vbn vbn VSS 100f ; wire load estimate
 
 * Mirror the bias to a PMOS line
 XMBN vbp vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2
 XMBP vbp vbp VIN VIN sg13_hv_pmos w=1u l=2u m=2 ; 0.1 uA per unit
-Cw_vbp vbp VSS 50f ; wire load estimate
 
 * Refer NDRV to the S2 replica
 * R_N/4 lies in its own n-well tied to NDRV, which follows the node and cancels
 * most of the resistor's own capacitance (2.3 deg at 1 MHz on a grounded well).
 XRN ISUM_N ndrv_rep ndrv rppd w=0.5u l=480u ; R_N/4, 250 kohm
 XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; 45 um2 for 5 mV at 3 sigma against S2, L of S2
-Cw_isum_n ISUM_N VSS 5f ; wire load estimate
 
 * Compare NDRV with its reference
 XNT1 ndrv_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u m=4 ; 0.4 uA in skip mode
@@ -55,7 +52,6 @@ XCNI VSS ndrv_int VSS VSS sg13_hv_pmos w=10u l=5u ; about 0.15 pF, n-well on VSS
 XNUP ndrv ndrv_a VIN VIN sg13_hv_pmos w=12u l=0.4u ; sources the S2 gate charge, small gate for the R1 pole
 XNDN ndrv ndrv_c VSS VSS sg13_hv_nmos w=8u l=1u ; four times the branch, about 3 uA in linear mode
 XCRN VSS ndrv VSS VSS sg13_hv_nmos w=20u l=10u m=6 ; about 5 pF, 35 mV dip from the S2 gate charge
-Cw_ndrv ndrv VSS 50f ; wire load estimate
 
 * Park NDRV when disabled
 XNOA ndrv_a ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
@@ -65,7 +61,6 @@ XNOD ndrv ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 * R_P/4 sits in an n-well on PDRV, as R_N/4 does on NDRV.
 XMRP pdrv_rep pdrv_rep VIN VIN sg13_hv_pmos w=32u l=0.4u ng=4 ; 12.8 um2 for 5 mV at 3 sigma against S3, L of S3
 XRP pdrv_rep ISUM_P pdrv rppd w=0.5u l=480u ; R_P/4, 250 kohm
-Cw_isum_p ISUM_P VSS 5f ; wire load estimate
 
 * Compare PDRV with its reference
 XPT3 pdrv_tail_switch linear_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; a few mV at 1.6 uA
@@ -90,7 +85,6 @@ XPDN pdrv pdrv_a VSS VSS sg13_hv_nmos w=6u l=0.45u ; sinks the S3 gate charge, s
 XPUP pdrv pdrv_c VIN VIN sg13_hv_pmos w=8u l=1u ; four times the branch, about 3 uA in linear mode
 * Tie the PDRV reservoir to VIN, which holds the S3 gate-source voltage directly.
 XCRP VIN pdrv VIN VIN sg13_hv_pmos w=20u l=10u m=7 ; about 6 pF, 50 mV rise from the S3 gate charge
-Cw_pdrv pdrv VSS 50f ; wire load estimate
 
 * Park PDRV when disabled
 XPOA pdrv_a ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -189,25 +183,21 @@ XBP6 s3_hv s3_hv_b vmax vmax sg13_hv_pmos w=2u l=0.4u
 * Drive S1 gate
 XDRN1 s1_gate phase1_hv VSS VSS sg13_hv_nmos w=2.5u l=0.45u
 XDRP1 s1_gate phase1_hv vmax vmax sg13_hv_pmos w=5u l=0.4u ; edges near 1 ns into 48 um
-Cw_s1_gate s1_gate VSS 20f ; wire load estimate
 
 * Drive S4 gate
 XDRN4 s4_gate s4_hv VSS VSS sg13_hv_nmos w=2u l=0.45u
 XDRP4 s4_gate s4_hv vmax vmax sg13_hv_pmos w=3u l=0.4u
-Cw_s4_gate s4_gate VSS 20f ; wire load estimate
 
 * Drive S2 gate from NDRV
 XDRN2 s2_gate phase1_hv_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XDTN2 ndrv phase1_hv s2_gate VSS sg13_hv_nmos w=2u l=0.45u ; VMAX gate keeps it on at low NDRV
 XDTP2 ndrv phase1_hv_b s2_gate VIN sg13_hv_pmos w=2u l=0.4u
-Cw_s2_gate s2_gate VSS 20f ; wire load estimate
 
 * Drive S3 gate from PDRV
 * Pass PDRV through an NMOS alone. A PMOS in parallel would turn on one buffer
 * delay before XDRP3 turns off and dump shoot-through charge into PDRV.
 XDRP3 s3_gate s3_hv VIN VIN sg13_hv_pmos w=6u l=0.4u
 XDTN3 pdrv s3_hv s3_gate VSS sg13_hv_nmos w=4u l=0.45u ; VMAX gate passes every PDRV level
-Cw_s3_gate s3_gate VSS 30f ; wire load estimate
 
 * Place the power switches
 XS1 ct s1_gate VIN s1_well sg13_hv_pmos w=48u l=0.4u ng=4 ; 270 ohm at 1.35 V, ss, 0 C
@@ -221,13 +211,10 @@ XMW2 s1_well VIN ct s1_well sg13_hv_pmos w=2u l=0.4u
 
 * Add C_FLY
 XCFLY cb ct cap_cmim w=73u l=73u m=10 ; 80 pF, bottom plate on CT for the smaller swing
-Cw_ct ct VSS 300f ; wire load estimate, MIM bottom plate included
-Cw_cb cb VSS 150f ; wire load estimate
 
 * Add C_OUT
 XCOUT VOUT VSS cap_cmim w=72u l=69.5u m=8 ; 60 pF, l trimmed to keep the IP under its MIM share
 XCOUTM VSS VOUT VSS VSS sg13_hv_nmos w=50u l=20u m=170 ; about 780 pF in inversion, under and beside the MIM
-Cw_vout VOUT VSS 200f ; wire load estimate
 
 * Compare VOUT with VIN + 0.25 V
 * XMCC sees VOUT through XRS and must carry about four times the reference
@@ -281,7 +268,6 @@ XGVO4 gvout_mid vmax_pick_vout VSS VSS sg13_hv_nmos w=2u l=0.45u
 XSVI vmax vmax_gate_vin VIN vmax sg13_hv_pmos w=4u l=0.4u ; on while VIN is selected
 XSVO vmax vmax_gate_vout VOUT vmax sg13_hv_pmos w=10u l=0.4u ; on while VOUT is selected
 XCVM VSS vmax VSS VSS sg13_hv_nmos w=20u l=10u m=24 ; about 20 pF
-Cw_vmax vmax VSS 100f ; wire load estimate
 
 * Hold VMAX while the selector is open
 XPVI vmax VOUT VIN vmax sg13_hv_pmos w=4u l=0.4u ; carries leakage only, the reservoir feeds the edges
@@ -296,6 +282,5 @@ XRL3 ready_lv_b ready_lv VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XRL4 ready_lv_b ready_lv VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u
 XRO1 READY ready_lv_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRO2 READY ready_lv_b VLOGIC VLOGIC sg13_lv_pmos w=1u l=0.13u
-Cw_ready READY VSS 10f ; wire load estimate
 
 .ends power_stage

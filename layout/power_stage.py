@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+# Emrip power stage layout
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuit" / "power_stage.spice"
+OUTPUT = ROOT / "build" / "gds" / "power_stage.gds"
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT_PATH = os.environ.setdefault(
+    "KLAYOUT_PATH", os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}
+
+PORTS = ["VIN", "VSS", "VOUT", "VLOGIC", "ENA", "LINEAR_V", "PH1", "PH2",
+         "ISUM_P", "ISUM_N", "READY"]
+
+# Wide nets of the power path, in um of track and trunk
+POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0, 3.0),
+         "ct": (1.5, 4.0), "cb": (1.5, 4.0), "s1_well": (0.6, 1.0)}
+SIGNAL = (0.3, 0.3)
+
+DEVICE_GAP = 2.0
+TRACK_SPACE = 0.3
+TRUNK_SPACE = 0.5
+ZONE_MARGIN = 0.8
+M2_WIDTH = 0.29
+VIA = 0.19
+VIA_PITCH = 0.48
+
+# Rows from the bottom up, each a list of devices or common-centroid groups
+ROWS = [
+    # phase buffers, delays and timing logic on VLOGIC
+    ["XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
+     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3"],
+    ["XGN4", "XGP4", "XGN5", "XGP5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
+     "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2", "XRD1", "XRD2"],
+    # level shifters to VMAX
+    ["XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2",
+     "XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4"],
+    ["XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
+     "XRU1", "XRU2", "XRU3", "XRU4", "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4",
+     "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
+    # enable, bias, VMAX comparator and start timer
+    ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
+     "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
+     "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
+     "XRI1", "XRI2", "XRI3", "XRI4"],
+    # NDRV buffer with the XNA/XNB pair
+    ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
+     "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2"],
+    # PDRV buffer with the XPA/XPB pair
+    ["XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
+     "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
+    # bias and loop resistors
+    ["XRB", "XRN", "XRNI1", "XRNI2"],
+    ["XRP", "XRPI1", "XRPI2", "XRS"],
+    # gate drivers, VMAX selector and well switch
+    ["XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
+     "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
+    # switches with their replicas, common-centroid
+    [("XS2", "XMRN")],
+    [("XS3", "XMRP")],
+    # drive and VMAX reservoirs
+    ["XCRN", "XCRP"],
+    ["XCVM"],
+]
+
+# Rows of the MOS part of C_OUT, under and beside the MIM
+COUT_MOS_FINGERS = 10
+COUT_MOS_PER_ROW = 2
+
+# Parallel resistor segments fold into the row height
+SEGMENT_MAX = 70.0
+SEGMENT_PITCH = 1.6
+
+MIM_GAP = 3.0
+CFLY_COLUMNS = 5
+COUT_COLUMNS = 4
+
+
+def um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", text)
+    if not match:
+        raise ValueError(f"cannot read size {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_schematic(path):
+    devices = {}
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.startswith("X"):
+            continue
+        tokens = line.split()
+        params = dict(token.split("=") for token in tokens if "=" in token)
+        words = [token for token in tokens if "=" not in token]
+        devices[words[0]] = {"nodes": words[1:-1], "model": words[-1], "params": params}
+    return devices
+
+
+class Drawer:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.pcells = {}
+        self.wrappers = {}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.layer[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via_array(self, cell, via, x1, y1, x2, y2, size=VIA, pitch=VIA_PITCH, margin=0.06):
+        # Fill the overlap of two wires with vias
+        x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
+        y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = round(x0 + column * pitch, 3)
+                y = round(y0 + row * pitch, 3)
+                self.box(cell, via, x, y, x + size, y + size)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            print(f"  pcell {name} {params}")
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"SG13_dev has no PCell {name}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def shapes_of(self, cell, layer):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layer[layer])
+        while not iterator.at_end():
+            boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+            iterator.next()
+        return boxes
+
+    def via1_pad(self, cell, x, y):
+        half = 0.145
+        self.box(cell, "Metal1", x - half, y - half, x + half, y + half)
+        self.box(cell, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box(cell, "Metal2", x - half, y - half, x + half, y + half)
+
+    def tap(self, cell, kind, x, y):
+        tap = self.pcell(kind, w="1u", l="1u")
+        cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x, y)))
+        self.via1_pad(cell, x + 0.5, y + 0.5)
+        return (x + 0.5, y + 0.5)
+
+    def mos(self, model, w, l, fingers):
+        # Draw one MOS with gate contacts, S/D vias and its own body tap
+        key = ("mos", model, w, l, fingers)
+        if key in self.wrappers:
+            return self.wrappers[key]
+        name = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
+                "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
+        device = self.pcell(name, w=f"{w:g}u", l=f"{l:g}u", ng=str(fingers))
+        cell = self.layout.create_cell(f"{name}_w{w:g}_l{l:g}_ng{fingers}".replace(".", "p"))
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+
+        # Some PCells draw a shape twice, so keep each box once
+        strips = sorted(set(self.shapes_of(device, "Metal1")), key=lambda b: b.left)
+        gates = sorted(set(self.shapes_of(device, "GatPoly")), key=lambda b: b.left)
+        active = self.shapes_of(device, "Activ")
+        top = max(b.top for b in active)
+        pins = []
+
+        # Tie each strip down to its track
+        for index, strip in enumerate(strips):
+            x = round(strip.center().x, 3)
+            self.via1_pad(cell, x, 0.145)
+            pins.append(("s" if index % 2 == 0 else "d", x, 0.145, "down"))
+
+        # Join the gate fingers above the channel
+        contacts = []
+        for gate in gates:
+            contacts.append(round(gate.center().x, 3))
+        bar_left = min(min(g.left for g in gates), contacts[0] - 0.15)
+        bar_right = max(max(g.right for g in gates), contacts[-1] + 0.15)
+        self.box(cell, "GatPoly", bar_left, top + 0.1, bar_right, top + 0.48)
+        for x in contacts:
+            self.box(cell, "Cont", x - 0.08, top + 0.25, x + 0.08, top + 0.41)
+        self.box(cell, "Metal1", contacts[0] - 0.13, top + 0.2, contacts[-1] + 0.13, top + 0.5)
+        gate_x = contacts[0]
+        self.box(cell, "Via1", gate_x - VIA / 2, top + 0.35 - VIA / 2, gate_x + VIA / 2, top + 0.35 + VIA / 2)
+        self.box(cell, "Metal2", gate_x - 0.145, top + 0.205, gate_x + 0.145, top + 0.495)
+        pins.append(("g", gate_x, top + 0.35, "up"))
+
+        # Place the body tap beside the channel
+        right = max(b.right for b in active)
+        tap_x = right + (1.3 if "hv" in model else 1.0)
+        if "pmos" in model:
+            bx, by = self.tap(cell, "ntap1", tap_x, 0.0)
+            self.box(cell, "NWell", -0.62, -0.62, tap_x + 1.62, max(top, 1.0) + 0.62)
+        else:
+            bx, by = self.tap(cell, "ptap1", tap_x, 0.0)
+        pins.append(("b", bx, by, "down"))
+
+        self.wrappers[key] = (cell, pins)
+        return cell, pins
+
+    def resistor(self, w, l, well):
+        # Draw an rppd as straight PCell segments joined in series
+        key = ("rppd", w, l, well)
+        if key in self.wrappers:
+            return self.wrappers[key]
+        segments = 2
+        while l / segments > SEGMENT_MAX or abs(round(l / segments / 0.005) * 0.005 - l / segments) > 1e-9:
+            segments += 2
+            if segments > 200:
+                raise ValueError(f"rppd l={l} does not split into grid segments")
+        length = round(l / segments, 3)
+        segment = self.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
+        cell = self.layout.create_cell(f"rppd_w{w:g}_l{l:g}{'_well' if well else ''}".replace(".", "p"))
+        pads = self.shapes_of(segment, "Metal1")
+        bottom = min(pads, key=lambda b: b.bottom)
+        upper = max(pads, key=lambda b: b.top)
+        for index in range(segments):
+            x = index * SEGMENT_PITCH
+            cell.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, 0.0)))
+            if index + 1 < segments:
+                pad = upper if index % 2 == 0 else bottom
+                self.box(cell, "Metal1", x + pad.left, pad.bottom, x + SEGMENT_PITCH + pad.right, pad.top)
+        pin_y = round(bottom.center().y, 3)
+        first_x = round(bottom.center().x, 3)
+        last_x = round((segments - 1) * SEGMENT_PITCH + bottom.center().x, 3)
+        self.via1_pad(cell, first_x, pin_y)
+        self.via1_pad(cell, last_x, pin_y)
+        pins = [("a", first_x, pin_y, "down"), ("b", last_x, pin_y, "down")]
+        if well:
+            # Put the resistor in its own n-well, tapped at the right
+            tap_x = (segments - 1) * SEGMENT_PITCH + w + 1.5
+            bx, by = self.tap(cell, "ntap1", tap_x, bottom.bottom)
+            self.box(cell, "NWell", -1.2, bottom.bottom - 1.2, tap_x + 2.2, upper.top + 1.2)
+            pins.append(("body", bx, by, "down"))
+        self.wrappers[key] = (cell, pins)
+        return cell, pins
+
+
+class Placed:
+    def __init__(self, name, cell, pins, nets, x=0.0):
+        self.name, self.cell, self.pins, self.nets, self.x = name, cell, pins, nets, x
+        box = cell.dbbox()
+        self.left, self.bottom, self.width, self.height = box.left, box.bottom, box.width(), box.height()
+
+
+def split(device, parts):
+    # Split a device into equal parallel pieces for a common-centroid row
+    params = dict(device["params"])
+    w = um(params["w"]) / parts
+    fingers = int(params.get("ng", "1"))
+    if fingers % parts == 0:
+        fingers //= parts
+    return w, fingers
+
+
+def build_row(drawer, devices, entry):
+    placed = []
+    for item in entry:
+        if isinstance(item, tuple):
+            outer, inner = item
+            pieces = [outer, inner, inner, outer]
+            for piece in pieces:
+                device = devices[piece]
+                w, fingers = split(device, 2)
+                cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
+                placed.append(Placed(piece, cell, pins, terminal_nets(device)))
+            continue
+        device = devices[item]
+        if device["model"] == "rppd":
+            well = device["nodes"][2] != "VSS"
+            cell, pins = drawer.resistor(um(device["params"]["w"]), um(device["params"]["l"]), well)
+        else:
+            multiplier = int(device["params"].get("m", "1"))
+            fingers = int(device["params"].get("ng", "1")) * multiplier
+            w = um(device["params"]["w"]) * multiplier
+            cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
+        placed.append(Placed(item, cell, pins, terminal_nets(device)))
+    return placed
+
+
+def terminal_nets(device):
+    nodes = device["nodes"]
+    if device["model"] == "rppd":
+        return {"a": nodes[0], "b": nodes[1], "body": nodes[2]}
+    return {"d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
+
+
+def main():
+    print(f"== drawing {SCHEMATIC.relative_to(ROOT)}")
+    devices = read_schematic(SCHEMATIC)
+    drawer = Drawer()
+    top = drawer.layout.create_cell("power_stage")
+
+    # Build every row of devices
+    rows = [build_row(drawer, devices, entry) for entry in ROWS]
+    cout = devices["XCOUTM"]
+    count = int(cout["params"]["m"])
+    if count % COUT_MOS_FINGERS:
+        raise ValueError("XCOUTM does not split into whole devices")
+    units = count // COUT_MOS_FINGERS
+    cell, pins = drawer.mos(cout["model"], um(cout["params"]["w"]) * COUT_MOS_FINGERS,
+                            um(cout["params"]["l"]), COUT_MOS_FINGERS)
+    cout_rows = []
+    for start in range(0, units, COUT_MOS_PER_ROW):
+        cout_rows.append([Placed(f"XCOUTM.{index}", cell, pins, terminal_nets(cout))
+                          for index in range(start, min(units, start + COUT_MOS_PER_ROW))])
+    rows += cout_rows
+
+    drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
+    missing = sorted(set(devices) - {name.split(".")[0] for name in drawn})
+    if missing:
+        raise RuntimeError(f"devices not placed: {' '.join(missing)}")
+
+    # Place devices left to right
+    for row in rows:
+        cursor = 0.0
+        for item in row:
+            item.x = cursor - item.left
+            cursor += item.width + DEVICE_GAP
+
+    # Collect the nets each channel zone must carry
+    zones = {}
+    for index, row in enumerate(rows):
+        for item in row:
+            for terminal, x, y, direction in item.pins:
+                net = item.nets[terminal]
+                zone = (index, "upper") if direction == "down" else (index + 1, "lower")
+                zones.setdefault(zone, {}).setdefault(net, []).append(item.x + x)
+
+    def width_of(net, which):
+        return POWER.get(net, SIGNAL)[which]
+
+    # Stack channels and rows from the bottom up
+    track_y = {}
+    row_y = []
+    y = 0.0
+    for index in range(len(rows) + 1):
+        for part in ("lower", "upper"):
+            nets = sorted(zones.get((index, part), {}))
+            if nets:
+                y += ZONE_MARGIN
+            for net in nets:
+                width = width_of(net, 0)
+                track_y[(index, part, net)] = y + width / 2
+                y += width + TRACK_SPACE
+        y += ZONE_MARGIN
+        if index < len(rows):
+            row_y.append(y)
+            y += max(item.height for item in rows[index]) + ZONE_MARGIN
+    height = y
+
+    # Give a trunk to every net that leaves its zone, and to every port
+    usage = {}
+    for (index, part), nets in zones.items():
+        for net in nets:
+            usage.setdefault(net, []).append((index, part))
+    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in PORTS]
+    first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
+    ordered = [net for net in first if net in trunk_nets] + sorted(n for n in trunk_nets if n not in first)
+    trunk_x = {}
+    x = -2.0
+    for net in ordered:
+        width = width_of(net, 1)
+        trunk_x[net] = x - width / 2
+        x -= width + TRUNK_SPACE
+    left_edge = x
+
+    # Place the instances
+    for index, row in enumerate(rows):
+        for item in row:
+            y0 = row_y[index] - item.bottom
+            top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(item.x, y0)))
+            item.y = y0
+
+    # Draw the tracks
+    for (index, part, net), ty in track_y.items():
+        xs = zones[(index, part)][net]
+        width = width_of(net, 0)
+        x1 = min(xs) - 0.3
+        x2 = max(xs) + 0.3
+        if net in trunk_x:
+            x1 = min(x1, trunk_x[net] - width_of(net, 1) / 2)
+            tx = trunk_x[net]
+            tw = width_of(net, 1)
+            drawer.via_array(top, "Via3", tx - tw / 2, ty - width / 2, tx + tw / 2, ty + width / 2)
+        drawer.box(top, "Metal3", x1, ty - width / 2, x2, ty + width / 2)
+
+    # Drop each pin onto its track
+    for index, row in enumerate(rows):
+        for item in row:
+            for terminal, px, py, direction in item.pins:
+                net = item.nets[terminal]
+                part = "upper" if direction == "down" else "lower"
+                ty = track_y[(index if direction == "down" else index + 1, part, net)]
+                x = item.x + px
+                y = item.y + py
+                drawer.box(top, "Metal2", x - M2_WIDTH / 2, min(y, ty) - 0.145,
+                           x + M2_WIDTH / 2, max(y, ty) + 0.145)
+                drawer.box(top, "Via2", x - VIA / 2, ty - VIA / 2, x + VIA / 2, ty + VIA / 2)
+
+    # Add the MIM arrays over the C_OUT rows
+    mim_top = draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of)
+
+    # Run the trunks
+    spans = {}
+    for (index, part, net), ty in track_y.items():
+        if net in trunk_x:
+            low, high = spans.get(net, (ty, ty))
+            spans[net] = (min(low, ty), max(high, ty))
+    for net, (low, high) in mim_top.items():
+        a, b = spans.get(net, (low, high))
+        spans[net] = (min(a, low), max(b, high))
+    for net, tx in trunk_x.items():
+        low, high = spans[net]
+        tw = width_of(net, 1)
+        low = min(low, -1.0) if net in PORTS else low - 0.5
+        drawer.box(top, "Metal4", tx - tw / 2, low, tx + tw / 2, high + 0.5)
+
+    # Label every port on its trunk
+    for net in PORTS:
+        tx = trunk_x[net]
+        tw = width_of(net, 1)
+        low = spans[net][0]
+        y1 = min(low, -1.0)
+        drawer.box(top, "Metal4.pin", tx - tw / 2, y1, tx + tw / 2, y1 + 1.0)
+        top.shapes(drawer.layer["Metal4.text"]).insert(db.DText(net, db.DTrans(tx, y1 + 0.5)))
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawer.layout.write(str(OUTPUT))
+    box = top.dbbox()
+    print(f"== wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+          f"{sum(len(r) for r in rows)} devices in {len(rows)} rows, {len(trunk_x)} trunks")
+
+
+def draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of):
+    # Lay C_FLY and the MIM part of C_OUT as grids of unit cap_cmim
+    spans = {}
+    base = row_y[len(ROWS)]
+    y = base
+    for name, columns, plates in (("XCOUT", COUT_COLUMNS, ("VOUT", "VSS")),
+                                  ("XCFLY", CFLY_COLUMNS, ("cb", "ct"))):
+        device = devices[name]
+        top_net, bottom_net = device["nodes"]
+        w, l = um(device["params"]["w"]), um(device["params"]["l"])
+        count = int(device["params"]["m"])
+        unit = drawer.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+        grid_rows = -(-count // columns)
+        for index in range(count):
+            column, row = index % columns, index // columns
+            x = column * (w + MIM_GAP) + 0.6
+            yy = y + row * (l + MIM_GAP) + 0.6
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, yy)))
+        array_right = columns * (w + MIM_GAP) - MIM_GAP + 1.2
+        array_top = y + grid_rows * (l + MIM_GAP) - MIM_GAP + 1.2
+
+        # Join the bottom plates on Metal5 and reach the bottom-plate trunk
+        bx = trunk_x[bottom_net]
+        bw = width_of(bottom_net, 1)
+        drawer.box(top, "Metal5", bx - bw / 2 - 0.5, y, array_right, array_top)
+        drawer.via_array(top, "Via4", bx - bw / 2, y + 1.0, bx + bw / 2, array_top - 1.0)
+
+        # Join the top plates on TopMetal1 through a Metal5 island on the top-plate trunk
+        tx = trunk_x[top_net]
+        tw = width_of(top_net, 1)
+        if tx > bx - bw / 2 - 0.5 - 1.0:
+            raise RuntimeError(f"trunk of {top_net} must lie left of {bottom_net}")
+        drawer.box(top, "Metal5", tx - tw / 2, y, tx + tw / 2, array_top)
+        drawer.via_array(top, "Via4", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0)
+        drawer.box(top, "TopMetal1", tx - tw / 2 - 0.5, y + 0.6, array_right - 0.56, array_top - 0.56)
+        drawer.via_array(top, "TopVia1", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0,
+                         size=0.42, pitch=0.84, margin=0.1)
+        for net in (top_net, bottom_net):
+            spans[net] = (min(spans.get(net, (y, y))[0], y), max(spans.get(net, (y, y))[1], array_top))
+        y = array_top + MIM_GAP
+    return spans
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"layout failed: {error}", file=sys.stderr)
+        raise SystemExit(1)
