@@ -36,6 +36,7 @@ POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0,
 SIGNAL = (0.3, 0.3)
 
 DEVICE_GAP = 2.0
+PMOS_SPAN = 16.0
 TRACK_SPACE = 0.3
 TRUNK_SPACE = 0.5
 ZONE_MARGIN = 0.8
@@ -45,40 +46,32 @@ VIA_PITCH = 0.48
 
 # Rows from the bottom up, each a list of devices or common-centroid groups
 ROWS = [
-    # phase buffers, delays and timing logic on VLOGIC
+    # phase buffers, delays, timing logic and the READY latch on VLOGIC, then the VMAX shifters
     ["XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
-     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3"],
-    ["XGN4", "XGP4", "XGN5", "XGP5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
-     "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2", "XRD1", "XRD2"],
-    # level shifters to VMAX
-    ["XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2",
-     "XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4"],
-    ["XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
+     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3",
+     "XGN4", "XGP4", "XGN5", "XGP5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
+     "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2", "XRD1", "XRD2",
+     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2"],
+    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4",
+     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
      "XRU1", "XRU2", "XRU3", "XRU4", "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4",
-     "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
-    # enable, bias, VMAX comparator and start timer
-    ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
+     "XGVO1", "XGVO2", "XGVO3", "XGVO4",
+     # enable, bias, VMAX comparator and start timer
+     "XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
      "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
      "XRI1", "XRI2", "XRI3", "XRI4"],
-    # NDRV buffer with the XNA/XNB pair
+    # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
     ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
-     "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2"],
-    # PDRV buffer with the XPA/XPB pair
-    ["XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
+     "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
+     "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
      "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
-    # bias and loop resistors
-    ["XRB", "XRN", "XRNI1", "XRNI2"],
-    ["XRP", "XRPI1", "XRPI2", "XRS"],
-    # gate drivers, VMAX selector and well switch
-    ["XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
+    # bias and loop resistors, gate drivers, VMAX selector and well switch
+    ["XRB", "XRN", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRPI2", "XRS",
+     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
-    # switches with their replicas, common-centroid
-    [("XS2", "XMRN")],
-    [("XS3", "XMRP")],
-    # drive and VMAX reservoirs
-    ["XCRN", "XCRP"],
-    ["XCVM"],
+    # switches with their replicas, common-centroid, beside the drive and VMAX reservoirs
+    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP", "XCVM/2"],
 ]
 
 # Rows of the MOS part of C_OUT, under and beside the MIM
@@ -160,7 +153,7 @@ class Drawer:
 
     def via1_pad(self, cell, x, y):
         half = 0.145
-        self.box(cell, "Metal1", x - half, y - half, x + half, y + half)
+        self.box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
         self.box(cell, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         self.box(cell, "Metal2", x - half, y - half, x + half, y + half)
 
@@ -203,7 +196,7 @@ class Drawer:
         self.box(cell, "GatPoly", bar_left, top + 0.1, bar_right, top + 0.48)
         for x in contacts:
             self.box(cell, "Cont", x - 0.08, top + 0.25, x + 0.08, top + 0.41)
-        self.box(cell, "Metal1", contacts[0] - 0.13, top + 0.2, contacts[-1] + 0.13, top + 0.5)
+        self.box(cell, "Metal1", contacts[0] - 0.16, top + 0.2, contacts[-1] + 0.16, top + 0.5)
         gate_x = contacts[0]
         self.box(cell, "Via1", gate_x - VIA / 2, top + 0.35 - VIA / 2, gate_x + VIA / 2, top + 0.35 + VIA / 2)
         self.box(cell, "Metal2", gate_x - 0.145, top + 0.205, gate_x + 0.145, top + 0.495)
@@ -289,16 +282,27 @@ def build_row(drawer, devices, entry):
                 cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
                 placed.append(Placed(piece, cell, pins, terminal_nets(device)))
             continue
+        share = 1
+        if "/" in item:
+            item, share = item.split("/")
+            share = int(share)
         device = devices[item]
         if device["model"] == "rppd":
             well = device["nodes"][2] != "VSS"
             cell, pins = drawer.resistor(um(device["params"]["w"]), um(device["params"]["l"]), well)
-        else:
-            multiplier = int(device["params"].get("m", "1"))
-            fingers = int(device["params"].get("ng", "1")) * multiplier
-            w = um(device["params"]["w"]) * multiplier
-            cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
-        placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            continue
+        multiplier = int(device["params"].get("m", "1"))
+        fingers = int(device["params"].get("ng", "1")) * multiplier // share
+        finger_w = um(device["params"]["w"]) / int(device["params"].get("ng", "1"))
+        l = um(device["params"]["l"])
+        # Keep every p+ finger within 20 um of its well tie (LU.a)
+        most = fingers if "nmos" in device["model"] else max(1, int(PMOS_SPAN // (l + 0.8)))
+        while fingers > 0:
+            piece = min(most, fingers)
+            cell, pins = drawer.mos(device["model"], round(finger_w * piece, 3), l, piece)
+            placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            fingers -= piece
     return placed
 
 
@@ -329,6 +333,7 @@ def main():
         cout_rows.append([Placed(f"XCOUTM.{index}", cell, pins, terminal_nets(cout))
                           for index in range(start, min(units, start + COUT_MOS_PER_ROW))])
     rows += cout_rows
+    rows[-1] += build_row(drawer, devices, ["XCVM/2"])
 
     drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
     missing = sorted(set(devices) - {name.split(".")[0] for name in drawn})
@@ -341,6 +346,8 @@ def main():
         for item in row:
             item.x = cursor - item.left
             cursor += item.width + DEVICE_GAP
+        if os.environ.get("LAYOUT_VERBOSE"):
+            print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
 
     # Collect the nets each channel zone must carry
     zones = {}
@@ -378,8 +385,8 @@ def main():
     for (index, part), nets in zones.items():
         for net in nets:
             usage.setdefault(net, []).append((index, part))
-    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in PORTS]
     first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
+    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in PORTS or net in first]
     ordered = [net for net in first if net in trunk_nets] + sorted(n for n in trunk_nets if n not in first)
     trunk_x = {}
     x = -2.0
@@ -437,8 +444,9 @@ def main():
     for net, tx in trunk_x.items():
         low, high = spans[net]
         tw = width_of(net, 1)
-        low = min(low, -1.0) if net in PORTS else low - 0.5
-        drawer.box(top, "Metal4", tx - tw / 2, low, tx + tw / 2, high + 0.5)
+        reach = width_of(net, 0) / 2 + 0.5
+        low = min(low - reach, -1.0) if net in PORTS else low - reach
+        drawer.box(top, "Metal4", tx - tw / 2, low, tx + tw / 2, high + reach)
 
     # Label every port on its trunk
     for net in PORTS:
