@@ -210,10 +210,10 @@ XMW1 s1_well ct VIN s1_well sg13_hv_pmos w=2u l=0.4u
 XMW2 s1_well VIN ct s1_well sg13_hv_pmos w=2u l=0.4u
 
 * Add C_FLY
-XCFLY cb ct cap_cmim w=73u l=73u m=10 ; 80 pF, bottom plate on CT for the smaller swing
+XCFLY cb ct cap_cmim w=29.8u l=29.8u m=60 ; 80 pF, bottom plate on CT for the smaller swing, units under the 30 um TopMetal1 slot width
 
 * Add C_OUT
-XCOUT VOUT VSS cap_cmim w=72u l=69.5u m=8 ; 60 pF, l trimmed to keep the IP under its MIM share
+XCOUT VOUT VSS cap_cmim w=29.8u l=29.8u m=45 ; 60 pF in the same units, count set by the IP's MIM share
 XCOUTM VSS VOUT VSS VSS sg13_hv_nmos w=50u l=20u m=170 ; about 780 pF in inversion, under and beside the MIM
 
 * Compare VOUT with VIN + 0.25 V

@@ -36,7 +36,8 @@ POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0,
 SIGNAL = (0.3, 0.3)
 
 DEVICE_GAP = 2.0
-PMOS_SPAN = 16.0
+NMOS_GAP = 0.8
+TAP_REACH = 16.0
 TRACK_SPACE = 0.3
 TRUNK_SPACE = 0.5
 ZONE_MARGIN = 0.8
@@ -71,20 +72,21 @@ ROWS = [
      "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
     # switches with their replicas, common-centroid, beside the drive and VMAX reservoirs
-    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP", "XCVM/2"],
+    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP"],
+    ["XCVM"],
 ]
 
 # Rows of the MOS part of C_OUT, under and beside the MIM
-COUT_MOS_FINGERS = 10
-COUT_MOS_PER_ROW = 2
+COUT_ROW_WIDTH = 420.0
 
 # Parallel resistor segments fold into the row height
 SEGMENT_MAX = 70.0
 SEGMENT_PITCH = 1.6
 
-MIM_GAP = 3.0
-CFLY_COLUMNS = 5
-COUT_COLUMNS = 4
+MIM_GAP = 2.5
+MIM_STRAP = 8.0
+CFLY_COLUMNS = 10
+COUT_COLUMNS = 9
 
 
 def um(text):
@@ -157,8 +159,8 @@ class Drawer:
         self.box(cell, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         self.box(cell, "Metal2", x - half, y - half, x + half, y + half)
 
-    def tap(self, cell, kind, x, y):
-        tap = self.pcell(kind, w="1u", l="1u")
+    def tap(self, cell, kind, x, y, height=1.0):
+        tap = self.pcell(kind, w="1u", l=f"{height:g}u")
         cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x, y)))
         self.via1_pad(cell, x + 0.5, y + 0.5)
         return (x + 0.5, y + 0.5)
@@ -202,16 +204,21 @@ class Drawer:
         self.box(cell, "Metal2", gate_x - 0.145, top + 0.205, gate_x + 0.145, top + 0.495)
         pins.append(("g", gate_x, top + 0.35, "up"))
 
-        # Place the body tap beside the channel
+        # Tie the body beside the channel, on both sides of a long one
+        left = min(b.left for b in active)
         right = max(b.right for b in active)
-        tap_x = right + (1.3 if "hv" in model else 1.0)
+        gap = 1.3 if "hv" in model else 1.0
+        height = max(1.0, round(top, 2))
+        kind = "ntap1" if "pmos" in model else "ptap1"
+        tap_xs = [right + gap]
+        if right - left > TAP_REACH:
+            tap_xs.append(left - gap - 1.0)
+        for tap_x in tap_xs:
+            bx, by = self.tap(cell, kind, tap_x, 0.0, height)
+            pins.append(("b", bx, by, "down"))
         if "pmos" in model:
-            bx, by = self.tap(cell, "ntap1", tap_x, 0.0)
-            self.box(cell, "NWell", -0.62, -0.62, tap_x + 1.62, max(top, 1.0) + 0.62)
-        else:
-            bx, by = self.tap(cell, "ptap1", tap_x, 0.0)
-        pins.append(("b", bx, by, "down"))
-
+            self.box(cell, "NWell", min(tap_xs) - 0.62 if len(tap_xs) > 1 else -0.62, -0.62,
+                     tap_xs[0] + 1.62, height + 0.62)
         self.wrappers[key] = (cell, pins)
         return cell, pins
 
@@ -257,6 +264,7 @@ class Placed:
     def __init__(self, name, cell, pins, nets, x=0.0):
         self.name, self.cell, self.pins, self.nets, self.x = name, cell, pins, nets, x
         box = cell.dbbox()
+        self.well = not cell.dbbox_per_layer(cell.layout().layer(*LAYERS["NWell"])).empty()
         self.left, self.bottom, self.width, self.height = box.left, box.bottom, box.width(), box.height()
 
 
@@ -296,8 +304,8 @@ def build_row(drawer, devices, entry):
         fingers = int(device["params"].get("ng", "1")) * multiplier // share
         finger_w = um(device["params"]["w"]) / int(device["params"].get("ng", "1"))
         l = um(device["params"]["l"])
-        # Keep every p+ finger within 20 um of its well tie (LU.a)
-        most = fingers if "nmos" in device["model"] else max(1, int(PMOS_SPAN // (l + 0.8)))
+        # Keep every diffusion within 20 um of a body tie (LU.a, LU.b)
+        most = max(1, int(TAP_REACH // (l + 0.8)))
         while fingers > 0:
             piece = min(most, fingers)
             cell, pins = drawer.mos(device["model"], round(finger_w * piece, 3), l, piece)
@@ -321,19 +329,15 @@ def main():
 
     # Build every row of devices
     rows = [build_row(drawer, devices, entry) for entry in ROWS]
-    cout = devices["XCOUTM"]
-    count = int(cout["params"]["m"])
-    if count % COUT_MOS_FINGERS:
-        raise ValueError("XCOUTM does not split into whole devices")
-    units = count // COUT_MOS_FINGERS
-    cell, pins = drawer.mos(cout["model"], um(cout["params"]["w"]) * COUT_MOS_FINGERS,
-                            um(cout["params"]["l"]), COUT_MOS_FINGERS)
-    cout_rows = []
-    for start in range(0, units, COUT_MOS_PER_ROW):
-        cout_rows.append([Placed(f"XCOUTM.{index}", cell, pins, terminal_nets(cout))
-                          for index in range(start, min(units, start + COUT_MOS_PER_ROW))])
+    cout_rows = [[]]
+    width = 0.0
+    for piece in build_row(drawer, devices, ["XCOUTM"]):
+        if width + piece.width > COUT_ROW_WIDTH:
+            cout_rows.append([])
+            width = 0.0
+        cout_rows[-1].append(piece)
+        width += piece.width + DEVICE_GAP
     rows += cout_rows
-    rows[-1] += build_row(drawer, devices, ["XCVM/2"])
 
     drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
     missing = sorted(set(devices) - {name.split(".")[0] for name in drawn})
@@ -343,9 +347,13 @@ def main():
     # Place devices left to right
     for row in rows:
         cursor = 0.0
+        previous = None
         for item in row:
+            if previous is not None:
+                cursor += DEVICE_GAP if previous.well or item.well else NMOS_GAP
             item.x = cursor - item.left
-            cursor += item.width + DEVICE_GAP
+            cursor += item.width
+            previous = item
         if os.environ.get("LAYOUT_VERBOSE"):
             print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
 
@@ -465,44 +473,52 @@ def main():
 
 
 def draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of):
-    # Lay C_FLY and the MIM part of C_OUT as grids of unit cap_cmim
+    # Lay C_OUT's and C_FLY's MIM as grids of unit cap_cmim over the C_OUT rows
     spans = {}
-    base = row_y[len(ROWS)]
-    y = base
-    for name, columns, plates in (("XCOUT", COUT_COLUMNS, ("VOUT", "VSS")),
-                                  ("XCFLY", CFLY_COLUMNS, ("cb", "ct"))):
+    y = row_y[len(ROWS)]
+    for name, columns in (("XCOUT", COUT_COLUMNS), ("XCFLY", CFLY_COLUMNS)):
         device = devices[name]
         top_net, bottom_net = device["nodes"]
         w, l = um(device["params"]["w"]), um(device["params"]["l"])
         count = int(device["params"]["m"])
         unit = drawer.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+        plate = drawer.shapes_of(unit, "TopMetal1")[0]
         grid_rows = -(-count // columns)
+        x0, y0 = 0.6, y + 0.6
         for index in range(count):
             column, row = index % columns, index // columns
-            x = column * (w + MIM_GAP) + 0.6
-            yy = y + row * (l + MIM_GAP) + 0.6
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, yy)))
-        array_right = columns * (w + MIM_GAP) - MIM_GAP + 1.2
-        array_top = y + grid_rows * (l + MIM_GAP) - MIM_GAP + 1.2
+            top.insert(db.DCellInstArray(unit.cell_index(),
+                                         db.DTrans(x0 + column * (w + MIM_GAP), y0 + row * (l + MIM_GAP))))
+        array_right = x0 + columns * (w + MIM_GAP) - MIM_GAP + 0.6
+        array_top = y0 + grid_rows * (l + MIM_GAP) - MIM_GAP + 0.6
 
         # Join the bottom plates on Metal5 and reach the bottom-plate trunk
         bx = trunk_x[bottom_net]
         bw = width_of(bottom_net, 1)
-        drawer.box(top, "Metal5", bx - bw / 2 - 0.5, y, array_right, array_top)
+        sheet_left = bx - bw / 2 - 0.5
+        drawer.box(top, "Metal5", sheet_left, y, array_right, array_top)
         drawer.via_array(top, "Via4", bx - bw / 2, y + 1.0, bx + bw / 2, array_top - 1.0)
 
-        # Join the top plates on TopMetal1 through a Metal5 island on the top-plate trunk
+        # Reach the top-plate trunk through a Metal5 island
         tx = trunk_x[top_net]
         tw = width_of(top_net, 1)
-        if tx > bx - bw / 2 - 0.5 - 1.0:
+        if tx + tw / 2 > sheet_left - 1.0:
             raise RuntimeError(f"trunk of {top_net} must lie left of {bottom_net}")
         drawer.box(top, "Metal5", tx - tw / 2, y, tx + tw / 2, array_top)
         drawer.via_array(top, "Via4", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0)
-        drawer.box(top, "TopMetal1", tx - tw / 2 - 0.5, y + 0.6, array_right - 0.56, array_top - 0.56)
+        drawer.box(top, "TopMetal1", tx - tw / 2 - 0.5, y, tx + tw / 2 + 0.5, array_top)
         drawer.via_array(top, "TopVia1", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0,
                          size=0.42, pitch=0.84, margin=0.1)
+
+        # Strap the top plates row by row, narrow enough to need no slots
+        for row in range(grid_rows):
+            middle = y0 + row * (l + MIM_GAP) + l / 2
+            last = min(columns, count - row * columns) - 1
+            drawer.box(top, "TopMetal1", tx + tw / 2, middle - MIM_STRAP / 2,
+                       x0 + last * (w + MIM_GAP) + plate.left + 1.0, middle + MIM_STRAP / 2)
         for net in (top_net, bottom_net):
-            spans[net] = (min(spans.get(net, (y, y))[0], y), max(spans.get(net, (y, y))[1], array_top))
+            low, high = spans.get(net, (y, array_top))
+            spans[net] = (min(low, y), max(high, array_top))
         y = array_top + MIM_GAP
     return spans
 
