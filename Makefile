@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build typ loop loop-running ledger step-mismatch sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running ledger step-mismatch sim test pytest signoff pending plots clean
 
 all: build
 
@@ -20,6 +20,27 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- -f verilator.args emrip_controller_cosim.v \
 		../../rtl/emrip_controller.sv > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
 	@test -f $(COSIM) || { tail -40 build/cosim/vlnggen.log; echo "no $(COSIM)"; exit 1; }
+
+GDS := build/gds/power_stage.gds
+
+gds: $(GDS)
+
+# Draw the power stage
+$(GDS): layout/power_stage.py circuit/power_stage.spice
+	@echo "== drawing the power stage"
+	$(PYTHON) layout/power_stage.py
+
+# Check the drawn power stage, extract it and rerun the function testbench on it
+layout: build $(GDS)
+	@status=0; \
+	$(PYTHON) layout/magic_drc.py $(GDS) power_stage || status=1; \
+	echo "== KLayout DRC and LVS"; \
+	signoff run signoff/power_stage.toml --only drc,lvs || status=1; \
+	echo "== extraction"; \
+	signoff extract signoff/power_stage.toml power_stage || status=1; \
+	echo "== function testbench at tt on the extracted power stage"; \
+	signoff sim $(CONFIG) function --corner tt || status=1; \
+	exit $$status
 
 typ: build
 	signoff sim $(CONFIG) function --corner tt --samples 0
@@ -52,7 +73,7 @@ pytest:
 
 CONFIGS := $(CONFIG) signoff/power_stage.toml
 
-signoff: build
+signoff: build $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 pending:
@@ -60,7 +81,7 @@ pending:
 	@cat signoff/pending
 
 # Print the pending list whatever the verdict, then pass the verdict on
-test: build pytest
+test: build $(GDS) pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
