@@ -24,7 +24,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
 
 PORTS = ["VIN", "VSS", "VOUT", "VLOGIC", "ENA", "LINEAR_V", "PH1", "PH2",
@@ -68,8 +68,9 @@ ROWS = [
      "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
      "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
     # bias and loop resistors, gate drivers, VMAX selector and well switch
-    ["XRB", "XRN", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRPI2", "XRS",
-     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
+    # with R_N/4 and R_P/4 over their pairs to keep ISUM_N and ISUM_P short
+    ["XRB", "XRNI1", "XRN", "XRNI2", "XRPI1", "XRS", "XRPI2",
+     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XRP", "XDRP3", "XDTN3",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
     # switches with their replicas, common-centroid, beside the drive and VMAX reservoirs
     [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP"],
@@ -354,6 +355,8 @@ def main():
             item.x = cursor - item.left
             cursor += item.width
             previous = item
+            if os.environ.get("LAYOUT_VERBOSE") and item.name in ("XNA", "XPA", "XRN", "XRP"):
+                print(f"    {item.name} at x = {item.x:.1f}")
         if os.environ.get("LAYOUT_VERBOSE"):
             print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
 
@@ -366,6 +369,19 @@ def main():
                 zone = (index, "upper") if direction == "down" else (index + 1, "lower")
                 zones.setdefault(zone, {}).setdefault(net, []).append(item.x + x)
 
+    # Share one track between the rows on either side of a channel
+    for index in range(len(rows) + 1):
+        lower = zones.get((index, "lower"), {})
+        upper = zones.get((index, "upper"), {})
+        for net in sorted(set(lower) & set(upper)):
+            zones.setdefault((index, "middle"), {})[net] = lower.pop(net) + upper.pop(net)
+
+    def zone_of(index, direction, net):
+        channel = index if direction == "down" else index + 1
+        if net in zones.get((channel, "middle"), {}):
+            return channel, "middle"
+        return channel, "upper" if direction == "down" else "lower"
+
     def width_of(net, which):
         return POWER.get(net, SIGNAL)[which]
 
@@ -374,7 +390,7 @@ def main():
     row_y = []
     y = 0.0
     for index in range(len(rows) + 1):
-        for part in ("lower", "upper"):
+        for part in ("lower", "middle", "upper"):
             nets = sorted(zones.get((index, part), {}))
             if nets:
                 y += ZONE_MARGIN
@@ -386,23 +402,46 @@ def main():
         if index < len(rows):
             row_y.append(y)
             y += max(item.height for item in rows[index]) + ZONE_MARGIN
-    height = y
 
-    # Give a trunk to every net that leaves its zone, and to every port
+    # Give a trunk to every net that leaves its zone
     usage = {}
     for (index, part), nets in zones.items():
         for net in nets:
             usage.setdefault(net, []).append((index, part))
     first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
-    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in PORTS or net in first]
-    ordered = [net for net in first if net in trunk_nets] + sorted(n for n in trunk_nets if n not in first)
+    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in first]
+
+    # Join two neighbouring channels over the row between them, near the pins
     trunk_x = {}
+    occupied = []
+    for net in sorted(trunk_nets):
+        channels = sorted(index for index, _ in usage[net])
+        if net in first or len(channels) != 2 or channels[1] - channels[0] != 1:
+            continue
+        ys = [ty for (index, part, name), ty in track_y.items() if name == net]
+        xs = sorted(x for zone in usage[net] for x in zones[zone][net])
+        low, high = min(ys) - 1.0, max(ys) + 1.0
+        centre = xs[len(xs) // 2]
+        for step in range(400):
+            x = round(centre + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1), 3)
+            if x < 1.0:
+                continue
+            if all(x + 0.15 + TRUNK_SPACE <= a or x - 0.15 - TRUNK_SPACE >= b or high <= c or low >= d
+                   for a, b, c, d in occupied):
+                break
+        else:
+            raise RuntimeError(f"no room for the local trunk of {net}")
+        occupied.append((x - 0.15, x + 0.15, low, high))
+        trunk_x[net] = x
+
+    # Run the other trunks down the left side
+    ordered = [net for net in first if net in trunk_nets]
+    ordered += sorted(n for n in trunk_nets if n not in first and n not in trunk_x)
     x = -2.0
     for net in ordered:
         width = width_of(net, 1)
         trunk_x[net] = x - width / 2
         x -= width + TRUNK_SPACE
-    left_edge = x
 
     # Place the instances
     for index, row in enumerate(rows):
@@ -418,9 +457,10 @@ def main():
         x1 = min(xs) - 0.3
         x2 = max(xs) + 0.3
         if net in trunk_x:
-            x1 = min(x1, trunk_x[net] - width_of(net, 1) / 2)
             tx = trunk_x[net]
             tw = width_of(net, 1)
+            x1 = min(x1, tx - tw / 2)
+            x2 = max(x2, tx + tw / 2)
             drawer.via_array(top, "Via3", tx - tw / 2, ty - width / 2, tx + tw / 2, ty + width / 2)
         drawer.box(top, "Metal3", x1, ty - width / 2, x2, ty + width / 2)
 
@@ -429,8 +469,7 @@ def main():
         for item in row:
             for terminal, px, py, direction in item.pins:
                 net = item.nets[terminal]
-                part = "upper" if direction == "down" else "lower"
-                ty = track_y[(index if direction == "down" else index + 1, part, net)]
+                ty = track_y[(*zone_of(index, direction, net), net)]
                 x = item.x + px
                 y = item.y + py
                 drawer.box(top, "Metal2", x - M2_WIDTH / 2, min(y, ty) - 0.145,
@@ -453,17 +492,21 @@ def main():
         low, high = spans[net]
         tw = width_of(net, 1)
         reach = width_of(net, 0) / 2 + 0.5
-        low = min(low - reach, -1.0) if net in PORTS else low - reach
-        drawer.box(top, "Metal4", tx - tw / 2, low, tx + tw / 2, high + reach)
+        drawer.box(top, "Metal4", tx - tw / 2, low - reach, tx + tw / 2, high + reach)
 
-    # Label every port on its trunk
+    # Label every port on its trunk, or on its one track
     for net in PORTS:
-        tx = trunk_x[net]
-        tw = width_of(net, 1)
-        low = spans[net][0]
-        y1 = min(low, -1.0)
-        drawer.box(top, "Metal4.pin", tx - tw / 2, y1, tx + tw / 2, y1 + 1.0)
-        top.shapes(drawer.layer["Metal4.text"]).insert(db.DText(net, db.DTrans(tx, y1 + 0.5)))
+        if net in trunk_x:
+            layer, width = "Metal4", width_of(net, 1)
+            x, y = trunk_x[net], spans[net][0]
+            box = db.DBox(x - width / 2, y - width_of(net, 0) / 2, x + width / 2, y + width_of(net, 0) / 2)
+        else:
+            (index, part, _), y = next((key, value) for key, value in track_y.items() if key[2] == net)
+            layer, width = "Metal3", width_of(net, 0)
+            x = min(zones[(index, part)][net])
+            box = db.DBox(x - 0.3, y - width / 2, x + 0.3, y + width / 2)
+        top.shapes(drawer.layer[f"{layer}.pin"]).insert(box)
+        top.shapes(drawer.layer[f"{layer}.text"]).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawer.layout.write(str(OUTPUT))
@@ -473,10 +516,11 @@ def main():
 
 
 def draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of):
-    # Lay C_OUT's and C_FLY's MIM as grids of unit cap_cmim over the C_OUT rows
+    # Lay C_FLY's and C_OUT's MIM as grids of unit cap_cmim over the C_OUT rows
+    # C_FLY comes first, next to the switches, to keep the CT and CB trunks short.
     spans = {}
     y = row_y[len(ROWS)]
-    for name, columns in (("XCOUT", COUT_COLUMNS), ("XCFLY", CFLY_COLUMNS)):
+    for name, columns in (("XCFLY", CFLY_COLUMNS), ("XCOUT", COUT_COLUMNS)):
         device = devices[name]
         top_net, bottom_net = device["nodes"]
         w, l = um(device["params"]["w"]), um(device["params"]["l"])
