@@ -36,6 +36,8 @@ POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0,
 SIGNAL = (0.3, 0.3)
 
 DEVICE_GAP = 2.0
+FINGER_LIMIT_DEFAULT = 60.0
+FINGER_LIMIT = {"XCOUTM": 250.0}
 NMOS_GAP = 0.8
 TAP_REACH = 16.0
 TRACK_SPACE = 0.3
@@ -69,16 +71,15 @@ ROWS = [
      "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
     # bias and loop resistors, gate drivers, VMAX selector and well switch
     # with R_N/4 and R_P/4 over their pairs to keep ISUM_N and ISUM_P short
-    ["XRB", "XRNI1", "XRN", "XRNI2", "XRPI1", "XRS", "XRPI2",
-     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XRP", "XDRP3", "XDTN3",
+    ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
+     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
     # switches with their replicas, common-centroid, beside the drive and VMAX reservoirs
-    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP"],
-    ["XCVM"],
+    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP", "XCVM"],
 ]
 
 # Rows of the MOS part of C_OUT, under and beside the MIM
-COUT_ROW_WIDTH = 420.0
+COUT_ROW_WIDTH = 450.0
 
 # Parallel resistor segments fold into the row height
 SEGMENT_MAX = 70.0
@@ -302,10 +303,23 @@ def build_row(drawer, devices, entry):
             placed.append(Placed(item, cell, pins, terminal_nets(device)))
             continue
         multiplier = int(device["params"].get("m", "1"))
-        fingers = int(device["params"].get("ng", "1")) * multiplier // share
-        finger_w = um(device["params"]["w"]) / int(device["params"].get("ng", "1"))
+        fingers = int(device["params"].get("ng", "1"))
         l = um(device["params"]["l"])
+        if multiplier > 1:
+            # Draw the copies as few tall single fingers, which also keeps the
+            # extracted netlist small, since Magic gives each finger its own device.
+            total = um(device["params"]["w"]) * multiplier / share
+            limit = FINGER_LIMIT.get(item, FINGER_LIMIT_DEFAULT)
+            pieces = max(1, int(-(-total // limit)))
+            while abs(round(total / pieces, 2) * pieces - total) > 1e-6:
+                pieces += 1
+            for _ in range(pieces):
+                cell, pins = drawer.mos(device["model"], round(total / pieces, 2), l, 1)
+                placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            continue
+
         # Keep every diffusion within 20 um of a body tie (LU.a, LU.b)
+        finger_w = um(device["params"]["w"]) / fingers
         most = max(1, int(TAP_REACH // (l + 0.8)))
         while fingers > 0:
             piece = min(most, fingers)
@@ -320,6 +334,43 @@ def terminal_nets(device):
     if device["model"] == "rppd":
         return {"a": nodes[0], "b": nodes[1], "body": nodes[2]}
     return {"d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
+
+
+def order_middle(shared, downs, ups):
+    # Stack shared tracks so that no wire from above crosses one from below.
+    # A wire coming down to net A beside a wire coming up to net B needs B's
+    # track under A's; a net caught in a cycle keeps its two separate tracks.
+    shared = set(shared)
+    while True:
+        below = {net: set() for net in shared}
+        for xd, a in downs:
+            for xu, b in ups:
+                if a != b and a in shared and b in shared and abs(xd - xu) < M2_WIDTH + 0.25:
+                    below[a].add(b)
+        order, state = [], {}
+
+        def visit(net, path):
+            if state.get(net) == "done":
+                return None
+            if state.get(net) == "open":
+                return path[path.index(net):]
+            state[net] = "open"
+            for other in sorted(below[net]):
+                cycle = visit(other, path + [net])
+                if cycle:
+                    return cycle
+            state[net] = "done"
+            order.append(net)
+            return None
+
+        cycle = None
+        for net in sorted(shared):
+            cycle = visit(net, [])
+            if cycle:
+                break
+        if not cycle:
+            return order
+        shared.discard(sorted(cycle)[0])
 
 
 def main():
@@ -337,7 +388,7 @@ def main():
             cout_rows.append([])
             width = 0.0
         cout_rows[-1].append(piece)
-        width += piece.width + DEVICE_GAP
+        width += piece.width + NMOS_GAP
     rows += cout_rows
 
     drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
@@ -370,11 +421,19 @@ def main():
                 zones.setdefault(zone, {}).setdefault(net, []).append(item.x + x)
 
     # Share one track between the rows on either side of a channel
+    middle_order = {}
     for index in range(len(rows) + 1):
         lower = zones.get((index, "lower"), {})
         upper = zones.get((index, "upper"), {})
-        for net in sorted(set(lower) & set(upper)):
+        shared = set(lower) & set(upper)
+        downs = [(item.x + x, item.nets[t]) for item in (rows[index] if index < len(rows) else [])
+                 for t, x, _, d in item.pins if d == "down"]
+        ups = [(item.x + x, item.nets[t]) for item in (rows[index - 1] if index > 0 else [])
+               for t, x, _, d in item.pins if d == "up"]
+        order = order_middle(shared, downs, ups)
+        for net in order:
             zones.setdefault((index, "middle"), {})[net] = lower.pop(net) + upper.pop(net)
+        middle_order[index] = order
 
     def zone_of(index, direction, net):
         channel = index if direction == "down" else index + 1
@@ -391,7 +450,7 @@ def main():
     y = 0.0
     for index in range(len(rows) + 1):
         for part in ("lower", "middle", "upper"):
-            nets = sorted(zones.get((index, part), {}))
+            nets = middle_order[index] if part == "middle" else sorted(zones.get((index, part), {}))
             if nets:
                 y += ZONE_MARGIN
             for net in nets:
