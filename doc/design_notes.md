@@ -197,6 +197,100 @@ because their gate charge is not priced yet. The whole pump still settles in 7.2
 0.174 and 0.187 V of saturation voltage against the 0.29 V left, and keep about 0.87 and 0.81 of
 their saturated gain (a DC run). This is open (design review W5 and X7).
 
+## Power stage layout
+
+`layout/power_stage.py` draws the power stage from `circuit/power_stage.spice` with the kit's
+PCells and writes `build/gds/power_stage.gds`. `make gds` draws it alone, and `make layout` draws
+it and then runs Magic DRC (`layout/magic_drc.py`), the kit's KLayout deck and LVS through
+`signoff run signoff/power_stage.toml --only drc,lvs`, the extraction, and the function testbench
+at tt on the extracted power stage. `python3 layout/render.py` renders
+`doc/power_stage_layout.png` from the drawn GDS.
+
+![Power stage layout](power_stage_layout.png)
+
+The devices are placed in rows from the bottom up, each row bottom-aligned and packed left to
+right with its own body taps. Every source, drain and tap comes down on Metal2 to a Metal3 track
+in the channel below its row, and every gate goes up to a track in the channel above. A net that
+uses both sides of one channel gets a single shared track there. A net that spans two neighbouring
+channels is joined by a short Metal4 riser next to its pins, and every other net, and every
+supply, runs on a Metal4 trunk down the left side. The rows are, from the bottom:
+
+| Row | Contents |
+|---|---|
+| 1 | phase buffers, delays, timing logic and the READY latch on VLOGIC, the PH1 shifter to VMAX |
+| 2 | the S4 and S3 shifters, the READY shifter and selector gating, enable, bias, VMAX comparator and start timer |
+| 3 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
+| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the gate drivers, the VMAX selector and the S1 well switch, S1 and S4 |
+| 5 | S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
+| 6 and 7 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
+
+C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
+such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
+TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
+492.7 by 826.9 µm (407,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
+
+The checks gave the following on the final drawing. The function figures are in the last table of
+this section.
+
+| Check | Result |
+|---|---|
+| KLayout DRC, the kit's deck with recommended rules, one thread (signoff drc) | 0 errors |
+| LVS, Magic and netgen through signoff (lvs) | match |
+| Magic DRC, full rules (`layout/magic_drc.py`) | 420 errors, all MIM.e, four on every cap_cmim unit |
+| extraction (`signoff extract`, capacitance only) | 258 MOS, 136 rppd segments, 105 cap_cmim |
+| planted fault fault_layout (signoff faults) | caught by lvs |
+
+Magic's MIM.e ("MiM cap spacing to unrelated metal6") marks a band inside the edge of every MIM.
+It does so on a single bare cmim PCell from the kit, and on a MIM drawn by hand with its
+TopMetal1 inset by 0.2 µm, while the kit's KLayout deck passes all three. The rule is open in
+`signoff/pending`.
+
+The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
+than those estimates, which are now removed from the schematic:
+
+| Net | Extracted | Old estimate |
+|---|---|---|
+| ct | 1.11 pF | 0.30 pF |
+| cb | 0.51 pF | 0.15 pF |
+| vmax | 0.79 pF | 0.10 pF |
+| pdrv | 0.36 pF | 0.05 pF |
+| ndrv | 0.29 pF | 0.05 pF |
+| ISUM_N | 14 fF | 5 fF |
+| ISUM_P | 11 fF | 5 fF |
+
+Most of CT's share is the C_FLY bottom-plate sheet over the VOUT and VSS wiring of the C_OUT
+rows (about 0.47 pF to VOUT and 0.48 pF to VSS in an earlier revision). The extraction also puts
+17 pF between VOUT and VSS, about 0.1 fF/µm² of the MOS capacitors' gate area, which adds to
+C_OUT.
+
+**The first LVS run found VLOGIC shorted to READY.** The kit's lv pmos PCell draws each Metal1
+strip twice, so the script counted four strips on a two-strip device and gave one strip both a
+source and a drain wire. The script now keeps each PCell box once.
+
+**The KLayout deck found p+ diffusion more than 20 µm from its well tie (LU.a).** Wide multi-finger
+PMOS had one tap at their right end. Long devices are now split into pieces of at most 16 µm of
+diffusion, each with its own tap, and Magic's LU.b then asked the same of the NMOS. Every tap is
+as tall as its device, and a channel longer than 16 µm gets a tap on both sides.
+
+**Magic's slot rule (Slt.c) refused the first MIM grid.** The 73 µm units of the first cut, and a
+TopMetal1 sheet joining them, are wider than the 30 µm that TopMetal1 may be without slots. The
+units are now 29.8 µm, with the same total MIM area to within 0.1 % (53,282 µm² for C_FLY and
+39,962 µm² for C_OUT), and the top plates are joined by 8 µm straps.
+
+**ISUM_P came out at 158 fF and the PDRV drive lagged 17.4° at 1 MHz.** The first routing took
+every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P/4 and its load
+make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
+pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
+sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
+the next revision, with 8 fF on ISUM_P, power_stage_lag gave 4.14° at tt (`signoff sim` on the
+extracted power stage).
+
+**The first extracted netlists had 456 MOS.** Magic gives every gate finger its own device, so
+C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multiplied the device
+evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
+fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
+
 ## Error amplifier and skip comparator
 
 **Skip mode could not hold V_LIN between the floor and the rising threshold.** With 1.5 µA of tail
