@@ -81,7 +81,7 @@ ROWS = [
 # Rows of the MOS part of C_OUT, under and beside the MIM
 COUT_ROW_WIDTH = 450.0
 
-# Parallel resistor segments fold into the row height
+# Long resistors are drawn as straight segments in series, at most this long
 SEGMENT_MAX = 70.0
 SEGMENT_PITCH = 1.6
 
@@ -292,10 +292,6 @@ def build_row(drawer, devices, entry):
                 cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
                 placed.append(Placed(piece, cell, pins, terminal_nets(device)))
             continue
-        share = 1
-        if "/" in item:
-            item, share = item.split("/")
-            share = int(share)
         device = devices[item]
         if device["model"] == "rppd":
             well = device["nodes"][2] != "VSS"
@@ -308,7 +304,7 @@ def build_row(drawer, devices, entry):
         if multiplier > 1:
             # Draw the copies as few tall single fingers, which also keeps the
             # extracted netlist small, since Magic gives each finger its own device.
-            total = um(device["params"]["w"]) * multiplier / share
+            total = um(device["params"]["w"]) * multiplier
             limit = FINGER_LIMIT.get(item, FINGER_LIMIT_DEFAULT)
             pieces = max(1, int(-(-total // limit)))
             while abs(round(total / pieces, 2) * pieces - total) > 1e-6:
@@ -406,8 +402,6 @@ def main():
             item.x = cursor - item.left
             cursor += item.width
             previous = item
-            if os.environ.get("LAYOUT_VERBOSE") and item.name in ("XNA", "XPA", "XRN", "XRP"):
-                print(f"    {item.name} at x = {item.x:.1f}")
         if os.environ.get("LAYOUT_VERBOSE"):
             print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
 
