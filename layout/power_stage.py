@@ -72,10 +72,12 @@ ROWS = [
     # bias and loop resistors, gate drivers, VMAX selector and well switch
     # with R_N/4 and R_P/4 over their pairs to keep ISUM_N and ISUM_P short
     ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
-     "XDRN1", "XDRP1", "XDRN4", "XDRP4", "XDRN2", "XDTN2", "XDTP2", "XDRP3", "XDTN3",
+     "XDRN1", "XDRP1", "XDRN4", "XDRP4",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
-    # switches with their replicas, common-centroid, beside the drive and VMAX reservoirs
-    [("XS2", "XMRN"), ("XS3", "XMRP"), "XCRN", "XCRP", "XCVM"],
+    # S2 and S3 with their gate drivers and their replicas, common-centroid,
+    # beside the drive and VMAX reservoirs
+    ["XDRN2", "XDTN2", "XDTP2", ("XS2", "XMRN"), "XDRP3", "XDTN3", ("XS3", "XMRP"),
+     "XCRN", "XCRP", "XCVM"],
 ]
 
 # Rows of the MOS part of C_OUT, under and beside the MIM
