@@ -220,18 +220,18 @@ supply, runs on a Metal4 trunk down the left side. The rows are, from the bottom
 | 1 | phase buffers, delays, timing logic and the READY latch on VLOGIC, the PH1 shifter to VMAX |
 | 2 | the S4 and S3 shifters, the READY shifter and selector gating, enable, bias, VMAX comparator and start timer |
 | 3 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
-| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the gate drivers, the VMAX selector and the S1 well switch, S1 and S4 |
-| 5 | S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
+| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the S1 and S4 drivers, the VMAX selector and the S1 well switch, S1 and S4 |
+| 5 | the S2 and S3 drivers, S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
 | 6 and 7 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
 
 C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
 such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
 TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
-492.7 by 826.9 µm (407,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+491.1 by 828.7 µm (407,000 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
 PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
 
-The checks gave the following on the final drawing. The function figures are in the last table of
-this section.
+The checks gave the following on the final drawing. The function figures follow the list of
+failures below.
 
 | Check | Result |
 |---|---|
@@ -251,18 +251,20 @@ than those estimates, which are now removed from the schematic:
 
 | Net | Extracted | Old estimate |
 |---|---|---|
-| ct | 1.11 pF | 0.30 pF |
-| cb | 0.51 pF | 0.15 pF |
+| ct | 1.10 pF | 0.30 pF |
+| cb | 0.52 pF | 0.15 pF |
 | vmax | 0.79 pF | 0.10 pF |
-| pdrv | 0.36 pF | 0.05 pF |
-| ndrv | 0.29 pF | 0.05 pF |
+| pdrv | 0.37 pF | 0.05 pF |
+| ndrv | 0.28 pF | 0.05 pF |
+| s1_gate to s4_gate | 25 to 30 fF | 20 to 30 fF |
 | ISUM_N | 14 fF | 5 fF |
-| ISUM_P | 11 fF | 5 fF |
+| ISUM_P | 8.5 fF | 5 fF |
 
-Most of CT's share is the C_FLY bottom-plate sheet over the VOUT and VSS wiring of the C_OUT
-rows (about 0.47 pF to VOUT and 0.48 pF to VSS in an earlier revision). The extraction also puts
-17 pF between VOUT and VSS, about 0.1 fF/µm² of the MOS capacitors' gate area, which adds to
-C_OUT.
+Most of CT's share is C_FLY's Metal5 bottom plate, about 0.5 pF to VOUT and 0.5 pF to VSS where
+it lies over the C_OUT rows. A trial with C_FLY moved off those rows, above the block, gave
+1.09 pF instead of 1.11 pF, nearly all of it to VSS, because the plate then faces the substrate.
+That trial grew the block by 197 µm and was not kept. The extraction also puts 17 pF between VOUT
+and VSS, about 0.1 fF/µm² of the MOS capacitors' gate area, which adds to C_OUT.
 
 **The first LVS run found VLOGIC shorted to READY.** The kit's lv pmos PCell draws each Metal1
 strip twice, so the script counted four strips on a two-strip device and gave one strip both a
@@ -283,13 +285,53 @@ every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P
 make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
 pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
 sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
-the next revision, with 8 fF on ISUM_P, power_stage_lag gave 4.14° at tt (`signoff sim` on the
-extracted power stage).
+the final drawing, with 11 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.83 at tt on the
+extracted power stage, against 4.24 on the schematic in the same `signoff sim` testbench. The
+buffer's share rose from 1.96 to 2.73°, from the wiring on pdrv_a and PDRV. The share of the
+ISUM_P node fell from 2.29 to 1.10°. The schematic takes R_P/4 as one rppd instance, whose own
+capacitance sits at its two ends, while the drawing has eight segments in series, which spread
+that capacitance along the resistor. A distributed RC loads its input by about a third of RC
+rather than a half, which accounts for about 0.8° of the 1.2°. The rest is not explained yet.
 
 **The first extracted netlists had 456 MOS.** Magic gives every gate finger its own device, so
 C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multiplied the device
 evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
 fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
+
+**The extracted pump leaves skip mode at 10 µA.** The function testbench at tt on the extracted
+power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
+
+| Plateau | Extracted power stage | Schematic |
+|---|---|---|
+| 10 µA | 2.1892 V, linear mode, 15.8 mV pk-pk, still rising about 10 mV | 2.2134 V, skip mode |
+| 100 µA | 2.1914 V, linear mode, 8.3 mV pk-pk, 0.9 mV drift | 2.1916 V, linear mode, 5.6 mV pk-pk |
+
+The waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
+at 10 µA, with the pump at floor drive in skip mode, and the mode comparator selects linear mode
+at 3.5 µs for the rest of the run. The schematic's VOUT rises at floor drive into its first skip.
+The same schematic run with the extracted loads added as lumped capacitors, CT 1.11 pF, CB
+0.51 pF, the S2 and S3 gates 101 and 117 fF (the revision before their drivers moved) and NDRV and
+PDRV 0.30 and 0.37 pF, still skips at 10 µA (2.2104 V, 62 % of cycles skipped) and meets both
+plateaus, with 7.8 mV of ripple at 100 µA. Those loads account for the higher ripple, but not for
+the lost floor current. The power stage testbench at tt (`signoff sim signoff/emrip.toml power_stage --corner tt
+--samples 0`) shows a weaker drawn stage:
+
+| Figure | Extracted power stage | Schematic with the lumped loads above |
+|---|---|---|
+| output current at 0.12 µA of I_SUM | −61.8 µA | −36.0 µA |
+| output current at 0.28 µA of I_SUM | −4.0 µA | +45.1 µA |
+| I_SUM for 10 µA out | 0.297 µA | 0.236 µA |
+| full drive | 351 µA | 506 µA |
+
+The switches themselves are drawn to size (the extracted S1 to S4 sum to 48, 64, 128 and 28 µm),
+so the drive is lost in the timing. The VMAX-domain timing nets carry far more wiring than their
+small buffers were sized for: phase1_hv 192 fF, phase1_hv_b 165 fF, s4_hv 97 fF and s3_hv 71 fF,
+driven by 1 and 2 µm devices, and s3_on and s4_off 135 and 115 fF on VLOGIC. Each of those nets
+runs from the logic rows to the driver rows on a left-side trunk. Slower edges there cut the
+conduction windows and widen the overlaps at 20 MHz, which is the likely cause, but it is not
+yet tested. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing
+the VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
+function_typ).
 
 ## Error amplifier and skip comparator
 
