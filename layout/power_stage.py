@@ -466,12 +466,11 @@ def main():
     first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
     trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in first]
 
-    # Join two neighbouring channels over the row between them, near the pins
+    # Join a signal's channels with a riser over the rows between them, near its pins
     trunk_x = {}
     occupied = []
-    for net in sorted(trunk_nets):
-        channels = sorted(index for index, _ in usage[net])
-        if net in first or len(channels) != 2 or channels[1] - channels[0] != 1:
+    for net in sorted(trunk_nets, key=lambda name: (-len(usage[name]), name)):
+        if net in first:
             continue
         ys = [ty for (index, part, name), ty in track_y.items() if name == net]
         xs = sorted(x for zone in usage[net] for x in zones[zone][net])
