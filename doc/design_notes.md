@@ -211,9 +211,9 @@ at tt on the extracted power stage. `python3 layout/render.py` renders
 The devices are placed in rows from the bottom up, each row bottom-aligned and packed left to
 right with its own body taps. Every source, drain and tap comes down on Metal2 to a Metal3 track
 in the channel below its row, and every gate goes up to a track in the channel above. A net that
-uses both sides of one channel gets a single shared track there. A net that spans two neighbouring
-channels is joined by a short Metal4 riser next to its pins, and every other net, and every
-supply, runs on a Metal4 trunk down the left side. The rows are, from the bottom:
+uses both sides of one channel gets a single shared track there. A signal that spans more than one
+channel is joined by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT,
+VMAX and the two plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
 
 | Row | Contents |
 |---|---|
@@ -227,7 +227,7 @@ supply, runs on a Metal4 trunk down the left side. The rows are, from the bottom
 C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
 such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
 TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
-491.1 by 828.7 µm (407,000 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+471.1 by 828.7 µm (390,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
 PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
 
 The checks gave the following on the final drawing. The function figures follow the list of
@@ -251,14 +251,14 @@ than those estimates, which are now removed from the schematic:
 
 | Net | Extracted | Old estimate |
 |---|---|---|
-| ct | 1.10 pF | 0.30 pF |
-| cb | 0.52 pF | 0.15 pF |
-| vmax | 0.79 pF | 0.10 pF |
-| pdrv | 0.37 pF | 0.05 pF |
-| ndrv | 0.28 pF | 0.05 pF |
-| s1_gate to s4_gate | 25 to 30 fF | 20 to 30 fF |
-| ISUM_N | 14 fF | 5 fF |
-| ISUM_P | 8.5 fF | 5 fF |
+| ct | 1.09 pF | 0.30 pF |
+| cb | 0.53 pF | 0.15 pF |
+| vmax | 0.72 pF | 0.10 pF |
+| pdrv | 0.26 pF | 0.05 pF |
+| ndrv | 0.24 pF | 0.05 pF |
+| s1_gate to s4_gate | 24 to 33 fF | 20 to 30 fF |
+| ISUM_N | 13 fF | 5 fF |
+| ISUM_P | 9.3 fF | 5 fF |
 
 Most of CT's share is C_FLY's Metal5 bottom plate, about 0.5 pF to VOUT and 0.5 pF to VSS where
 it lies over the C_OUT rows. A trial with C_FLY moved off those rows, above the block, gave
@@ -285,52 +285,55 @@ every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P
 make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
 pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
 sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
-the final drawing, with 11 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.83 at tt on the
+the final drawing, with 9.3 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.94 at tt on the
 extracted power stage, against 4.24 on the schematic in the same `signoff sim` testbench. The
-buffer's share rose from 1.96 to 2.73°, from the wiring on pdrv_a and PDRV. The share of the
-ISUM_P node fell from 2.29 to 1.10°. The schematic takes R_P/4 as one rppd instance, whose own
+buffer's share rose from 1.96 to 2.48°, from the wiring on pdrv_a and PDRV. The share of the
+ISUM_P node fell from 2.29 to 1.46°. The schematic takes R_P/4 as one rppd instance, whose own
 capacitance sits at its two ends, while the drawing has eight segments in series, which spread
 that capacitance along the resistor. A distributed RC loads its input by about a third of RC
-rather than a half, which accounts for about 0.8° of the 1.2°. The rest is not explained yet.
+rather than a half, which predicts 1.5°.
 
 **The first extracted netlists had 456 MOS.** Magic gives every gate finger its own device, so
 C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multiplied the device
 evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
 fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
 
-**The extracted pump leaves skip mode at 10 µA.** The function testbench at tt on the extracted
-power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
+**The extracted pump lost its skip bursts at 10 µA.** The function testbench at tt on the
+extracted power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
 
-| Plateau | Extracted power stage | Schematic |
-|---|---|---|
-| 10 µA | 2.1892 V, linear mode, 15.8 mV pk-pk, still rising about 10 mV | 2.2134 V, skip mode |
-| 100 µA | 2.1914 V, linear mode, 8.3 mV pk-pk, 0.9 mV drift | 2.1916 V, linear mode, 5.6 mV pk-pk |
+| Plateau | Final drawing | Drawing with left-side trunks | Schematic |
+|---|---|---|---|
+| 10 µA | 2.2062 V, skip mode, no cycle skipped, 5.6 mV pk-pk | 2.1892 V, linear mode, still rising about 10 mV | 2.2134 V, skip mode, bursts |
+| 100 µA | 2.1921 V, linear mode, 7.3 mV pk-pk, 0.3 mV drift | 2.1914 V, linear mode, 8.3 mV pk-pk | 2.1916 V, linear mode, 5.6 mV pk-pk |
 
-The waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
+The final drawing holds VOUT at 10 µA in skip mode, but its floor drive only just carries the
+load, so the skip comparator never skips a cycle and the plateau fails its burst checks. The
+earlier drawing, with every signal on a left-side trunk, lost skip mode altogether.
+Its waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
 at 10 µA, with the pump at floor drive in skip mode, and the mode comparator selects linear mode
 at 3.5 µs for the rest of the run. The schematic's VOUT rises at floor drive into its first skip.
 The same schematic run with the extracted loads added as lumped capacitors, CT 1.11 pF, CB
-0.51 pF, the S2 and S3 gates 101 and 117 fF (the revision before their drivers moved) and NDRV and
+0.51 pF, the S2 and S3 gates 101 and 117 fF (a revision before their drivers moved) and NDRV and
 PDRV 0.30 and 0.37 pF, still skips at 10 µA (2.2104 V, 62 % of cycles skipped) and meets both
 plateaus, with 7.8 mV of ripple at 100 µA. Those loads account for the higher ripple, but not for
-the lost floor current. The power stage testbench at tt (`signoff sim signoff/emrip.toml power_stage --corner tt
---samples 0`) shows a weaker drawn stage:
+the lost floor current. The power stage testbench at tt (`signoff sim signoff/emrip.toml
+power_stage --corner tt --samples 0`) shows a weaker drawn stage:
 
-| Figure | Extracted power stage | Schematic with the lumped loads above |
-|---|---|---|
-| output current at 0.12 µA of I_SUM | −61.8 µA | −36.0 µA |
-| output current at 0.28 µA of I_SUM | −4.0 µA | +45.1 µA |
-| I_SUM for 10 µA out | 0.297 µA | 0.236 µA |
-| full drive | 351 µA | 506 µA |
+| Figure | Left-side trunks | Risers next to the pins | Schematic with the lumped loads |
+|---|---|---|---|
+| output current at 0.12 µA of I_SUM | −61.8 µA | −39.4 µA | −36.0 µA |
+| output current at 0.28 µA of I_SUM | −4.0 µA | +27.5 µA | +45.1 µA |
+| I_SUM for 10 µA out | 0.297 µA | 0.256 µA | 0.236 µA |
+| full drive | 351 µA | 402 µA | 506 µA |
 
 The switches themselves are drawn to size (the extracted S1 to S4 sum to 48, 64, 128 and 28 µm),
-so the drive is lost in the timing. The VMAX-domain timing nets carry far more wiring than their
-small buffers were sized for: phase1_hv 192 fF, phase1_hv_b 165 fF, s4_hv 97 fF and s3_hv 71 fF,
-driven by 1 and 2 µm devices, and s3_on and s4_off 135 and 115 fF on VLOGIC. Each of those nets
-runs from the logic rows to the driver rows on a left-side trunk. Slower edges there cut the
-conduction windows and widen the overlaps at 20 MHz, which is the likely cause, but it is not
-yet tested. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing
-the VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
+so the drive is lost in the timing. With every signal on a left-side trunk, the VMAX-domain timing
+nets carried far more wiring than their 1 and 2 µm buffers were sized for: phase1_hv 192 fF,
+phase1_hv_b 165 fF, s4_hv 97 fF and s3_hv 71 fF, and s3_on and s4_off 135 and 115 fF on VLOGIC.
+Risers next to the pins halved those loads (phase1_hv 90 fF, s3_on 35 fF) and won back about
+half of the lost drive, and with it skip mode at 10 µA, which supports slow timing edges as the
+cause. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing the
+VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
 function_typ).
 
 ## Error amplifier and skip comparator
