@@ -243,8 +243,8 @@ failures below.
 
 Magic's MIM.e ("MiM cap spacing to unrelated metal6") marks a band inside the edge of every MIM.
 It does so on a single bare cmim PCell from the kit, and on a MIM drawn by hand with its
-TopMetal1 inset by 0.2 µm, while the kit's KLayout deck passes all three. The rule is open in
-`signoff/pending`.
+TopMetal1 inset by 0.2 µm. The kit's KLayout deck, which was run on the whole drawing only,
+passes it. The rule is open in `signoff/pending`.
 
 The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
 than those estimates, which are now removed from the schematic:
