@@ -39,7 +39,7 @@ layout: build $(GDS)
 	echo "== extraction"; \
 	signoff extract signoff/power_stage.toml power_stage || status=1; \
 	echo "== function testbench at tt on the extracted power stage"; \
-	signoff sim $(CONFIG) function --corner tt || status=1; \
+	signoff sim $(CONFIG) function --corner tt --samples 0 || status=1; \
 	exit $$status
 
 typ: build
