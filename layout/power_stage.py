@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+# Emrip power stage layout
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuit" / "power_stage.spice"
+OUTPUT = ROOT / "build" / "gds" / "power_stage.gds"
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT_PATH = os.environ.setdefault(
+    "KLAYOUT_PATH", os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}
+
+PORTS = ["VIN", "VSS", "VOUT", "VLOGIC", "ENA", "LINEAR_V", "PH1", "PH2",
+         "ISUM_P", "ISUM_N", "READY"]
+
+# Wide nets of the power path, in um of track and trunk
+POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0, 3.0),
+         "ct": (1.5, 4.0), "cb": (1.5, 4.0), "s1_well": (0.6, 1.0)}
+SIGNAL = (0.3, 0.3)
+
+DEVICE_GAP = 2.0
+FINGER_LIMIT_DEFAULT = 60.0
+FINGER_LIMIT = {"XCOUTM": 250.0}
+NMOS_GAP = 0.8
+TAP_REACH = 16.0
+TRACK_SPACE = 0.3
+TRUNK_SPACE = 0.5
+ZONE_MARGIN = 0.8
+M2_WIDTH = 0.29
+VIA = 0.19
+VIA_PITCH = 0.48
+
+# Rows from the bottom up, each a list of devices or common-centroid groups
+ROWS = [
+    # phase buffers, delays, timing logic and the READY latch on VLOGIC, then the VMAX shifters
+    ["XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
+     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3",
+     "XGN4", "XGP4", "XGN5", "XGP5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
+     "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2", "XRD1", "XRD2",
+     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2"],
+    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4",
+     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
+     "XRU1", "XRU2", "XRU3", "XRU4", "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4",
+     "XGVO1", "XGVO2", "XGVO3", "XGVO4",
+     # enable, bias, VMAX comparator and start timer
+     "XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
+     "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
+     "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
+     "XRI1", "XRI2", "XRI3", "XRI4"],
+    # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
+    ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
+     "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
+     "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
+     "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
+    # bias and loop resistors, gate drivers, VMAX selector and well switch
+    # with R_N/4 and R_P/4 over their pairs to keep ISUM_N and ISUM_P short
+    ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
+     "XDRN1", "XDRP1", "XDRN4", "XDRP4",
+     "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
+    # S2 and S3 with their gate drivers and their replicas, common-centroid,
+    # beside the drive and VMAX reservoirs
+    ["XDRN2", "XDTN2", "XDTP2", ("XS2", "XMRN"), "XDRP3", "XDTN3", ("XS3", "XMRP"),
+     "XCRN", "XCRP", "XCVM"],
+]
+
+# Rows of the MOS part of C_OUT, under and beside the MIM
+COUT_ROW_WIDTH = 450.0
+
+# Long resistors are drawn as straight segments in series, at most this long
+SEGMENT_MAX = 70.0
+SEGMENT_PITCH = 1.6
+
+MIM_GAP = 2.5
+MIM_STRAP = 8.0
+CFLY_COLUMNS = 10
+COUT_COLUMNS = 9
+
+
+def um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", text)
+    if not match:
+        raise ValueError(f"cannot read size {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_schematic(path):
+    devices = {}
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.startswith("X"):
+            continue
+        tokens = line.split()
+        params = dict(token.split("=") for token in tokens if "=" in token)
+        words = [token for token in tokens if "=" not in token]
+        devices[words[0]] = {"nodes": words[1:-1], "model": words[-1], "params": params}
+    return devices
+
+
+class Drawer:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.pcells = {}
+        self.wrappers = {}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.layer[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via_array(self, cell, via, x1, y1, x2, y2, size=VIA, pitch=VIA_PITCH, margin=0.06):
+        # Fill the overlap of two wires with vias
+        x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
+        y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = round(x0 + column * pitch, 3)
+                y = round(y0 + row * pitch, 3)
+                self.box(cell, via, x, y, x + size, y + size)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            print(f"  pcell {name} {params}")
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"SG13_dev has no PCell {name}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def shapes_of(self, cell, layer):
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layer[layer])
+        while not iterator.at_end():
+            boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+            iterator.next()
+        return boxes
+
+    def via1_pad(self, cell, x, y):
+        half = 0.145
+        self.box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        self.box(cell, "Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box(cell, "Metal2", x - half, y - half, x + half, y + half)
+
+    def tap(self, cell, kind, x, y, height=1.0):
+        tap = self.pcell(kind, w="1u", l=f"{height:g}u")
+        cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x, y)))
+        self.via1_pad(cell, x + 0.5, y + 0.5)
+        return (x + 0.5, y + 0.5)
+
+    def mos(self, model, w, l, fingers):
+        # Draw one MOS with gate contacts, S/D vias and its own body tap
+        key = ("mos", model, w, l, fingers)
+        if key in self.wrappers:
+            return self.wrappers[key]
+        name = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
+                "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
+        device = self.pcell(name, w=f"{w:g}u", l=f"{l:g}u", ng=str(fingers))
+        cell = self.layout.create_cell(f"{name}_w{w:g}_l{l:g}_ng{fingers}".replace(".", "p"))
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+
+        # Some PCells draw a shape twice, so keep each box once
+        strips = sorted(set(self.shapes_of(device, "Metal1")), key=lambda b: b.left)
+        gates = sorted(set(self.shapes_of(device, "GatPoly")), key=lambda b: b.left)
+        active = self.shapes_of(device, "Activ")
+        top = max(b.top for b in active)
+        pins = []
+
+        # Tie each strip down to its track
+        for index, strip in enumerate(strips):
+            x = round(strip.center().x, 3)
+            self.via1_pad(cell, x, 0.145)
+            pins.append(("s" if index % 2 == 0 else "d", x, 0.145, "down"))
+
+        # Join the gate fingers above the channel
+        contacts = []
+        for gate in gates:
+            contacts.append(round(gate.center().x, 3))
+        bar_left = min(min(g.left for g in gates), contacts[0] - 0.15)
+        bar_right = max(max(g.right for g in gates), contacts[-1] + 0.15)
+        self.box(cell, "GatPoly", bar_left, top + 0.1, bar_right, top + 0.48)
+        for x in contacts:
+            self.box(cell, "Cont", x - 0.08, top + 0.25, x + 0.08, top + 0.41)
+        self.box(cell, "Metal1", contacts[0] - 0.16, top + 0.2, contacts[-1] + 0.16, top + 0.5)
+        gate_x = contacts[0]
+        self.box(cell, "Via1", gate_x - VIA / 2, top + 0.35 - VIA / 2, gate_x + VIA / 2, top + 0.35 + VIA / 2)
+        self.box(cell, "Metal2", gate_x - 0.145, top + 0.205, gate_x + 0.145, top + 0.495)
+        pins.append(("g", gate_x, top + 0.35, "up"))
+
+        # Tie the body beside the channel, on both sides of a long one
+        left = min(b.left for b in active)
+        right = max(b.right for b in active)
+        gap = 1.3 if "hv" in model else 1.0
+        height = max(1.0, round(top, 2))
+        kind = "ntap1" if "pmos" in model else "ptap1"
+        tap_xs = [right + gap]
+        if right - left > TAP_REACH:
+            tap_xs.append(left - gap - 1.0)
+        for tap_x in tap_xs:
+            bx, by = self.tap(cell, kind, tap_x, 0.0, height)
+            pins.append(("b", bx, by, "down"))
+        if "pmos" in model:
+            self.box(cell, "NWell", min(tap_xs) - 0.62 if len(tap_xs) > 1 else -0.62, -0.62,
+                     tap_xs[0] + 1.62, height + 0.62)
+        self.wrappers[key] = (cell, pins)
+        return cell, pins
+
+    def resistor(self, w, l, well):
+        # Draw an rppd as straight PCell segments joined in series
+        key = ("rppd", w, l, well)
+        if key in self.wrappers:
+            return self.wrappers[key]
+        segments = 2
+        while l / segments > SEGMENT_MAX or abs(round(l / segments / 0.005) * 0.005 - l / segments) > 1e-9:
+            segments += 2
+            if segments > 200:
+                raise ValueError(f"rppd l={l} does not split into grid segments")
+        length = round(l / segments, 3)
+        segment = self.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
+        cell = self.layout.create_cell(f"rppd_w{w:g}_l{l:g}{'_well' if well else ''}".replace(".", "p"))
+        pads = self.shapes_of(segment, "Metal1")
+        bottom = min(pads, key=lambda b: b.bottom)
+        upper = max(pads, key=lambda b: b.top)
+        for index in range(segments):
+            x = index * SEGMENT_PITCH
+            cell.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(x, 0.0)))
+            if index + 1 < segments:
+                pad = upper if index % 2 == 0 else bottom
+                self.box(cell, "Metal1", x + pad.left, pad.bottom, x + SEGMENT_PITCH + pad.right, pad.top)
+        pin_y = round(bottom.center().y, 3)
+        first_x = round(bottom.center().x, 3)
+        last_x = round((segments - 1) * SEGMENT_PITCH + bottom.center().x, 3)
+        self.via1_pad(cell, first_x, pin_y)
+        self.via1_pad(cell, last_x, pin_y)
+        pins = [("a", first_x, pin_y, "down"), ("b", last_x, pin_y, "down")]
+        if well:
+            # Put the resistor in its own n-well, tapped at the right
+            tap_x = (segments - 1) * SEGMENT_PITCH + w + 1.5
+            bx, by = self.tap(cell, "ntap1", tap_x, bottom.bottom)
+            self.box(cell, "NWell", -1.2, bottom.bottom - 1.2, tap_x + 2.2, upper.top + 1.2)
+            pins.append(("body", bx, by, "down"))
+        self.wrappers[key] = (cell, pins)
+        return cell, pins
+
+
+class Placed:
+    def __init__(self, name, cell, pins, nets, x=0.0):
+        self.name, self.cell, self.pins, self.nets, self.x = name, cell, pins, nets, x
+        box = cell.dbbox()
+        self.well = not cell.dbbox_per_layer(cell.layout().layer(*LAYERS["NWell"])).empty()
+        self.left, self.bottom, self.width, self.height = box.left, box.bottom, box.width(), box.height()
+
+
+def split(device, parts):
+    # Split a device into equal parallel pieces for a common-centroid row
+    params = dict(device["params"])
+    w = um(params["w"]) / parts
+    fingers = int(params.get("ng", "1"))
+    if fingers % parts == 0:
+        fingers //= parts
+    return w, fingers
+
+
+def build_row(drawer, devices, entry):
+    placed = []
+    for item in entry:
+        if isinstance(item, tuple):
+            outer, inner = item
+            pieces = [outer, inner, inner, outer]
+            for piece in pieces:
+                device = devices[piece]
+                w, fingers = split(device, 2)
+                cell, pins = drawer.mos(device["model"], w, um(device["params"]["l"]), fingers)
+                placed.append(Placed(piece, cell, pins, terminal_nets(device)))
+            continue
+        device = devices[item]
+        if device["model"] == "rppd":
+            well = device["nodes"][2] != "VSS"
+            cell, pins = drawer.resistor(um(device["params"]["w"]), um(device["params"]["l"]), well)
+            placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            continue
+        multiplier = int(device["params"].get("m", "1"))
+        fingers = int(device["params"].get("ng", "1"))
+        l = um(device["params"]["l"])
+        if multiplier > 1:
+            # Draw the copies as few tall single fingers, which also keeps the
+            # extracted netlist small, since Magic gives each finger its own device.
+            total = um(device["params"]["w"]) * multiplier
+            limit = FINGER_LIMIT.get(item, FINGER_LIMIT_DEFAULT)
+            pieces = max(1, int(-(-total // limit)))
+            while abs(round(total / pieces, 2) * pieces - total) > 1e-6:
+                pieces += 1
+            for _ in range(pieces):
+                cell, pins = drawer.mos(device["model"], round(total / pieces, 2), l, 1)
+                placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            continue
+
+        # Keep every diffusion within 20 um of a body tie (LU.a, LU.b)
+        finger_w = um(device["params"]["w"]) / fingers
+        most = max(1, int(TAP_REACH // (l + 0.8)))
+        while fingers > 0:
+            piece = min(most, fingers)
+            cell, pins = drawer.mos(device["model"], round(finger_w * piece, 3), l, piece)
+            placed.append(Placed(item, cell, pins, terminal_nets(device)))
+            fingers -= piece
+    return placed
+
+
+def terminal_nets(device):
+    nodes = device["nodes"]
+    if device["model"] == "rppd":
+        return {"a": nodes[0], "b": nodes[1], "body": nodes[2]}
+    return {"d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3]}
+
+
+def order_middle(shared, downs, ups):
+    # Stack shared tracks so that no wire from above crosses one from below.
+    # A wire coming down to net A beside a wire coming up to net B needs B's
+    # track under A's; a net caught in a cycle keeps its two separate tracks.
+    shared = set(shared)
+    while True:
+        below = {net: set() for net in shared}
+        for xd, a in downs:
+            for xu, b in ups:
+                if a != b and a in shared and b in shared and abs(xd - xu) < M2_WIDTH + 0.25:
+                    below[a].add(b)
+        order, state = [], {}
+
+        def visit(net, path):
+            if state.get(net) == "done":
+                return None
+            if state.get(net) == "open":
+                return path[path.index(net):]
+            state[net] = "open"
+            for other in sorted(below[net]):
+                cycle = visit(other, path + [net])
+                if cycle:
+                    return cycle
+            state[net] = "done"
+            order.append(net)
+            return None
+
+        cycle = None
+        for net in sorted(shared):
+            cycle = visit(net, [])
+            if cycle:
+                break
+        if not cycle:
+            return order
+        shared.discard(sorted(cycle)[0])
+
+
+def main():
+    print(f"== drawing {SCHEMATIC.relative_to(ROOT)}")
+    devices = read_schematic(SCHEMATIC)
+    drawer = Drawer()
+    top = drawer.layout.create_cell("power_stage")
+
+    # Build every row of devices
+    rows = [build_row(drawer, devices, entry) for entry in ROWS]
+    cout_rows = [[]]
+    width = 0.0
+    for piece in build_row(drawer, devices, ["XCOUTM"]):
+        if width + piece.width > COUT_ROW_WIDTH:
+            cout_rows.append([])
+            width = 0.0
+        cout_rows[-1].append(piece)
+        width += piece.width + NMOS_GAP
+    rows += cout_rows
+
+    drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
+    missing = sorted(set(devices) - {name.split(".")[0] for name in drawn})
+    if missing:
+        raise RuntimeError(f"devices not placed: {' '.join(missing)}")
+
+    # Place devices left to right
+    for row in rows:
+        cursor = 0.0
+        previous = None
+        for item in row:
+            if previous is not None:
+                cursor += DEVICE_GAP if previous.well or item.well else NMOS_GAP
+            item.x = cursor - item.left
+            cursor += item.width
+            previous = item
+        if os.environ.get("LAYOUT_VERBOSE"):
+            print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
+
+    # Collect the nets each channel zone must carry
+    zones = {}
+    for index, row in enumerate(rows):
+        for item in row:
+            for terminal, x, y, direction in item.pins:
+                net = item.nets[terminal]
+                zone = (index, "upper") if direction == "down" else (index + 1, "lower")
+                zones.setdefault(zone, {}).setdefault(net, []).append(item.x + x)
+
+    # Share one track between the rows on either side of a channel
+    middle_order = {}
+    for index in range(len(rows) + 1):
+        lower = zones.get((index, "lower"), {})
+        upper = zones.get((index, "upper"), {})
+        shared = set(lower) & set(upper)
+        downs = [(item.x + x, item.nets[t]) for item in (rows[index] if index < len(rows) else [])
+                 for t, x, _, d in item.pins if d == "down"]
+        ups = [(item.x + x, item.nets[t]) for item in (rows[index - 1] if index > 0 else [])
+               for t, x, _, d in item.pins if d == "up"]
+        order = order_middle(shared, downs, ups)
+        for net in order:
+            zones.setdefault((index, "middle"), {})[net] = lower.pop(net) + upper.pop(net)
+        middle_order[index] = order
+
+    def zone_of(index, direction, net):
+        channel = index if direction == "down" else index + 1
+        if net in zones.get((channel, "middle"), {}):
+            return channel, "middle"
+        return channel, "upper" if direction == "down" else "lower"
+
+    def width_of(net, which):
+        return POWER.get(net, SIGNAL)[which]
+
+    # Stack channels and rows from the bottom up
+    track_y = {}
+    row_y = []
+    y = 0.0
+    for index in range(len(rows) + 1):
+        for part in ("lower", "middle", "upper"):
+            nets = middle_order[index] if part == "middle" else sorted(zones.get((index, part), {}))
+            if nets:
+                y += ZONE_MARGIN
+            for net in nets:
+                width = width_of(net, 0)
+                track_y[(index, part, net)] = y + width / 2
+                y += width + TRACK_SPACE
+        y += ZONE_MARGIN
+        if index < len(rows):
+            row_y.append(y)
+            y += max(item.height for item in rows[index]) + ZONE_MARGIN
+
+    # Give a trunk to every net that leaves its zone
+    usage = {}
+    for (index, part), nets in zones.items():
+        for net in nets:
+            usage.setdefault(net, []).append((index, part))
+    first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
+    trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in first]
+
+    # Join a signal's channels with a riser over the rows between them, near its pins
+    trunk_x = {}
+    occupied = []
+    for net in sorted(trunk_nets, key=lambda name: (-len(usage[name]), name)):
+        if net in first:
+            continue
+        ys = [ty for (index, part, name), ty in track_y.items() if name == net]
+        xs = sorted(x for zone in usage[net] for x in zones[zone][net])
+        low, high = min(ys) - 1.0, max(ys) + 1.0
+        centre = xs[len(xs) // 2]
+        for step in range(400):
+            x = round(centre + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1), 3)
+            if x < 1.0:
+                continue
+            if all(x + 0.15 + TRUNK_SPACE <= a or x - 0.15 - TRUNK_SPACE >= b or high <= c or low >= d
+                   for a, b, c, d in occupied):
+                break
+        else:
+            raise RuntimeError(f"no room for the local trunk of {net}")
+        occupied.append((x - 0.15, x + 0.15, low, high))
+        trunk_x[net] = x
+
+    # Run the other trunks down the left side
+    ordered = [net for net in first if net in trunk_nets]
+    ordered += sorted(n for n in trunk_nets if n not in first and n not in trunk_x)
+    x = -2.0
+    for net in ordered:
+        width = width_of(net, 1)
+        trunk_x[net] = x - width / 2
+        x -= width + TRUNK_SPACE
+
+    # Place the instances
+    for index, row in enumerate(rows):
+        for item in row:
+            y0 = row_y[index] - item.bottom
+            top.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(item.x, y0)))
+            item.y = y0
+
+    # Draw the tracks
+    for (index, part, net), ty in track_y.items():
+        xs = zones[(index, part)][net]
+        width = width_of(net, 0)
+        x1 = min(xs) - 0.3
+        x2 = max(xs) + 0.3
+        if net in trunk_x:
+            tx = trunk_x[net]
+            tw = width_of(net, 1)
+            x1 = min(x1, tx - tw / 2)
+            x2 = max(x2, tx + tw / 2)
+            drawer.via_array(top, "Via3", tx - tw / 2, ty - width / 2, tx + tw / 2, ty + width / 2)
+        drawer.box(top, "Metal3", x1, ty - width / 2, x2, ty + width / 2)
+
+    # Drop each pin onto its track
+    for index, row in enumerate(rows):
+        for item in row:
+            for terminal, px, py, direction in item.pins:
+                net = item.nets[terminal]
+                ty = track_y[(*zone_of(index, direction, net), net)]
+                x = item.x + px
+                y = item.y + py
+                drawer.box(top, "Metal2", x - M2_WIDTH / 2, min(y, ty) - 0.145,
+                           x + M2_WIDTH / 2, max(y, ty) + 0.145)
+                drawer.box(top, "Via2", x - VIA / 2, ty - VIA / 2, x + VIA / 2, ty + VIA / 2)
+
+    # Add the MIM arrays over the C_OUT rows
+    mim_top = draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of)
+
+    # Run the trunks
+    spans = {}
+    for (index, part, net), ty in track_y.items():
+        if net in trunk_x:
+            low, high = spans.get(net, (ty, ty))
+            spans[net] = (min(low, ty), max(high, ty))
+    for net, (low, high) in mim_top.items():
+        a, b = spans.get(net, (low, high))
+        spans[net] = (min(a, low), max(b, high))
+    for net, tx in trunk_x.items():
+        low, high = spans[net]
+        tw = width_of(net, 1)
+        reach = width_of(net, 0) / 2 + 0.5
+        drawer.box(top, "Metal4", tx - tw / 2, low - reach, tx + tw / 2, high + reach)
+
+    # Label every port on its trunk, or on its one track
+    for net in PORTS:
+        if net in trunk_x:
+            layer, width = "Metal4", width_of(net, 1)
+            x, y = trunk_x[net], spans[net][0]
+            box = db.DBox(x - width / 2, y - width_of(net, 0) / 2, x + width / 2, y + width_of(net, 0) / 2)
+        else:
+            (index, part, _), y = next((key, value) for key, value in track_y.items() if key[2] == net)
+            layer, width = "Metal3", width_of(net, 0)
+            x = min(zones[(index, part)][net])
+            box = db.DBox(x - 0.3, y - width / 2, x + 0.3, y + width / 2)
+        top.shapes(drawer.layer[f"{layer}.pin"]).insert(box)
+        top.shapes(drawer.layer[f"{layer}.text"]).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawer.layout.write(str(OUTPUT))
+    box = top.dbbox()
+    print(f"== wrote {OUTPUT.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+          f"{sum(len(r) for r in rows)} devices in {len(rows)} rows, {len(trunk_x)} trunks")
+
+
+def draw_mim(drawer, top, devices, rows, row_y, trunk_x, width_of):
+    # Lay C_FLY's and C_OUT's MIM as grids of unit cap_cmim over the C_OUT rows
+    # C_FLY comes first, next to the switches, to keep the CT and CB trunks short.
+    spans = {}
+    y = row_y[len(ROWS)]
+    for name, columns in (("XCFLY", CFLY_COLUMNS), ("XCOUT", COUT_COLUMNS)):
+        device = devices[name]
+        top_net, bottom_net = device["nodes"]
+        w, l = um(device["params"]["w"]), um(device["params"]["l"])
+        count = int(device["params"]["m"])
+        unit = drawer.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+        plate = drawer.shapes_of(unit, "TopMetal1")[0]
+        grid_rows = -(-count // columns)
+        x0, y0 = 0.6, y + 0.6
+        for index in range(count):
+            column, row = index % columns, index // columns
+            top.insert(db.DCellInstArray(unit.cell_index(),
+                                         db.DTrans(x0 + column * (w + MIM_GAP), y0 + row * (l + MIM_GAP))))
+        array_right = x0 + columns * (w + MIM_GAP) - MIM_GAP + 0.6
+        array_top = y0 + grid_rows * (l + MIM_GAP) - MIM_GAP + 0.6
+
+        # Join the bottom plates on Metal5 and reach the bottom-plate trunk
+        bx = trunk_x[bottom_net]
+        bw = width_of(bottom_net, 1)
+        sheet_left = bx - bw / 2 - 0.5
+        drawer.box(top, "Metal5", sheet_left, y, array_right, array_top)
+        drawer.via_array(top, "Via4", bx - bw / 2, y + 1.0, bx + bw / 2, array_top - 1.0)
+
+        # Reach the top-plate trunk through a Metal5 island
+        tx = trunk_x[top_net]
+        tw = width_of(top_net, 1)
+        if tx + tw / 2 > sheet_left - 1.0:
+            raise RuntimeError(f"trunk of {top_net} must lie left of {bottom_net}")
+        drawer.box(top, "Metal5", tx - tw / 2, y, tx + tw / 2, array_top)
+        drawer.via_array(top, "Via4", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0)
+        drawer.box(top, "TopMetal1", tx - tw / 2 - 0.5, y, tx + tw / 2 + 0.5, array_top)
+        drawer.via_array(top, "TopVia1", tx - tw / 2, y + 1.0, tx + tw / 2, array_top - 1.0,
+                         size=0.42, pitch=0.84, margin=0.1)
+
+        # Strap the top plates row by row, narrow enough to need no slots
+        for row in range(grid_rows):
+            middle = y0 + row * (l + MIM_GAP) + l / 2
+            last = min(columns, count - row * columns) - 1
+            drawer.box(top, "TopMetal1", tx + tw / 2, middle - MIM_STRAP / 2,
+                       x0 + last * (w + MIM_GAP) + plate.left + 1.0, middle + MIM_STRAP / 2)
+        for net in (top_net, bottom_net):
+            low, high = spans.get(net, (y, array_top))
+            spans[net] = (min(low, y), max(high, array_top))
+        y = array_top + MIM_GAP
+    return spans
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"layout failed: {error}", file=sys.stderr)
+        raise SystemExit(1)

@@ -216,6 +216,145 @@ because their gate charge is not priced yet. The whole pump still settles in 7.2
 0.174 and 0.187 V of saturation voltage against the 0.29 V left, and keep about 0.87 and 0.81 of
 their saturated gain (a DC run). This is open (design review W5 and X7).
 
+## Power stage layout
+
+`layout/power_stage.py` draws the power stage from `circuit/power_stage.spice` with the kit's
+PCells and writes `build/gds/power_stage.gds`. `make gds` draws it alone, and `make layout` draws
+it and then runs Magic DRC (`layout/magic_drc.py`), the kit's KLayout deck and LVS through
+`signoff run signoff/power_stage.toml --only drc,lvs`, the extraction, and the function testbench
+at tt on the extracted power stage. `python3 layout/render.py` renders
+`doc/power_stage_layout.png` from the drawn GDS.
+
+![Power stage layout](power_stage_layout.png)
+
+The devices are placed in rows from the bottom up, each row bottom-aligned and packed left to
+right with its own body taps. Every source, drain and tap comes down on Metal2 to a Metal3 track
+in the channel below its row, and every gate goes up to a track in the channel above. A net that
+uses both sides of one channel gets a single shared track there. A signal that spans more than one
+channel is joined by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT,
+VMAX and the two plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
+
+| Row | Contents |
+|---|---|
+| 1 | phase buffers, delays, timing logic and the READY latch on VLOGIC, the PH1 shifter to VMAX |
+| 2 | the S4 and S3 shifters, the READY shifter and selector gating, enable, bias, VMAX comparator and start timer |
+| 3 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
+| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the S1 and S4 drivers, the VMAX selector and the S1 well switch, S1 and S4 |
+| 5 | the S2 and S3 drivers, S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
+| 6 and 7 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
+
+C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
+such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
+TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
+471.1 by 828.7 µm (390,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
+
+The checks gave the following on the final drawing. The function figures follow the list of
+failures below.
+
+| Check | Result |
+|---|---|
+| KLayout DRC, the kit's deck with recommended rules, one thread (signoff drc) | 0 errors |
+| LVS, Magic and netgen through signoff (lvs) | match |
+| Magic DRC, full rules (`layout/magic_drc.py`) | 420 errors, all MIM.e, four on every cap_cmim unit |
+| extraction (`signoff extract`, capacitance only) | 258 MOS, 136 rppd segments, 105 cap_cmim |
+| planted fault fault_layout (signoff faults) | caught by lvs |
+
+Magic's MIM.e ("MiM cap spacing to unrelated metal6") marks a band inside the edge of every MIM.
+It does so on a single bare cmim PCell from the kit, and on a MIM drawn by hand with its
+TopMetal1 inset by 0.2 µm. The kit's KLayout deck, which was run on the whole drawing only,
+passes it. The rule is open in `signoff/pending`.
+
+The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
+than those estimates, which are now removed from the schematic:
+
+| Net | Extracted | Old estimate |
+|---|---|---|
+| ct | 1.09 pF | 0.30 pF |
+| cb | 0.53 pF | 0.15 pF |
+| vmax | 0.72 pF | 0.10 pF |
+| pdrv | 0.26 pF | 0.05 pF |
+| ndrv | 0.24 pF | 0.05 pF |
+| s1_gate to s4_gate | 24 to 33 fF | 20 to 30 fF |
+| ISUM_N | 13 fF | 5 fF |
+| ISUM_P | 9.3 fF | 5 fF |
+
+Most of CT's share is C_FLY's Metal5 bottom plate, about 0.5 pF to VOUT and 0.5 pF to VSS where
+it lies over the C_OUT rows. A trial with C_FLY moved off those rows, above the block, gave
+1.09 pF instead of 1.11 pF, nearly all of it to VSS, because the plate then faces the substrate.
+That trial grew the block by 197 µm and was not kept. The extraction also puts 17 pF between VOUT
+and VSS, about 0.1 fF/µm² of the MOS capacitors' gate area, which adds to C_OUT.
+
+**The first LVS run found VLOGIC shorted to READY.** The kit's lv pmos PCell draws each Metal1
+strip twice, so the script counted four strips on a two-strip device and gave one strip both a
+source and a drain wire. The script now keeps each PCell box once.
+
+**The KLayout deck found p+ diffusion more than 20 µm from its well tie (LU.a).** Wide multi-finger
+PMOS had one tap at their right end. Long devices are now split into pieces of at most 16 µm of
+diffusion, each with its own tap, and Magic's LU.b then asked the same of the NMOS. Every tap is
+as tall as its device, and a channel longer than 16 µm gets a tap on both sides.
+
+**Magic's slot rule (Slt.c) refused the first MIM grid.** The 73 µm units of the first cut, and a
+TopMetal1 sheet joining them, are wider than the 30 µm that TopMetal1 may be without slots. The
+units are now 29.8 µm, with the same total MIM area to within 0.1 % (53,282 µm² for C_FLY and
+39,962 µm² for C_OUT), and the top plates are joined by 8 µm straps.
+
+**ISUM_P came out at 158 fF and the PDRV drive lagged 17.4° at 1 MHz.** The first routing took
+every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P/4 and its load
+make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
+pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
+sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
+the final drawing, with 9.3 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.94 at tt on the
+extracted power stage, against 4.24 on the schematic in the same `signoff sim` testbench. The
+buffer's share rose from 1.96 to 2.48°, from the wiring on pdrv_a and PDRV. The share of the
+ISUM_P node fell from 2.29 to 1.46°. The schematic takes R_P/4 as one rppd instance, whose own
+capacitance sits at its two ends, while the drawing has eight segments in series, which spread
+that capacitance along the resistor. A distributed RC loads its input by about a third of RC
+rather than a half, which predicts 1.5°.
+
+**The first extracted netlists had 456 MOS.** Magic gives every gate finger its own device, so
+C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multiplied the device
+evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
+fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
+
+**The extracted pump lost its skip bursts at 10 µA.** The function testbench at tt on the
+extracted power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
+
+| Plateau | Final drawing | Drawing with left-side trunks | Schematic |
+|---|---|---|---|
+| 10 µA | 2.2062 V, skip mode, no cycle skipped, 5.6 mV pk-pk | 2.1892 V, linear mode, still rising about 10 mV | 2.2134 V, skip mode, bursts |
+| 100 µA | 2.1921 V, linear mode, 7.3 mV pk-pk, 0.3 mV drift | 2.1914 V, linear mode, 8.3 mV pk-pk | 2.1916 V, linear mode, 5.6 mV pk-pk |
+
+The final drawing holds VOUT at 10 µA in skip mode, but its floor drive only just carries the
+load, so the skip comparator never skips a cycle and the plateau fails its burst checks. The
+earlier drawing, with every signal on a left-side trunk, lost skip mode altogether.
+Its waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
+at 10 µA, with the pump at floor drive in skip mode, and the mode comparator selects linear mode
+at 3.5 µs for the rest of the run. The schematic's VOUT rises at floor drive into its first skip.
+The same schematic run with the extracted loads added as lumped capacitors, CT 1.11 pF, CB
+0.51 pF, the S2 and S3 gates 101 and 117 fF (a revision before their drivers moved) and NDRV and
+PDRV 0.30 and 0.37 pF, still skips at 10 µA (2.2104 V, 62 % of cycles skipped) and meets both
+plateaus, with 7.8 mV of ripple at 100 µA. Those loads account for the higher ripple, but not for
+the lost floor current. The power stage testbench at tt (`signoff sim signoff/emrip.toml
+power_stage --corner tt --samples 0`) shows a weaker drawn stage:
+
+| Figure | Left-side trunks | Risers next to the pins | Schematic with the lumped loads |
+|---|---|---|---|
+| output current at 0.12 µA of I_SUM | −61.8 µA | −39.4 µA | −36.0 µA |
+| output current at 0.28 µA of I_SUM | −4.0 µA | +27.5 µA | +45.1 µA |
+| I_SUM for 10 µA out | 0.297 µA | 0.256 µA | 0.236 µA |
+| full drive | 351 µA | 402 µA | 506 µA |
+
+The switches themselves are drawn to size (the extracted S1 to S4 sum to 48, 64, 128 and 28 µm),
+so the drive is lost in the timing. With every signal on a left-side trunk, the VMAX-domain timing
+nets carried far more wiring than their 1 and 2 µm buffers were sized for: phase1_hv 192 fF,
+phase1_hv_b 165 fF, s4_hv 97 fF and s3_hv 71 fF, and s3_on and s4_off 135 and 115 fF on VLOGIC.
+Risers next to the pins halved those loads (phase1_hv 90 fF, s3_on 35 fF) and won back about
+half of the lost drive, and with it skip mode at 10 µA, which supports slow timing edges as the
+cause. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing the
+VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
+function_typ).
+
 ## Error amplifier and skip comparator
 
 **Skip mode could not hold V_LIN between the floor and the rising threshold.** With 1.5 µA of tail
