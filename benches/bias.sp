@@ -23,8 +23,8 @@ Vea ea_source 0 1.05
 Rea ea_source eaout 100k
 
 * loads as in the pump: bias diodes, replica branches, the mode comparator's input diode
-XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=16u l=2u ng=2
-XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=16u l=2u ng=2
+XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=1u
+XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=8u l=1u ng=2
 XMRP pdrv_rep pdrv_rep vin vin sg13_hv_pmos w=4u l=0.4u
 XRP pdrv_rep isum_p 0 rppd w=0.5u l=480u
 XRN isum_n ndrv_rep 0 rppd w=0.5u l=480u

@@ -40,8 +40,8 @@ XRN isum_n ndrv_rep 0 rppd w=0.5u l=480u
 XMRN ndrv_rep ndrv_rep 0 0 sg13_hv_nmos w=2u l=0.45u
 
 * bias diodes of the error amplifier and the skip comparator
-XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=16u l=2u ng=2
-XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=16u l=2u ng=2
+XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=1u
+XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=8u l=1u ng=2
 
 * controller input load on LINEAR
 Cload linear 0 5f

@@ -30,14 +30,16 @@ XMENP ENA_B ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static logic
 XMENN ENA_B ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Bias mirror
-XMB IB_EA IB_EA VIN VIN sg13_hv_pmos w=8u l=2u ; 0.5 uA unit, low overdrive for tail headroom at 1.35 V
+* Keep the mirror small. Its gates are charged by the 0.5 uA unit alone, and at 8/2 um they
+* held about 2 pF and took 3 us after enable at ss_cold to bring the tail up.
+XMB IB_EA IB_EA VIN VIN sg13_hv_pmos w=4u l=1u ; 0.5 uA unit, low overdrive for tail headroom at 1.35 V
 XMBOFF IB_EA ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the bias line at VIN when disabled
 
 * Tail current
 * The tail runs at 12 uA in both modes. Switching it with LINEAR_V moved the channel
 * charge of the input pair and kicked the shared divider tap by 15 to 38 mV, which
 * the 470 kohm tap took over a microsecond to lose.
-XMT TAIL IB_EA VIN VIN sg13_hv_pmos w=8u l=2u m=24 ; 12 uA, 6 uA a side for the mirror pole
+XMT TAIL IB_EA VIN VIN sg13_hv_pmos w=4u l=1u m=24 ; 12 uA, 6 uA a side for the mirror pole
 
 * Input pair
 * VFB drives the diode side of the load, so EAOUT rises with VOUT. The wells sit

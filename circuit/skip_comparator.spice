@@ -13,19 +13,16 @@ XMRUNP RUN_B RUN VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMRUNN RUN_B RUN VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Bias mirror
-XMB IB_SKIP IB_SKIP VIN VIN sg13_hv_pmos w=16u l=2u ng=2 ; 0.5 uA unit, weak inversion for headroom
+* Keep the bias units small and the leg gates on the diode. The 0.5 uA unit alone charges
+* every leg gate after enable, and at 16/2 um they held about 2 pF. A transmission gate to
+* the legs, left from a mode-gated tail, had neither device on near 0.65 V at ss_cold, so the
+* tails took microseconds to come up.
+XMB IB_SKIP IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; 0.5 uA unit, weak inversion for headroom
 XMBOFF IB_SKIP ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the bias line at VIN when disabled
 
-* Leg gate switch
-* The diode stays biased in linear mode and only the leg gates are parked, so the
-* comparator wakes within a few tens of ns when skip mode returns.
-XMTGP BIAS RUN_B IB_SKIP VIN sg13_hv_pmos w=2u l=0.4u ; carries no DC current
-XMTGN BIAS RUN IB_SKIP VSS sg13_hv_nmos w=2u l=0.45u
-XMBIASOFF BIAS RUN VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the leg gates at VIN
-
 * Tail currents
-XMT TAIL BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=8 ; 4 uA, sets the first stage time constant
-XMT2 TAIL2 BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 m=3 ; 1.5 uA, keeps the total near 6.5 uA
+XMT TAIL IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=8 ; 4 uA, sets the first stage time constant
+XMT2 TAIL2 IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=3 ; 1.5 uA, keeps the total near 6.5 uA
 
 * Input pair
 XMI1 NODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
@@ -45,7 +42,7 @@ XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=8u l=8u
 
 * Hysteresis current
 * A small current is steered into the side that is already winning.
-XMH HYST BIAS VIN VIN sg13_hv_pmos w=1u l=27u ; about 2.3 nA for 0.4 mV
+XMH HYST IB_SKIP VIN VIN sg13_hv_pmos w=0.5u l=13.5u ; about 2.3 nA for 0.4 mV
 XMHA NODE_A REQUEST_B HYST VIN sg13_hv_pmos w=1u l=0.4u
 XMHB NODE_B REQUEST HYST VIN sg13_hv_pmos w=1u l=0.4u
 
@@ -54,7 +51,7 @@ XMHB NODE_B REQUEST HYST VIN sg13_hv_pmos w=1u l=0.4u
 * mirror device against a current source trips where OUT crosses the mirror voltage
 * at every corner, and its crowbar current is limited to the source.
 XMCS DECIDE OUT VSS VSS sg13_hv_nmos w=1u l=1u ; XMS3 density in a small gate, 0.75 uA at balance
-XMCSL DECIDE BIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=2 ; one 0.5 uA bias unit, below the 0.75 uA at balance
+XMCSL DECIDE IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; one 0.5 uA bias unit, below the 0.75 uA at balance
 XMFP OUT_FULL DECIDE VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, full-swing input
 XMFN OUT_FULL DECIDE VSS VSS sg13_hv_nmos w=1u l=0.45u
 

@@ -78,6 +78,19 @@ XMbank_n_feed bank_n bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REF2 into the N
 XMbank_n bank_n bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=17
 XMbank_n_off bank_n ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
+* Start the NMOS bank
+* I_REF2 alone took 2.1 to 2.6 us to charge the bank's 1.7 pF after enable. A boost of about
+* 4 I_REF2 adds to it until a sense device carries half its share, and until then IREF_M is held
+* low, so the mode comparator reads skip mode rather than comparing against empty thresholds.
+XMstart_sense bank_low bank_n VSS VSS sg13_hv_nmos w=2u l=8u ; about 14 units, fast enough to stop the boost
+XMstart_ref bank_low bank_p VIN VIN sg13_hv_pmos w=1.4u l=3u ; about 7 units, twice the margin either way
+XMstart_arm bank_low ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
+XMstart_inv_p bank_up bank_low VIN VIN sg13_hv_pmos w=0.5u l=1u
+XMstart_inv_n bank_up bank_low VSS VSS sg13_hv_nmos w=0.5u l=1u
+XMboost bank_boost bank_p VIN VIN sg13_hv_pmos w=2.4u l=0.5u ; small gate, so bank_p is not slowed
+XMboost_on bank_n bank_up bank_boost VIN sg13_hv_pmos w=1u l=0.4u
+XMhold_skip IREF_M bank_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
 * Convert EAOUT on the drive path
 XMvi_d vi_drain_d EAOUT vi_source_d VSS sg13_hv_nmos w=20u l=1u ; weak inversion for a low VGS, the mode path's geometry
 XR2_d vi_source_d vi_bottom VSS rppd w=0.5u l=33u b=19 ; 343 kohm, 2 uA/V with I_SUM at zero near 0.94 V
