@@ -186,7 +186,10 @@ XMrep clamp_ref clamp_ref rep_source VSS sg13_hv_nmos w=5u l=1u ; a quarter of X
 XR_rep rep_source vi_bottom VSS rppd w=0.5u l=132u b=19 ; 4 x R2
 XMclamp_a VIN clamp_ref clamp_tail VSS sg13_hv_nmos w=4u l=1u ; weak inversion, the tail moves over about 0.15 V
 XMclamp_b EAOUT EAOUT clamp_tail VSS sg13_hv_nmos w=4u l=1u
-XMclamp_tail clamp_tail bank_gate clamp_foot VSS sg13_hv_nmos w=1u l=2u m=20 ; 1 uA
-XMclamp_on clamp_foot linear_b VSS VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
+* Switch the clamp on the drain side of a small tail. A switch at the source turned a 40 um2
+* channel on and off with the mode, and its gate charge dipped bank_gate by 21 mV, which
+* reached the amplifier and comparator tails and kicked the tap by 5 mV at tt.
+XMclamp_on clamp_tail linear_b clamp_drain VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
+XMclamp_tail clamp_drain bank_gate VSS VSS sg13_hv_nmos w=10u l=1u ; 1 uA, twenty units in a quarter of their area
 
 .ends
