@@ -6,8 +6,9 @@
 * steady state. EAOUT needs it because VREF rises by about 15 mV while the input pairs' tails come
 * up, and the amplifier winds EAOUT down against the held VOUT. The tap needs it because the input
 * pairs' gate charge kicks it by about 0.2 V as their tails come up, and it settles through about
-* 0.5 Mohm with a time constant near 2 us. The switches are testbench elements on the IP's nodes
-* and stand for .ic, which leaves ngspice without an operating point on this circuit.
+* 0.5 Mohm with a time constant near 2 us. The tails are up within 1.3 us of EN at every corner,
+* so both kicks are over well before the release. The switches are testbench elements on the IP's
+* nodes and stand for .ic, which leaves ngspice without an operating point on this circuit.
 Vhold hold 0 pwl(0 1 1n 1 2n 0)
 Vhold_output hold_output 0 pwl(0 1 2.5u 1 2.501u 0)
 .model initial_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
@@ -16,7 +17,14 @@ Svout_initial vout vout_initial hold_output 0 initial_hold
 Svmax_initial xemrip.xps.vmax vout_initial hold_output 0 initial_hold
 Evfb_initial vfb_initial 0 vout_initial 0 {0.3/2.192}
 Svfb_initial xemrip.xea.vfb vfb_initial hold_output 0 initial_hold
-Veaout_initial eaout_initial 0 {eaout_initial}
+
+* Move the EAOUT hold with the corner
+* eaout_initial is the level at tt. The V-I converter's threshold moves EAOUT by 70 mV or more at
+* the other corners, so from 1.5 us, once the bias is up, the hold follows the skip-mode clamp
+* reference by its offset from that reference at tt (0.865 V). Held at its tt level, EAOUT asked
+* for heavy drive at ss_cold, and the pump ran linear until the loop had pulled it back after release.
+Vclamp_track clamp_track 0 pwl(0 0 1.4u 0 1.6u 1)
+Beaout_initial eaout_initial 0 v={eaout_initial} + v(clamp_track) * (v(xemrip.xvi.clamp_ref) - 0.865)
 Seaout_initial xemrip.eaout eaout_initial hold_output 0 initial_hold
 Sct_initial xemrip.xps.ct vin hold 0 initial_hold
 Scb_initial xemrip.xps.cb 0 hold 0 initial_hold

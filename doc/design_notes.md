@@ -38,7 +38,10 @@ The tap settles through about 0.5 MΩ with a time constant near 2 µs. The ampli
 far from its value and wound EAOUT down against the held VOUT, so the pump ran in linear mode
 into the 100 Ω hold and VOUT overshot to 2.25 V at its release. The testbenches now hold the tap
 (VOUT times 0.3/2.192) and EAOUT with VOUT until 2.5 µs. The kick itself is a fault of the
-circuit, which the startup and enable testbenches still include (design review X9).
+circuit, which the startup and enable testbenches still include (design review X9). Since the
+tails were made to come up within 1.3 µs of EN (see the error amplifier's entries), the kicks are
+over well before the release, and from 1.5 µs the EAOUT hold follows the corner (see the whole
+pump).
 
 **The loop testbench's operating point failed with the second cut.** Newton, gmin stepping and
 source stepping all failed, and the transient fallback ended in a state with VOUT near −0.7 V.
@@ -102,6 +105,19 @@ was one 0.3/1 µm device and the I_EA mirror 2/1 µm, and in sample 3 the pump s
 EAOUT at its upper limit. I_REST is now 17 bank units and the I_EA mirror 9.5/8 µm, each near
 0.5 % of sigma, which costs a pole near 1 MHz on the mode path.
 
+**The floor carries only about 10 µA at ss_cold.** With the bias fixed, the 10 µA plateau of the
+function testbench at ss_cold runs every cycle at the floor and settles at 2.200 V, below V_SKIP,
+with no burst, and the regulation testbench at 10 µA goes to linear mode (2.193 V). The floor's
+capacity falls with k' and with I_REF2 (0.558 µA at ss_cold against 0.611 µA at tt). A drive-path
+floor above the mode path's was tried, since the mode comparator then still sees the 6 u floor
+between its thresholds and in linear mode the extra drive only shifts the load at which the
+thresholds fall. At 7 u the 10 µA plateau at ss_cold showed skip bursts every 2 µs (2.203 to
+2.220 V), but the 100 µA plateau at tt drifted by 5.0 mV against the 4 mV of its check, so
+function_typ failed. With the wire-loaded copy of the power stage described under the whole pump,
+both plateaus at ss_cold passed at 7 u (2.2106 V in skip mode with 67.7 % of cycles skipped, and
+2.1907 V in linear mode). At 6.5 u tt passed with a drift of 4.0 mV, too close to keep. The floor stays
+at 6 u, and its capacity at ss_cold is open.
+
 **The floor units stayed on in linear mode.** ISUM_M rises to about VIN − 0.5 V as I_SUM goes to
 zero, where the NMOS bypass of the floor lost its gate drive and left the floor units sinking
 from ISUM_M. The bypass is now a transmission gate.
@@ -115,7 +131,27 @@ The units were shrunk to 0.3/17 µm, which still gives about 1.4 % of sigma per 
 kick into the bank was tried and removed. Once the units were small it no longer shortened the
 settling, it leaked about 4 % into the bank at ss_cold while armed, and the loop testbench's
 operating point failed with it. I_REF2 itself is within 2 % in 0.54 to 0.83 µs after EN, but the
-bank copies take 2.1 to 2.6 µs, which is open.
+bank copies took 2.1 to 2.6 µs, and until they were up the thresholds were empty, so the mode
+comparator read linear mode whatever I_SUM was.
+
+**The NMOS bank now starts from a boost that stops itself.** A copy of about 4·I_REF2
+(`XMboost`) charges the bank through a PMOS switch until a sense device of about 14 units
+(`XMstart_sense`) carries more than a PMOS copy of about 7 units, which leaves a factor of two
+of margin on either side at every corner. Until then the flag also holds IREF_M low, so the mode
+comparator reads skip mode. Once the bank is up the switch's gate sits at VIN and the boost
+carries no current, so nothing leaks into the bank. In a 6 µs run of the bias testbench at
+ss_cold the bank's final voltage agrees with that of the unboosted bank within 1 µV. The bias
+testbench gives bank_startup_us of 0.98, 1.02 and 0.93 µs at tt, ss_cold and ff_hot, against 2.35,
+2.59 and 2.12 µs before. While the flag is set, that testbench's threshold source also carries
+the hold current, which shows as about 30 µA before the bank is up.
+
+**The skip-mode clamp kicked the tap at a mode change.** Its 1 µA tail was switched at its
+source, so its 40 µm² channel turned on and off with the mode, and the gate charge dipped
+bank_gate by 21 mV. Once the bias mirrors of the amplifier and the skip comparator were made
+small (see the amplifier's entries), that dip reached their tails and kicked the tap by 4.9 mV at
+tt (ota, tap_kick_mv). The switch now sits on the drain side of a 10 µm² tail, which leaves
+0.81, 0.73 and 0.87 mV at tt, ss_cold and ff_hot. Steering the tail current into VIN in linear
+mode instead gave 1.7 mV at tt, because its drain then swung further.
 
 **The mode comparator read late on a slow ramp.** Its decision node slewed half the supply on a
 10 % overdrive of a few tens of nanoamperes. A follower pair around the first inverter now holds
@@ -223,6 +259,28 @@ switched between 4 and 24 µA by LINEAR_V, the ota testbench measured tap kicks 
 stays biased in both modes, which leaves 0.1 mV at tt and 0.9 mV at ff_hot at a mode change
 (tap_kick_mv). The kick at enable remains, because the tails must start from ground.
 
+**The input pairs' tails came up microseconds after enable at ss_cold.** Three causes were
+found on the waveforms of an enable run at ss_cold. The skip comparator's leg gates hung on
+IB_SKIP through a transmission gate, left from a tail that was once gated by the mode. Near
+0.65 V at 1.35 V and 0 °C neither of its devices was on, so the tails ran on leakage and were
+not biased when the pump started at 1.06 µs. The bias mirrors' gates were large (about 2 pF on
+IB_EA and on IB_SKIP at 8/2 and 16/2 µm units) against their 0.5 µA units, which took about
+3 µs to slew them. The NMOS bank was slow as well (see the V-I converter). The leg gates now sit
+on the diode, and the mirror units are 4/1 and 8/1 µm at the same W/L. The hysteresis device
+went from 1/27 to 0.5/13.5 µm for the same reason. In an enable run at ss_cold the bias lines
+are settled by 0.55 µs, the skip comparator's tail by 1.3 µs and the bank by 0.9 µs after EN.
+The skip_comparator testbench gives trip mid-points of 0.024, 0.020 and 0.034 mV and delays of
+126, 125 and 134 ns at tt, ss_cold and ff_hot. Over the ten mismatch samples at tt the mid-point's
+sigma is 0.425 mV, against 0.36 mV before, which is not yet explained. A boost of its tail was tried and not kept, because with the transmission gate
+gone the tail is up in time without it.
+
+**The input pairs still kick the tap and VREF at enable.** The tail charge of the pairs must
+come from their gates. With the tails now up in about 0.7 µs, VREF rises by up to 18 mV for
+about 0.6 µs at ss_cold and the tap's kick is over by about 1.5 µs, within the testbench hold. A
+pre-bias of the tails while EN is low was weighed and not built. Without current the tail node
+cannot be held at its working level, and held at VIN the pairs would be more inverted than in
+operation and give back more charge than they now take. This is open (design review X9).
+
 **The skip comparator drew 13 µA at ff_hot.** Its second stage only pulls OUT up to about 1 V,
 which left the PMOS of the request gate half on at VIN = 1.6 V, and the trip point moved to
 0.86 mV. A decision stage was added: a small copy of the mirror device against a 0.5 µA source,
@@ -302,12 +360,34 @@ release, and on restart VMAX and the drivers pull VOUT down by 17 mV before the 
 Each needs a longer lead-in or initial conditions at its own steady state, and each row stays
 pending.
 
-**The pump does not regulate at ss_cold.** At ss_cold the bias copies settle after the bench
-holds are let go at 2.5 µs, and the input pairs' tails, coming up late, kick the divider tap.
-Both comparators then read VOUT as high: in a 3.5 µs run at 100 µA the pump stopped at 3.2 µs
-and VOUT fell from 2.20 to 2.10 V. Every ss_cold run that starts with EN low and pumps from the
-start (function, step, enable) also stops on "timestep too small" at 1.06 µs, and startup at
-3.49 µs. This is open.
+**The pump did not regulate at ss_cold.** The bias lines, the skip comparator's tails and the
+NMOS bank came up only after the testbench holds were let go at 2.5 µs (see the entries on the
+tails and the bank), so both comparators read VOUT as high and the mode comparator read empty
+thresholds as linear mode. With those fixed, the function testbench at ss_cold runs to its end
+and regulates both plateaus, 2.200 V at 10 µA and 2.1912 V at 100 µA in linear mode. The 10 µA
+plateau still fails its check, because every cycle runs at the floor and no burst starts (see the
+next entry).
+
+**EAOUT was held at its tt level at every corner.** At ss_cold that level asks for heavy drive,
+so the pump ran in linear mode into the VOUT hold from 1.5 µs and the loop then took several
+microseconds after the release to pull EAOUT back, which left the 100 µA window of the
+regulation testbench drifting by 10.6 mV. The hold now follows the skip-mode clamp reference,
+which moves with the V-I converter's threshold, by its offset at tt.
+
+**The runs at ss_cold stop on "timestep too small".** Before the fixes above, function, step and
+enable stopped at 1.06 µs. With them, enable and function run to their ends, but regulation at
+100 µA stops at 2.39 µs, and function stopped at 3.64 µs on the way and at 9.09 and 1.79 µs in
+the floor trials. The stops at 1.06, 3.64 and 2.39 µs were examined, and each fell on a flip of a
+VMAX-domain level shifter in the power stage at an edge of PH2. As the lv gate of the released
+pull-down falls, its gate-drain charge drives the shifter node 0.2 to 0.45 V below ground, which
+forward biases the drain junctions at 0 °C. The shifter nodes carry no wire-load estimate, so
+only a few fF hold them. The same decks were run in ngspice outside signoff with a copy of the
+power stage that adds 5 fF on each shifter node and 2 fF on each series node. Both later stops
+ran through, and the project's post script gave the 100 µA regulation window at ss_cold as steady
+at 2.1935 V with 6.0 mV pk-pk and 56.2 %. reltol=1e-4, VLOGIC at 1.2 V and another EAOUT hold
+each also cleared the first stop, so the stops are a marginal convergence at these nodes rather
+than a fault of the pump's function. The power stage's shifter nodes need their wire loads, and
+this stays open until they have them.
 
 ## Load step on the mismatch samples
 
