@@ -271,7 +271,10 @@ went from 1/27 to 0.5/13.5 µm for the same reason. In an enable run at ss_cold 
 are settled by 0.55 µs, the skip comparator's tail by 1.3 µs and the bank by 0.9 µs after EN.
 The skip_comparator testbench gives trip mid-points of 0.024, 0.020 and 0.034 mV and delays of
 126, 125 and 134 ns at tt, ss_cold and ff_hot. Over the ten mismatch samples at tt the mid-point's
-sigma is 0.425 mV, against 0.36 mV before, which is not yet explained. A boost of its tail was tried and not kept, because with the transmission gate
+sigma is 0.425 mV, against 0.36 mV before. None of the changed devices sets the offset, and
+with three devices removed every later instance takes a different draw from the fixed seeds,
+while the sigma of ten samples itself scatters by about 24 %. This reading is not yet confirmed
+by a larger sample. A boost of its tail was tried and not kept, because with the transmission gate
 gone the tail is up in time without it.
 
 **The input pairs still kick the tap and VREF at enable.** The tail charge of the pairs must
@@ -366,7 +369,11 @@ tails and the bank), so both comparators read VOUT as high and the mode comparat
 thresholds as linear mode. With those fixed, the function testbench at ss_cold runs to its end
 and regulates both plateaus, 2.200 V at 10 µA and 2.1912 V at 100 µA in linear mode. The 10 µA
 plateau still fails its check, because every cycle runs at the floor and no burst starts (see the
-next entry).
+V-I converter's entries). The enable testbench now runs to its end at ss_cold with a drop of
+1.93 mV while disabled, and at ff_hot with 2.60 mV. The function testbench at tt still meets both
+plateaus (2.2128 V in skip mode with 21.1 mV pk-pk, 2.1915 V in linear mode with 8.3 mV pk-pk), and
+at ff_hot it meets the 10 µA plateau (2.2143 V) while the 100 µA window drifts by 7.2 mV, as
+before. These figures are from `signoff sim` of each testbench at one corner.
 
 **EAOUT was held at its tt level at every corner.** At ss_cold that level asks for heavy drive,
 so the pump ran in linear mode into the VOUT hold from 1.5 µs and the loop then took several
