@@ -50,6 +50,14 @@ second solution in skip mode, because with PH2 held the floor alone can carry th
 same VOUT, so it holds LINEAR_V high through 100 Ω, as the running pump has it at 100 µA. The
 operating point still fails at ss_cold and ff_hot.
 
+**The loop testbench's operating point now fails at tt as well.** After the bias fixes of the
+error amplifier, the skip comparator and the V-I converter, dynamic and true gmin stepping and
+source stepping all fail at tt, and the transient fallback ends at VOUT 0.97 V and EAOUT 0.04 V,
+the state already seen at ss_cold and ff_hot. The new error amplifier alone, or the new V-I
+converter alone (with or without the bank's boost), is enough to cause it, while the new skip
+comparator alone is not. The solve needs a better start, such as a nodeset at the running pump's
+levels. This is open.
+
 ## Controller
 
 **C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
