@@ -54,7 +54,7 @@ loop-running: build
 
 # Settle the held pump at each corner and write the loop testbench's seed from it
 held-guess: build
-	signoff sim $(CONFIG) held_settle --samples 0
+	signoff sim $(CONFIG) held_settle --samples 0 -j 3
 	$(PYTHON) benches/make_held_guess.py
 
 # Measure the supply ledger at no load and at full load
