@@ -361,12 +361,83 @@ in ``signoff/pending`` under its key.
    * - X9
      - The bench holds hide the tap and VREF kicks at enable.
      - moderate
-     - The holds only set the initial state and are let go before any window. ``startup`` and
-       ``enable`` run with none and include the kick (7.2 µs to settle at tt). A fix at the
-       cause, pre-biasing the pairs' tails while EN is low, is open.
+     - The tail mirrors now charge in about 1 µs, so the kick lasts about 0.6 µs at ss_cold (VREF
+       up to 18 mV) and ends inside the testbench hold. No pre-bias is built, because a tail
+       with no current cannot be held at its working level and a tail parked at VIN gives back
+       more charge than it takes now.
      - ``startup``, ``enable`` (review_x9).
    * - X10
      - The longest runs break the 6-minute cap.
      - moderate
      - Open. The function testbench now needs 13 µs of simulated time.
      - The CPU table in the design notes.
+
+Faults found at the corners and in the drawn power stage
+--------------------------------------------------------
+
+These came from the ss_cold, ff_hot and extracted runs of the second cut, read from their
+waveforms. None changes the plan, so no fresh review was held for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 35 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The skip comparator's tails took their bias through a transmission gate that neither
+       device turns on near 0.65 V at ss_cold, so the comparator stayed unbiased for
+       microseconds after enable.
+     - serious
+     - The gate is removed and the tails take their bias from the diode.
+     - ``skip_comparator`` and ``bias`` at ss_cold.
+   * - Y2
+     - I_REF2 alone charged the NMOS threshold bank in 2.1 to 2.6 µs. Until then the thresholds
+       were empty, the mode comparator read linear mode, and every ss_cold run from EN low
+       stopped with "timestep too small" at 1.06 µs.
+     - serious
+     - A boost of about four times I_REF2 runs until a sense device carries half its share, and
+       IREF_M is held low meanwhile so the comparator reads skip mode. The bank is up in 0.93 to
+       1.02 µs.
+     - ``bias`` (bank_startup_us), ``function`` at ss_cold.
+   * - Y3
+     - The cross-coupled level shifters on VMAX have no load on their inner nodes in the
+       schematic. At a PH2 edge at ss_cold the released node is pushed 0.2 to 0.45 V below VSS,
+       its drain junctions conduct at 0 °C, and the run stops with "timestep too small" (1.61 µs
+       in ``step`` and ``enable``).
+     - serious
+     - Open. With 5 fF on each shifter node and 2 fF on each series node (a copy of the stage
+       outside signoff) the ss_cold runs of regulation at 100 µA and of function with a 7 u floor
+       went through. The drawn
+       stage's own wiring gives that load once the whole pump runs on the extraction.
+     - ``step``, ``enable``, ``regulation`` at ss_cold (rows load_step, enable_drop, vout).
+   * - Y4
+     - The skip floor carries only about 10 µA at ss_cold, so the 10 µA plateau runs every cycle
+       at the floor and never skips.
+     - serious
+     - Open. A 7 u drive floor gave bursts at ss_cold but a 5.0 mV drift on the 100 µA plateau
+       at tt, and 6.5 u left 4.0 mV, too close to the 4 mV rule to keep.
+     - ``function`` at ss_cold (skip_floor_ss_cold).
+   * - Y5
+     - The held-phase loop testbench has no DC solution at ss_cold and ff_hot (and at tt once the
+       control blocks changed). ngspice then takes the end of its 2 ns transient fallback as the
+       operating point, and the AC sweep described a pump at VOUT 0.87 to 1.05 V.
+     - serious
+     - The held pump is settled from EN low by the held_settle testbench at each corner, and
+       ``make held-guess`` writes its end state as the seed of the loop testbench. The loop's
+       post script refuses an operating point whose VFB is more than 2 mV from VREF.
+     - ``loop`` at every corner (row phase_margin), tests/test_post.py.
+   * - Y6
+     - On the extracted power stage the 10 µA plateau at tt holds 2.206 V in skip mode but skips
+       no cycle. The drawn stage gives 402 µA of full drive against 506 µA and needs 0.256 µA of
+       I_SUM for 10 µA against 0.236 µA. The lumped CT, CB, gate and rail loads of the
+       extraction added to the schematic do not reproduce it.
+     - serious
+     - Open. The suspect is the wiring on the VMAX-domain timing nets, which are driven by 1 and
+       2 µm buffers. The whole pump's rows stay on the schematic until the plateau holds on the
+       extraction.
+     - ``make layout`` (the extracted rerun of ``function`` at tt), power_stage_layout.
+

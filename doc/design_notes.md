@@ -63,19 +63,20 @@ skip comparator and the top-level nodes were each needed, while the amplifier's 
 comparator's were not, so no single node is to blame. There, a tt-valued seed (as it stands or
 shifted with VIN), a C_FLY voltage of 1.18 V, a transistor load in place of the ideal sink and
 gmin=1e-10 each left the solve failing, and a 30 µs optran fallback stopped without a point.
-The loop testbench now seeds every node from `benches/held_guess.spice`, whose columns are those
-transient end states (tt from its own operating point), chosen by vdd. The post script rejects an operating
-point whose VFB is more than 2 mV from VREF or whose VOUT is outside 2.2 V ±3 %, so a fallback
-state can no longer give a figure. A circuit change that moves the held state far enough needs
-new columns.
+The loop testbench now seeds every node from `benches/held_guess.spice`. `make held-guess` runs
+the held_settle testbench (the held pump brought up from EN low for 25 µs, C_FLY held through
+100 Ω, the load ramped in from 1 to 2 µs) at the three corners in parallel, and
+`benches/make_held_guess.py` writes the last point of each run as one column of that file,
+chosen by vdd. The post script rejects an operating point whose VFB is more than 2 mV from VREF
+or whose VOUT is outside 2.2 V ±3 %, so a fallback state can no longer give a figure.
 
-**The loop testbench's operating point now fails at tt as well.** After the bias fixes of the
-error amplifier, the skip comparator and the V-I converter, dynamic and true gmin stepping and
-source stepping all fail at tt, and the transient fallback ends at VOUT 0.97 V and EAOUT 0.04 V,
-the state already seen at ss_cold and ff_hot. The new error amplifier alone, or the new V-I
-converter alone (with or without the bank's boost), is enough to cause it, while the new skip
-comparator alone is not. The solve needs a better start, such as a nodeset at the running pump's
-levels. This is open.
+**The loop testbench's operating point failed at tt as well after the bias fixes.** After the
+fixes of the error amplifier, the skip comparator and the V-I converter, dynamic and true gmin
+stepping and source stepping all failed at tt too, and the transient fallback ended at VOUT
+0.97 V and EAOUT 0.04 V. The new error amplifier alone, or the new V-I converter alone, was
+enough to cause it. A circuit change that moves the held state needs `make held-guess` again.
+After it was run on the merged blocks (about 4 minutes for the three corners), the point
+converges at every corner with VFB within 0.09 mV of VREF.
 
 ## Controller
 
@@ -639,22 +640,23 @@ above), so the deviations there describe that fault rather than the loop.
 
 ## Loop
 
-The held-phase loop testbench at tt crosses at 1.19 MHz with 58.7° of margin, and at 0.61 MHz
-with 65.1° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` on
-2026-12-19, with the operating point seeded from `benches/held_guess.spice`. The lag of each
-stage is taken beyond its ideal phase at the measured crossover.
+The held-phase loop testbench at tt crosses at 1.20 MHz with 59.3° of margin, and at 0.61 MHz
+with 65.5° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
+the loop testbench at the three corners on 2026-12-19, on the schematic of the merged blocks,
+with the operating point seeded by `make held-guess`. The lag of each stage is taken beyond its
+ideal phase at the measured crossover.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| crossover, as measured | 1.193 MHz | 1.186 MHz | 0.991 MHz | |
-| phase margin, as measured | 58.7° | 57.2° | 59.7° | 60° (limit 50°) |
-| phase margin, duty-scaled | 65.1° | 67.0° | 60.9° | |
-| gain margin, the lower | 11.5 dB | 9.6 dB | 14.0 dB | |
-| VFB to EAOUT | 27.0° | 26.3° | 27.5° | 12° |
-| EAOUT to 4·I_SUM | 3.4° | 5.4° | 3.4° | 6° |
-| 4·I_SUM to PDRV | 4.4° | 5.1° | 2.9° | 6° |
+| crossover, as measured | 1.197 MHz | 1.186 MHz | 0.994 MHz | |
+| phase margin, as measured | 59.3° | 57.8° | 60.2° | 60° (limit 50°) |
+| phase margin, duty-scaled | 65.5° | 67.4° | 61.2° | |
+| gain margin, the lower | 11.7 dB | 9.7 dB | 14.2 dB | |
+| VFB to EAOUT | 27.0° | 26.4° | 27.5° | 12° |
+| EAOUT to 4·I_SUM | 3.5° | 5.5° | 3.4° | 6° |
+| 4·I_SUM to PDRV | 3.8° | 4.4° | 2.4° | 6° |
 | PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
-| S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
+| S3's gate to VOUT, against an integrator | −2.2° | −2.8° | −2.4° | 3° |
 
 C_FLY is held at 1.31 V at every corner, the tt value that the testbench was written with. The
 regulation testbench now prints the average C_FLY voltage as fly_v, and on this
