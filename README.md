@@ -21,38 +21,46 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is extracted yet), simulated in
-ngspice by `signoff run signoff/emrip.toml` on 2026-12-19 at tt (1.5 V, 27 °C) unless a corner is
-named. The limits are the specification's. The run ends SIGNOFF OPEN, with every row that is not
-met in `signoff/pending`. The pump does not yet regulate at ss_cold, whose runs stop or lose
-regulation after enable.
+Every row below is judged on the transistor schematic, simulated in ngspice by `signoff run
+signoff/emrip.toml` on 2026-12-19 at tt (1.5 V, 27 °C) unless a corner is named. The limits are
+the specification's. The run ends SIGNOFF OPEN, with every row that is not met in
+`signoff/pending`. At ss_cold the schematic's runs stop with "timestep too small" at a flip of the
+power stage's VMAX level shifters, or lose their plateau because the skip floor carries only about
+10 µA there.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
-| function_typ (steady plateaus in their own mode, tt) | 2 | 2 (10 µA: 2.2134 V, skip; 100 µA: 2.1916 V, linear) | yes |
-| function (every corner) | 2 | 2 at tt, 1 at ff_hot, ss_cold stops | no |
-| function_mismatch (10 samples) | 2 | 2 of 10 samples | no |
-| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.218 V at tt where steady | no |
-| ripple at 100 µA | 15 mV | 5.6 mV at tt | no (ff_hot and ss_cold) |
-| no-load current (tt) | 40 µA | 36.4 µA over whole skip periods | yes |
-| efficiency at 100 µA | 45 % | 50.3 %, 47.2 % at ff_hot | no (ss_cold) |
-| load step, 10 to 100 µA | 80 mV | 41.8 mV, 51.8 mV at ff_hot | no (ss_cold) |
-| phase margin at 100 µA | 50° | 58.7° (65.1° duty-scaled) | no (ss_cold, ff_hot) |
-| start-up at 50 µA | 10 µs | 7.17 µs, 5.93 µs at ff_hot | no (ss_cold) |
+| function_typ (steady plateaus in their own mode, tt) | 2 | FUNCTION_TYP | yes |
+| function (every corner) | 2 | FUNCTION | no |
+| function_mismatch (10 samples) | 2 | FUNCTION_MISMATCH | no |
+| vout, 0 to 100 µA | 2.134 to 2.266 V | VOUT | no |
+| ripple at 100 µA | 15 mV | RIPPLE | no |
+| no-load current (tt) | 40 µA | NOLOAD | NOLOAD_MET |
+| efficiency at 100 µA | 45 % | EFFICIENCY | no |
+| load step, 10 to 100 µA | 80 mV | LOAD_STEP | no (ss_cold) |
+| phase margin at 100 µA | 50° | 58.7° at tt, 57.2° at ss_cold, 59.7° at ff_hot | yes |
+| start-up at 50 µA | 10 µs | STARTUP | no (ss_cold) |
 
-The load-step, start-up and enable figures are read against windows that the tt waveforms show
-are not yet steady, as the design notes explain, so they stay pending as well. The running pump's
-loop gain, measured by transient injection at 0.5, 1 and 2 MHz (`make
+The power stage is drawn (`layout/power_stage.py`, `make layout`). It is clean in the kit's
+KLayout deck, matches its schematic in LVS, and meets its own row, the PDRV drive lag, on its
+extracted netlist at every corner (3.3 to 4.9° against 6°). The whole pump is not yet judged on
+it, because on the extracted power stage the 10 µA plateau at tt holds VOUT in skip mode but
+skips no cycle, as the design notes and `signoff/pending` (power_stage_layout) explain. Until
+then the power stage's wire-load estimates sit in `circuit/emrip.spice`.
+
+![Power stage layout](doc/power_stage_layout.png)
+
+The running pump's loop gain, measured by transient injection at 0.5, 1 and 2 MHz (`make
 loop-running`), agrees with the duty-scaled held-phase loop within 0.5 dB and 4.7°. The MIM area
-of the IP is 99,836 µm² in nine cap_cmim instances, under the 100,000 µm² share of the kit's rule
-MIM.gR, as `tests/test_mim_area.py` computes from `circuit/`. The block testbenches and their
-own rows are in `signoff/emrip.toml`, and doc/design_notes.md gives the figures behind each
-entry.
+of the IP is 99,758 µm² in nine cap_cmim instances, those of the power stage in units of 29.8 µm, under the 100,000 µm² share of the
+kit's rule MIM.gR, as `tests/test_mim_area.py` computes from `circuit/`. The block testbenches
+and their own rows are in `signoff/emrip.toml`, and doc/design_notes.md gives the figures behind
+each entry.
 
 ## Setup
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its OSDI models, Verilator, Python 3
-with numpy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its OSDI models, Verilator, KLayout
+with its Python module, Magic and Netgen, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
@@ -63,7 +71,10 @@ Two commands set everything up:
 | `make typ` | builds the controller's co-simulation library and runs the function testbench at tt (1.5 V, 27 °C), printing VOUT, ripple and the active mode of each load plateau |
 | `make test` | builds everything from source, runs the pytest suite, runs `signoff run` whole on `signoff/emrip.toml` and `signoff/power_stage.toml`, and prints `signoff/pending` |
 
-`make loop` runs the held-phase loop testbench at tt, `make loop-running` injects into the running
+`make layout` draws the power stage, runs Magic's DRC, the kit's KLayout deck, LVS and the
+extraction, and reruns the function testbench at tt on the extracted power stage. `make
+held-guess` settles the held pump at every corner and rewrites the loop testbench's seed, which a
+circuit change that moves the held state needs. `make loop` runs the held-phase loop testbench at tt, `make loop-running` injects into the running
 pump at 0.5, 1 and 2 MHz, `make ledger` measures each block's supply current at 0 and 100 µA,
 `make step-mismatch` runs the load step on the mismatch samples at ss_cold and ff_hot, and
 `make sim BENCH=step CORNER=tt` runs any one testbench at one corner. `.ci/run` installs what CI
@@ -74,8 +85,9 @@ uses and calls `make test`.
 | Path | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, and `emrip.spice`, the top level with the controller's co-simulation |
+| `layout/` | the power stage's layout script, its Magic DRC run and the picture's renderer |
 | `rtl/emrip_controller.sv` | the controller, with a wrapper that packs its pins into the two vectors that d_cosim passes |
 | `benches/` | ngspice testbenches and their Python post scripts |
 | `signoff/` | the sign-off configurations (the whole pump as models, the power stage as a drawn block), the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements and of the MIM area |
+| `tests/` | pytest tests of the measurements and of the MIM area, and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review |

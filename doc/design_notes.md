@@ -311,7 +311,10 @@ TopMetal1 inset by 0.2 µm. The kit's KLayout deck, which was run on the whole d
 passes it. The rule is open in `signoff/pending`.
 
 The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
-than those estimates, which are now removed from the schematic:
+than those estimates. The drawn block's LVS takes no ideal elements, so the estimates left
+`circuit/power_stage.spice` and now sit at the level above, in `circuit/emrip.spice` (and in the
+held and opened pumps of the loop, ledger and loop_running testbenches), on the power stage's
+inner nets by their hierarchical names:
 
 | Net | Extracted | Old estimate |
 |---|---|---|
@@ -398,7 +401,16 @@ Risers next to the pins halved those loads (phase1_hv 90 fF, s3_on 35 fF) and wo
 half of the lost drive, and with it skip mode at 10 µA, which supports slow timing edges as the
 cause. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing the
 VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
-function_typ).
+power_stage_layout).
+
+**The whole pump's rows are still judged on the schematic.** Because of the 10 µA plateau,
+`signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
+variable, and `make layout` sets it to the GDS for its extracted function run. An extracted
+function run took about 20 minutes with two runs side by side. The schematic without the
+estimates stopped with "timestep too small" at 2.69 µs in function at tt, which is why they
+were kept at the level above. On the extracted power stage the enable testbench at ss_cold runs
+through (3.17 mV drop), where the schematic stops at 1.61 µs at a flip of the VMAX level
+shifters (review Y3).
 
 ## Error amplifier and skip comparator
 
@@ -640,23 +652,23 @@ above), so the deviations there describe that fault rather than the loop.
 
 ## Loop
 
-The held-phase loop testbench at tt crosses at 1.20 MHz with 59.3° of margin, and at 0.61 MHz
-with 65.5° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
-the loop testbench at the three corners on 2026-12-19, on the schematic of the merged blocks,
-with the operating point seeded by `make held-guess`. The lag of each stage is taken beyond its
-ideal phase at the measured crossover.
+The held-phase loop testbench at tt crosses at 1.19 MHz with 58.7° of margin, and at 0.61 MHz
+with 65.2° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
+the loop testbench at the three corners on 2026-12-19, on the schematic of the merged blocks with
+the power stage's wire-load estimates, and with the operating point seeded by `make held-guess`.
+The lag of each stage is taken beyond its ideal phase at the measured crossover.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| crossover, as measured | 1.197 MHz | 1.186 MHz | 0.994 MHz | |
-| phase margin, as measured | 59.3° | 57.8° | 60.2° | 60° (limit 50°) |
-| phase margin, duty-scaled | 65.5° | 67.4° | 61.2° | |
-| gain margin, the lower | 11.7 dB | 9.7 dB | 14.2 dB | |
+| crossover, as measured | 1.194 MHz | 1.183 MHz | 0.991 MHz | |
+| phase margin, as measured | 58.7° | 57.2° | 59.7° | 60° (limit 50°) |
+| phase margin, duty-scaled | 65.2° | 67.1° | 60.9° | |
+| gain margin, the lower | 11.5 dB | 9.6 dB | 14.0 dB | |
 | VFB to EAOUT | 27.0° | 26.4° | 27.5° | 12° |
-| EAOUT to 4·I_SUM | 3.5° | 5.5° | 3.4° | 6° |
-| 4·I_SUM to PDRV | 3.8° | 4.4° | 2.4° | 6° |
+| EAOUT to 4·I_SUM | 3.4° | 5.4° | 3.4° | 6° |
+| 4·I_SUM to PDRV | 4.4° | 5.1° | 2.9° | 6° |
 | PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
-| S3's gate to VOUT, against an integrator | −2.2° | −2.8° | −2.4° | 3° |
+| S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
 
 C_FLY is held at 1.31 V at every corner, the tt value that the testbench was written with. The
 regulation testbench now prints the average C_FLY voltage as fly_v, and on this
