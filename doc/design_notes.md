@@ -332,9 +332,75 @@ nets carried far more wiring than their 1 and 2 µm buffers were sized for: phas
 phase1_hv_b 165 fF, s4_hv 97 fF and s3_hv 71 fF, and s3_on and s4_off 135 and 115 fF on VLOGIC.
 Risers next to the pins halved those loads (phase1_hv 90 fF, s3_on 35 fF) and won back about
 half of the lost drive, and with it skip mode at 10 µA, which supports slow timing edges as the
-cause. Placing each path (timing gate, shifter, buffer, driver, switch) together, or sizing the
-VMAX buffers for the drawn load, is the next step. This is open (`signoff/pending`,
-function_typ).
+cause. This is open (`signoff/pending`, function_typ), and the entries below follow it up.
+
+**The drawn timing paths shorten the switches' on-time.** The power stage testbench's deck at tt
+was run directly in ngspice to 3 µs with the switch gates and the timing nodes saved, once on the
+schematic and once on each extraction. Each gate was read at half its swing in the clock cycle
+from 2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
+
+| Edge | Schematic | Drawing | Trial 1 | Trial 3 |
+|---|---|---|---|---|
+| S2 off | 0.66 ns | 2.93 ns | 2.16 ns | 2.16 ns |
+| S1 off | 0.95 ns | 4.08 ns | 2.70 ns | 2.70 ns |
+| S4 on | 2.66 ns | 5.86 ns | 5.63 ns | 5.61 ns |
+| S3 on | 4.09 ns | 8.02 ns | 7.57 ns | 7.06 ns |
+| S3 off | 25.97 ns | 27.42 ns | 27.03 ns | 27.03 ns |
+| S4 off | 27.42 ns | 29.48 ns | 29.23 ns | 29.22 ns |
+| S1 on | 29.99 ns | 35.95 ns | 34.79 ns | 34.20 ns |
+| S2 on | 30.01 ns | 35.96 ns | 34.77 ns | 34.18 ns |
+| S2 on-time | 20.65 ns | 16.97 ns | 17.39 ns | 17.98 ns |
+| S3 on-time | 21.88 ns | 19.41 ns | 19.46 ns | 19.97 ns |
+
+No two switches of a pair overlap in any of these runs. The drawing adds dead time instead: S4 off to S1 on
+grows from 2.6 to 6.5 ns and S3 off to S2 on from 4.0 to 8.5 ns, so the regulated switches lose
+11 to 18 % of their on-time. After PH2 falls, S1 comes on 5.0 ns later on the schematic and
+11.0 ns later on the drawing. Of that, the VLOGIC delay chain up to delay2 takes 5.7 ns instead
+of 3.5 ns (read on trial 1's extraction, whose VLOGIC part is drawn the same), because its slow nodes
+delay1_b and delay2_b carry 10 and 21 fF of wiring against their MOS capacitors. The PH1 shifter's 0.5 µm pull-up then takes 1.7 ns instead of 0.7 ns to lift
+shift1 (13 fF), and the two VMAX buffers take 3.0 ns instead of 0.5 ns to pass it to phase1_hv.
+About 36 fF of the 90 fF on phase1_hv is coupling to phase1_hv_b, which switches the other way
+and so counts about twice. The VMAX buffers are therefore only part of the lost time.
+
+Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim
+signoff/emrip.toml power_stage --corner tt --samples 0`), and trial 3 only in the direct run
+above. None was kept, and the drawing and the schematic are unchanged.
+
+| Figure | Drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
+|---|---|---|---|---|
+| output current at 0.12 µA of I_SUM | −39.4 µA | −41.4 µA | −44.7 µA | −36.0 µA |
+| output current at 0.28 µA of I_SUM | +27.5 µA | +24.2 µA | +18.3 µA | +45.1 µA |
+| I_SUM for 10 µA out | 0.256 µA | 0.261 µA | 0.268 µA | 0.236 µA |
+| full drive | 402 µA | 417 µA | 365 µA | 506 µA |
+
+In trial 1 the VMAX buffers were sized for the drawn load: XBN2/XBP2 went from 1/2 to 3/6 µm,
+XBN4/XBP4 and XBN6/XBP6 to 2/4 µm, and the first stages XBN1/XBP1, XBN3/XBP3 and XBN5/XBP5 to
+1/2 µm, with the KLayout deck clean and LVS matched. phase1_hv then rose in 1.0 ns instead of
+2.3 ns and S1 came on 1.2 ns earlier, but S1 also went off 1.4 ns earlier at the start of PH2,
+which the S4 path did not follow, so the on-times of S2 and S3 rose by only 0.4 and 0.05 ns. Full
+drive rose from 402 to 417 µA, while the output at low I_SUM fell by 2.0 to 3.3 µA, which fits the
+larger buffers' gate and crowbar charge drawn from VMAX, and so from VOUT.
+
+In trial 2 each shifter and its buffers were moved next to their drivers, the PH1 and S4 paths
+into row 4 and the S3 path into row 5, with the original sizes. The KLayout deck stayed clean and
+LVS matched. Those rows are tall, so every drain-to-gate net of the latch and the buffers crosses
+the row height. shift1 grew from 13 to 35 fF, its weak pull-up took 3.0 ns, and phase1_hv kept
+85 fF because the S2 driver lies at the far end of row 5. S1 came on 12.7 ns after PH2 fell, and
+the S2 on-time fell to 15.8 ns. Only s4_hv and s3_hv gained (20 and 18 fF instead of 43 and 47 fF).
+
+In trial 3 the sizes of trial 1 were kept and the length of XDC2 went from 2 to 1 µm, to offset
+the 12 fF more wiring that delay2_b carries than delay1_b. It was extracted but not checked by
+DRC and LVS. S2 and S3 gained another 0.6 and 0.5 ns of on-time, but the mean output at 0.12 and
+0.16 µA of I_SUM in the direct run stayed within 0.3 µA of trial 1's, so the time won did not
+reach the output.
+
+The longer dead times explain part of the lost floor current. The charge that the timing edges
+draw from VMAX is the likely rest, but VMAX's current has not been measured, and faster buffers
+alone traded one for the other. The function
+testbench was not rerun on any trial. A next drawing should give each shifter, its buffers and
+its driver a short row of their own beside the switch, keep complementary timing nets off
+neighbouring tracks, and then size the delay capacitors for the drawn wiring, with the dead time
+checked again on the schematic at ff_hot.
 
 ## Error amplifier and skip comparator
 
