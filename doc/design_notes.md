@@ -356,11 +356,23 @@ No two switches of a pair overlap in any of these runs. The drawing adds dead ti
 grows from 2.6 to 6.5 ns and S3 off to S2 on from 4.0 to 8.5 ns, so the regulated switches lose
 11 to 18 % of their on-time. After PH2 falls, S1 comes on 5.0 ns later on the schematic and
 11.0 ns later on the drawing. Of that, the VLOGIC delay chain up to delay2 takes 5.7 ns instead
-of 3.5 ns (read on trial 1's extraction, whose VLOGIC part is drawn the same), because its slow nodes
-delay1_b and delay2_b carry 10 and 21 fF of wiring against their MOS capacitors. The PH1 shifter's 0.5 µm pull-up then takes 1.7 ns instead of 0.7 ns to lift
-shift1 (13 fF), and the two VMAX buffers take 3.0 ns instead of 0.5 ns to pass it to phase1_hv.
+of 3.5 ns (read on trial 1's extraction, whose VLOGIC part is drawn the same), because its slow
+nodes delay1_b and delay2_b carry 10 and 21 fF of wiring against their MOS capacitors. The PH1
+shifter's 0.5 µm pull-up then takes 1.7 ns instead of 0.7 ns to lift shift1 (13 fF), and the two VMAX buffers take 3.0 ns instead of 0.5 ns to pass it to phase1_hv.
 About 36 fF of the 90 fF on phase1_hv is coupling to phase1_hv_b, which switches the other way
 and so counts about twice. The VMAX buffers are therefore only part of the lost time.
+
+**VMAX draws 21 µA more from VOUT on the drawing.** The same direct run was repeated with a 0 V
+source in series with the VOUT side of the VMAX selector (XSVO). In the windows 1.85 to 2.2 µs
+and 2.55 to 2.9 µs (0.12 and 0.16 µA of I_SUM) VMAX took 11.7 and 11.9 µA on the schematic and
+32.8 and 32.9 µA on the drawing, while the current that the stage drew from the held VOUT rose
+by about 29 µA at both levels. The VMAX-domain timing nets that swing every cycle (the three
+shifters' latch nodes, phase1_hv, phase1_hv_b, s4_hv, s3_hv, their first-stage nodes and the S1
+and S4 gates) carry 427 fF of extracted capacitance, counted on each net, which at 2.17 V and 20 MHz is
+18.5 µA. Most of the lost floor current is therefore the charge that this wiring takes from VOUT
+every cycle, and the longer dead times give the rest. The schematic run with lumped loads had
+none of this wiring, which is why it kept its floor. With trial 1's larger buffers VMAX took 34.6 µA, 1.8 µA
+more, in line with its lower output at low I_SUM.
 
 Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim
 signoff/emrip.toml power_stage --corner tt --samples 0`), and trial 3 only in the direct run
@@ -394,11 +406,10 @@ DRC and LVS. S2 and S3 gained another 0.6 and 0.5 ns of on-time, but the mean ou
 0.16 µA of I_SUM in the direct run stayed within 0.3 µA of trial 1's, so the time won did not
 reach the output.
 
-The longer dead times explain part of the lost floor current. The charge that the timing edges
-draw from VMAX is the likely rest, but VMAX's current has not been measured, and faster buffers
-alone traded one for the other. The function
-testbench was not rerun on any trial. A next drawing should give each shifter, its buffers and
-its driver a short row of their own beside the switch, keep complementary timing nets off
+Larger buffers cannot win the floor current back, because the wiring's charge from VMAX stays
+and their own adds to it. The function testbench was not rerun on any trial. A next drawing
+should cut the wiring on the VMAX-domain nets themselves: give each shifter, its buffers and its
+driver a short row of their own beside the switch, keep complementary timing nets off
 neighbouring tracks, and then size the delay capacitors for the drawn wiring, with the dead time
 checked again on the schematic at ff_hot.
 
