@@ -334,10 +334,10 @@ Risers next to the pins halved those loads (phase1_hv 90 fF, s3_on 35 fF) and wo
 half of the lost drive, and with it skip mode at 10 µA, which supports slow timing edges as the
 cause. This is open (`signoff/pending`, function_typ), and the entries below follow it up.
 
-**The drawn timing paths shorten the switches' on-time.** The power stage testbench's deck at tt
-was run directly in ngspice to 3 µs with the switch gates and the timing nodes saved, once on the
-schematic and once on each extraction. Each gate was read at half its swing in the clock cycle
-from 2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
+**The drawn timing paths shorten the switches' on-time.** The power stage testbench's deck at tt was
+run directly in ngspice to 3 µs with the switch gates and the timing nodes saved, once on the
+schematic and once on each extraction. Each gate was read at half its swing in the clock cycle from
+2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
 
 | Edge | Schematic | Drawing | Trial 1 | Trial 3 |
 |---|---|---|---|---|
@@ -352,31 +352,32 @@ from 2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
 | S2 on-time | 20.65 ns | 16.97 ns | 17.39 ns | 17.98 ns |
 | S3 on-time | 21.88 ns | 19.41 ns | 19.46 ns | 19.97 ns |
 
-No two switches of a pair overlap in any of these runs. The drawing adds dead time instead: S4 off to S1 on
-grows from 2.6 to 6.5 ns and S3 off to S2 on from 4.0 to 8.5 ns, so the regulated switches lose
-11 to 18 % of their on-time. After PH2 falls, S1 comes on 5.0 ns later on the schematic and
-11.0 ns later on the drawing. Of that, the VLOGIC delay chain up to delay2 takes 5.7 ns instead
-of 3.5 ns (read on trial 1's extraction, whose VLOGIC part is drawn the same), because its slow
-nodes delay1_b and delay2_b carry 10 and 21 fF of wiring against their MOS capacitors. The PH1
-shifter's 0.5 µm pull-up then takes 1.7 ns instead of 0.7 ns to lift shift1 (13 fF), and the two VMAX buffers take 3.0 ns instead of 0.5 ns to pass it to phase1_hv.
-About 36 fF of the 90 fF on phase1_hv is coupling to phase1_hv_b, which switches the other way
-and so counts about twice. The VMAX buffers are therefore only part of the lost time.
+No two switches of a pair overlap in any of these runs. The drawing adds dead time instead: S4 off
+to S1 on grows from 2.6 to 6.5 ns and S3 off to S2 on from 4.0 to 8.5 ns, so the regulated switches
+lose 11 to 18 % of their on-time. After PH2 falls, S1 comes on 5.0 ns later on the schematic and
+11.0 ns later on the drawing. Of that, the VLOGIC delay chain up to delay2 takes 5.7 ns instead of
+3.5 ns (read on trial 1's extraction, whose VLOGIC part is drawn the same), because its slow nodes
+delay1_b and delay2_b carry 10 and 21 fF of wiring against their MOS capacitors. The PH1 shifter's
+0.5 µm pull-up then takes 1.7 ns instead of 0.7 ns to lift shift1 (13 fF), and the two VMAX buffers
+take 3.0 ns instead of 0.5 ns to pass it to phase1_hv. About 36 fF of the 90 fF on phase1_hv is
+coupling to phase1_hv_b, which switches the other way and so counts about twice. The VMAX buffers
+are therefore only part of the lost time.
 
 **VMAX draws 21 µA more from VOUT on the drawing.** The same direct run was repeated with a 0 V
-source in series with the VOUT side of the VMAX selector (XSVO). In the windows 1.85 to 2.2 µs
-and 2.55 to 2.9 µs (0.12 and 0.16 µA of I_SUM) VMAX took 11.7 and 11.9 µA on the schematic and
-32.8 and 32.9 µA on the drawing, while the current that the stage drew from the held VOUT rose
-by about 29 µA at both levels. The VMAX-domain timing nets that swing every cycle (the three
-shifters' latch nodes, phase1_hv, phase1_hv_b, s4_hv, s3_hv, their first-stage nodes and the S1
-and S4 gates) carry 427 fF of extracted capacitance, counted on each net, which at 2.17 V and 20 MHz is
-18.5 µA. Most of the lost floor current is therefore the charge that this wiring takes from VOUT
-every cycle, and the longer dead times give the rest. The schematic run with lumped loads had
-none of this wiring, which is why it kept its floor. With trial 1's larger buffers VMAX took 34.6 µA, 1.8 µA
-more, in line with its lower output at low I_SUM.
+source in series with the VOUT side of the VMAX selector (XSVO). In the windows 1.85 to 2.2 µs and
+2.55 to 2.9 µs (0.12 and 0.16 µA of I_SUM) VMAX took 11.7 and 11.9 µA on the schematic and 32.8 and
+32.9 µA on the drawing, while the current that the stage drew from the held VOUT rose by about 29 µA
+at both levels. The VMAX-domain timing nets that swing every cycle (the three shifters' latch nodes,
+phase1_hv, phase1_hv_b, s4_hv, s3_hv, their first-stage nodes and the S1 and S4 gates) carry 427 fF
+of extracted capacitance, counted on each net, which at 2.17 V and 20 MHz is 18.5 µA. Most of the
+lost floor current is therefore the charge that this wiring takes from VOUT every cycle, and the
+longer dead times give the rest. The schematic run with lumped loads had none of this wiring, which
+is why it kept its floor. With trial 1's larger buffers VMAX took 34.6 µA, 1.8 µA more, in line with
+its lower output at low I_SUM.
 
-Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim
-signoff/emrip.toml power_stage --corner tt --samples 0`), and trial 3 only in the direct run
-above. None was kept, and the drawing and the schematic are unchanged.
+Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim signoff/emrip.toml
+power_stage --corner tt --samples 0`), and trial 3 only in the direct run above. None was kept, and
+the drawing and the schematic are unchanged.
 
 | Figure | Drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
 |---|---|---|---|---|
@@ -386,32 +387,31 @@ above. None was kept, and the drawing and the schematic are unchanged.
 | full drive | 402 µA | 417 µA | 365 µA | 506 µA |
 
 In trial 1 the VMAX buffers were sized for the drawn load: XBN2/XBP2 went from 1/2 to 3/6 µm,
-XBN4/XBP4 and XBN6/XBP6 to 2/4 µm, and the first stages XBN1/XBP1, XBN3/XBP3 and XBN5/XBP5 to
-1/2 µm, with the KLayout deck clean and LVS matched. phase1_hv then rose in 1.0 ns instead of
-2.3 ns and S1 came on 1.2 ns earlier, but S1 also went off 1.4 ns earlier at the start of PH2,
-which the S4 path did not follow, so the on-times of S2 and S3 rose by only 0.4 and 0.05 ns. Full
-drive rose from 402 to 417 µA, while the output at low I_SUM fell by 2.0 to 3.3 µA, which fits the
-larger buffers' gate and crowbar charge drawn from VMAX, and so from VOUT.
+XBN4/XBP4 and XBN6/XBP6 to 2/4 µm, and the first stages XBN1/XBP1, XBN3/XBP3 and XBN5/XBP5 to 1/2
+µm, with the KLayout deck clean and LVS matched. phase1_hv then rose in 1.0 ns instead of 2.3 ns and
+S1 came on 1.2 ns earlier, but S1 also went off 1.4 ns earlier at the start of PH2, which the S4
+path did not follow, so the on-times of S2 and S3 rose by only 0.4 and 0.05 ns. Full drive rose from
+402 to 417 µA, while the output at low I_SUM fell by 2.0 to 3.3 µA, which fits the larger buffers'
+gate and crowbar charge drawn from VMAX, and so from VOUT.
 
-In trial 2 each shifter and its buffers were moved next to their drivers, the PH1 and S4 paths
-into row 4 and the S3 path into row 5, with the original sizes. The KLayout deck stayed clean and
-LVS matched. Those rows are tall, so every drain-to-gate net of the latch and the buffers crosses
-the row height. shift1 grew from 13 to 35 fF, its weak pull-up took 3.0 ns, and phase1_hv kept
-85 fF because the S2 driver lies at the far end of row 5. S1 came on 12.7 ns after PH2 fell, and
-the S2 on-time fell to 15.8 ns. Only s4_hv and s3_hv gained (20 and 18 fF instead of 43 and 47 fF).
+In trial 2 each shifter and its buffers were moved next to their drivers, the PH1 and S4 paths into
+row 4 and the S3 path into row 5, with the original sizes. The KLayout deck stayed clean and LVS
+matched. Those rows are tall, so every drain-to-gate net of the latch and the buffers crosses the
+row height. shift1 grew from 13 to 35 fF, its weak pull-up took 3.0 ns, and phase1_hv kept 85 fF
+because the S2 driver lies at the far end of row 5. S1 came on 12.7 ns after PH2 fell, and the S2
+on-time fell to 15.8 ns. Only s4_hv and s3_hv gained (20 and 18 fF instead of 43 and 47 fF).
 
-In trial 3 the sizes of trial 1 were kept and the length of XDC2 went from 2 to 1 µm, to offset
-the 12 fF more wiring that delay2_b carries than delay1_b. It was extracted but not checked by
-DRC and LVS. S2 and S3 gained another 0.6 and 0.5 ns of on-time, but the mean output at 0.12 and
-0.16 µA of I_SUM in the direct run stayed within 0.3 µA of trial 1's, so the time won did not
-reach the output.
+In trial 3 the sizes of trial 1 were kept and the length of XDC2 went from 2 to 1 µm, to offset the
+12 fF more wiring that delay2_b carries than delay1_b. It was extracted but not checked by DRC and
+LVS. S2 and S3 gained another 0.6 and 0.5 ns of on-time, but the mean output at 0.12 and 0.16 µA of
+I_SUM in the direct run stayed within 0.3 µA of trial 1's, so the time won did not reach the output.
 
-Larger buffers cannot win the floor current back, because the wiring's charge from VMAX stays
-and their own adds to it. The function testbench was not rerun on any trial. A next drawing
-should cut the wiring on the VMAX-domain nets themselves: give each shifter, its buffers and its
-driver a short row of their own beside the switch, keep complementary timing nets off
-neighbouring tracks, and then size the delay capacitors for the drawn wiring, with the dead time
-checked again on the schematic at ff_hot.
+Larger buffers cannot win the floor current back, because the wiring's charge from VMAX stays and
+their own adds to it. The function testbench was not rerun on any trial. A next drawing should cut
+the wiring on the VMAX-domain nets themselves: give each shifter, its buffers and its driver a short
+row of their own beside the switch, keep complementary timing nets off neighbouring tracks, and then
+size the delay capacitors for the drawn wiring, with the dead time checked again on the schematic at
+ff_hot.
 
 ## Error amplifier and skip comparator
 
