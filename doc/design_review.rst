@@ -409,10 +409,12 @@ waveforms. None changes the plan, so no fresh review was held for them.
        its drain junctions conduct at 0 °C, and the run stops with "timestep too small" (1.61 µs
        in ``step`` and ``enable``).
      - serious
-     - Open. With 5 fF on each shifter node and 2 fF on each series node (a copy of the stage
-       outside signoff) the ss_cold runs of regulation at 100 µA and of function with a 7 u floor
-       went through. The drawn
-       stage's own wiring gives that load once the whole pump runs on the extraction.
+     - Wire-load estimates of 10 fF on each shifter node and 4 fF on each series node, below
+       the 11 to 20 fF and 4.6 to 6.0 fF that the drawn stage gives, now sit with the power
+       stage's other estimates in the level above. With them the enable testbench at ss_cold
+       runs through (2.88 mV drop). The function testbench at tt stopped at 2.69 µs once the
+       estimates left the power stage, at 9.04 µs with them back in the level above, and ran
+       through once the shifter nodes had theirs too.
      - ``step``, ``enable``, ``regulation`` at ss_cold (rows load_step, enable_drop, vout).
    * - Y4
      - The skip floor carries only about 10 µA at ss_cold, so the 10 µA plateau runs every cycle

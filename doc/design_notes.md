@@ -484,8 +484,11 @@ ff_hot.
 `signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
 variable, and `make layout` sets it to the GDS for its extracted function run. An extracted
 function run took about 20 minutes with two runs side by side. The schematic without the
-estimates stopped with "timestep too small" at 2.69 µs in function at tt, which is why they
-were kept at the level above. On the extracted power stage the enable testbench at ss_cold runs
+estimates stopped with "timestep too small" at 2.69 µs in function at tt, and at 9.04 µs with
+them back in the level above. It ran through, with both plateaus, once the level shifters' inner
+nodes had estimates too (10 fF on each latch node and 4 fF on each series node, below the 11 to
+20 fF and 4.6 to 6.0 fF of the drawing). The extracted loads of the VMAX-domain timing nets
+(phase1_hv 90 fF and the rest) are not in the estimates. On the extracted power stage the enable testbench at ss_cold runs
 through (3.17 mV drop), where the schematic stops at 1.61 µs at a flip of the VMAX level
 shifters (review Y3).
 
