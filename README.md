@@ -21,25 +21,26 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 
 ## Results
 
-Every row below is judged on the transistor schematic, simulated in ngspice by `signoff run
-signoff/emrip.toml` on 2026-12-19 at tt (1.5 V, 27 °C) unless a corner is named. The limits are
-the specification's. The run ends SIGNOFF OPEN, with every row that is not met in
-`signoff/pending`. At ss_cold the schematic's runs stop with "timestep too small" at a flip of the
-power stage's VMAX level shifters, or lose their plateau because the skip floor carries only about
-10 µA there.
+Every row below is judged on the transistor schematic, simulated in ngspice by `signoff sim` on
+2026-12-19 at tt (1.5 V, 27 °C) unless a corner is named, and the whole `signoff run
+signoff/emrip.toml` of the same day ends SIGNOFF OPEN, with every row that is not met in
+`signoff/pending`. The limits are the specification's. At ss_cold the runs reach their end, but
+the skip floor carries only about 10 µA there, so the 10 µA plateaus run every cycle and never
+skip.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
-| function_typ (steady plateaus in their own mode, tt) | 2 | FUNCTION_TYP | yes |
-| function (every corner) | 2 | FUNCTION | no |
-| function_mismatch (10 samples) | 2 | FUNCTION_MISMATCH | no |
-| vout, 0 to 100 µA | 2.134 to 2.266 V | VOUT | no |
-| ripple at 100 µA | 15 mV | RIPPLE | no |
-| no-load current (tt) | 40 µA | NOLOAD | NOLOAD_MET |
-| efficiency at 100 µA | 45 % | EFFICIENCY | no |
-| load step, 10 to 100 µA | 80 mV | LOAD_STEP | no (ss_cold) |
+| function_typ (steady plateaus in their own mode, tt) | 2 | 2 (10 µA: 2.2114 V, skip, 70 % of cycles skipped; 100 µA: 2.1911 V, linear) | yes |
+| function (every corner) | 2 | 2 at tt, 1 at ff_hot and at ss_cold | no |
+| function_mismatch (10 samples) | 2 | 2 of 10 samples before the merge | no |
+| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.2131 V where steady; 50 µA at tt is not steady | no |
+| ripple at 100 µA | 15 mV | 7.9 mV at tt, 5.5 mV at ss_cold, 5.9 mV at ff_hot | yes |
+| no-load current (tt) | 40 µA | 37.1 µA over whole skip periods | yes |
+| efficiency at 100 µA | 45 % | 49.2 %, 55.1 % at ss_cold, 44.6 % at ff_hot | no |
+| load step, 10 to 100 µA | 80 mV | 58.4 mV, 57.7 mV at ff_hot | no (ss_cold) |
 | phase margin at 100 µA | 50° | 58.7° at tt, 57.2° at ss_cold, 59.7° at ff_hot | yes |
-| start-up at 50 µA | 10 µs | STARTUP | no (ss_cold) |
+| start-up at 50 µA | 10 µs | 6.77 µs, 5.27 µs at ff_hot | no (ss_cold) |
+| enable drop (EN low 2 µs, no load) | 10 mV | 2.72 mV, 2.88 mV at ss_cold, 2.96 mV at ff_hot | yes |
 
 The power stage is drawn (`layout/power_stage.py`, `make layout`). It is clean in the kit's
 KLayout deck, matches its schematic in LVS, and meets its own row, the PDRV drive lag, on its
