@@ -345,7 +345,7 @@ in ``signoff/pending`` under its key.
      - During start-up CT rises about 0.9 V above VMAX while VMAX sits on VIN, so S1 conducts
        back into VIN and S4's junction conducts into its well.
      - serious
-     - Open. ``startup`` at tt prints a VMAX margin of −369 mV.
+     - Open. ``startup`` prints a VMAX margin of −376 mV at tt and −400 mV at ff_hot.
      - ``startup`` (vmax_margin_mv), review_x6.
    * - X7
      - S2 and S3 still need about 0.31 V of saturation voltage at ss_cold against 0.29 V.
