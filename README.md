@@ -21,10 +21,10 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 
 ## Results
 
-Every row below is judged on the transistor schematic, simulated in ngspice by `signoff sim` on
-2026-12-19 at tt (1.5 V, 27 °C) unless a corner is named, and the whole `signoff run
-signoff/emrip.toml` of the same day ends SIGNOFF OPEN, with every row that is not met in
-`signoff/pending`. The limits are the specification's. At ss_cold the runs reach their end, but
+Every row below is judged on the transistor schematic, simulated in ngspice by `signoff run
+signoff/emrip.toml` in `.ci/run` on a clean clone on 2026-12-19, at tt (1.5 V, 27 °C) unless a
+corner is named. The run ends SIGNOFF OPEN with 16 of its 32 items met, and every row that is not
+met stands in `signoff/pending`. The limits are the specification's. At ss_cold the runs reach their end, but
 the skip floor carries only about 10 µA there, so the 10 µA plateaus run every cycle and never
 skip.
 
@@ -32,8 +32,8 @@ skip.
 |---|---|---|---|
 | function_typ (steady plateaus in their own mode, tt) | 2 | 2 (10 µA: 2.2114 V, skip, 70 % of cycles skipped; 100 µA: 2.1911 V, linear) | yes |
 | function (every corner) | 2 | 2 at tt, 1 at ff_hot and at ss_cold | no |
-| function_mismatch (10 samples) | 2 | 2 of 10 samples before the merge | no |
-| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.2131 V where steady; 50 µA at tt is not steady | no |
+| function_mismatch (10 samples) | 2 | 0 of 10 samples | no |
+| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.216 V where steady; 50 µA at tt and ff_hot is not steady | no |
 | ripple at 100 µA | 15 mV | 7.9 mV at tt, 5.5 mV at ss_cold, 5.9 mV at ff_hot | yes |
 | no-load current (tt) | 40 µA | 37.1 µA over whole skip periods | yes |
 | efficiency at 100 µA | 45 % | 49.2 %, 55.1 % at ss_cold, 44.6 % at ff_hot | no |

@@ -801,18 +801,26 @@ the 10 MHz fallback is not taken. ss_cold gives no figure yet.
 
 ## CPU time
 
-Each testbench runs on one ngspice thread with klu. The spec check of the models configuration
-took 1,981 s on eight cores in `.ci/run` on a clean clone on 2026-12-19, with the 40 µs no-load
-regulation runs, and the whole `.ci/run` about 35 minutes. An earlier whole run that day, with
-10 µs no-load runs and one more run beside it, took 35.5 minutes (235 CPU minutes). The function run at tt, 13 µs of simulated time, took 604 s with eight runs in
-parallel. Times of the other testbenches were not taken separately in that run. In `signoff sim`
-runs of the same day the loop testbench took under a minute, mode_window about 15 s, bias about
-5 s and skip_comparator and ota under a minute each.
+Each testbench runs on one ngspice thread with klu, eight at a time. The times below are from
+`.ci/run` on a clean clone on 2026-12-19 (commit f6d31b4), read from each run's deck and post
+log in its run folder, so they include no queueing. The spec check of `signoff/emrip.toml` took
+2,193 s on eight cores, over the 30 minutes that a whole signoff run may take. The drawn power
+stage's own configuration then took its DRC (98 s), extraction (138 s) and LVS (141 s) and the
+PDRV lag on the extraction.
 
-With the steady lead-ins, `signoff sim` runs at tt on a shared machine (load near 10 on eight
-cores, each run at full use of its one thread) took 8.2 minutes for step (13 µs, 24,300 time
-points), 10.0 minutes for startup (13 µs, 26,800 points) and 4.0 minutes for enable (10 µs,
-14,100 points). Step and startup are over the 6-minute cap. A pumped microsecond costs about
-2,350 time points and an idle one about 1,250, because the clock edges still set time points.
-The loop testbench now takes about 5 s at each corner, because its seeded operating point
-converges at once.
+| Testbench | Runs | Each | All runs |
+|---|---|---|---|
+| function (13 µs) | 13 | 6.2 to 10.0 min | 104 min |
+| regulation (40 µs at no load, 10 µs below 40 µA, else 6 µs) | 15 | 3.8 to 12.1 min | 89 min |
+| startup (13 µs) | 3 | 9.1 to 10.6 min | 30 min |
+| step (13 µs) | 3 | 6.5 to 10.1 min | 24 min |
+| enable (10 µs) | 3 | 2.9 to 3.7 min | 10 min |
+| ota and skip_comparator | 26 | under 1 min | 18 min |
+| mode_window, loop and bias | 19 | under 1 min | 3 min |
+
+Function, the no-load regulation runs, startup and step are over the 6-minute cap (review X10).
+A pumped microsecond costs about 2,350 time points and an idle one about 1,250, because the clock
+edges still set time points. The loop testbench takes about 5 s at each corner, because its
+seeded operating point converges at once. `make held-guess` takes about 4 minutes for its three
+corners in parallel. An extracted function run took about 20 minutes with two runs side by side,
+so the whole pump on the extracted power stage would need about twice the schematic's time.
