@@ -44,7 +44,9 @@ skip.
 
 The power stage is drawn (`layout/power_stage.py`, `make layout`). It is clean in the kit's
 KLayout deck, matches its schematic in LVS, and meets its own row, the PDRV drive lag, on its
-extracted netlist at every corner (3.3 to 4.9° against 6°). The whole pump is not yet judged on
+extracted netlist at every corner (3.3 to 4.9° against 6°), so `signoff run
+signoff/power_stage.toml` ends SIGNOFF PASS. Magic's full rules still report MIM.e on every
+cap_cmim unit, as they do on a bare cmim PCell of the kit. The whole pump is not yet judged on
 it, because on the extracted power stage the 10 µA plateau at tt holds VOUT in skip mode but
 skips no cycle, as the design notes and `signoff/pending` (power_stage_layout) explain. Until
 then the power stage's wire-load estimates sit in `circuit/emrip.spice`.

@@ -805,8 +805,9 @@ Each testbench runs on one ngspice thread with klu, eight at a time. The times b
 `.ci/run` on a clean clone on 2026-12-19 (commit f6d31b4), read from each run's deck and post
 log in its run folder, so they include no queueing. The spec check of `signoff/emrip.toml` took
 2,193 s on eight cores, over the 30 minutes that a whole signoff run may take. The drawn power
-stage's own configuration then took its DRC (98 s), extraction (138 s) and LVS (141 s) and the
-PDRV lag on the extraction.
+stage's own configuration then took its DRC (98 s), extraction (138 s), LVS (141 s), the PDRV lag
+on the extraction (533 s) and the planted layout fault (132 s), and ended SIGNOFF PASS. The whole
+`.ci/run` took 49 minutes (298 CPU minutes).
 
 | Testbench | Runs | Each | All runs |
 |---|---|---|---|
