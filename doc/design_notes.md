@@ -709,6 +709,15 @@ each also cleared the first stop, so the stops are a marginal convergence at the
 than a fault of the pump's function. The power stage's shifter nodes need their wire loads, and
 this stays open until they have them.
 
+**What the CI waveforms at tt show.** VOUT of the clean-clone CI run (commit f6d31b4) was
+plotted for function, step, startup and enable at tt, and for function and step at ss_cold. The
+10 µA plateau of function is a regular skip cycle (three bursts about 2 µs apart). The 100 µA
+plateau is still creeping up after the dip at the load edge: it passes the 4 mV drift rule with
+3.4 mV, so function_typ rests on that allowance. The enable testbench's no-load rest decays by
+about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
+is read against that decay. Start-up reaches 2.1 V at 4 µs and then creeps to 2.19 V by 12 µs.
+At ss_cold the 10 µA plateaus of function and step show no burst (review Y4).
+
 ## Load step on the mismatch samples
 
 `make step-mismatch` ran the step testbench on the ten fixed-seed mismatch samples at ss_cold and
