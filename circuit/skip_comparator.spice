@@ -25,20 +25,29 @@ XMT TAIL IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=8 ; 4 uA, sets the first 
 XMT2 TAIL2 IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=3 ; 1.5 uA, keeps the total near 6.5 uA
 
 * Input pair
-XMI1 NODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
-XMI2 NODE_B VREF TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10
+XMI1 CASCODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
+XMI2 CASCODE_B VREF TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10
+
+* Cascode the pair
+* The pair's drains carry about 0.2 pF, which held the first stage near 50 ns behind its
+* resistor loads. Gates on VSS leave the pair about 0.15 V of drain-source voltage.
+XMC1 NODE_A VSS CASCODE_A TAIL sg13_hv_pmos w=10u l=0.4u
+XMC2 NODE_B VSS CASCODE_B TAIL sg13_hv_pmos w=10u l=0.4u
 
 * First stage load
-* Resistor loads carry no threshold mismatch and keep both nodes near 0.3 V,
-* which suits the PMOS pair of the second stage.
-XRA NODE_A VSS VSS rppd w=0.5u l=295u ; 150 kohm, 0.3 V at 2 uA
-XRB NODE_B VSS VSS rppd w=0.5u l=295u
+* Resistor loads carry no threshold mismatch and keep both nodes near 0.4 V,
+* below the cascodes' sources and suited to the PMOS pair of the second stage.
+XRA NODE_A VSS VSS rppd w=0.5u l=393u ; 200 kohm, 0.4 V at 2 uA, a gain of about 12
+XRB NODE_B VSS VSS rppd w=0.5u l=393u
 
 * Second stage
-XMS1 OUT NODE_A TAIL2 TAIL2 sg13_hv_pmos w=16u l=2u ng=2 ; 32 um2, offset divided by the first stage gain
-XMS2 MIRROR NODE_B TAIL2 TAIL2 sg13_hv_pmos w=16u l=2u ng=2
-XMS3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ; 64 um2, its offset divides by the first stage gain only
-XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=8u l=8u
+XMS1 OUT NODE_A TAIL2 TAIL2 sg13_hv_pmos w=8u l=2u ; 16 um2, offset divided by the first stage gain
+XMS2 MIRROR NODE_B TAIL2 TAIL2 sg13_hv_pmos w=8u l=2u
+XMS3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=4u l=8u ; 32 um2, its offset divides by the first stage gain only
+XMS4 OUT MIRROR VSS VSS sg13_hv_nmos w=4u l=8u
+* Hold OUT about a threshold below TAIL2. Down at VSS, XMS4 went into triode, and its
+* channel capacitance on OUT added about 50 ns to the release.
+XMCL TAIL2 TAIL2 OUT VSS sg13_hv_nmos w=2u l=1u
 
 * Hysteresis current
 * A small current is steered into the side that is already winning.
@@ -50,7 +59,7 @@ XMHB NODE_B REQUEST HYST VIN sg13_hv_pmos w=1u l=0.4u
 * OUT only reaches about 1 V, which left a VIN gate half on at 1.6 V. A copy of the
 * mirror device against a current source trips where OUT crosses the mirror voltage
 * at every corner, and its crowbar current is limited to the source.
-XMCS DECIDE OUT VSS VSS sg13_hv_nmos w=1u l=1u ; XMS3 density in a small gate, 0.75 uA at balance
+XMCS DECIDE OUT VSS VSS sg13_hv_nmos w=0.5u l=1u ; XMS3 density in a small gate, 0.75 uA at balance
 XMCSL DECIDE IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; one 0.5 uA bias unit, below the 0.75 uA at balance
 XMFP OUT_FULL DECIDE VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, full-swing input
 XMFN OUT_FULL DECIDE VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -587,8 +587,27 @@ V_SKIP − V_LIN must grow from 16 mV to about 22 mV to keep 3σ between the set
 needs a 600 µm² pair for the offset, and its resistor loads settle with about 40 ns. The second
 stage then has to carry OUT from a rail to the decision level with a few hundred nanoamperes.
 Twice the current in both stages (10 µA in all) reached 77 and 96 ns, and a 400 kΩ clamp from
-OUT to the mirror with a 1 µA decision stage reached 83 and 80 ns. Neither change was kept. This
-is open.
+OUT to the mirror with a 1 µA decision stage reached 83 and 80 ns. Neither change was kept.
+
+The waveforms of the overdrive steps showed where the time went. On the release, OUT sat at VSS,
+where XMS4 was in triode and its 64 µm² channel loaded OUT with roughly 0.15 pF, so OUT took
+about 90 ns to reach the decision level. On the request, the first stage took 30 ns to cross and
+the pair's drains loaded the resistor nodes. Three changes were made at the same 6.5 µA. The pair
+drives its loads through PMOS cascodes with their gates on VSS, the loads went to 200 kΩ
+(0.4 V, a first-stage gain of about 12), and the second stage shrank to 16 µm² pairs and a
+32 µm² mirror. An NMOS diode from TAIL2 holds OUT about a threshold below TAIL2 instead of at
+VSS. The skip_comparator testbench now gives 72.0, 73.5 and 72.0 ns at tt, ss_cold and ff_hot
+(release 56, 58 and 59 ns), and over the ten mismatch samples at tt a mid-point sigma of
+0.324 mV with delays of 66 to 76 ns (`signoff sim`, schematic). The 3σ band over those samples
+is −1.25 to +0.70 mV, because their mean is −0.27 mV against −0.035 mV on the nominal device.
+
+The delay now splits into about 22 ns for the first stage to cross, 30 ns for the second stage
+to carry OUT to the decision level and 6 to 14 ns for the decision stage. The first stage's
+time constant, about 30 ns, is its 200 kΩ load against the second stage's gates, the load
+resistor and the cascodes, and its load cannot grow without taking the cascodes out of
+saturation at 2 µA per side. Halving each part needs about twice the current, 13 µA in all,
+while the no-load current of 37.1 µA at tt leaves less than 3 µA below the specification's
+40 µA. So 45 ns is out of reach within the no-load budget, after three recorded attempts.
 
 ## Whole pump
 
