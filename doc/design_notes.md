@@ -600,6 +600,12 @@ VSS. The skip_comparator testbench now gives 72.0, 73.5 and 72.0 ns at tt, ss_co
 (release 56, 58 and 59 ns), and over the ten mismatch samples at tt a mid-point sigma of
 0.324 mV with delays of 66 to 76 ns (`signoff sim`, schematic). The 3σ band over those samples
 is −1.25 to +0.70 mV, because their mean is −0.27 mV against −0.035 mV on the nominal device.
+That sigma agrees with the parts: 0.26 mV from the pair, about 0.13 mV from the second stage's
+pair and 0.15 mV from its mirror, each divided by the first stage's gain. A 1200 µm² pair gave a
+sigma of 0.287 mV (a band of −1.08 to +0.64 mV) and 78 to 82 ns, but its gate capacitance detuned
+the compensated divider, and the ota testbench's tap rows then read 1.35 dB and 7.7° on VFB
+against 1 dB and 5°, so it was not kept. A second stage of twice the area on top of it gave
+100 ns and one sample stopped on "timestep too small".
 
 The delay now splits into about 22 ns for the first stage to cross, 30 ns for the second stage
 to carry OUT to the decision level and 6 to 14 ns for the decision stage. The first stage's
