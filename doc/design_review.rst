@@ -356,8 +356,12 @@ in ``signoff/pending`` under its key.
      - The switches' gate charge sags NDRV and PDRV by 26 and 38 mV against 5 and 6 pF, and the
        skip-mode bias cannot restore them within a phase.
      - moderate
-     - Not run yet.
-     - ``regulation`` at 10 µA (review_x8).
+     - Measured, not changed. In a function run at tt with the drive rails saved, NDRV falls by
+       34 mV and PDRV rises by 43 mV over the first three cycles of every burst, the buffers catch
+       up by about the fifth cycle, and each later cycle dips 15 to 20 mV and recovers within it.
+       At tt the sag only lengthens the burst. Its share of the ss_cold floor (Y4) is not
+       separated yet.
+     - ``function`` at tt and ss_cold (review_x8).
    * - X9
      - The bench holds hide the tap and VREF kicks at enable.
      - moderate

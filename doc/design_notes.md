@@ -808,6 +808,18 @@ The regulation testbench gives 50.3 % at 100 µA at tt and 47.2 % at ff_hot (sig
 2026-12-19, the ff_hot window still drifting by 7.5 mV). Both meet the specification's 45 %, so
 the 10 MHz fallback is not taken. ss_cold gives no figure yet.
 
+**Efficiency misses at ff_hot by 0.4 %.** The ledger testbench at ff_hot and 100 µA
+(`signoff sim`, schematic) gives 293.1 µA from VIN and 10.2 µA from VLOGIC, of which the power
+stage takes 266.4 µA and 8.8 µA. S4 delivers 6.62 pC a cycle, 132.5 µA, and 1.59 pC of it
+(31.9 µA) goes back into the pump through its VOUT pin, so every microampere that the pump draws
+from VOUT costs two from VIN. A copy of that deck with meters on the VMAX pins of each group
+(run outside signoff, not committed) gives 19.4 µA into VMAX from VOUT: 7.5 µA for the three
+level shifters and the READY shifter, 4.4 µA for their buffers and 7.3 µA for the S1 and S4 gate
+drivers. S4's own well draws nothing, and S4's channel current never reverses. About 1.5 µA less
+on VMAX, or 3 µA less from VIN, would reach 45 %. The level shifters' inner nodes and their
+buffers' crowbar current are the first place to look, and the same nodes set the extracted
+power stage's 10 µA plateau (see the layout's entries).
+
 ## CPU time
 
 Each testbench runs on one ngspice thread with klu, eight at a time. The times below are from
