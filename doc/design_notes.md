@@ -671,10 +671,7 @@ X6). After 8 µs the lowest margin of that run is −16.2 mV.
 A skip period at no load lasts about 15 µs, longer than the enable run, so its reference is a
 rest of the skip cycle instead of whole periods. At tt VOUT falls by 1.28 mV/µs both in the rest
 after the release and in the rest of the restarted pump, which is the divider and the pump's own
-draw, so the rest after the release is the pump's own. The enable run's restart still pulls VOUT
-down by 17 mV, from 2.213 to 2.196 V. The mode comparator reads linear mode for 1.3 µs after EN
-rises, and the pump runs every cycle from 6.8 to 7.35 µs while VOUT is above the linear set point,
-with VMAX dipping 17 mV below VOUT. This is a fault of the circuit and is open.
+draw, so the rest after the release is the pump's own. That restart used to pull VOUT down by 17 mV, because the mode comparator read linear mode for 1.3 µs after EN rose, before the threshold bank was up. With the bank's boost and IREF_M held low until it is up, the enable run at tt (`signoff sim`, schematic) reads skip mode throughout, pumps no cycle after the restart, and VOUT only continues its decay, from 2.2145 V at EN rising to 2.2092 V at the end.
 
 **The pump did not regulate at ss_cold.** The bias lines, the skip comparator's tails and the
 NMOS bank came up only after the testbench holds were let go at 2.5 µs (see the entries on the
