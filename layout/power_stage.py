@@ -33,7 +33,10 @@ PORTS = ["VIN", "VSS", "VOUT", "VLOGIC", "ENA", "LINEAR_V", "PH1", "PH2",
 # Wide nets of the power path, in um of track and trunk
 POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0, 3.0),
          "ct": (1.5, 4.0), "cb": (1.5, 4.0), "s1_well": (0.6, 1.0)}
-SIGNAL = (0.3, 0.3)
+SIGNAL = (0.2, 0.2)
+
+# Lane order of the wide nets in a channel, with the quiet rails between VMAX and the plates
+POWER_ORDER = ["vmax", "VOUT", "VIN", "VSS", "cb", "ct", "s1_well"]
 
 DEVICE_GAP = 2.0
 FINGER_LIMIT_DEFAULT = 60.0
@@ -41,43 +44,51 @@ FINGER_LIMIT = {"XCOUTM": 250.0}
 NMOS_GAP = 0.8
 TAP_REACH = 16.0
 TRACK_SPACE = 0.3
+TRACK_END = 0.3
 TRUNK_SPACE = 0.5
+COMPLEMENT_SPACE = 1.2
 ZONE_MARGIN = 0.8
 M2_WIDTH = 0.29
 VIA = 0.19
 VIA_PITCH = 0.48
+PIN_CLEARANCE = 0.8
 
-# Rows from the bottom up, each a list of devices or common-centroid groups
+# Rows from the bottom up, each a list of devices or common-centroid groups.
+# An entry "@NAME" moves the next device right to the device NAME of another row.
+# Wires run from a drain down to a gate in the row below, so the timing rows sit
+# above the switches they drive, each path over its switch.
 ROWS = [
-    # phase buffers, delays, timing logic and the READY latch on VLOGIC, then the VMAX shifters
-    ["XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
-     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3",
-     "XGN4", "XGP4", "XGN5", "XGP5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
-     "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2", "XRD1", "XRD2",
-     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2"],
-    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4",
-     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
-     "XRU1", "XRU2", "XRU3", "XRU4", "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4",
-     "XGVO1", "XGVO2", "XGVO3", "XGVO4",
-     # enable, bias, VMAX comparator and start timer
-     "XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
+    # enable, bias, VMAX comparator, start timer, READY shifters and selector gating
+    ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
      "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
-     "XRI1", "XRI2", "XRI3", "XRI4"],
+     "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4",
+     "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
     # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
     ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
      "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
      "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
      "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
-    # bias and loop resistors, gate drivers, VMAX selector and well switch
-    # with R_N/4 and R_P/4 over their pairs to keep ISUM_N and ISUM_P short
+    # bias and loop resistors, R_N/4 and R_P/4 over their pairs, the reservoirs,
+    # the VMAX selector and the S1 well switch
     ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
-     "XDRN1", "XDRP1", "XDRN4", "XDRP4",
-     "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XS1", "XS4"],
-    # S2 and S3 with their gate drivers and their replicas, common-centroid,
-    # beside the drive and VMAX reservoirs
-    ["XDRN2", "XDTN2", "XDTP2", ("XS2", "XMRN"), "XDRP3", "XDTN3", ("XS3", "XMRP"),
-     "XCRN", "XCRP", "XCVM"],
+     "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XCRN", "XCRP", "XCVM"],
+    # the switches, S2 and S3 common-centroid with their replicas
+    ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN"), "@XDRP3", ("XS3", "XMRP")],
+    # each shifter with its buffers and its driver, in the order of the switches below
+    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4",
+     "XDRN4", "XDRP4",
+     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2",
+     "XDRN1", "XDRP1", "XDRN2", "XDTN2", "XDTP2",
+     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
+     "XDRP3", "XDTN3"],
+    # VLOGIC timing over the shifter inputs, and the READY latch
+    ["XGN4", "XGP4", "XGN5", "XGP5",
+     "XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
+     "XDN3", "XDP3", "XDC2", "XDN4", "XDP4",
+     "@XLN1", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3",
+     "@XLN5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
+     "XRD1", "XRD2", "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2"],
 ]
 
 # Rows of the MOS part of C_OUT, under and beside the MIM
@@ -282,9 +293,17 @@ def split(device, parts):
     return w, fingers
 
 
+class Align:
+    def __init__(self, target):
+        self.target = target
+
+
 def build_row(drawer, devices, entry):
     placed = []
     for item in entry:
+        if isinstance(item, str) and item.startswith("@"):
+            placed.append(Align(item[1:]))
+            continue
         if isinstance(item, tuple):
             outer, inner = item
             pieces = [outer, inner, inner, outer]
@@ -371,6 +390,55 @@ def order_middle(shared, downs, ups):
         shared.discard(sorted(cycle)[0])
 
 
+def complements(devices):
+    # Pair each timing gate with its own drain, which switches the other way
+    quiet = set(POWER) | {"VLOGIC", "ENA", "ena_b", "LINEAR_V", "linear_b", "vbn", "vbp", "ndrv", "pdrv"}
+    pairs = {}
+    for device in devices.values():
+        if device["model"] == "rppd" or device["model"].startswith("cap"):
+            continue
+        drain, gate = device["nodes"][0], device["nodes"][1]
+        if drain in quiet or gate in quiet or drain == gate:
+            continue
+        pairs.setdefault(drain, set()).add(gate)
+        pairs.setdefault(gate, set()).add(drain)
+
+    # Keep the flying plates off VMAX, which would pay for their swing from VOUT
+    for plate in ("ct", "cb", "s1_well"):
+        pairs.setdefault(plate, set()).add("vmax")
+        pairs.setdefault("vmax", set()).add(plate)
+    return pairs
+
+
+def overlap(first, second, margin=1.0):
+    return first[0] < second[1] + margin and second[0] < first[1] + margin
+
+
+def pack_lanes(extents, complement, signals_last):
+    # Share a lane between tracks that do not overlap, and keep complementary
+    # tracks off neighbouring lanes. Wide nets get a lane each, away from the row
+    # whose pins the signals serve, so the signal wires stay short.
+    wide = sorted((net for net in extents if net in POWER), key=POWER_ORDER.index)
+    lanes = []
+    for net in sorted((n for n in extents if n not in POWER), key=lambda n: (extents[n][0], n)):
+        for index, lane in enumerate(lanes + [[]]):
+            if any(overlap(extents[net], extents[other], TRACK_SPACE) for other in lane):
+                continue
+            neighbours = [other for near in (index - 1, index + 1) if 0 <= near < len(lanes)
+                          for other in lanes[near]]
+            if any(other in complement.get(net, ()) and overlap(extents[net], extents[other])
+                   for other in neighbours):
+                continue
+            if index == len(lanes):
+                lanes.append([])
+            lanes[index].append(net)
+            break
+        else:
+            lanes.append([net])
+    power = [[net] for net in wide]
+    return power + lanes[::-1] if signals_last else lanes + power
+
+
 def main():
     print(f"== drawing {SCHEMATIC.relative_to(ROOT)}")
     devices = read_schematic(SCHEMATIC)
@@ -389,23 +457,53 @@ def main():
         width += piece.width + NMOS_GAP
     rows += cout_rows
 
-    drawn = {p.name for row in rows for p in row} | {"XCFLY", "XCOUT"}
+    drawn = {p.name for row in rows for p in row if isinstance(p, Placed)} | {"XCFLY", "XCOUT"}
     missing = sorted(set(devices) - {name.split(".")[0] for name in drawn})
     if missing:
         raise RuntimeError(f"devices not placed: {' '.join(missing)}")
 
-    # Place devices left to right
-    for row in rows:
+    # Place devices left to right, a row after the rows it aligns to
+    left_of = {}
+    facing = {}
+    waiting = list(range(len(rows)))
+    while waiting:
+        ready = [index for index in waiting
+                 if all(item.target in left_of for item in rows[index] if isinstance(item, Align))]
+        if not ready:
+            raise RuntimeError("row alignments form a loop")
+        row = rows[ready[0]]
+        waiting.remove(ready[0])
         cursor = 0.0
         previous = None
+        target = None
         for item in row:
+            if isinstance(item, Align):
+                target = left_of[item.target]
+                continue
             if previous is not None:
                 cursor += DEVICE_GAP if previous.well or item.well else NMOS_GAP
+            if target is not None:
+                cursor = max(cursor, target)
+                target = None
+
+            # Step past a pin of the same net that lands from the facing row, whose
+            # drop would touch this one on the shared track
+            while any(abs(cursor - item.left + x - other_x) < PIN_CLEARANCE
+                      for terminal, x, _, direction in item.pins
+                      for other_x in facing.get((ready[0], direction, item.nets[terminal]), ())):
+                cursor += 0.1
             item.x = cursor - item.left
+            for terminal, x, _, direction in item.pins:
+                near = ready[0] - 1 if direction == "down" else ready[0] + 1
+                flipped = "up" if direction == "down" else "down"
+                facing.setdefault((near, flipped, item.nets[terminal]), []).append(item.x + x)
+            left_of.setdefault(item.name, cursor)
             cursor += item.width
             previous = item
         if os.environ.get("LAYOUT_VERBOSE"):
-            print(f"  row {row[0].name}: {cursor:.1f} um wide, {max(i.height for i in row):.1f} um tall")
+            print(f"  row {row[-1].name}: {cursor:.1f} um wide, {max(i.height for i in row if isinstance(i, Placed)):.1f} um tall")
+    rows = [[item for item in row if isinstance(item, Placed)] for row in rows]
+    complement = complements(devices)
 
     # Collect the nets each channel zone must carry
     zones = {}
@@ -440,24 +538,6 @@ def main():
     def width_of(net, which):
         return POWER.get(net, SIGNAL)[which]
 
-    # Stack channels and rows from the bottom up
-    track_y = {}
-    row_y = []
-    y = 0.0
-    for index in range(len(rows) + 1):
-        for part in ("lower", "middle", "upper"):
-            nets = middle_order[index] if part == "middle" else sorted(zones.get((index, part), {}))
-            if nets:
-                y += ZONE_MARGIN
-            for net in nets:
-                width = width_of(net, 0)
-                track_y[(index, part, net)] = y + width / 2
-                y += width + TRACK_SPACE
-        y += ZONE_MARGIN
-        if index < len(rows):
-            row_y.append(y)
-            y += max(item.height for item in rows[index]) + ZONE_MARGIN
-
     # Give a trunk to every net that leaves its zone
     usage = {}
     for (index, part), nets in zones.items():
@@ -466,26 +546,30 @@ def main():
     first = ["ct", "VSS", "cb", "VOUT", "VIN", "vmax"]
     trunk_nets = [net for net in usage if len(usage[net]) > 1 or net in first]
 
-    # Join a signal's channels with a riser over the rows between them, near its pins
+    # Join a signal's channels with a riser over the rows between them, near its pins.
+    # Complementary nets keep their risers further apart.
     trunk_x = {}
     occupied = []
     for net in sorted(trunk_nets, key=lambda name: (-len(usage[name]), name)):
         if net in first:
             continue
-        ys = [ty for (index, part, name), ty in track_y.items() if name == net]
+        channels = [index for index, _ in usage[net]]
+        low, high = min(channels), max(channels)
         xs = sorted(x for zone in usage[net] for x in zones[zone][net])
-        low, high = min(ys) - 1.0, max(ys) + 1.0
         centre = xs[len(xs) // 2]
+        width = width_of(net, 1)
         for step in range(400):
             x = round(centre + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1), 3)
             if x < 1.0:
                 continue
-            if all(x + 0.15 + TRUNK_SPACE <= a or x - 0.15 - TRUNK_SPACE >= b or high <= c or low >= d
-                   for a, b, c, d in occupied):
+            if all(abs(x - other_x) >= (width + other_width) / 2
+                   + (COMPLEMENT_SPACE if other in complement.get(net, ()) else TRUNK_SPACE)
+                   or high < other_low or low > other_high
+                   for other, other_x, other_width, other_low, other_high in occupied):
                 break
         else:
             raise RuntimeError(f"no room for the local trunk of {net}")
-        occupied.append((x - 0.15, x + 0.15, low, high))
+        occupied.append((net, x, width, low, high))
         trunk_x[net] = x
 
     # Run the other trunks down the left side
@@ -497,6 +581,43 @@ def main():
         trunk_x[net] = x - width / 2
         x -= width + TRUNK_SPACE
 
+    def extent(zone, net):
+        xs = zones[zone][net]
+        x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
+        if net in trunk_x:
+            reach = width_of(net, 1) / 2 + TRACK_END
+            x1, x2 = min(x1, trunk_x[net] - reach), max(x2, trunk_x[net] + reach)
+        return x1, x2
+
+    # Stack channels and rows from the bottom up
+    track_y = {}
+    row_y = []
+    y = 0.0
+    for index in range(len(rows) + 1):
+        for part in ("lower", "middle", "upper"):
+            zone = (index, part)
+            if part == "middle":
+                lanes = [[net] for net in middle_order[index]]
+            else:
+                lanes = pack_lanes({net: extent(zone, net) for net in zones.get(zone, {})},
+                                   complement, part == "upper")
+            if lanes:
+                y += ZONE_MARGIN
+            previous = []
+            for lane in lanes:
+                width = max(width_of(net, 0) for net in lane)
+                if any(other in complement.get(net, ()) and overlap(extent(zone, net), extent(zone, other))
+                       for net in lane for other in previous):
+                    y += COMPLEMENT_SPACE - TRACK_SPACE
+                for net in lane:
+                    track_y[(index, part, net)] = y + width / 2
+                y += width + TRACK_SPACE
+                previous = lane
+        y += ZONE_MARGIN
+        if index < len(rows):
+            row_y.append(y)
+            y += max(item.height for item in rows[index]) + ZONE_MARGIN
+
     # Place the instances
     for index, row in enumerate(rows):
         for item in row:
@@ -506,15 +627,11 @@ def main():
 
     # Draw the tracks
     for (index, part, net), ty in track_y.items():
-        xs = zones[(index, part)][net]
         width = width_of(net, 0)
-        x1 = min(xs) - 0.3
-        x2 = max(xs) + 0.3
+        x1, x2 = extent((index, part), net)
         if net in trunk_x:
             tx = trunk_x[net]
             tw = width_of(net, 1)
-            x1 = min(x1, tx - tw / 2)
-            x2 = max(x2, tx + tw / 2)
             drawer.via_array(top, "Via3", tx - tw / 2, ty - width / 2, tx + tw / 2, ty + width / 2)
         drawer.box(top, "Metal3", x1, ty - width / 2, x2, ty + width / 2)
 
