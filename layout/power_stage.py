@@ -403,6 +403,18 @@ def complements(devices):
         pairs.setdefault(drain, set()).add(gate)
         pairs.setdefault(gate, set()).add(drain)
 
+    # Keep apart the inputs of one gate too, which switch at different times
+    inputs = {}
+    for device in devices.values():
+        if device["model"].startswith(("sg13_lv", "sg13_hv")):
+            inputs.setdefault(device["nodes"][0], set()).add(device["nodes"][1])
+    for gates in inputs.values():
+        gates = sorted(gates - quiet)
+        for first in gates:
+            for second in gates:
+                if first != second:
+                    pairs.setdefault(first, set()).add(second)
+
     # Keep the flying plates off VMAX, which would pay for their swing from VOUT
     for plate in ("ct", "cb", "s1_well"):
         pairs.setdefault(plate, set()).add("vmax")
@@ -419,9 +431,24 @@ def pack_lanes(extents, complement, signals_last):
     # tracks off neighbouring lanes. Wide nets get a lane each, away from the row
     # whose pins the signals serve, so the signal wires stay short.
     wide = sorted((net for net in extents if net in POWER), key=POWER_ORDER.index)
+    signals = sorted((n for n in extents if n not in POWER),
+                     key=lambda n: (extents[n][1] - extents[n][0], extents[n][0], n))
+    power = [[net] for net in wide]
+    lanes = fill_lanes(signals, extents, complement, {})
+    return power + lanes[::-1] if signals_last else lanes + power
+
+
+def fill_lanes(nets, extents, complement, below):
+    # Take the nets in turn, each into the lowest lane that has room, above the
+    # lanes of the nets that must pass under it
     lanes = []
-    for net in sorted((n for n in extents if n not in POWER), key=lambda n: (extents[n][0], n)):
-        for index, lane in enumerate(lanes + [[]]):
+    lane_of = {}
+    for net in nets:
+        start = max((lane_of[other] + 1 for other in below.get(net, ()) if other in lane_of), default=0)
+        for index in range(start, len(lanes) + 1):
+            lane = lanes[index] if index < len(lanes) else []
+            if lane and (net in POWER or lane[0] in POWER):
+                continue
             if any(overlap(extents[net], extents[other], TRACK_SPACE) for other in lane):
                 continue
             neighbours = [other for near in (index - 1, index + 1) if 0 <= near < len(lanes)
@@ -432,11 +459,12 @@ def pack_lanes(extents, complement, signals_last):
             if index == len(lanes):
                 lanes.append([])
             lanes[index].append(net)
+            lane_of[net] = index
             break
         else:
             lanes.append([net])
-    power = [[net] for net in wide]
-    return power + lanes[::-1] if signals_last else lanes + power
+            lane_of[net] = len(lanes) - 1
+    return lanes
 
 
 def main():
@@ -516,6 +544,7 @@ def main():
 
     # Share one track between the rows on either side of a channel
     middle_order = {}
+    middle_below = {}
     for index in range(len(rows) + 1):
         lower = zones.get((index, "lower"), {})
         upper = zones.get((index, "upper"), {})
@@ -528,6 +557,9 @@ def main():
         for net in order:
             zones.setdefault((index, "middle"), {})[net] = lower.pop(net) + upper.pop(net)
         middle_order[index] = order
+        middle_below[index] = {net: {b for xd, a in downs if a == net for xu, b in ups
+                                     if b != net and b in order and abs(xd - xu) < M2_WIDTH + 0.25}
+                               for net in order}
 
     def zone_of(index, direction, net):
         channel = index if direction == "down" else index + 1
@@ -597,7 +629,8 @@ def main():
         for part in ("lower", "middle", "upper"):
             zone = (index, part)
             if part == "middle":
-                lanes = [[net] for net in middle_order[index]]
+                extents = {net: extent(zone, net) for net in middle_order[index]}
+                lanes = fill_lanes(middle_order[index], extents, complement, middle_below[index])
             else:
                 lanes = pack_lanes({net: extent(zone, net) for net in zones.get(zone, {})},
                                    complement, part == "upper")
