@@ -438,8 +438,14 @@ waveforms. None changes the plan, so no fresh review was held for them.
        I_SUM for 10 µA against 0.236 µA. The lumped CT, CB, gate and rail loads of the
        extraction added to the schematic do not reproduce it.
      - serious
-     - Open. The suspect is the wiring on the VMAX-domain timing nets, which are driven by 1 and
-       2 µm buffers. The whole pump's rows stay on the schematic until the plateau holds on the
-       extraction.
-     - ``make layout`` (the extracted rerun of ``function`` at tt), power_stage_layout.
+     - Partly fixed. The VMAX-domain timing nets carried 427 fF, mostly wire length across the
+       tall resistor and reservoir rows and complementary pairs on neighbouring tracks. The
+       stacked drawing puts each shifter, buffer and driver in a short row over its switch and
+       cuts them to 109 fF, and the stage then needs 0.220 µA of I_SUM for 10 µA. The extracted
+       function run at tt still takes the power stage's inner wire-load estimates on top of the
+       extraction, and with them 10 µA runs every cycle. Without them 10 µA skips in bursts and
+       the 100 µA plateau drifts 4.2 mV against 4 mV. The whole pump's rows stay on the
+       schematic.
+     - ``make layout`` (the extracted rerun of ``function`` at tt), ``power_stage`` on the
+       extracted stage, power_stage_layout.
 

@@ -275,27 +275,35 @@ at tt on the extracted power stage. `python3 layout/render.py` renders
 The devices are placed in rows from the bottom up, each row bottom-aligned and packed left to
 right with its own body taps. Every source, drain and tap comes down on Metal2 to a Metal3 track
 in the channel below its row, and every gate goes up to a track in the channel above. A net that
-uses both sides of one channel gets a single shared track there. A signal that spans more than one
-channel is joined by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT,
-VMAX and the two plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
+uses both sides of one channel gets a single shared track there, so a drain reaches a gate in the
+row below it without a riser. The timing paths are therefore stacked above the switches in the
+order of their signals, and an entry such as `@XDRN1` in the script's row list moves the next
+device right until it stands under or over the device named. Signal tracks are 0.2 µm wide, and
+tracks that do not overlap share a lane. A gate and its own drain, two inputs of one gate, and
+VMAX against CT, CB and S1's well are kept 1.2 µm apart instead of 0.3 µm, on tracks and risers,
+because each pair switches against the other. A signal that spans more than one channel is joined
+by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT, VMAX and the two
+plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
 
 | Row | Contents |
 |---|---|
-| 1 | phase buffers, delays, timing logic and the READY latch on VLOGIC, the PH1 shifter to VMAX |
-| 2 | the S4 and S3 shifters, the READY shifter and selector gating, enable, bias, VMAX comparator and start timer |
-| 3 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
-| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the S1 and S4 drivers, the VMAX selector and the S1 well switch, S1 and S4 |
-| 5 | the S2 and S3 drivers, S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
-| 6 and 7 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
+| 1 | enable, bias, VMAX comparator, start timer, the READY shifter to VMAX and the selector gating |
+| 2 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
+| 3 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the VMAX selector, the S1 well switch and the NDRV, PDRV and VMAX reservoirs |
+| 4 | S4, S1, S2 with XMRN as S2, XMRN, XMRN, S2, and S3 with XMRP as S3, XMRP, XMRP, S3, each under its driver |
+| 5 | the S4, S1 and S3 paths, each a shifter, its two buffers and its driver, with the S2 driver after the S1 path |
+| 6 | phase buffers, delays and timing gates on VLOGIC over the shifter inputs, and the READY down-shifter and latch |
+| 7 and 8 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
 
 C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
 such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
 TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
-471.1 by 828.7 µm (390,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
-PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
+505.9 by 737.1 µm (372,900 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+PDRV. No signal runs over or under a MIM plate. Every port is labelled in the top cell, on its
+trunk or on its one track.
 
-The checks gave the following on the final drawing. The function figures follow the list of
-failures below.
+The checks gave the following on the stacked drawing (`signoff run signoff/power_stage.toml`,
+SIGNOFF PASS). The function figures follow the list of failures below.
 
 | Check | Result |
 |---|---|
@@ -303,6 +311,7 @@ failures below.
 | LVS, Magic and netgen through signoff (lvs) | match |
 | Magic DRC, full rules (`layout/magic_drc.py`) | 420 errors, all MIM.e, four on every cap_cmim unit |
 | extraction (`signoff extract`, capacitance only) | 258 MOS, 136 rppd segments, 105 cap_cmim |
+| pdrv_lag on the extracted power stage (spec) | 3.85° at tt, 4.82° at ss_cold, 3.26° at ff_hot, against 6° |
 | planted fault fault_layout (signoff faults) | caught by lvs |
 
 Magic's MIM.e ("MiM cap spacing to unrelated metal6") marks a band inside the edge of every MIM.
@@ -310,22 +319,30 @@ It does so on a single bare cmim PCell from the kit, and on a MIM drawn by hand 
 TopMetal1 inset by 0.2 µm. The kit's KLayout deck, which was run on the whole drawing only,
 passes it. The rule is open in `signoff/pending`.
 
-The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
-than those estimates. The drawn block's LVS takes no ideal elements, so the estimates left
-`circuit/power_stage.spice` and now sit at the level above, in `circuit/emrip.spice` (and in the
-held and opened pumps of the loop, ledger and loop_running testbenches), on the power stage's
-inner nets by their hierarchical names:
+The drawn block's LVS takes no ideal elements, so the wire-load estimates left
+`circuit/power_stage.spice` and sit at the level above, in `circuit/emrip.spice` and in the held
+and opened pumps of `benches/held_pump.spice` and `benches/running_pump.spice`, on the power
+stage's inner nets by their hierarchical names. The table gives the extracted wiring of each net,
+summed over all its couplings, against its estimate. The estimates of the switch gates, the
+shifter nodes and the series nodes follow the stacked drawing. Those of CT, CB, VMAX, NDRV and
+PDRV were already below the earlier drawing and are unchanged, because the stacked drawing moved
+those nets by less than 8 %.
 
-| Net | Extracted | Old estimate |
-|---|---|---|
-| ct | 1.09 pF | 0.30 pF |
-| cb | 0.53 pF | 0.15 pF |
-| vmax | 0.72 pF | 0.10 pF |
-| pdrv | 0.26 pF | 0.05 pF |
-| ndrv | 0.24 pF | 0.05 pF |
-| s1_gate to s4_gate | 24 to 33 fF | 20 to 30 fF |
-| ISUM_N | 13 fF | 5 fF |
-| ISUM_P | 9.3 fF | 5 fF |
+| Net | Stacked drawing | Riser drawing | Estimate |
+|---|---|---|---|
+| ct | 1.09 pF | 1.09 pF | 0.30 pF |
+| cb | 0.55 pF | 0.53 pF | 0.15 pF |
+| vmax | 0.78 pF | 0.72 pF | 0.10 pF |
+| pdrv | 0.26 pF | 0.26 pF | 0.05 pF |
+| ndrv | 0.24 pF | 0.24 pF | 0.05 pF |
+| s1_gate, s4_gate | 8.8, 6.6 fF | 29, 24 fF | 9, 7 fF (were 20, 20 fF) |
+| s2_gate, s3_gate | 14, 19 fF | 27, 33 fF | 14, 19 fF (were 20, 30 fF) |
+| shift1, shift3, shift4 | 10.1, 8.3, 8.1 fF | 12.9, 20.1, 17.1 fF | 10, 8, 8 fF (were 10 fF) |
+| shift1_b, shift3_b, shift4_b | 7.6, 7.7, 7.7 fF | 11.2, 11.6, 11.5 fF | 8 fF (were 10 fF) |
+| enable1, enable3, enable4 | 2.0, 1.9, 2.0 fF | 4.6, 6.0, 5.7 fF | 2 fF (were 4 fF) |
+| phase1_hv, phase1_hv_b | 6.1, 17.8 fF | 90, 86 fF | none |
+| s4_hv, s3_hv | 5.3, 6.8 fF | 43, 47 fF | none |
+| ISUM_N, ISUM_P | 13.6, 9.3 fF | 12.8, 9.3 fF | 5 fF |
 
 Most of CT's share is C_FLY's Metal5 bottom plate, about 0.5 pF to VOUT and 0.5 pF to VSS where
 it lies over the C_OUT rows. A trial with C_FLY moved off those rows, above the block, gave
@@ -352,7 +369,7 @@ every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P
 make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
 pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
 sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
-the final drawing, with 9.3 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.94 at tt on the
+the riser drawing, with 9.3 fF on ISUM_P, power_stage_lag gave pdrv_lag_deg 3.94 at tt on the
 extracted power stage, against 4.24 on the schematic in the same `signoff sim` testbench. The
 buffer's share rose from 1.96 to 2.48°, from the wiring on pdrv_a and PDRV. The share of the
 ISUM_P node fell from 2.29 to 1.46°. The schematic takes R_P/4 as one rppd instance, whose own
@@ -365,15 +382,15 @@ C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multi
 evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
 fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
 
-**The extracted pump lost its skip bursts at 10 µA.** The function testbench at tt on the
+**The extracted pump lost its skip bursts at 10 µA on the riser drawing.** The function testbench at tt on the
 extracted power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
 
-| Plateau | Final drawing | Drawing with left-side trunks | Schematic |
+| Plateau | Riser drawing | Drawing with left-side trunks | Schematic |
 |---|---|---|---|
 | 10 µA | 2.2062 V, skip mode, no cycle skipped, 5.6 mV pk-pk | 2.1892 V, linear mode, still rising about 10 mV | 2.2134 V, skip mode, bursts |
 | 100 µA | 2.1921 V, linear mode, 7.3 mV pk-pk, 0.3 mV drift | 2.1914 V, linear mode, 8.3 mV pk-pk | 2.1916 V, linear mode, 5.6 mV pk-pk |
 
-The final drawing holds VOUT at 10 µA in skip mode, but its floor drive only just carries the
+The riser drawing held VOUT at 10 µA in skip mode, but its floor drive only just carries the
 load, so the skip comparator never skips a cycle and the plateau fails its burst checks. The
 earlier drawing, with every signal on a left-side trunk, lost skip mode altogether.
 Its waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
@@ -406,7 +423,7 @@ run directly in ngspice to 3 µs with the switch gates and the timing nodes save
 schematic and once on each extraction. Each gate was read at half its swing in the clock cycle from
 2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
 
-| Edge | Schematic | Drawing | Trial 1 | Trial 3 |
+| Edge | Schematic | Riser drawing | Trial 1 | Trial 3 |
 |---|---|---|---|---|
 | S2 off | 0.66 ns | 2.93 ns | 2.16 ns | 2.16 ns |
 | S1 off | 0.95 ns | 4.08 ns | 2.70 ns | 2.70 ns |
@@ -446,7 +463,7 @@ Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim si
 power_stage --corner tt --samples 0`), and trial 3 only in the direct run above. None was kept, and
 the drawing and the schematic are unchanged.
 
-| Figure | Drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
+| Figure | Riser drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
 |---|---|---|---|---|
 | output current at 0.12 µA of I_SUM | −39.4 µA | −41.4 µA | −44.7 µA | −36.0 µA |
 | output current at 0.28 µA of I_SUM | +27.5 µA | +24.2 µA | +18.3 µA | +45.1 µA |
@@ -480,16 +497,110 @@ row of their own beside the switch, keep complementary timing nets off neighbour
 size the delay capacitors for the drawn wiring, with the dead time checked again on the schematic at
 ff_hot.
 
+**Attempt 4 stacked each timing path over its switch.** The riser drawing's extraction
+(`signoff extract signoff/power_stage.toml power_stage`) was summed per net over every coupling.
+Of the 427 fF on the VMAX-domain timing nets, phase1_hv and phase1_hv_b carried 176 fF and s4_hv
+and s3_hv another 90 fF, nearly all of it wire length. Those nets ran from the shifters in rows 1
+and 2 to drivers in rows 4 and 5, which are 70 and 61 µm tall because they also hold the resistors
+and reservoirs, so every drain-to-gate hop crossed a tall row on a riser. The tracks of a channel
+were stacked in alphabetical order, which put complementary pairs side by side: 36 fF of
+phase1_hv's 90 fF was coupling to phase1_hv_b, and each VLOGIC input pair of a shifter (phase1_on
+and phase1_off, s4_on and s4_off, s3_on and s3_off) carried 14 to 18 fF between its two nets.
+The 427 fF are wiring alone, because the extraction keeps the junctions in the devices' own
+areas, and no timing net ran over or under a MIM plate.
+
+The stacked drawing gives the switches a row of their own, with each path's shifter, buffers and
+driver in a 7.2 µm row above it and the VLOGIC timing in a 3.2 µm row above that, as the row table
+shows. Its extraction gives:
+
+| Nets | Riser drawing | Stacked drawing |
+|---|---|---|
+| the 14 VMAX-domain timing nets | 427 fF | 109 fF |
+| phase1_hv, phase1_hv_b | 90, 86 fF | 6.1, 17.8 fF |
+| the 15 VLOGIC timing nets (phase buffers, delays, timing gates) | 349 fF | 146 fF |
+| delay1_b, delay2_b | 9.6, 21.3 fF | 5.2, 14.6 fF |
+| vmax to ct | 4.7 fF | 12.2 fF |
+| s1_well | 8.7 fF | 41.6 fF |
+
+S1's well switch now sits in row 3 under S1, so its 1 µm riser crosses that row, and the VMAX and
+CT tracks share the channel under the switches. A first stacked version had 50 fF between them
+there, until VMAX was kept apart from the plates. The power stage testbench at tt (`signoff sim
+signoff/emrip.toml power_stage --corner tt --samples 0`, with `-D
+power_stage_layout=build/gds/power_stage.gds` for the extractions) gives:
+
+| Figure | Riser drawing | Stacked drawing | Schematic with the lumped loads | Schematic |
+|---|---|---|---|---|
+| output current at 0.12 µA of I_SUM | −39.4 µA | −20.0 µA | −36.0 µA | −10.5 µA |
+| output current at 0.28 µA of I_SUM | +27.5 µA | +55.1 µA | +45.1 µA | +77.9 µA |
+| I_SUM for 10 µA out | 0.256 µA | 0.220 µA | 0.236 µA | 0.185 µA |
+| I_SUM for 100 µA out | | 0.322 µA | | 0.300 µA |
+| full drive | 402 µA | 466 µA | 506 µA | 539 µA |
+
+The schematic column is the testbench as it stands, with no wire load at all. The same direct
+ngspice run as above (3 µs, the cycle from 2.51 µs) gives the stacked drawing's edges:
+
+| Edge | Schematic | Riser drawing | Stacked drawing |
+|---|---|---|---|
+| S2 off | 0.66 ns | 2.93 ns | 1.24 ns |
+| S1 off | 0.95 ns | 4.08 ns | 1.50 ns |
+| S4 on | 2.66 ns | 5.86 ns | 3.57 ns |
+| S3 on | 4.09 ns | 8.02 ns | 5.31 ns |
+| S3 off | 25.97 ns | 27.42 ns | 26.20 ns |
+| S4 off | 27.42 ns | 29.48 ns | 28.05 ns |
+| S1 and S2 on | 30.0 ns | 35.96 ns | 32.04 ns |
+| S2 on-time | 20.65 ns | 16.97 ns | 19.20 ns |
+| S3 on-time | 21.88 ns | 19.41 ns | 20.89 ns |
+
+Of the 2.0 ns by which S1 and S2 still come on later than on the bare schematic, the VLOGIC chain
+up to delay2 takes 1.0 ns and the PH1 shifter and its buffers the rest. The mean output of that
+run at 0.12 and 0.16 µA of I_SUM is −20.0 and −12.2 µA, against −10.7 and −0.7 µA on the
+schematic. What is left of the gap is mostly the CT and CB wiring of the MIM grid (1.09 and
+0.55 pF), which the bare schematic lacks.
+
+The function testbench at tt on the extracted power stage (`signoff sim signoff/emrip.toml
+function --corner tt --samples 0 -D power_stage_layout=...`) gives:
+
+| Run | 10 µA plateau | 100 µA plateau |
+|---|---|---|
+| stacked drawing with the stage's inner estimates added (as `make layout` runs it) | 2.1993 V from 4.5 to 8.5 µs, skip mode, every cycle runs | the run stopped at 11.44 µs on "timestep too small" |
+| first stacked version, with the earlier estimates added | 2.1992 V, skip mode, no cycle skipped, drift 5.0 mV | 2.1919 V, 7.3 mV pk-pk, drift 0.4 mV |
+| stacked drawing with those estimates left out of the run | 2.2107 V, 3 bursts, 64 % of cycles skipped, 18.6 mV pk-pk | 2.1910 V, 10.8 mV pk-pk, drift 4.2 mV against 4 mV |
+| schematic with the estimates of the stacked drawing | 2.2117 V, 3 bursts, 19.8 mV pk-pk | 2.1913 V, 8.6 mV pk-pk, drift 3.2 mV |
+
+**The extracted runs take the power stage's wire-load estimates twice.** The extracted netlist keeps
+the schematic's net names, so the estimates in `circuit/emrip.spice` (XPS.ct and the rest) land on
+the drawn nets as well, and every extracted run of the function testbench so far has carried CT
+0.30 pF, CB 0.15 pF, VMAX 0.10 pF and the gate and shifter estimates on top of the extraction. At
+floor drive, where S3 and S4 limit the current, the doubled CT and CB cost about C·ΔV·f of output,
+4.2 µA for CT's 0.7 V swing and 3.9 µA for CB's 1.3 V at 20 MHz, which is the margin that the
+10 µA plateau lacks. For the third row of the table the estimates on the inner nets were left out
+of a copy of `circuit/emrip.spice` for that run alone, as the pump will run once they go. The
+stacked drawing then skips in bursts at 10 µA like the schematic. Its 100 µA plateau is still
+creeping up after the dip at the load edge, as the schematic's is, and misses the drift rule by
+0.2 mV, because the drawn stage needs 0.322 µA of I_SUM for 100 µA against 0.300 µA, so the loop
+has further to travel after the mode change.
+
+**Two extracted runs stopped at a VMAX shifter flip.** Both stops fell in linear mode at 100 µA.
+The stacked drawing with the estimates added stopped 2.3 ns after PH2 fell, and the same deck run
+directly in ngspice with the power stage's nodes saved shows shift4 falling and shift4_b driven to
+−0.11 V there. The first stacked version without estimates stopped at 9.49 µs, about 7 ns after
+PH2 fell, where the PH1 shifter flips. This is the marginal convergence of the shifter nodes that
+the whole pump's entries describe at ss_cold, and the stacked drawing leaves them 7.6 to 10.1 fF
+against 11 to 20 fF before. The stacked drawing without estimates ran through.
+
 **The whole pump's rows are still judged on the schematic.** Because of the 10 µA plateau,
 `signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
 variable, and `make layout` sets it to the GDS for its extracted function run. An extracted
-function run took about 20 minutes with two runs side by side. The schematic without the
-estimates stopped with "timestep too small" at 2.69 µs in function at tt, and at 9.04 µs with
-them back in the level above. It ran through, with both plateaus, once the level shifters' inner
-nodes had estimates too (10 fF on each latch node and 4 fF on each series node, below the 11 to
-20 fF and 4.6 to 6.0 fF of the drawing). The extracted loads of the VMAX-domain timing nets
-(phase1_hv 90 fF and the rest) are not in the estimates. On the extracted power stage the enable testbench at ss_cold runs
-through (3.17 mV drop), where the schematic stops at 1.61 µs at a flip of the VMAX level
+function run took about 20 minutes on the riser drawing and about 10 minutes on the stacked
+drawing, with two runs side by side. The schematic without the estimates stopped with "timestep
+too small" at 2.69 µs in function at tt, and at 9.04 µs with them back in the level above. It ran
+through, with both plateaus, once the level shifters' inner nodes had estimates too (10 fF on
+each latch node and 4 fF on each series node). Those estimates now follow the stacked drawing (8
+to 10 fF and 2 fF), and with them the schematic runs through function at tt with both plateaus,
+enable at ss_cold (2.84 mV drop) and step at ss_cold (54.3 mV rising and 32.7 mV falling, both
+references steady). phase1_hv, phase1_hv_b, s4_hv and s3_hv have no estimate and carry 5 to 18 fF
+on the stacked drawing. On the riser drawing's extraction the enable testbench at ss_cold ran
+through (3.17 mV drop), where the schematic stopped at 1.61 µs at a flip of the VMAX level
 shifters (review Y3).
 
 ## Error amplifier and skip comparator
