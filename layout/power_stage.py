@@ -392,11 +392,12 @@ def order_middle(shared, downs, ups):
 
 def complements(devices):
     # Pair each timing gate with its own drain, which switches the other way
-    quiet = set(POWER) | {"VLOGIC", "ENA", "ena_b", "LINEAR_V", "linear_b", "vbn", "vbp", "ndrv", "pdrv"}
+    quiet = set(POWER) | {"VLOGIC", "ENA", "ena_b", "LINEAR_V", "linear_b", "vbn", "vbp",
+                          "ndrv", "pdrv"}
+    transistors = [device for device in devices.values()
+                   if device["model"].startswith(("sg13_lv", "sg13_hv"))]
     pairs = {}
-    for device in devices.values():
-        if device["model"] == "rppd" or device["model"].startswith("cap"):
-            continue
+    for device in transistors:
         drain, gate = device["nodes"][0], device["nodes"][1]
         if drain in quiet or gate in quiet or drain == gate:
             continue
@@ -405,9 +406,8 @@ def complements(devices):
 
     # Keep apart the inputs of one gate too, which switch at different times
     inputs = {}
-    for device in devices.values():
-        if device["model"].startswith(("sg13_lv", "sg13_hv")):
-            inputs.setdefault(device["nodes"][0], set()).add(device["nodes"][1])
+    for device in transistors:
+        inputs.setdefault(device["nodes"][0], set()).add(device["nodes"][1])
     for gates in inputs.values():
         gates = sorted(gates - quiet)
         for first in gates:
@@ -529,7 +529,8 @@ def main():
             cursor += item.width
             previous = item
         if os.environ.get("LAYOUT_VERBOSE"):
-            print(f"  row {row[-1].name}: {cursor:.1f} um wide, {max(i.height for i in row if isinstance(i, Placed)):.1f} um tall")
+            height = max(item.height for item in row if isinstance(item, Placed))
+            print(f"  row {previous.name}: {cursor:.1f} um wide, {height:.1f} um tall")
     rows = [[item for item in row if isinstance(item, Placed)] for row in rows]
     complement = complements(devices)
 
