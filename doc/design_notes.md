@@ -580,13 +580,21 @@ creeping up after the dip at the load edge, as the schematic's is, and misses th
 0.2 mV, because the drawn stage needs 0.322 µA of I_SUM for 100 µA against 0.300 µA, so the loop
 has further to travel after the mode change.
 
+The same run without the inner estimates was repeated at the two other corners on the stacked
+drawing. At ss_cold the 10 µA plateau drops into linear mode at 3.3 µs and holds 2.1925 V there,
+as the schematic's floor does at that corner (review Y4), while the 100 µA plateau holds 2.1914 V
+with 9.9 mV pk-pk and 2.9 mV of drift. At ff_hot the 10 µA plateau skips in bursts between about
+2.203 and 2.224 V, and the run stopped on "timestep too small" at 9.89 µs, just after the mode
+comparator chose linear mode on the 100 µA step.
+
 **Two extracted runs stopped at a VMAX shifter flip.** Both stops fell in linear mode at 100 µA.
 The stacked drawing with the estimates added stopped 2.3 ns after PH2 fell, and the same deck run
 directly in ngspice with the power stage's nodes saved shows shift4 falling and shift4_b driven to
 −0.11 V there. The first stacked version without estimates stopped at 9.49 µs, about 7 ns after
 PH2 fell, where the PH1 shifter flips. This is the marginal convergence of the shifter nodes that
 the whole pump's entries describe at ss_cold, and the stacked drawing leaves them 7.6 to 10.1 fF
-against 11 to 20 fF before. The stacked drawing without estimates ran through.
+against 11 to 20 fF before. The stacked drawing without estimates ran through at tt and ss_cold,
+and the ff_hot stop above was not examined.
 
 **The whole pump's rows are still judged on the schematic.** Because of the 10 µA plateau,
 `signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
