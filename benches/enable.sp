@@ -12,12 +12,15 @@ Iload vload 0 0
 * burst that the lagging divider tap carries past its usual top.
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 10u
+
+* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
+.tran 1n 10u 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage time traniter tranpoints accept rejected
 wrdata enable.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 .endc
 .end

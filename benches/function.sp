@@ -12,12 +12,15 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8.5u 10u 8.51u 100u 13u 100u)
 
 .param vout_initial=2.195 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 13u
+
+* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
+.tran 1n 13u 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage time traniter tranpoints accept rejected
 wrdata function.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) i(vmeter) i(vcell) i(vlogic)
 .endc
 .end

@@ -12,12 +12,15 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
 .param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
-.tran 1n {tstop}
+
+* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
+.tran 1n {tstop} 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage time traniter tranpoints accept rejected
 wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic) v(xemrip.xps.ct) v(xemrip.xps.cb)
 .endc
 .end

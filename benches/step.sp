@@ -14,12 +14,15 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u
 * no pumping.
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
-.tran 1n 13u
+
+* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
+.tran 1n 13u 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage time traniter tranpoints accept rejected
 wrdata step.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 .endc
 .end
