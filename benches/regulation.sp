@@ -1,8 +1,10 @@
 Emrip regulation: steady state at one load
 .param iload=1e-4
 .param en_initial=0 ten=20n
-* A skip period lasts about 15 us at no load and 2 us at 10 uA, and the window must hold two
-.param tstop={iload < 5e-6 ? 40u : (iload < 40e-6 ? 10u : 6u)}
+* The skip window must hold two burst starts. A skip period lasts about 2 us at 10 uA and, at no
+* load, 7 to 12.5 us (ss_cold to ff_hot). From the hold below, the first no-load burst comes near
+* 6 us, so 26 us leaves room for a period of up to 20 us.
+.param tstop={iload < 5e-6 ? 26u : (iload < 40e-6 ? 10u : 6u)}
 .include circuit/emrip.spice
 .include benches/fixture.spice
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
@@ -10,7 +12,10 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 * no load while the pump starts
 Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
-.param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
+* Hold VOUT inside the skip band at no load, so the pump rests through the hold and the first
+* burst comes soon after the window opens. The loads keep 2.195 V, near where the pump settles
+* in linear mode and at ss_cold, where it runs every cycle at 2.199 V from 10 uA on.
+.param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
 
 * Let steps grow to 10 ns, because tstep alone caps them at 1 ns
