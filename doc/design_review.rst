@@ -369,8 +369,12 @@ in ``signoff/pending`` under its key.
    * - X10
      - The longest runs break the 6-minute cap.
      - moderate
-     - Open. The function testbench now needs 13 µs of simulated time.
-     - The CPU table in the design notes.
+     - Open, reduced. The whole-pump testbenches let steps grow to 10 ns, and the no-load
+       regulation run holds VOUT inside the skip band and ends at 26 µs instead of 40 µs. At tt
+       this cuts the no-load run by 65 %, enable by 49 % and function, step and startup by 12 to
+       20 %, and the spec check comes to about 29 minutes on eight cores. Function, step and
+       startup still pump for 9 to 11 µs and stay near or over the cap in CI.
+     - The CPU table in the design notes, from each deck's ``rusage`` lines.
 
 Faults found at the corners and in the drawn power stage
 --------------------------------------------------------

@@ -78,6 +78,63 @@ enough to cause it. A circuit change that moves the held state needs `make held-
 After it was run on the merged blocks (about 4 minutes for the three corners), the point
 converges at every corner with VFB within 0.09 mV of VREF.
 
+**Every time step was capped at 1 ns.** Without a fourth `.tran` argument, ngspice takes the print
+step as the largest time step, so the `.tran 1n` of the whole-pump testbenches set about 1,250 time
+points in each microsecond that the pump rests. On an idle clock edge only the clock source and the
+controller's input bridge move, and the pulse's four corners in each cycle set about 25 points,
+because ngspice cuts the step to a tenth after every breakpoint. The five whole-pump testbenches
+now let steps grow to 10 ns, which leaves about 520 points in an idle microsecond. A pumped
+microsecond still costs about 1,900, because each edge of PH2 takes about 35 steps of 0.1 to 0.3 ns
+through the gate drivers and level shifters. The function testbench was run at tt from one deck
+that signoff wrote, in ngspice outside signoff on one thread. The CPU times scatter by about 15 %
+with the machine's load, and the iterations do not:
+
+| Integration | CPU time | Accepted / rejected points | Iterations | 10 µA plateau | 100 µA plateau |
+|---|---|---|---|---|---|
+| gear, 1 ns (before) | 279 s | 25,913 / 4,127 | 117,872 | 2.2114 V, 19.86 mV | 2.1911 V, 8.66 mV, drift 3.44 mV |
+| gear, 10 ns | 273 s | 18,329 / 4,163 | 102,695 | 2.2115 V, 19.83 mV | 2.1912 V, 8.93 mV, drift 3.43 mV |
+| trap, 1 ns | 205 s | 21,700 / 1,722 | 97,635 | 2.2115 V, 19.57 mV | 2.1913 V, 8.69 mV, drift 3.24 mV |
+| trap, 10 ns | 170 s | 14,510 / 1,772 | 80,287 | 2.2115 V, 19.55 mV | 2.1912 V, 8.85 mV, drift 3.42 mV |
+
+The four VOUT traces lie on one line over the 100 µA plateau. Their pk-pk figures differ only
+because the window's first sample falls on a plateau that still creeps. With gear, the 10 ns
+ceiling pays where the pump rests and little where it pumps. At ss_cold the function testbench with
+the ceiling gave 2.1989 against 2.1988 V at 10 µA and 2.1909 V with 7.47 against 7.50 mV pk-pk at
+100 µA, and the same verdict (one plateau, because 10 µA shows no burst). The figures of every
+whole-pump testbench at tt, before and after, are in the CPU table.
+
+**Trapezoidal integration stopped the 100 µA regulation run.** Trap cut the CPU time of the
+function testbench by a quarter to two fifths with the same figures (above), and at ss_cold it gave
+the same verdict with VOUT within 0.2 mV. The regulation run at 100 µA at tt then stopped on
+"timestep too small" at 4.21 µs with the 10 ns ceiling and at 4.26 µs without it, both just after a
+rising clock edge, where gear runs through. Trap also started the start-up run one clock cycle
+late, because LINEAR rose 34 ns later and missed the clock edge at 1.36 µs (settle_us 6.82 against
+6.77 µs). The testbenches keep gear.
+
+**The no-load regulation run spent most of its 40 µs at rest.** With VOUT held at 2.195 V, below
+the skip band, the pump ran into the 100 Ω hold from 1.0 µs and burst on to 2.2262 V at 3.14 µs,
+and the next burst came only at 18.06 µs. The steady no-load period is 10.45 µs at tt, 7.0 µs at
+ss_cold and 12.5 µs at ff_hot. The 15 µs given before was this first rest. The no-load run now
+holds VOUT at 2.211 V, inside the band, so the pump rests through the hold after a 0.6 µs burst
+while the skip comparator starts, and the first burst starts at 5.8 µs at tt, 7.1 µs at ss_cold and
+5.5 µs at ff_hot, where the second follows at 18.0 µs. The run ends at 26 µs, which holds two burst
+starts for any period up to 20 µs. One period gives the figures of the later ones: the old run's
+two periods at tt gave 37.086 and 37.085 µA, and the new run gives 37.091 µA.
+
+**A skip-band hold for the 10 and 25 µA plateaus failed at ss_cold.** The same hold at 2.211 V, the
+10 µA band's average at tt, was tried on the function testbench and on regulation below 40 µA. At
+tt it removed 2.3 µs of pumping from each lead-in and read a settled window. The old hold also
+leaves the divider's slow charge (its time constant is near 2 µs) below the band, so the old 10 µA
+window from 4 to 10 µs read 2.2114 V while a 20 µs run from the same hold settled near 2.2104 V
+after about 13 µs (the burst periods read 2.2120, 2.2109, 2.2106, 2.2106, 2.2103, 2.2104, 2.2104
+and 2.2105 V), and the new hold read 2.2101 to 2.2102 V from its first period. At ss_cold, where 10
+µA runs every cycle at the floor near 2.199 V, VOUT then fell through the whole 10 µA window of the
+function testbench (drift −14 mV), so the hold is no settled state there. The function testbench at
+ss_cold with this hold and the 10 ns ceiling stopped on "timestep too small" at 3.08 µs, though
+each change alone ran through and itl4=40 did not help. A hold at 2.233 V, which kept three bursts
+in the function window, raised the 100 µA drift at tt from 3.42 to 3.61 mV (both with trap and the
+ceiling). These testbenches keep the 2.195 V hold.
+
 ## Controller
 
 **C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
@@ -828,9 +885,39 @@ on the extraction (533 s) and the planted layout fault (132 s), and ended SIGNOF
 | ota and skip_comparator | 26 | under 1 min | 18 min |
 | mode_window, loop and bias | 19 | under 1 min | 3 min |
 
-Function, the no-load regulation runs, startup and step are over the 6-minute cap (review X10).
-A pumped microsecond costs about 2,350 time points and an idle one about 1,250, because the clock
-edges still set time points. The loop testbench takes about 5 s at each corner, because its
-seeded operating point converges at once. `make held-guess` takes about 4 minutes for its three
-corners in parallel. An extracted function run took about 20 minutes with two runs side by side,
-so the whole pump on the extracted power stage would need about twice the schematic's time.
+A pumped microsecond costs about 2,350 time points and an idle one about 1,250, because `.tran 1n`
+capped every step at 1 ns. The whole-pump testbenches now let steps grow to 10 ns, and the
+no-load regulation run holds VOUT inside the skip band and ends at 26 µs (see Simulation). Each of
+these decks prints ngspice's `rusage` after its run, so its log in the run folder ends with the
+analysis time, the iterations and the accepted and rejected time points. The table compares the
+decks before and after at tt on the schematic. Each pair ran side by side, the new deck in
+`signoff sim` and the old one in ngspice on the deck that signoff wrote, with the step ceiling and
+the no-load hold undone, so both saw the same load on the machine.
+
+| Testbench at tt | CPU time before / after | Iterations before / after | Figures before / after |
+|---|---|---|---|
+| function | 247 / 207 s | 117,872 / 102,695 | 10 µA 2.2114 / 2.2115 V, 100 µA 2.1911 / 2.1912 V, 8.66 / 8.93 mV pk-pk, drift 3.44 / 3.43 mV, 2 / 2 plateaus |
+| regulation, no load | 295 / 104 s | 141,827 / 48,173 | 2.21311 / 2.21314 V, 37.085 / 37.091 µA |
+| regulation, 10 µA | 169 / 144 s | 69,233 / 56,584 | 2.2114 / 2.2115 V, 70.17 / 70.20 µA |
+| regulation, 25 µA | 232 / 197 s | 101,529 / 89,677 | 2.2065 / 2.2064 V, 121.87 / 121.88 µA |
+| regulation, 100 µA | 144 / 131 s | 68,680 / 61,372 | 2.19452 / 2.19452 V, 7.86 / 7.87 mV pk-pk, 49.20 / 49.21 % |
+| step | 250 / 200 s | 108,175 / 91,799 | 58.38 / 58.42 mV rising, 28.12 / 28.08 mV falling |
+| startup | 308 / 272 s | 146,763 / 133,328 | 6.772 / 6.774 µs to 2.1902 V, VMAX margin −375.5 / −374.5 mV |
+| enable | 93 / 48 s | 33,890 / 18,867 | 2.721 / 2.721 mV drop, 8.12 / 8.03 mV restart dip |
+
+Every verdict is the same. The 100 µA ripple of the function plateau moved by 0.27 mV because its
+window starts on the creeping plateau. At no load the pk-pk figure fell from 18.2 to 14.3 mV,
+because the old window began in the rest after the lead-in's burst to 2.2262 V, and no row
+judges it.
+
+Scaled testbench by testbench from the CI run, with the regulation loads weighted by their CI times
+at tt (25 µA taken as 10 µA and 50 µA as 100 µA), the spec check comes to about 222 CPU minutes
+against 278, or about 29 minutes on eight cores against 2,193 s. This is under the 30 minutes, but
+not the half that the extracted power stage needs (an extracted function run took about 20 minutes
+with two runs side by side, about twice the schematic's time). Each run is short against the total
+over eight cores, so the order of the runs does not set the wall time. CI ran each testbench 1.7 to
+2.1 times slower than the side-by-side runs above, so function, step and startup would still take
+about 6.4, 6.2 and 9.3 minutes there, over the 6-minute cap, because each pumps for 9 to 11 µs and
+every pumped edge needs its 35 fine steps. The loop testbench takes about 5 s at each corner,
+because its seeded operating point converges at once. `make held-guess` takes about 4 minutes for
+its three corners in parallel.
