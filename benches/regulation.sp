@@ -13,8 +13,9 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
 * Hold VOUT inside the skip band at no load, so the pump rests through the hold after the skip
-* comparator's start-up burst, and the first burst comes soon after the window opens. The loads keep 2.195 V, near where the pump settles
-* in linear mode and at ss_cold, where it runs every cycle at 2.199 V from 10 uA on.
+* comparator's start-up burst, and the first burst comes soon after the window opens. The loads
+* keep 2.195 V, near where the pump settles in linear mode and at ss_cold, where it runs every
+* cycle at 2.199 V from 10 uA on.
 .param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
 
