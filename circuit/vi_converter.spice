@@ -99,10 +99,14 @@ XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I sta
 * Sum the drive path, I_SUM = I_SKIP + max(0, I_REST - I_EA) in skip mode
 * In skip mode the V-I stage draws only on I_REST, and the surplus reaches the
 * summing diode through the common-gate XMpass_d, so the floor cannot be undercut.
+* In linear mode I_SKIP is steered into vi_drain_d, so I_SUM = I_REST + I_SKIP - I_EA
+* passes XMpass_d too. A switch that shorted vi_drain_d to sum_d instead dropped
+* vi_drain_d by 0.23 V at every rising mode change, and that charge kicked VOUT up by 25 mV.
 XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
-XMskip_d sum_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
+XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
+XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
+XMsteer_rest vi_drain_d linear_b skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the V-I node in linear mode
 XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V
-XMbypass_d vi_drain_d LINEAR_V sum_d VSS sg13_hv_nmos w=1u l=0.45u ; shorts the floor out in linear mode
 
 * Copy 4 I_SUM to the power stage
 XMsum_d sum_d sum_d VSS VSS sg13_hv_nmos w=1u l=0.5u ; small gates keep this pole near 40 MHz
