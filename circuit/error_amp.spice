@@ -59,7 +59,7 @@ XMOFF EAOUT ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static
 
 * Compensation
 XRC EAOUT COMP VSS rppd w=0.5u l=257u ; R_C 131 kohm, balances the zero against the EAOUT pole
-XCC COMP VSS cap_cmim w=67u l=67u ; C_C 6.7 pF, the MIM that the IP has left
+XCC COMP VSS cap_cmim w=57.7u l=57.7u ; C_C 5.0 pF, so the zero's tail after a load step is over within 2 us
 
 * Wire loads
 Cw_eaout EAOUT VSS 20f ; wire load estimate
