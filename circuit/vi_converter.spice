@@ -104,7 +104,6 @@ XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I sta
 * vi_drain_d by 0.23 V at every rising mode change, and that charge kicked VOUT up by 25 mV.
 XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
 XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
-XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V
 
 * Raise the drive floor where the switches are slow
 * A copy of the bias core's VGS/R current less a fixed share of I_REF2 adds about 0.9 u at
@@ -113,9 +112,10 @@ XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG 
 XMtrack_p skip_d mirror_gate VIN VIN sg13_hv_pmos w=0.72u l=2u ; 0.36 of the bias core current
 XMtrack_n skip_d bank_n VSS VSS sg13_hv_nmos w=1.32u l=17u ; about 5 u
 
-* Steer the floor by mode
+* Steer the floor by mode and pass the surplus
 XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
 XMsteer_rest vi_drain_d linear_b skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the V-I node in linear mode
+XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V
 
 * Copy 4 I_SUM to the power stage
 XMsum_d sum_d sum_d VSS VSS sg13_hv_nmos w=1u l=0.5u ; small gates keep this pole near 40 MHz
@@ -203,6 +203,9 @@ XMclamp_b EAOUT EAOUT clamp_tail VSS sg13_hv_nmos w=4u l=1u
 * channel on and off with the mode, and its gate charge dipped bank_gate by 21 mV, which
 * reached the amplifier and comparator tails and kicked the tap by 5 mV at tt.
 XMclamp_on clamp_tail linear_b clamp_drain VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
+* Park the tail at VIN in linear mode. Left floating, it held the loop testbench's operating
+* point on its leakage, and Newton failed from the seed at ff_hot.
+XMclamp_park clamp_tail linear_b VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; minimum size, static
 XMclamp_tail clamp_drain bank_gate VSS VSS sg13_hv_nmos w=10u l=1u ; 1 uA, twenty units in a quarter of their area
 
 .ends
