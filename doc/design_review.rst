@@ -331,7 +331,10 @@ in ``signoff/pending`` under its key.
      - The R_C·C_C zero and EAOUT's pole cannot fit 9° with 6.7 pF of C_C and about 0.2 pF on
        EAOUT.
      - serious
-     - Open. Proposed: move C_OUT's MIM into MOS capacitance and give C_C about 30 pF.
+     - Open. Proposed: move C_OUT's MIM into MOS capacitance and give C_C about 30 pF. Note
+       that C_C is now 5.0 pF, because the R_C·C_C tail after a load step must be over within
+       the function testbench's settling time, so a larger C_C needs a larger gm or a smaller
+       R_C to keep that tail.
      - ``ota`` (row eaout_lag), ``loop`` (row phase_margin, 58.7° at tt).
    * - X5
      - The constant 12 µA amplifier, the 6.5 µA comparator and the clamp put the no-load
@@ -420,9 +423,12 @@ waveforms. None changes the plan, so no fresh review was held for them.
      - The skip floor carries only about 10 µA at ss_cold, so the 10 µA plateau runs every cycle
        at the floor and never skips.
      - serious
-     - Open. A 7 u drive floor gave bursts at ss_cold but a 5.0 mV drift on the 100 µA plateau
-       at tt, and 6.5 u left 4.0 mV, too close to the 4 mV rule to keep.
-     - ``function`` at ss_cold (skip_floor_ss_cold).
+     - The drive path's floor now adds 0.36 of the bias core's VGS/R current less about 5 u of
+       I_REF2, which gives 7.2, 6.8 and 6.3 u at ss_cold, tt and ff_hot while the mode path
+       keeps 6 u. A plain 7 u floor skipped at ss_cold but held 100 µA in skip mode at ff_hot.
+       The 100 µA drift that the stronger floor had raised came from a kick at the rising mode
+       change and the R_C·C_C tail, cured by steering the floor current and by a C_C of 5.0 pF.
+     - ``function`` at every corner (row function).
    * - Y5
      - The held-phase loop testbench has no DC solution at ss_cold and ff_hot (and at tt once the
        control blocks changed). ngspice then takes the end of its 2 ns transient fallback as the

@@ -102,12 +102,13 @@ bank, and the mode comparator compares 4·I_SUM against them.
 | skip floor I_SKIP | `XMfloor1` to `XMfloor6` | 6 |
 | falling threshold | `XMfall1` to `XMfall20`, against 4·I_SUM | 5 |
 | rising threshold | `XMfall*` and `XMrise1` to `XMrise8`, against 4·I_SUM | 7 |
-| drive-path floor | `XMskip_d` (a PMOS copy, 1.27/17 of `XMbank_p`) | 6 |
+| drive-path floor | `XMskip_d` (a PMOS copy, 1.27/17 of `XMbank_p`), plus `XMtrack_p` less `XMtrack_n` | 6, plus 0.9 at ss_cold, 0.5 at tt and 0 at ff_hot |
 
 The skip floor is a current limit, not a loop. In skip mode each V-I stage draws only on I_REST,
 and the surplus I_REST − I_EA reaches the summing node through a common-gate device, so
-I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode a switch shorts the common-gate device
-out and I_SUM = I_REST + I_SKIP − I_EA. A shunt clamp on EAOUT, a differential pair with 1 µA of
+I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode I_SUM = I_REST + I_SKIP − I_EA. The mode
+path gets there with a switch that shorts its common-gate device out. The drive path instead
+steers I_SKIP into the V-I node, so its I_SUM passes the common-gate device in both modes. A shunt clamp on EAOUT, a differential pair with 1 µA of
 tail referred to a quarter-scale replica of the V-I stage, holds EAOUT about 3 u of I_SUM beyond
 the point where the floor takes over, so the amplifier does not wind up. An EAOUT clamp that
 closes a loop through the matched mode path was not built, because its loop runs through the
@@ -133,18 +134,29 @@ was one 0.3/1 µm device and the I_EA mirror 2/1 µm, and in sample 3 the pump s
 EAOUT at its upper limit. I_REST is now 17 bank units and the I_EA mirror 9.5/8 µm, each near
 0.5 % of sigma, which costs a pole near 1 MHz on the mode path.
 
-**The floor carries only about 10 µA at ss_cold.** With the bias fixed, the 10 µA plateau of the
-function testbench at ss_cold runs every cycle at the floor and settles at 2.200 V, below V_SKIP,
-with no burst, and the regulation testbench at 10 µA goes to linear mode (2.193 V). The floor's
-capacity falls with k' and with I_REF2 (0.558 µA at ss_cold against 0.611 µA at tt). A drive-path
-floor above the mode path's was tried, since the mode comparator then still sees the 6 u floor
-between its thresholds and in linear mode the extra drive only shifts the load at which the
-thresholds fall. At 7 u the 10 µA plateau at ss_cold showed skip bursts every 2 µs (2.203 to
-2.220 V), but the 100 µA plateau at tt drifted by 5.0 mV against the 4 mV of its check, so
-function_typ failed. With the wire-loaded copy of the power stage described under the whole pump,
-both plateaus at ss_cold passed at 7 u (2.2106 V in skip mode with 67.7 % of cycles skipped, and
-2.1907 V in linear mode). At 6.5 u tt passed with a drift of 4.0 mV, too close to keep. The floor stays
-at 6 u, and its capacity at ss_cold is open.
+**The floor carried only about 10 µA at ss_cold.** With the bias fixed, the 10 µA plateau of the
+function testbench at ss_cold ran every cycle at the floor and settled at 2.200 V, below V_SKIP,
+with no burst, and the regulation testbench at 10 µA went to linear mode (2.193 V). The floor's
+overdrive is fixed by the ratios (I_SKIP·R_N is 12/17 of VREF at every corner), so its charge per
+cycle falls with the switches' k'. The waveforms of that run show S2 limiting: in PH1 the bottom
+plate of C_FLY only falls to about 0.37 V, while S3 pulls it to within 0.07 V of VIN in PH2. The
+attempts below are diagnostic runs of the function deck in ngspice outside signoff, judged by the
+project's post script, on the schematic.
+
+| Attempt | 10 µA at ss_cold | 100 µA drift | Kept |
+|---|---|---|---|
+| drive-path floor of 7 u, before the steering below | bursts every 2 µs | 5.0 mV at tt (signoff sim), 4.0 mV at 6.5 u | no |
+| four-fold copy into ISUM_N raised to six-fold | S2 now reaches triode and S3 limits, one burst in the window | 3.6 mV at ss_cold | no |
+| drive-path floor of 7 u with the steering and C_C below | three bursts, 2.2098 V | 0.0 mV at ss_cold, 0.1 mV at tt | no, 100 µA stays in skip mode at ff_hot (2.2012 V), because the mode path then reads 1 u less than the drive path |
+| floor that tracks the corner, kept | two bursts, 2.2095 V | 0.5 mV at ss_cold, −0.3 mV at ff_hot | yes |
+
+The kept floor adds a current to the drive path's 6 u that is 0.36 of the bias core's VGS/R
+current less about 5 u of I_REF2 (`XMtrack_p`, `XMtrack_n`). The bias core's current is 0.509,
+0.511 and 0.489 µA at tt, ss_cold and ff_hot, against I_REF2 of 0.611, 0.558 and 0.673 µA, so the
+drive floor comes to 6.8, 7.2 and 6.3 u in an operating point of the V-I converter alone. The mode
+path keeps its 6 u, so the mode window is unchanged, and at ff_hot the drive floor is the 6 u
+that kept 100 µA linear. The difference is small against its parts, so its mismatch (about
+0.1 u of sigma from the two copies) is a larger share of it than of a ratio.
 
 **The floor units stayed on in linear mode.** ISUM_M rises to about VIN − 0.5 V as I_SUM goes to
 zero, where the NMOS bypass of the floor lost its gate drive and left the floor units sinking
@@ -192,6 +204,36 @@ with reltol=1e-3. The mode-window testbench now sets reltol=1e-4, and all ten sa
 **The drive and mode paths disagreed by 10 % in I_SUM.** Their V-I devices had the same W/L at
 different lengths, so their V_GS differed by about 14 mV. Both are now 20/1 µm. A 5 % offset
 remains, from the small copies into ISUM_P.
+
+**A rising mode change kicked VOUT up by 25 mV.** On the drive path a switch shorted the V-I node
+to the summing diode in linear mode. In skip mode the surplus held that node at the
+common-gate device's VSG (0.76 V at ff_hot), and the short dropped it to the diode's 0.52 V
+within a few nanoseconds. The charge of the node went into the diode, which spiked by 75 mV and
+pulled PDRV down by 0.23 V, so S3 ran hard for about 100 ns and VOUT rose from 2.175 to 2.20 V
+(function at ff_hot, diagnostic run). The loop then pulled VOUT back below its final level, and
+the rest of the 100 µA plateau was the slow return from that dip (see the whole pump). I_SKIP is
+now steered by two PMOS switches, into the diode in skip mode and into the V-I node in linear
+mode, so the node moves only by the change of the common-gate device's VSG. The steering switch
+into the diode was first an NMOS, whose gate drive of about 0.67 V at ss_cold lost the floor
+(VOUT fell to 2.173 V after the hold was let go), so both switches are PMOS.
+
+**The drive path's floor takes over late after a step to full load.** In skip mode at light load
+I_EA exceeds I_REST, so the V-I node falls to about 0.25 V. After a step the surplus must first
+charge it to the common-gate device's VSG, near 0.85 V at ss_cold, and the drive stays at the floor
+for about 0.3 µs at ss_cold and 0.4 µs at tt after EAOUT has passed the floor point. A follower
+that holds the node just below the common-gate device's VSG would remove that delay, but its gate
+would sit near 1.6 V at ss_cold, above VIN. This is open.
+
+**The loop testbench's operating point failed at ff_hot once the floor was steered.** Newton,
+gmin stepping and source stepping all failed from the seed, and whether a hand run converged
+depended on the seed's last digits. A bisection on the held pump at ff_hot
+showed that any PMOS between the steering node and the summing diode, even one with its gate
+tied to VIN, tipped the solve, while an NMOS there did not. The held state also showed one node
+of the V-I converter that drifts in the transient, the skip-mode clamp's tail, which floats in
+linear mode because its switch is open. It is now parked at VIN in linear mode by a minimum
+PMOS, and the point converges at once from the six-digit seed at every corner. The park moves
+the tail by about 0.8 V at each mode change, and the ota testbench's tap kick rose to 1.15, 1.42 and
+1.56 mV at ss_cold, tt and ff_hot, from 0.73, 0.81 and 0.87 mV.
 
 **The clamp left EAOUT 3 u of I_SUM to travel after a step to full load.** In skip mode the
 shunt clamp held EAOUT where the linear-mode I_SUM would be 3 u, half the floor, and every volt
@@ -576,6 +618,15 @@ EAOUT's own capacitance (an estimated 0.15 pF, of which the V-I converter's inpu
 2·sqrt(C_EAOUT/C_C) radians whatever R_C is, which is 17° here, so the budget needs about four
 times the C_C that the MIM leaves, or a smaller EAOUT. This is open.
 
+**C_C is 5.0 pF, not the 6.7 pF that the MIM allows.** The tail of the R_C·C_C zero set the drift
+of the 100 µA plateau (see the whole pump). Cutting C_C moved the zero from about 180 to 258 kHz
+(ota, zero_hz at tt) and left R_C, and so the gain above the zero, as it was. The ota testbench
+now gives an EAOUT lag at 1 MHz of 23.4°, 25.0° and 27.6° at ss_cold, tt and ff_hot, against
+21 to 24° before, and the loop testbench
+gives 55.9°, 57.6° and 55.1° of phase margin at tt, ss_cold and ff_hot, against 58.7°, 57.2°
+and 59.7° (see the loop). A larger C_C, as design review X4 proposes, would need a larger gm or a
+smaller R_C to keep the tail within the function testbench's settling time.
+
 **The amplifier's offset is 1.9 mV at 3σ.** Ten samples at tt gave σ = 0.59 mV, in line with the
 pair (0.41 mV) and the mirror referred to the input (about 0.43 mV). Doubling the pair's length
 lowered gm to 79 µS and left σ at 0.57 mV. The mirror's term falls only with its length, and a
@@ -606,6 +657,52 @@ meets both plateaus: 2.2134 V in skip mode with 24.6 mV pk-pk and 73 % of cycles
 pumps every cycle at the floor until I_SUM crosses the rising threshold, about 0.8 µs after the
 edge, and the amplifier then carries EAOUT to the full-load level through C_C. The 100 µA
 plateau lasts 4.5 µs and is judged from 2.5 µs after its edge.
+
+**The 100 µA plateau crept up for microseconds after the load edge.** In the CI run its window
+(2.5 µs after the edge, 2 µs long) drifted by 3.4 mV at tt and 4.6 mV at ff_hot, against the
+4 mV of the steady check. The function deck at ff_hot was rerun in ngspice outside signoff with
+EAOUT, the C_C node, the I_SUM nodes, PDRV, NDRV, both plates of C_FLY, VMAX, the taps and the
+bias lines saved. Every bias line was flat through the window. Two slow nodes were found.
+
+The first is C_FLY's average voltage. At 100 µA and ff_hot S2 never reaches triode in PH1 (the
+bottom plate ends PH1 near 0.45 V), so both regulated switches act as current sources, and
+C_FLY's charge between them has only their output conductance to restore it. The bottom plate's
+average rose by 43 mV over the window. A six-fold copy of I_SUM into ISUM_N pinned it (S2 then
+pulls the plate to 0.03 V, and its average moved by 1.6 mV), but the drift of VOUT stayed at
+4.6 mV, so C_FLY was not the cause.
+
+The second is the amplifier's C_C node, which carries the R_C·C_C zero's tail. At a rising mode
+change the drive path kicked VOUT up by 25 mV (see the V-I converter's entries), and the loop
+answered with a dip to 2.185 V, from which VOUT came back with a time constant near R_C·C_C.
+Without the kick VOUT rises smoothly from the dip at the load edge, but the tail remains, because
+C_C must still be carried from the skip-mode clamp to the full-load level (about 100 mV at
+ss_cold). These diagnostic runs, with the steering of the drive floor in place, gave the drift
+of the 100 µA window at ss_cold.
+
+| Change (7 u drive floor unless named) | Drift at ss_cold |
+|---|---|
+| none | 3.9 mV |
+| 8 u drive floor | 3.6 mV |
+| clamp tail doubled to 2 µA | 3.5 mV |
+| clamp tail doubled and clamp moved to the floor point | 1.9 mV, but the 10 µA plateau went to linear mode |
+| R_C raised by 25 % | 5.2 mV |
+| C_C cut from 6.7 to 5.0 pF | 0.0 mV |
+
+C_C is now 5.0 pF, which moves the zero from about 180 to 240 kHz. The kept circuit (steering,
+C_C of 5.0 pF and the tracking floor) gave drifts of −0.3 mV at ff_hot and 0.5 mV at ss_cold in
+diagnostic runs. The figures of record are these `signoff sim` runs of the function testbench on
+the schematic, with the clamp tail parked as described under the V-I converter. VOUT shows two
+full skip periods in each 10 µA window, and each 100 µA plateau is flat from about 2.3 µs after
+its edge.
+
+| Corner | 10 µA plateau | 100 µA plateau |
+|---|---|---|
+| tt | 2.2136 V in skip mode, 2 bursts, 77.7 % skipped, 22.6 mV pk-pk | 2.1921 V in linear mode, drift 0.43 mV, 5.25 mV pk-pk |
+| ss_cold | 2.2097 V in skip mode, 2 bursts, 59.9 % skipped, 16.3 mV pk-pk | 2.1919 V in linear mode, drift 0.46 mV, 6.04 mV pk-pk |
+| ff_hot | 2.2138 V in skip mode, 2 bursts, 77.7 % skipped, 23.7 mV pk-pk | 2.1920 V in linear mode, drift −0.43 mV, 5.24 mV pk-pk |
+
+The step testbench at ss_cold now gives figures, 58.3 mV on the rising edge from 2.2094 V and
+30.0 mV on the falling edge from 2.1920 V, because its 10 µA reference skips.
 
 **A restart from 2.2 V overshot to 2.49 V.** The amplifier parked EAOUT at VSS while disabled,
 which the V-I converter reads as full drive, and on restart the pump ran in linear mode at full
@@ -713,7 +810,8 @@ this stays open until they have them.
 plotted for function, step, startup and enable at tt, and for function and step at ss_cold. The
 10 µA plateau of function is a regular skip cycle (three bursts about 2 µs apart). The 100 µA
 plateau is still creeping up after the dip at the load edge: it passes the 4 mV drift rule with
-3.4 mV, so function_typ rests on that allowance. The enable testbench's no-load rest decays by
+3.4 mV, so function_typ rests on that allowance. That creep is cured (see the entry on the
+100 µA plateau above). The enable testbench's no-load rest decays by
 about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
 is read against that decay. Start-up reaches 2.1 V at 4 µs and then creeps to 2.19 V by 12 µs.
 At ss_cold the 10 µA plateaus of function and step show no burst (review Y4).
@@ -741,21 +839,22 @@ above), so the deviations there describe that fault rather than the loop.
 
 ## Loop
 
-The held-phase loop testbench at tt crosses at 1.19 MHz with 58.7° of margin, and at 0.61 MHz
-with 65.2° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
-the loop testbench at the three corners on 2026-12-19, on the schematic of the merged blocks with
-the power stage's wire-load estimates, and with the operating point seeded by `make held-guess`.
-The lag of each stage is taken beyond its ideal phase at the measured crossover.
+The held-phase loop testbench at tt crosses at 1.21 MHz with 55.9° of margin, and at 0.63 MHz
+with 60.5° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
+the loop testbench at the three corners, on the schematic with the power stage's wire-load
+estimates, C_C of 5.0 pF and the steered drive floor, and with the operating point seeded by
+`make held-guess`. The lag of each stage is taken beyond its ideal phase at the measured
+crossover. Before C_C was cut from 6.7 pF the margins were 58.7°, 57.2° and 59.7°.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| crossover, as measured | 1.194 MHz | 1.183 MHz | 0.991 MHz | |
-| phase margin, as measured | 58.7° | 57.2° | 59.7° | 60° (limit 50°) |
-| phase margin, duty-scaled | 65.2° | 67.1° | 60.9° | |
-| gain margin, the lower | 11.5 dB | 9.6 dB | 14.0 dB | |
-| VFB to EAOUT | 27.0° | 26.4° | 27.5° | 12° |
-| EAOUT to 4·I_SUM | 3.4° | 5.4° | 3.4° | 6° |
-| 4·I_SUM to PDRV | 4.4° | 5.1° | 2.9° | 6° |
+| crossover, as measured | 1.208 MHz | 1.207 MHz | 1.009 MHz | |
+| phase margin, as measured | 55.9° | 57.6° | 55.8° | 60° (limit 50°) |
+| phase margin, duty-scaled | 60.5° | 64.4° | 55.1° | |
+| gain margin, the lower | 11.5 dB | 9.8 dB | 13.9 dB | |
+| VFB to EAOUT | 29.8° | 28.6° | 31.4° | 12° |
+| EAOUT to 4·I_SUM | 3.3° | 2.7° | 3.3° | 6° |
+| 4·I_SUM to PDRV | 4.5° | 5.3° | 2.9° | 6° |
 | PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
 | S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
 
@@ -771,7 +870,7 @@ and ff_hot. The pump does not regulate at ss_cold yet, so its own hold is not kn
 The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
 100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
 figures within 0.5 dB and 4.7°, so the running crossover is near 0.6 MHz with about 60° of
-margin.
+margin. These figures are from before C_C was cut to 5.0 pF, and `make loop-running` was not rerun.
 
 | Frequency | Running pump | Held phase, duty-scaled | Held phase, as measured |
 |---|---|---|---|
