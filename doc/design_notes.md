@@ -78,6 +78,13 @@ enough to cause it. A circuit change that moves the held state needs `make held-
 After it was run on the merged blocks (about 4 minutes for the three corners), the point
 converges at every corner with VFB within 0.09 mV of VREF.
 
+**The function run at tt stopped on "timestep too small" at 2.84 µs once the floor was steered.**
+The stop fell on a flip of the S3 shifter in the power stage at an edge of PH2, with `shift3_b`
+at −0.22 V, as in design review Y3. The same netlist with `XMpass_d` listed after the steering
+switches instead of before them ran to its end and met both plateaus, so the stop is the marginal
+convergence at those nodes, moved by the order of the matrix, and not a fault of the V-I
+converter. The instance order of the drive path is therefore kept as it is.
+
 ## Controller
 
 **C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
