@@ -115,10 +115,10 @@ The skip floor is a current limit, not a loop. In skip mode each V-I stage draws
 and the surplus I_REST − I_EA reaches the summing node through a common-gate device, so
 I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode I_SUM = I_REST + I_SKIP − I_EA. The mode
 path gets there with a switch that shorts its common-gate device out. The drive path instead
-steers I_SKIP into the V-I node, so its I_SUM passes the common-gate device in both modes. A shunt clamp on EAOUT, a differential pair with 1 µA of
-tail referred to a quarter-scale replica of the V-I stage, holds EAOUT about 3 u of I_SUM beyond
-the point where the floor takes over, so the amplifier does not wind up. An EAOUT clamp that
-closes a loop through the matched mode path was not built, because its loop runs through the
+steers I_SKIP into the V-I node, so its I_SUM passes the common-gate device in both modes. A
+shunt clamp on EAOUT, a differential pair with 1 µA of tail referred to a quarter-scale replica
+of the V-I stage, holds EAOUT about 3 u of I_SUM beyond the point where the floor takes over,
+so the amplifier does not wind up. An EAOUT clamp that closes a loop through the matched mode path was not built, because its loop runs through the
 amplifier's R_C·C_C and the mode path's 1 MHz poles and cannot be both accurate and stable.
 
 The figures below are from `signoff sim` on the schematic. The gaps are shares of I_SKIP.
@@ -162,7 +162,7 @@ current less about 5 u of I_REF2 (`XMtrack_p`, `XMtrack_n`). The bias core's cur
 0.511 and 0.489 µA at tt, ss_cold and ff_hot, against I_REF2 of 0.611, 0.558 and 0.673 µA, so the
 drive floor comes to 6.8, 7.2 and 6.3 u in an operating point of the V-I converter alone. The mode
 path keeps its 6 u, so the mode window is unchanged, and at ff_hot the drive floor is the 6 u
-that kept 100 µA linear. The difference is small against its parts, so its mismatch (about
+that kept 100 µA linear. The difference is small against its parts, so its mismatch (an estimated
 0.1 u of sigma from the two copies) is a larger share of it than of a ratio.
 
 **The floor units stayed on in linear mode.** ISUM_M rises to about VIN − 0.5 V as I_SUM goes to
@@ -629,8 +629,7 @@ times the C_C that the MIM leaves, or a smaller EAOUT. This is open.
 of the 100 µA plateau (see the whole pump). Cutting C_C moved the zero from about 180 to 258 kHz
 (ota, zero_hz at tt) and left R_C, and so the gain above the zero, as it was. The ota testbench
 now gives an EAOUT lag at 1 MHz of 23.4°, 25.0° and 27.6° at ss_cold, tt and ff_hot, against
-21 to 24° before, and the loop testbench
-gives 55.9°, 57.6° and 55.1° of phase margin at tt, ss_cold and ff_hot, against 58.7°, 57.2°
+21 to 24° before, and the loop testbench gives 55.9°, 57.6° and 55.1° of phase margin at tt, ss_cold and ff_hot, against 58.7°, 57.2°
 and 59.7° (see the loop). A larger C_C, as design review X4 proposes, would need a larger gm or a
 smaller R_C to keep the tail within the function testbench's settling time.
 
@@ -695,7 +694,7 @@ of the 100 µA window at ss_cold.
 | R_C raised by 25 % | 5.2 mV |
 | C_C cut from 6.7 to 5.0 pF | 0.0 mV |
 
-C_C is now 5.0 pF, which moves the zero from about 180 to 240 kHz. The kept circuit (steering,
+C_C is now 5.0 pF, which moves the zero from about 180 to 258 kHz at tt. The kept circuit (steering,
 C_C of 5.0 pF and the tracking floor) gave drifts of −0.3 mV at ff_hot and 0.5 mV at ss_cold in
 diagnostic runs. The figures of record are these `signoff sim` runs of the function testbench on
 the schematic, with the clamp tail parked as described under the V-I converter. VOUT shows two
@@ -818,10 +817,10 @@ plotted for function, step, startup and enable at tt, and for function and step 
 10 µA plateau of function is a regular skip cycle (three bursts about 2 µs apart). The 100 µA
 plateau is still creeping up after the dip at the load edge: it passes the 4 mV drift rule with
 3.4 mV, so function_typ rests on that allowance. That creep is cured (see the entry on the
-100 µA plateau above). The enable testbench's no-load rest decays by
-about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
+100 µA plateau above). The enable testbench's no-load rest decays by about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
 is read against that decay. Start-up reaches 2.1 V at 4 µs and then creeps to 2.19 V by 12 µs.
-At ss_cold the 10 µA plateaus of function and step show no burst (review Y4).
+At ss_cold the 10 µA plateaus of function and step show no burst (review Y4), which the tracking
+floor has since cured.
 
 ## Load step on the mismatch samples
 
