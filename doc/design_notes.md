@@ -118,8 +118,9 @@ path gets there with a switch that shorts its common-gate device out. The drive 
 steers I_SKIP into the V-I node, so its I_SUM passes the common-gate device in both modes. A
 shunt clamp on EAOUT, a differential pair with 1 µA of tail referred to a quarter-scale replica
 of the V-I stage, holds EAOUT about 3 u of I_SUM beyond the point where the floor takes over,
-so the amplifier does not wind up. An EAOUT clamp that closes a loop through the matched mode path was not built, because its loop runs through the
-amplifier's R_C·C_C and the mode path's 1 MHz poles and cannot be both accurate and stable.
+so the amplifier does not wind up. An EAOUT clamp that closes a loop through the matched mode
+path was not built, because its loop runs through the amplifier's R_C·C_C and the mode path's
+1 MHz poles and cannot be both accurate and stable.
 
 The figures below are from `signoff sim` on the schematic. The gaps are shares of I_SKIP.
 
