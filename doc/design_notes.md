@@ -711,6 +711,11 @@ its edge.
 The step testbench at ss_cold now gives figures, 58.3 mV on the rising edge from 2.2094 V and
 30.0 mV on the falling edge from 2.1920 V, because its 10 µA reference skips.
 
+On the ten fixed-seed mismatch samples at tt (`signoff sim`), 4 samples meet both plateaus,
+against none before. Every sample that stays linear at 100 µA drifts by at most 3.4 mV there.
+Four samples stay linear at 10 µA, one pumps every cycle at 10 µA, and one stays in skip mode at
+100 µA, which is the mode window in load terms on mismatch (design review X2).
+
 **A restart from 2.2 V overshot to 2.49 V.** The amplifier parked EAOUT at VSS while disabled,
 which the V-I converter reads as full drive, and on restart the pump ran in linear mode at full
 drive until the amplifier had pulled C_C back. EAOUT now parks at VIN, and the restart in the
