@@ -708,8 +708,14 @@ its edge.
 | ss_cold | 2.2097 V in skip mode, 2 bursts, 59.9 % skipped, 16.3 mV pk-pk | 2.1919 V in linear mode, drift 0.46 mV, 6.04 mV pk-pk |
 | ff_hot | 2.2138 V in skip mode, 2 bursts, 77.7 % skipped, 23.7 mV pk-pk | 2.1920 V in linear mode, drift −0.43 mV, 5.24 mV pk-pk |
 
-The step testbench at ss_cold now gives figures, 58.3 mV on the rising edge from 2.2094 V and
-30.0 mV on the falling edge from 2.1920 V, because its 10 µA reference skips.
+The step testbench at ss_cold now gives figures, because its 10 µA reference skips. Its
+`signoff sim` runs give these deviations against the specification's 80 mV.
+
+| Corner | Rising edge | Falling edge |
+|---|---|---|
+| tt | 58.0 mV from 2.2122 V | 26.8 mV from 2.1922 V |
+| ss_cold | 58.3 mV from 2.2094 V | 30.0 mV from 2.1920 V |
+| ff_hot | 55.8 mV from 2.2124 V | 29.1 mV from 2.1919 V |
 
 On the ten fixed-seed mismatch samples at tt (`signoff sim`), 4 samples meet both plateaus,
 against none before. Every sample that stays linear at 100 µA drifts by at most 3.4 mV there.
