@@ -205,7 +205,7 @@ XMclamp_b EAOUT EAOUT clamp_tail VSS sg13_hv_nmos w=4u l=1u
 XMclamp_on clamp_tail linear_b clamp_drain VSS sg13_hv_nmos w=2u l=0.45u ; open in linear mode
 * Park the tail at VIN in linear mode. Left floating, it held the loop testbench's operating
 * point on its leakage, and Newton failed from the seed at ff_hot.
-XMclamp_park clamp_tail linear_b VIN VIN sg13_hv_pmos w=0.5u l=0.4u ; minimum size, static
+XMclamp_park clamp_tail linear_b VIN VIN sg13_hv_pmos w=0.5u l=4u ; weak, so the tail moves slowly at a mode change
 XMclamp_tail clamp_drain bank_gate VSS VSS sg13_hv_nmos w=10u l=1u ; 1 uA, twenty units in a quarter of their area
 
 .ends

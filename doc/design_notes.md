@@ -238,10 +238,12 @@ depended on the seed's last digits. A bisection on the held pump at ff_hot
 showed that any PMOS between the steering node and the summing diode, even one with its gate
 tied to VIN, tipped the solve, while an NMOS there did not. The held state also showed one node
 of the V-I converter that drifts in the transient, the skip-mode clamp's tail, which floats in
-linear mode because its switch is open. It is now parked at VIN in linear mode by a minimum
-PMOS, and the point converges at once from the six-digit seed at every corner. The park moves
-the tail by about 0.8 V at each mode change, and the ota testbench's tap kick rose to 1.15, 1.42 and
-1.56 mV at ss_cold, tt and ff_hot, from 0.73, 0.81 and 0.87 mV.
+linear mode because its switch is open. It is now parked at VIN in linear mode by a weak
+PMOS, and the point converges at once from the six-digit seed at every corner. A minimum park
+(0.5/0.4 µm) left one mode-window mismatch sample at tt stopping on "timestep too small" at the
+falling mode change, as did the same netlist without a park, while a 0.5/4 µm park ran all ten.
+The park moves the tail by about 0.8 V at each mode change, and the ota testbench's tap kick at
+tt rose from 0.81 to 1.74 mV (1.42 mV with the minimum park).
 
 **The clamp left EAOUT 3 u of I_SUM to travel after a step to full load.** In skip mode the
 shunt clamp held EAOUT where the linear-mode I_SUM would be 3 u, half the floor, and every volt
