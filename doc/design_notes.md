@@ -122,14 +122,15 @@ so the amplifier does not wind up. An EAOUT clamp that closes a loop through the
 path was not built, because its loop runs through the amplifier's R_C·C_C and the mode path's
 1 MHz poles and cannot be both accurate and stable.
 
-The figures below are from `signoff sim` on the schematic. The gaps are shares of I_SKIP.
+The figures below are from `signoff sim` on the schematic with the clamp tail parked in linear
+mode. The gaps are shares of I_SKIP.
 
 | Corner | Falling (µA) | Floor (µA) | Rising (µA) | Floor gap | Linear gap |
 |---|---|---|---|---|---|
-| tt | 0.171 | 0.215 | 0.251 | 20.5 % | 17.0 % |
-| ss_cold | 0.151 | 0.193 | 0.230 | 21.8 % | 19.1 % |
-| ff_hot | 0.192 | 0.238 | 0.277 | 19.6 % | 16.3 % |
-| tt, 10 mismatch samples | 0.154 to 0.182 | 0.200 to 0.232 | 0.229 to 0.267 | 18.8 to 22.8 % | 14.4 to 18.7 % |
+| tt | 0.171 | 0.215 | 0.251 | 20.6 % | 17.0 % |
+| ss_cold | 0.151 | 0.194 | 0.230 | 22.0 % | 18.8 % |
+| ff_hot | 0.191 | 0.238 | 0.277 | 19.7 % | 16.3 % |
+| tt, 10 mismatch samples | 0.162 to 0.186 | 0.193 to 0.230 | 0.238 to 0.273 | 15.7 to 22.5 % | 14.5 to 23.3 % |
 
 By the ratios the floor is 6 u (0.216 µA at tt) and the thresholds 7 u and 5 u (0.252 and
 0.180 µA). The floor and the rising threshold read within 0.5 % of that. The falling threshold
