@@ -331,7 +331,10 @@ in ``signoff/pending`` under its key.
      - The R_C·C_C zero and EAOUT's pole cannot fit 9° with 6.7 pF of C_C and about 0.2 pF on
        EAOUT.
      - serious
-     - Open. Proposed: move C_OUT's MIM into MOS capacitance and give C_C about 30 pF.
+     - Open. Proposed: move C_OUT's MIM into MOS capacitance and give C_C about 30 pF. Note
+       that C_C is now 5.0 pF, because the R_C·C_C tail after a load step must be over within
+       the function testbench's settling time, so a larger C_C needs a larger gm or a smaller
+       R_C to keep that tail.
      - ``ota`` (row eaout_lag), ``loop`` (row phase_margin, 58.7° at tt).
    * - X5
      - The constant 12 µA amplifier, the 6.5 µA comparator and the clamp put the no-load
@@ -356,8 +359,12 @@ in ``signoff/pending`` under its key.
      - The switches' gate charge sags NDRV and PDRV by 26 and 38 mV against 5 and 6 pF, and the
        skip-mode bias cannot restore them within a phase.
      - moderate
-     - Not run yet.
-     - ``regulation`` at 10 µA (review_x8).
+     - Measured, not changed. In a function run at tt with the drive rails saved, NDRV falls by
+       34 mV and PDRV rises by 43 mV over the first three cycles of every burst, the buffers catch
+       up by about the fifth cycle, and each later cycle dips 15 to 20 mV and recovers within it.
+       At tt the sag only lengthens the burst. Its share of the ss_cold floor (Y4) is not
+       separated yet.
+     - ``function`` at tt and ss_cold (review_x8).
    * - X9
      - The bench holds hide the tap and VREF kicks at enable.
      - moderate
@@ -369,8 +376,12 @@ in ``signoff/pending`` under its key.
    * - X10
      - The longest runs break the 6-minute cap.
      - moderate
-     - Open. The function testbench now needs 13 µs of simulated time.
-     - The CPU table in the design notes.
+     - Open, reduced. The whole-pump testbenches let steps grow to 10 ns, and the no-load
+       regulation run holds VOUT inside the skip band and ends at 26 µs instead of 40 µs. At tt
+       this cuts the no-load run by 65 %, enable by 49 % and function, step and startup by 12 to
+       20 %, and the spec check comes to about 29 minutes on eight cores. Function, step and
+       startup still pump for 9 to 11 µs and stay near or over the cap in CI.
+     - The CPU table in the design notes, from each deck's ``rusage`` lines.
 
 Faults found at the corners and in the drawn power stage
 --------------------------------------------------------
@@ -420,9 +431,12 @@ waveforms. None changes the plan, so no fresh review was held for them.
      - The skip floor carries only about 10 µA at ss_cold, so the 10 µA plateau runs every cycle
        at the floor and never skips.
      - serious
-     - Open. A 7 u drive floor gave bursts at ss_cold but a 5.0 mV drift on the 100 µA plateau
-       at tt, and 6.5 u left 4.0 mV, too close to the 4 mV rule to keep.
-     - ``function`` at ss_cold (skip_floor_ss_cold).
+     - The drive path's floor now adds 0.36 of the bias core's VGS/R current less about 5 u of
+       I_REF2, which gives 7.2, 6.8 and 6.3 u at ss_cold, tt and ff_hot while the mode path
+       keeps 6 u. A plain 7 u floor skipped at ss_cold but held 100 µA in skip mode at ff_hot.
+       The 100 µA drift that the stronger floor had raised came from a kick at the rising mode
+       change and the R_C·C_C tail, cured by steering the floor current and by a C_C of 5.0 pF.
+     - ``function`` at every corner (row function).
    * - Y5
      - The held-phase loop testbench has no DC solution at ss_cold and ff_hot (and at tt once the
        control blocks changed). ngspice then takes the end of its 2 ns transient fallback as the
@@ -438,8 +452,14 @@ waveforms. None changes the plan, so no fresh review was held for them.
        I_SUM for 10 µA against 0.236 µA. The lumped CT, CB, gate and rail loads of the
        extraction added to the schematic do not reproduce it.
      - serious
-     - Open. The suspect is the wiring on the VMAX-domain timing nets, which are driven by 1 and
-       2 µm buffers. The whole pump's rows stay on the schematic until the plateau holds on the
-       extraction.
-     - ``make layout`` (the extracted rerun of ``function`` at tt), power_stage_layout.
+     - Partly fixed. The VMAX-domain timing nets carried 427 fF, mostly wire length across the
+       tall resistor and reservoir rows and complementary pairs on neighbouring tracks. The
+       stacked drawing puts each shifter, buffer and driver in a short row over its switch and
+       cuts them to 109 fF, and the stage then needs 0.220 µA of I_SUM for 10 µA. The extracted
+       function run at tt still takes the power stage's inner wire-load estimates on top of the
+       extraction, and with them 10 µA runs every cycle. Without them 10 µA skips in bursts and
+       the 100 µA plateau drifts 4.2 mV against 4 mV. The whole pump's rows stay on the
+       schematic.
+     - ``make layout`` (the extracted rerun of ``function`` at tt), ``power_stage`` on the
+       extracted stage, power_stage_layout.
 

@@ -78,6 +78,70 @@ enough to cause it. A circuit change that moves the held state needs `make held-
 After it was run on the merged blocks (about 4 minutes for the three corners), the point
 converges at every corner with VFB within 0.09 mV of VREF.
 
+**Every time step was capped at 1 ns.** Without a fourth `.tran` argument, ngspice takes the print
+step as the largest time step, so the `.tran 1n` of the whole-pump testbenches set about 1,250 time
+points in each microsecond that the pump rests. On an idle clock edge only the clock source and the
+controller's input bridge move, and the pulse's four corners in each cycle set about 25 points,
+because ngspice cuts the step to a tenth after every breakpoint. The five whole-pump testbenches
+now let steps grow to 10 ns, which leaves about 520 points in an idle microsecond. A pumped
+microsecond still costs about 1,900, because each edge of PH2 takes about 35 steps of 0.1 to 0.3 ns
+through the gate drivers and level shifters. The function testbench was run at tt from one deck
+that signoff wrote, in ngspice outside signoff on one thread. The CPU times scatter by about 15 %
+with the machine's load, and the iterations do not:
+
+| Integration | CPU time | Accepted / rejected points | Iterations | 10 µA plateau | 100 µA plateau |
+|---|---|---|---|---|---|
+| gear, 1 ns (before) | 279 s | 25,913 / 4,127 | 117,872 | 2.2114 V, 19.86 mV | 2.1911 V, 8.66 mV, drift 3.44 mV |
+| gear, 10 ns | 273 s | 18,329 / 4,163 | 102,695 | 2.2115 V, 19.83 mV | 2.1912 V, 8.93 mV, drift 3.43 mV |
+| trap, 1 ns | 205 s | 21,700 / 1,722 | 97,635 | 2.2115 V, 19.57 mV | 2.1913 V, 8.69 mV, drift 3.24 mV |
+| trap, 10 ns | 170 s | 14,510 / 1,772 | 80,287 | 2.2115 V, 19.55 mV | 2.1912 V, 8.85 mV, drift 3.42 mV |
+
+The four VOUT traces lie on one line over the 100 µA plateau. Their pk-pk figures differ only
+because the window's first sample falls on a plateau that still creeps. With gear, the 10 ns
+ceiling pays where the pump rests and little where it pumps. At ss_cold the function testbench with
+the ceiling gave 2.1989 against 2.1988 V at 10 µA and 2.1909 V with 7.47 against 7.50 mV pk-pk at
+100 µA, and the same verdict (one plateau, because 10 µA shows no burst). The figures of every
+whole-pump testbench at tt, before and after, are in the CPU table.
+
+**Trapezoidal integration stopped the 100 µA regulation run.** Trap cut the CPU time of the
+function testbench by a quarter to two fifths with the same figures (above), and at ss_cold it gave
+the same verdict with VOUT within 0.2 mV. The regulation run at 100 µA at tt then stopped on
+"timestep too small" at 4.21 µs with the 10 ns ceiling and at 4.26 µs without it, both just after a
+rising clock edge, where gear runs through. Trap also started the start-up run one clock cycle
+late, because LINEAR rose 34 ns later and missed the clock edge at 1.36 µs (settle_us 6.82 against
+6.77 µs). The testbenches keep gear.
+
+**The no-load regulation run spent most of its 40 µs at rest.** With VOUT held at 2.195 V, below
+the skip band, the pump ran into the 100 Ω hold from 1.0 µs and burst on to 2.2262 V at 3.14 µs,
+and the next burst came only at 18.06 µs. The steady no-load period is 10.45 µs at tt, 7.0 µs at
+ss_cold and 12.5 µs at ff_hot. The 15 µs given before was this first rest. The no-load run now
+holds VOUT at 2.211 V, inside the band, so the pump rests through the hold after a 0.6 µs burst
+while the skip comparator starts, and the first burst starts at 5.8 µs at tt, 7.1 µs at ss_cold and
+5.5 µs at ff_hot, where the second follows at 18.0 µs. The run ends at 26 µs, which holds two burst
+starts for any period up to 20 µs. One period gives the figures of the later ones: the old run's
+two periods at tt gave 37.086 and 37.085 µA, and the new run gives 37.091 µA.
+
+**A skip-band hold for the 10 and 25 µA plateaus failed at ss_cold.** The same hold at 2.211 V, the
+10 µA band's average at tt, was tried on the function testbench and on regulation below 40 µA. At
+tt it removed 2.3 µs of pumping from each lead-in and read a settled window. The old hold also
+leaves the divider's slow charge (its time constant is near 2 µs) below the band, so the old 10 µA
+window from 4 to 10 µs read 2.2114 V while a 20 µs run from the same hold settled near 2.2104 V
+after about 13 µs (the burst periods read 2.2120, 2.2109, 2.2106, 2.2106, 2.2103, 2.2104, 2.2104
+and 2.2105 V), and the new hold read 2.2101 to 2.2102 V from its first period. At ss_cold, where 10
+µA runs every cycle at the floor near 2.199 V, VOUT then fell through the whole 10 µA window of the
+function testbench (drift −14 mV), so the hold is no settled state there. The function testbench at
+ss_cold with this hold and the 10 ns ceiling stopped on "timestep too small" at 3.08 µs, though
+each change alone ran through and itl4=40 did not help. A hold at 2.233 V, which kept three bursts
+in the function window, raised the 100 µA drift at tt from 3.42 to 3.61 mV (both with trap and the
+ceiling). These testbenches keep the 2.195 V hold.
+
+**The function run at tt stopped on "timestep too small" at 2.84 µs once the floor was steered.**
+The stop fell on a flip of the S3 shifter in the power stage at an edge of PH2, with `shift3_b`
+at −0.22 V, as in design review Y3. The same netlist with `XMpass_d` listed after the steering
+switches instead of before them ran to its end and met both plateaus, so the stop is the marginal
+convergence at those nodes, moved by the order of the matrix, and not a fault of the V-I
+converter. The instance order of the drive path is therefore kept as it is.
+
 ## Controller
 
 **C_FLY started discharged.** PH1 waited for the synchronised release, so every switch was open at
@@ -102,25 +166,28 @@ bank, and the mode comparator compares 4·I_SUM against them.
 | skip floor I_SKIP | `XMfloor1` to `XMfloor6` | 6 |
 | falling threshold | `XMfall1` to `XMfall20`, against 4·I_SUM | 5 |
 | rising threshold | `XMfall*` and `XMrise1` to `XMrise8`, against 4·I_SUM | 7 |
-| drive-path floor | `XMskip_d` (a PMOS copy, 1.27/17 of `XMbank_p`) | 6 |
+| drive-path floor | `XMskip_d` (a PMOS copy, 1.27/17 of `XMbank_p`), plus `XMtrack_p` less `XMtrack_n` | 6, plus 0.9 at ss_cold, 0.5 at tt and 0 at ff_hot |
 
 The skip floor is a current limit, not a loop. In skip mode each V-I stage draws only on I_REST,
 and the surplus I_REST − I_EA reaches the summing node through a common-gate device, so
-I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode a switch shorts the common-gate device
-out and I_SUM = I_REST + I_SKIP − I_EA. A shunt clamp on EAOUT, a differential pair with 1 µA of
-tail referred to a quarter-scale replica of the V-I stage, holds EAOUT about 3 u of I_SUM beyond
-the point where the floor takes over, so the amplifier does not wind up. An EAOUT clamp that
-closes a loop through the matched mode path was not built, because its loop runs through the
-amplifier's R_C·C_C and the mode path's 1 MHz poles and cannot be both accurate and stable.
+I_SUM = I_SKIP + max(0, I_REST − I_EA). In linear mode I_SUM = I_REST + I_SKIP − I_EA. The mode
+path gets there with a switch that shorts its common-gate device out. The drive path instead
+steers I_SKIP into the V-I node, so its I_SUM passes the common-gate device in both modes. A
+shunt clamp on EAOUT, a differential pair with 1 µA of tail referred to a quarter-scale replica
+of the V-I stage, holds EAOUT about 3 u of I_SUM beyond the point where the floor takes over,
+so the amplifier does not wind up. An EAOUT clamp that closes a loop through the matched mode
+path was not built, because its loop runs through the amplifier's R_C·C_C and the mode path's
+1 MHz poles and cannot be both accurate and stable.
 
-The figures below are from `signoff sim` on the schematic. The gaps are shares of I_SKIP.
+The figures below are from `signoff sim` on the schematic with the clamp tail parked in linear
+mode. The gaps are shares of I_SKIP.
 
 | Corner | Falling (µA) | Floor (µA) | Rising (µA) | Floor gap | Linear gap |
 |---|---|---|---|---|---|
-| tt | 0.171 | 0.215 | 0.251 | 20.5 % | 17.0 % |
-| ss_cold | 0.151 | 0.193 | 0.230 | 21.8 % | 19.1 % |
-| ff_hot | 0.192 | 0.238 | 0.277 | 19.6 % | 16.3 % |
-| tt, 10 mismatch samples | 0.154 to 0.182 | 0.200 to 0.232 | 0.229 to 0.267 | 18.8 to 22.8 % | 14.4 to 18.7 % |
+| tt | 0.171 | 0.215 | 0.251 | 20.6 % | 17.0 % |
+| ss_cold | 0.151 | 0.194 | 0.230 | 22.0 % | 18.8 % |
+| ff_hot | 0.191 | 0.238 | 0.277 | 19.7 % | 16.3 % |
+| tt, 10 mismatch samples | 0.162 to 0.186 | 0.193 to 0.230 | 0.238 to 0.273 | 15.7 to 22.5 % | 14.5 to 23.3 % |
 
 By the ratios the floor is 6 u (0.216 µA at tt) and the thresholds 7 u and 5 u (0.252 and
 0.180 µA). The floor and the rising threshold read within 0.5 % of that. The falling threshold
@@ -133,18 +200,29 @@ was one 0.3/1 µm device and the I_EA mirror 2/1 µm, and in sample 3 the pump s
 EAOUT at its upper limit. I_REST is now 17 bank units and the I_EA mirror 9.5/8 µm, each near
 0.5 % of sigma, which costs a pole near 1 MHz on the mode path.
 
-**The floor carries only about 10 µA at ss_cold.** With the bias fixed, the 10 µA plateau of the
-function testbench at ss_cold runs every cycle at the floor and settles at 2.200 V, below V_SKIP,
-with no burst, and the regulation testbench at 10 µA goes to linear mode (2.193 V). The floor's
-capacity falls with k' and with I_REF2 (0.558 µA at ss_cold against 0.611 µA at tt). A drive-path
-floor above the mode path's was tried, since the mode comparator then still sees the 6 u floor
-between its thresholds and in linear mode the extra drive only shifts the load at which the
-thresholds fall. At 7 u the 10 µA plateau at ss_cold showed skip bursts every 2 µs (2.203 to
-2.220 V), but the 100 µA plateau at tt drifted by 5.0 mV against the 4 mV of its check, so
-function_typ failed. With the wire-loaded copy of the power stage described under the whole pump,
-both plateaus at ss_cold passed at 7 u (2.2106 V in skip mode with 67.7 % of cycles skipped, and
-2.1907 V in linear mode). At 6.5 u tt passed with a drift of 4.0 mV, too close to keep. The floor stays
-at 6 u, and its capacity at ss_cold is open.
+**The floor carried only about 10 µA at ss_cold.** With the bias fixed, the 10 µA plateau of the
+function testbench at ss_cold ran every cycle at the floor and settled at 2.200 V, below V_SKIP,
+with no burst, and the regulation testbench at 10 µA went to linear mode (2.193 V). The floor's
+overdrive is fixed by the ratios (I_SKIP·R_N is 12/17 of VREF at every corner), so its charge per
+cycle falls with the switches' k'. The waveforms of that run show S2 limiting: in PH1 the bottom
+plate of C_FLY only falls to about 0.37 V, while S3 pulls it to within 0.07 V of VIN in PH2. The
+attempts below are diagnostic runs of the function deck in ngspice outside signoff, judged by the
+project's post script, on the schematic.
+
+| Attempt | 10 µA at ss_cold | 100 µA drift | Kept |
+|---|---|---|---|
+| drive-path floor of 7 u, before the steering below | bursts every 2 µs | 5.0 mV at tt (signoff sim), 4.0 mV at 6.5 u | no |
+| four-fold copy into ISUM_N raised to six-fold | S2 now reaches triode and S3 limits, one burst in the window | 3.6 mV at ss_cold | no |
+| drive-path floor of 7 u with the steering and C_C below | three bursts, 2.2098 V | 0.0 mV at ss_cold, 0.1 mV at tt | no, 100 µA stays in skip mode at ff_hot (2.2012 V), because the mode path then reads 1 u less than the drive path |
+| floor that tracks the corner, kept | two bursts, 2.2095 V | 0.5 mV at ss_cold, −0.3 mV at ff_hot | yes |
+
+The kept floor adds a current to the drive path's 6 u that is 0.36 of the bias core's VGS/R
+current less about 5 u of I_REF2 (`XMtrack_p`, `XMtrack_n`). The bias core's current is 0.509,
+0.511 and 0.489 µA at tt, ss_cold and ff_hot, against I_REF2 of 0.611, 0.558 and 0.673 µA, so the
+drive floor comes to 6.8, 7.2 and 6.3 u in an operating point of the V-I converter alone. The mode
+path keeps its 6 u, so the mode window is unchanged, and at ff_hot the drive floor is the 6 u
+that kept 100 µA linear. The difference is small against its parts, so its mismatch (an estimated
+0.1 u of sigma from the two copies) is a larger share of it than of a ratio.
 
 **The floor units stayed on in linear mode.** ISUM_M rises to about VIN − 0.5 V as I_SUM goes to
 zero, where the NMOS bypass of the floor lost its gate drive and left the floor units sinking
@@ -192,6 +270,38 @@ with reltol=1e-3. The mode-window testbench now sets reltol=1e-4, and all ten sa
 **The drive and mode paths disagreed by 10 % in I_SUM.** Their V-I devices had the same W/L at
 different lengths, so their V_GS differed by about 14 mV. Both are now 20/1 µm. A 5 % offset
 remains, from the small copies into ISUM_P.
+
+**A rising mode change kicked VOUT up by 25 mV.** On the drive path a switch shorted the V-I node
+to the summing diode in linear mode. In skip mode the surplus held that node at the
+common-gate device's VSG (0.76 V at ff_hot), and the short dropped it to the diode's 0.52 V
+within a few nanoseconds. The charge of the node went into the diode, which spiked by 75 mV and
+pulled PDRV down by 0.23 V, so S3 ran hard for about 100 ns and VOUT rose from 2.175 to 2.20 V
+(function at ff_hot, diagnostic run). The loop then pulled VOUT back below its final level, and
+the rest of the 100 µA plateau was the slow return from that dip (see the whole pump). I_SKIP is
+now steered by two PMOS switches, into the diode in skip mode and into the V-I node in linear
+mode, so the node moves only by the change of the common-gate device's VSG. The steering switch
+into the diode was first an NMOS, whose gate drive of about 0.67 V at ss_cold lost the floor
+(VOUT fell to 2.173 V after the hold was let go), so both switches are PMOS.
+
+**The drive path's floor takes over late after a step to full load.** In skip mode at light load
+I_EA exceeds I_REST, so the V-I node falls to about 0.25 V. After a step the surplus must first
+charge it to the common-gate device's VSG, near 0.85 V at ss_cold, and the drive stays at the floor
+for about 0.3 µs at ss_cold and 0.4 µs at tt after EAOUT has passed the floor point. A follower
+that holds the node just below the common-gate device's VSG would remove that delay, but its gate
+would sit near 1.6 V at ss_cold, above VIN. This is open.
+
+**The loop testbench's operating point failed at ff_hot once the floor was steered.** Newton,
+gmin stepping and source stepping all failed from the seed, and whether a hand run converged
+depended on the seed's last digits. A bisection on the held pump at ff_hot
+showed that any PMOS between the steering node and the summing diode, even one with its gate
+tied to VIN, tipped the solve, while an NMOS there did not. The held state also showed one node
+of the V-I converter that drifts in the transient, the skip-mode clamp's tail, which floats in
+linear mode because its switch is open. It is now parked at VIN in linear mode by a weak
+PMOS, and the point converges at once from the six-digit seed at every corner. A minimum park
+(0.5/0.4 µm) left one mode-window mismatch sample at tt stopping on "timestep too small" at the
+falling mode change, as did the same netlist without a park, while a 0.5/4 µm park ran all ten.
+The park moves the tail by about 0.8 V at each mode change, and the ota testbench's tap kick at
+tt rose from 0.81 to 1.74 mV (1.42 mV with the minimum park).
 
 **The clamp left EAOUT 3 u of I_SUM to travel after a step to full load.** In skip mode the
 shunt clamp held EAOUT where the linear-mode I_SUM would be 3 u, half the floor, and every volt
@@ -275,27 +385,35 @@ at tt on the extracted power stage. `python3 layout/render.py` renders
 The devices are placed in rows from the bottom up, each row bottom-aligned and packed left to
 right with its own body taps. Every source, drain and tap comes down on Metal2 to a Metal3 track
 in the channel below its row, and every gate goes up to a track in the channel above. A net that
-uses both sides of one channel gets a single shared track there. A signal that spans more than one
-channel is joined by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT,
-VMAX and the two plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
+uses both sides of one channel gets a single shared track there, so a drain reaches a gate in the
+row below it without a riser. The timing paths are therefore stacked above the switches in the
+order of their signals, and an entry such as `@XDRN1` in the script's row list moves the next
+device right until it stands under or over the device named. Signal tracks are 0.2 µm wide, and
+tracks that do not overlap share a lane. A gate and its own drain, two inputs of one gate, and
+VMAX against CT, CB and S1's well are kept 1.2 µm apart instead of 0.3 µm, on tracks and risers,
+because each pair switches against the other. A signal that spans more than one channel is joined
+by a Metal4 riser next to its pins, over the rows between, while VIN, VSS, VOUT, VMAX and the two
+plates run on wide Metal4 trunks down the left side. The rows are, from the bottom:
 
 | Row | Contents |
 |---|---|
-| 1 | phase buffers, delays, timing logic and the READY latch on VLOGIC, the PH1 shifter to VMAX |
-| 2 | the S4 and S3 shifters, the READY shifter and selector gating, enable, bias, VMAX comparator and start timer |
-| 3 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
-| 4 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the S1 and S4 drivers, the VMAX selector and the S1 well switch, S1 and S4 |
-| 5 | the S2 and S3 drivers, S2 and XMRN as S2, XMRN, XMRN, S2, S3 and XMRP as S3, XMRP, XMRP, S3, and the NDRV, PDRV and VMAX reservoirs |
-| 6 and 7 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
+| 1 | enable, bias, VMAX comparator, start timer, the READY shifter to VMAX and the selector gating |
+| 2 | NDRV and PDRV buffers, each with its input pair as XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
+| 3 | bias and loop rppd resistors, R_N/4 over XNA/XNB and R_P/4 over XPA/XPB, the VMAX selector, the S1 well switch and the NDRV, PDRV and VMAX reservoirs |
+| 4 | S4, S1, S2 with XMRN as S2, XMRN, XMRN, S2, and S3 with XMRP as S3, XMRP, XMRP, S3, each under its driver |
+| 5 | the S4, S1 and S3 paths, each a shifter, its two buffers and its driver, with the S2 driver after the S1 path |
+| 6 | phase buffers, delays and timing gates on VLOGIC over the shifter inputs, and the READY down-shifter and latch |
+| 7 and 8 | the MOS part of C_OUT, 34 single fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
 
 C_FLY is a grid of 60 cap_cmim units of 29.8 by 29.8 µm and the MIM part of C_OUT a grid of 45
 such units, each grid on one Metal5 bottom-plate sheet with its top plates strapped row by row on
 TopMetal1. C_FLY sits next to the switch rows to keep the CT and CB trunks short. The block is
-471.1 by 828.7 µm (390,400 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
-PDRV. Every port is labelled in the top cell, on its trunk or on its one track.
+505.9 by 737.1 µm (372,900 µm²). R_N/4 and R_P/4 lie in their own n-wells, tied to NDRV and
+PDRV. No signal runs over or under a MIM plate. Every port is labelled in the top cell, on its
+trunk or on its one track.
 
-The checks gave the following on the final drawing. The function figures follow the list of
-failures below.
+The checks gave the following on the stacked drawing (`signoff run signoff/power_stage.toml`,
+SIGNOFF PASS). The function figures follow the list of failures below.
 
 | Check | Result |
 |---|---|
@@ -303,6 +421,7 @@ failures below.
 | LVS, Magic and netgen through signoff (lvs) | match |
 | Magic DRC, full rules (`layout/magic_drc.py`) | 420 errors, all MIM.e, four on every cap_cmim unit |
 | extraction (`signoff extract`, capacitance only) | 258 MOS, 136 rppd segments, 105 cap_cmim |
+| pdrv_lag on the extracted power stage (spec) | 3.85° at tt, 4.82° at ss_cold, 3.26° at ff_hot, against 6° |
 | planted fault fault_layout (signoff faults) | caught by lvs |
 
 Magic's MIM.e ("MiM cap spacing to unrelated metal6") marks a band inside the edge of every MIM.
@@ -310,22 +429,30 @@ It does so on a single bare cmim PCell from the kit, and on a MIM drawn by hand 
 TopMetal1 inset by 0.2 µm. The kit's KLayout deck, which was run on the whole drawing only,
 passes it. The rule is open in `signoff/pending`.
 
-The extracted wiring capacitance on the nets that the schematic's estimates covered is larger
-than those estimates. The drawn block's LVS takes no ideal elements, so the estimates left
-`circuit/power_stage.spice` and now sit at the level above, in `circuit/emrip.spice` (and in the
-held and opened pumps of the loop, ledger and loop_running testbenches), on the power stage's
-inner nets by their hierarchical names:
+The drawn block's LVS takes no ideal elements, so the wire-load estimates left
+`circuit/power_stage.spice` and sit at the level above, in `circuit/emrip.spice` and in the held
+and opened pumps of `benches/held_pump.spice` and `benches/running_pump.spice`, on the power
+stage's inner nets by their hierarchical names. The table gives the extracted wiring of each net,
+summed over all its couplings, against its estimate. The estimates of the switch gates, the
+shifter nodes and the series nodes follow the stacked drawing. Those of CT, CB, VMAX, NDRV and
+PDRV were already below the earlier drawing and are unchanged, because the stacked drawing moved
+those nets by less than 8 %.
 
-| Net | Extracted | Old estimate |
-|---|---|---|
-| ct | 1.09 pF | 0.30 pF |
-| cb | 0.53 pF | 0.15 pF |
-| vmax | 0.72 pF | 0.10 pF |
-| pdrv | 0.26 pF | 0.05 pF |
-| ndrv | 0.24 pF | 0.05 pF |
-| s1_gate to s4_gate | 24 to 33 fF | 20 to 30 fF |
-| ISUM_N | 13 fF | 5 fF |
-| ISUM_P | 9.3 fF | 5 fF |
+| Net | Stacked drawing | Riser drawing | Estimate |
+|---|---|---|---|
+| ct | 1.09 pF | 1.09 pF | 0.30 pF |
+| cb | 0.55 pF | 0.53 pF | 0.15 pF |
+| vmax | 0.78 pF | 0.72 pF | 0.10 pF |
+| pdrv | 0.26 pF | 0.26 pF | 0.05 pF |
+| ndrv | 0.24 pF | 0.24 pF | 0.05 pF |
+| s1_gate, s4_gate | 8.8, 6.6 fF | 29, 24 fF | 9, 7 fF (were 20, 20 fF) |
+| s2_gate, s3_gate | 14, 19 fF | 27, 33 fF | 14, 19 fF (were 20, 30 fF) |
+| shift1, shift3, shift4 | 10.1, 8.3, 8.1 fF | 12.9, 20.1, 17.1 fF | 10, 8, 8 fF (were 10 fF) |
+| shift1_b, shift3_b, shift4_b | 7.6, 7.7, 7.7 fF | 11.2, 11.6, 11.5 fF | 8 fF (were 10 fF) |
+| enable1, enable3, enable4 | 2.0, 1.9, 2.0 fF | 4.6, 6.0, 5.7 fF | 2 fF (were 4 fF) |
+| phase1_hv, phase1_hv_b | 6.1, 17.8 fF | 90, 86 fF | none |
+| s4_hv, s3_hv | 5.3, 6.8 fF | 43, 47 fF | none |
+| ISUM_N, ISUM_P | 13.6, 9.3 fF | 12.8, 9.3 fF | 5 fF |
 
 Most of CT's share is C_FLY's Metal5 bottom plate, about 0.5 pF to VOUT and 0.5 pF to VSS where
 it lies over the C_OUT rows. A trial with C_FLY moved off those rows, above the block, gave
@@ -352,7 +479,7 @@ every port to a trunk down the left side, so ISUM_P crossed the whole block. R_P
 make a pole there, and power_stage_lag on that extraction gave pdrv_node_lag_deg 11.3 and
 pdrv_lag_deg 17.4 at tt against 6. Ports now need no trunk of their own, nets that meet on both
 sides of a channel share one track, and R_N/4 and R_P/4 sit above the pairs that they feed. On
-the final drawing, with 9.3 fF on ISUM_P, power_stage_lag gives pdrv_lag_deg 3.94 at tt on the
+the riser drawing, with 9.3 fF on ISUM_P, power_stage_lag gave pdrv_lag_deg 3.94 at tt on the
 extracted power stage, against 4.24 on the schematic in the same `signoff sim` testbench. The
 buffer's share rose from 1.96 to 2.48°, from the wiring on pdrv_a and PDRV. The share of the
 ISUM_P node fell from 2.29 to 1.46°. The schematic takes R_P/4 as one rppd instance, whose own
@@ -365,15 +492,15 @@ C_OUT's 170 fingers and the other reservoirs, drawn as many short fingers, multi
 evaluations that dominate each time point. Copies made with m are now drawn as a few tall single
 fingers (at most 250 µm for the MOS part of C_OUT and 60 µm elsewhere), which gives 258 MOS.
 
-**The extracted pump lost its skip bursts at 10 µA.** The function testbench at tt on the
+**The extracted pump lost its skip bursts at 10 µA on the riser drawing.** The function testbench at tt on the
 extracted power stage (`signoff sim signoff/emrip.toml function --corner tt --samples 0`) gives:
 
-| Plateau | Final drawing | Drawing with left-side trunks | Schematic |
+| Plateau | Riser drawing | Drawing with left-side trunks | Schematic |
 |---|---|---|---|
 | 10 µA | 2.2062 V, skip mode, no cycle skipped, 5.6 mV pk-pk | 2.1892 V, linear mode, still rising about 10 mV | 2.2134 V, skip mode, bursts |
 | 100 µA | 2.1921 V, linear mode, 7.3 mV pk-pk, 0.3 mV drift | 2.1914 V, linear mode, 8.3 mV pk-pk | 2.1916 V, linear mode, 5.6 mV pk-pk |
 
-The final drawing holds VOUT at 10 µA in skip mode, but its floor drive only just carries the
+The riser drawing held VOUT at 10 µA in skip mode, but its floor drive only just carries the
 load, so the skip comparator never skips a cycle and the plateau fails its burst checks. The
 earlier drawing, with every signal on a left-side trunk, lost skip mode altogether.
 Its waveform shows why. Once PH2 runs at 2 µs, VOUT falls from 2.20 to 2.18 V at no load and then
@@ -406,7 +533,7 @@ run directly in ngspice to 3 µs with the switch gates and the timing nodes save
 schematic and once on each extraction. Each gate was read at half its swing in the clock cycle from
 2.51 µs, at 0.16 µA of I_SUM. PH2 rises at 0 ns and falls at 24.97 ns.
 
-| Edge | Schematic | Drawing | Trial 1 | Trial 3 |
+| Edge | Schematic | Riser drawing | Trial 1 | Trial 3 |
 |---|---|---|---|---|
 | S2 off | 0.66 ns | 2.93 ns | 2.16 ns | 2.16 ns |
 | S1 off | 0.95 ns | 4.08 ns | 2.70 ns | 2.70 ns |
@@ -446,7 +573,7 @@ Trials 1 and 2 were run through the power stage testbench at tt (`signoff sim si
 power_stage --corner tt --samples 0`), and trial 3 only in the direct run above. None was kept, and
 the drawing and the schematic are unchanged.
 
-| Figure | Drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
+| Figure | Riser drawing | Trial 1 | Trial 2 | Schematic with the lumped loads |
 |---|---|---|---|---|
 | output current at 0.12 µA of I_SUM | −39.4 µA | −41.4 µA | −44.7 µA | −36.0 µA |
 | output current at 0.28 µA of I_SUM | +27.5 µA | +24.2 µA | +18.3 µA | +45.1 µA |
@@ -480,16 +607,118 @@ row of their own beside the switch, keep complementary timing nets off neighbour
 size the delay capacitors for the drawn wiring, with the dead time checked again on the schematic at
 ff_hot.
 
+**Attempt 4 stacked each timing path over its switch.** The riser drawing's extraction
+(`signoff extract signoff/power_stage.toml power_stage`) was summed per net over every coupling.
+Of the 427 fF on the VMAX-domain timing nets, phase1_hv and phase1_hv_b carried 176 fF and s4_hv
+and s3_hv another 90 fF, nearly all of it wire length. Those nets ran from the shifters in rows 1
+and 2 to drivers in rows 4 and 5, which are 70 and 61 µm tall because they also hold the resistors
+and reservoirs, so every drain-to-gate hop crossed a tall row on a riser. The tracks of a channel
+were stacked in alphabetical order, which put complementary pairs side by side: 36 fF of
+phase1_hv's 90 fF was coupling to phase1_hv_b, and each VLOGIC input pair of a shifter (phase1_on
+and phase1_off, s4_on and s4_off, s3_on and s3_off) carried 14 to 18 fF between its two nets.
+The 427 fF are wiring alone, because the extraction keeps the junctions in the devices' own
+areas, and no timing net ran over or under a MIM plate.
+
+The stacked drawing gives the switches a row of their own, with each path's shifter, buffers and
+driver in a 7.2 µm row above it and the VLOGIC timing in a 3.2 µm row above that, as the row table
+shows. Its extraction gives:
+
+| Nets | Riser drawing | Stacked drawing |
+|---|---|---|
+| the 14 VMAX-domain timing nets | 427 fF | 109 fF |
+| phase1_hv, phase1_hv_b | 90, 86 fF | 6.1, 17.8 fF |
+| the 15 VLOGIC timing nets (phase buffers, delays, timing gates) | 349 fF | 146 fF |
+| delay1_b, delay2_b | 9.6, 21.3 fF | 5.2, 14.6 fF |
+| vmax to ct | 4.7 fF | 12.2 fF |
+| s1_well | 8.7 fF | 41.6 fF |
+
+S1's well switch now sits in row 3 under S1, so its 1 µm riser crosses that row, and the VMAX and
+CT tracks share the channel under the switches. A first stacked version had 50 fF between them
+there, until VMAX was kept apart from the plates. The power stage testbench at tt (`signoff sim
+signoff/emrip.toml power_stage --corner tt --samples 0`, with `-D
+power_stage_layout=build/gds/power_stage.gds` for the extractions) gives:
+
+| Figure | Riser drawing | Stacked drawing | Schematic with the lumped loads | Schematic |
+|---|---|---|---|---|
+| output current at 0.12 µA of I_SUM | −39.4 µA | −20.0 µA | −36.0 µA | −10.5 µA |
+| output current at 0.28 µA of I_SUM | +27.5 µA | +55.1 µA | +45.1 µA | +77.9 µA |
+| I_SUM for 10 µA out | 0.256 µA | 0.220 µA | 0.236 µA | 0.185 µA |
+| I_SUM for 100 µA out | | 0.322 µA | | 0.300 µA |
+| full drive | 402 µA | 466 µA | 506 µA | 539 µA |
+
+The schematic column is the testbench as it stands, with no wire load at all. The same direct
+ngspice run as above (3 µs, the cycle from 2.51 µs) gives the stacked drawing's edges:
+
+| Edge | Schematic | Riser drawing | Stacked drawing |
+|---|---|---|---|
+| S2 off | 0.66 ns | 2.93 ns | 1.24 ns |
+| S1 off | 0.95 ns | 4.08 ns | 1.50 ns |
+| S4 on | 2.66 ns | 5.86 ns | 3.57 ns |
+| S3 on | 4.09 ns | 8.02 ns | 5.31 ns |
+| S3 off | 25.97 ns | 27.42 ns | 26.20 ns |
+| S4 off | 27.42 ns | 29.48 ns | 28.05 ns |
+| S1 and S2 on | 30.0 ns | 35.96 ns | 32.04 ns |
+| S2 on-time | 20.65 ns | 16.97 ns | 19.20 ns |
+| S3 on-time | 21.88 ns | 19.41 ns | 20.89 ns |
+
+Of the 2.0 ns by which S1 and S2 still come on later than on the bare schematic, the VLOGIC chain
+up to delay2 takes 1.0 ns and the PH1 shifter and its buffers the rest. The mean output of that
+run at 0.12 and 0.16 µA of I_SUM is −20.0 and −12.2 µA, against −10.7 and −0.7 µA on the
+schematic. What is left of the gap is mostly the CT and CB wiring of the MIM grid (1.09 and
+0.55 pF), which the bare schematic lacks.
+
+The function testbench at tt on the extracted power stage (`signoff sim signoff/emrip.toml
+function --corner tt --samples 0 -D power_stage_layout=...`) gives:
+
+| Run | 10 µA plateau | 100 µA plateau |
+|---|---|---|
+| stacked drawing with the stage's inner estimates added (as `make layout` runs it) | 2.1993 V from 4.5 to 8.5 µs, skip mode, every cycle runs | the run stopped at 11.44 µs on "timestep too small" |
+| first stacked version, with the earlier estimates added | 2.1992 V, skip mode, no cycle skipped, drift 5.0 mV | 2.1919 V, 7.3 mV pk-pk, drift 0.4 mV |
+| stacked drawing with those estimates left out of the run | 2.2107 V, 3 bursts, 64 % of cycles skipped, 18.6 mV pk-pk | 2.1910 V, 10.8 mV pk-pk, drift 4.2 mV against 4 mV |
+| schematic with the estimates of the stacked drawing | 2.2117 V, 3 bursts, 19.8 mV pk-pk | 2.1913 V, 8.6 mV pk-pk, drift 3.2 mV |
+
+**The extracted runs take the power stage's wire-load estimates twice.** The extracted netlist keeps
+the schematic's net names, so the estimates in `circuit/emrip.spice` (XPS.ct and the rest) land on
+the drawn nets as well, and every extracted run of the function testbench so far has carried CT
+0.30 pF, CB 0.15 pF, VMAX 0.10 pF and the gate and shifter estimates on top of the extraction. At
+floor drive, where S3 and S4 limit the current, the doubled CT and CB cost about C·ΔV·f of output,
+4.2 µA for CT's 0.7 V swing and 3.9 µA for CB's 1.3 V at 20 MHz, which is the margin that the
+10 µA plateau lacks. For the third row of the table the estimates on the inner nets were left out
+of a copy of `circuit/emrip.spice` for that run alone, as the pump will run once they go. The
+stacked drawing then skips in bursts at 10 µA like the schematic. Its 100 µA plateau is still
+creeping up after the dip at the load edge, as the schematic's is, and misses the drift rule by
+0.2 mV, because the drawn stage needs 0.322 µA of I_SUM for 100 µA against 0.300 µA, so the loop
+has further to travel after the mode change.
+
+The same run without the inner estimates was repeated at the two other corners on the stacked
+drawing. At ss_cold the 10 µA plateau drops into linear mode at 3.3 µs and holds 2.1925 V there,
+as the schematic's floor does at that corner (review Y4), while the 100 µA plateau holds 2.1914 V
+with 9.9 mV pk-pk and 2.9 mV of drift. At ff_hot the 10 µA plateau skips in bursts between about
+2.203 and 2.224 V, and the run stopped on "timestep too small" at 9.89 µs, just after the mode
+comparator chose linear mode on the 100 µA step.
+
+**Two extracted runs stopped at a VMAX shifter flip.** Both stops fell in linear mode at 100 µA.
+The stacked drawing with the estimates added stopped 2.3 ns after PH2 fell, and the same deck run
+directly in ngspice with the power stage's nodes saved shows shift4 falling and shift4_b driven to
+−0.11 V there. The first stacked version without estimates stopped at 9.49 µs, about 7 ns after
+PH2 fell, where the PH1 shifter flips. This is the marginal convergence of the shifter nodes that
+the whole pump's entries describe at ss_cold, and the stacked drawing leaves them 7.6 to 10.1 fF
+against 11 to 20 fF before. The stacked drawing without estimates ran through at tt and ss_cold,
+and the ff_hot stop above was not examined.
+
 **The whole pump's rows are still judged on the schematic.** Because of the 10 µA plateau,
 `signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
 variable, and `make layout` sets it to the GDS for its extracted function run. An extracted
-function run took about 20 minutes with two runs side by side. The schematic without the
-estimates stopped with "timestep too small" at 2.69 µs in function at tt, and at 9.04 µs with
-them back in the level above. It ran through, with both plateaus, once the level shifters' inner
-nodes had estimates too (10 fF on each latch node and 4 fF on each series node, below the 11 to
-20 fF and 4.6 to 6.0 fF of the drawing). The extracted loads of the VMAX-domain timing nets
-(phase1_hv 90 fF and the rest) are not in the estimates. On the extracted power stage the enable testbench at ss_cold runs
-through (3.17 mV drop), where the schematic stops at 1.61 µs at a flip of the VMAX level
+function run took about 20 minutes on the riser drawing and about 10 minutes on the stacked
+drawing, with two runs side by side. The schematic without the estimates stopped with "timestep
+too small" at 2.69 µs in function at tt, and at 9.04 µs with them back in the level above. It ran
+through, with both plateaus, once the level shifters' inner nodes had estimates too (10 fF on
+each latch node and 4 fF on each series node). Those estimates now follow the stacked drawing (8
+to 10 fF and 2 fF), and with them the schematic runs through function at tt with both plateaus,
+enable at ss_cold (2.84 mV drop) and step at ss_cold (54.3 mV rising and 32.7 mV falling, both
+references steady). phase1_hv, phase1_hv_b, s4_hv and s3_hv have no estimate and carry 5 to 18 fF
+on the stacked drawing. On the riser drawing's extraction the enable testbench at ss_cold ran
+through (3.17 mV drop), where the schematic stopped at 1.61 µs at a flip of the VMAX level
 shifters (review Y3).
 
 ## Error amplifier and skip comparator
@@ -576,6 +805,14 @@ EAOUT's own capacitance (an estimated 0.15 pF, of which the V-I converter's inpu
 2·sqrt(C_EAOUT/C_C) radians whatever R_C is, which is 17° here, so the budget needs about four
 times the C_C that the MIM leaves, or a smaller EAOUT. This is open.
 
+**C_C is 5.0 pF, not the 6.7 pF that the MIM allows.** The tail of the R_C·C_C zero set the drift
+of the 100 µA plateau (see the whole pump). Cutting C_C moved the zero from about 180 to 258 kHz
+(ota, zero_hz at tt) and left R_C, and so the gain above the zero, as it was. The ota testbench
+now gives an EAOUT lag at 1 MHz of 23.4°, 25.0° and 27.6° at ss_cold, tt and ff_hot, against
+21 to 24° before, and the loop testbench gives 55.9°, 57.6° and 55.1° of phase margin at tt, ss_cold and ff_hot, against 58.7°, 57.2°
+and 59.7° (see the loop). A larger C_C, as design review X4 proposes, would need a larger gm or a
+smaller R_C to keep the tail within the function testbench's settling time.
+
 **The amplifier's offset is 1.9 mV at 3σ.** Ten samples at tt gave σ = 0.59 mV, in line with the
 pair (0.41 mV) and the mirror referred to the input (about 0.43 mV). Doubling the pair's length
 lowered gm to 79 µS and left σ at 0.57 mV. The mirror's term falls only with its length, and a
@@ -631,6 +868,63 @@ meets both plateaus: 2.2134 V in skip mode with 24.6 mV pk-pk and 73 % of cycles
 pumps every cycle at the floor until I_SUM crosses the rising threshold, about 0.8 µs after the
 edge, and the amplifier then carries EAOUT to the full-load level through C_C. The 100 µA
 plateau lasts 4.5 µs and is judged from 2.5 µs after its edge.
+
+**The 100 µA plateau crept up for microseconds after the load edge.** In the CI run its window
+(2.5 µs after the edge, 2 µs long) drifted by 3.4 mV at tt and 4.6 mV at ff_hot, against the
+4 mV of the steady check. The function deck at ff_hot was rerun in ngspice outside signoff with
+EAOUT, the C_C node, the I_SUM nodes, PDRV, NDRV, both plates of C_FLY, VMAX, the taps and the
+bias lines saved. Every bias line was flat through the window. Two slow nodes were found.
+
+The first is C_FLY's average voltage. At 100 µA and ff_hot S2 never reaches triode in PH1 (the
+bottom plate ends PH1 near 0.45 V), so both regulated switches act as current sources, and
+C_FLY's charge between them has only their output conductance to restore it. The bottom plate's
+average rose by 43 mV over the window. A six-fold copy of I_SUM into ISUM_N pinned it (S2 then
+pulls the plate to 0.03 V, and its average moved by 1.6 mV), but the drift of VOUT stayed at
+4.6 mV, so C_FLY was not the cause.
+
+The second is the amplifier's C_C node, which carries the R_C·C_C zero's tail. At a rising mode
+change the drive path kicked VOUT up by 25 mV (see the V-I converter's entries), and the loop
+answered with a dip to 2.185 V, from which VOUT came back with a time constant near R_C·C_C.
+Without the kick VOUT rises smoothly from the dip at the load edge, but the tail remains, because
+C_C must still be carried from the skip-mode clamp to the full-load level (about 100 mV at
+ss_cold). These diagnostic runs, with the steering of the drive floor in place, gave the drift
+of the 100 µA window at ss_cold.
+
+| Change (7 u drive floor unless named) | Drift at ss_cold |
+|---|---|
+| none | 3.9 mV |
+| 8 u drive floor | 3.6 mV |
+| clamp tail doubled to 2 µA | 3.5 mV |
+| clamp tail doubled and clamp moved to the floor point | 1.9 mV, but the 10 µA plateau went to linear mode |
+| R_C raised by 25 % | 5.2 mV |
+| C_C cut from 6.7 to 5.0 pF | 0.0 mV |
+
+C_C is now 5.0 pF, which moves the zero from about 180 to 258 kHz at tt. The kept circuit (steering,
+C_C of 5.0 pF and the tracking floor) gave drifts of −0.3 mV at ff_hot and 0.5 mV at ss_cold in
+diagnostic runs. The figures of record are these `signoff sim` runs of the function testbench on
+the schematic, with the clamp tail parked as described under the V-I converter. VOUT shows two
+full skip periods in each 10 µA window, and each 100 µA plateau is flat from about 2.3 µs after
+its edge.
+
+| Corner | 10 µA plateau | 100 µA plateau |
+|---|---|---|
+| tt | 2.2136 V in skip mode, 2 bursts, 77.7 % skipped, 22.6 mV pk-pk | 2.1921 V in linear mode, drift 0.43 mV, 5.25 mV pk-pk |
+| ss_cold | 2.2097 V in skip mode, 2 bursts, 59.9 % skipped, 16.3 mV pk-pk | 2.1919 V in linear mode, drift 0.46 mV, 6.04 mV pk-pk |
+| ff_hot | 2.2138 V in skip mode, 2 bursts, 77.7 % skipped, 23.7 mV pk-pk | 2.1920 V in linear mode, drift −0.43 mV, 5.24 mV pk-pk |
+
+The step testbench at ss_cold now gives figures, because its 10 µA reference skips. Its
+`signoff sim` runs give these deviations against the specification's 80 mV.
+
+| Corner | Rising edge | Falling edge |
+|---|---|---|
+| tt | 58.0 mV from 2.2122 V | 26.8 mV from 2.1922 V |
+| ss_cold | 58.3 mV from 2.2094 V | 30.0 mV from 2.1920 V |
+| ff_hot | 55.8 mV from 2.2124 V | 29.1 mV from 2.1919 V |
+
+On the ten fixed-seed mismatch samples at tt (`signoff sim`), 4 samples meet both plateaus,
+against none before. Every sample that stays linear at 100 µA drifts by at most 3.4 mV there.
+Four samples stay linear at 10 µA, one pumps every cycle at 10 µA, and one stays in skip mode at
+100 µA, which is the mode window in load terms on mismatch (design review X2).
 
 **A restart from 2.2 V overshot to 2.49 V.** The amplifier parked EAOUT at VSS while disabled,
 which the V-I converter reads as full drive, and on restart the pump ran in linear mode at full
@@ -696,10 +990,7 @@ X6). After 8 µs the lowest margin of that run is −16.2 mV.
 A skip period at no load lasts about 15 µs, longer than the enable run, so its reference is a
 rest of the skip cycle instead of whole periods. At tt VOUT falls by 1.28 mV/µs both in the rest
 after the release and in the rest of the restarted pump, which is the divider and the pump's own
-draw, so the rest after the release is the pump's own. The enable run's restart still pulls VOUT
-down by 17 mV, from 2.213 to 2.196 V. The mode comparator reads linear mode for 1.3 µs after EN
-rises, and the pump runs every cycle from 6.8 to 7.35 µs while VOUT is above the linear set point,
-with VMAX dipping 17 mV below VOUT. This is a fault of the circuit and is open.
+draw, so the rest after the release is the pump's own. That restart used to pull VOUT down by 17 mV, because the mode comparator read linear mode for 1.3 µs after EN rose, before the threshold bank was up. With the bank's boost and IREF_M held low until it is up, the enable run at tt (`signoff sim`, schematic) reads skip mode throughout, pumps no cycle after the restart, and VOUT only continues its decay, from 2.2145 V at EN rising to 2.2092 V at the end.
 
 **The pump did not regulate at ss_cold.** The bias lines, the skip comparator's tails and the
 NMOS bank came up only after the testbench holds were let go at 2.5 µs (see the entries on the
@@ -738,10 +1029,11 @@ this stays open until they have them.
 plotted for function, step, startup and enable at tt, and for function and step at ss_cold. The
 10 µA plateau of function is a regular skip cycle (three bursts about 2 µs apart). The 100 µA
 plateau is still creeping up after the dip at the load edge: it passes the 4 mV drift rule with
-3.4 mV, so function_typ rests on that allowance. The enable testbench's no-load rest decays by
-about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
+3.4 mV, so function_typ rests on that allowance. That creep is cured (see the entry on the
+100 µA plateau above). The enable testbench's no-load rest decays by about 9 mV over its 10 µs, because one no-load skip period is longer than the run, and the drop
 is read against that decay. Start-up reaches 2.1 V at 4 µs and then creeps to 2.19 V by 12 µs.
-At ss_cold the 10 µA plateaus of function and step show no burst (review Y4).
+At ss_cold the 10 µA plateaus of function and step show no burst (review Y4), which the tracking
+floor has since cured.
 
 ## Load step on the mismatch samples
 
@@ -766,21 +1058,22 @@ above), so the deviations there describe that fault rather than the loop.
 
 ## Loop
 
-The held-phase loop testbench at tt crosses at 1.19 MHz with 58.7° of margin, and at 0.61 MHz
-with 65.2° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
-the loop testbench at the three corners on 2026-12-19, on the schematic of the merged blocks with
-the power stage's wire-load estimates, and with the operating point seeded by `make held-guess`.
-The lag of each stage is taken beyond its ideal phase at the measured crossover.
+The held-phase loop testbench at tt crosses at 1.21 MHz with 55.9° of margin, and at 0.63 MHz
+with 60.5° when its gain is scaled by the PH2 duty. The figures below are from `signoff sim` of
+the loop testbench at the three corners, on the schematic with the power stage's wire-load
+estimates, C_C of 5.0 pF and the steered drive floor, and with the operating point seeded by
+`make held-guess`. The lag of each stage is taken beyond its ideal phase at the measured
+crossover. Before C_C was cut from 6.7 pF the margins were 58.7°, 57.2° and 59.7°.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| crossover, as measured | 1.194 MHz | 1.183 MHz | 0.991 MHz | |
-| phase margin, as measured | 58.7° | 57.2° | 59.7° | 60° (limit 50°) |
-| phase margin, duty-scaled | 65.2° | 67.1° | 60.9° | |
-| gain margin, the lower | 11.5 dB | 9.6 dB | 14.0 dB | |
-| VFB to EAOUT | 27.0° | 26.4° | 27.5° | 12° |
-| EAOUT to 4·I_SUM | 3.4° | 5.4° | 3.4° | 6° |
-| 4·I_SUM to PDRV | 4.4° | 5.1° | 2.9° | 6° |
+| crossover, as measured | 1.208 MHz | 1.207 MHz | 1.009 MHz | |
+| phase margin, as measured | 55.9° | 57.6° | 55.8° | 60° (limit 50°) |
+| phase margin, duty-scaled | 60.5° | 64.4° | 55.1° | |
+| gain margin, the lower | 11.5 dB | 9.8 dB | 13.9 dB | |
+| VFB to EAOUT | 29.8° | 28.6° | 31.4° | 12° |
+| EAOUT to 4·I_SUM | 3.3° | 2.7° | 3.3° | 6° |
+| 4·I_SUM to PDRV | 4.5° | 5.3° | 2.9° | 6° |
 | PDRV to S3's gate | 0.1° | 0.1° | 0.1° | 3° |
 | S3's gate to VOUT, against an integrator | −2.1° | −2.8° | −2.4° | 3° |
 
@@ -796,7 +1089,7 @@ and ff_hot. The pump does not regulate at ss_cold yet, so its own hold is not kn
 The running pump was measured by a transient injection of 3 mV between VOUT and the divider at
 100 µA and tt (`make loop-running`). Its loop gain agrees with the duty-scaled held-phase
 figures within 0.5 dB and 4.7°, so the running crossover is near 0.6 MHz with about 60° of
-margin.
+margin. These figures are from before C_C was cut to 5.0 pF, and `make loop-running` was not rerun.
 
 | Frequency | Running pump | Held phase, duty-scaled | Held phase, as measured |
 |---|---|---|---|
@@ -833,6 +1126,18 @@ The regulation testbench gives 50.3 % at 100 µA at tt and 47.2 % at ff_hot (sig
 2026-12-19, the ff_hot window still drifting by 7.5 mV). Both meet the specification's 45 %, so
 the 10 MHz fallback is not taken. ss_cold gives no figure yet.
 
+**Efficiency misses at ff_hot by 0.4 %.** The ledger testbench at ff_hot and 100 µA
+(`signoff sim`, schematic) gives 293.1 µA from VIN and 10.2 µA from VLOGIC, of which the power
+stage takes 266.4 µA and 8.8 µA. S4 delivers 6.62 pC a cycle, 132.5 µA, and 1.59 pC of it
+(31.9 µA) goes back into the pump through its VOUT pin, so every microampere that the pump draws
+from VOUT costs two from VIN. A copy of that deck with meters on the VMAX pins of each group
+(run outside signoff, not committed) gives 19.4 µA into VMAX from VOUT: 7.5 µA for the three
+level shifters and the READY shifter, 4.4 µA for their buffers and 7.3 µA for the S1 and S4 gate
+drivers. S4's own well draws nothing, and S4's channel current never reverses. About 1.5 µA less
+on VMAX, or 3 µA less from VIN, would reach 45 %. The level shifters' inner nodes and their
+buffers' crowbar current are the first place to look, and the same nodes set the extracted
+power stage's 10 µA plateau (see the layout's entries).
+
 ## CPU time
 
 Each testbench runs on one ngspice thread with klu, eight at a time. The times below are from
@@ -853,9 +1158,39 @@ on the extraction (533 s) and the planted layout fault (132 s), and ended SIGNOF
 | ota and skip_comparator | 26 | under 1 min | 18 min |
 | mode_window, loop and bias | 19 | under 1 min | 3 min |
 
-Function, the no-load regulation runs, startup and step are over the 6-minute cap (review X10).
-A pumped microsecond costs about 2,350 time points and an idle one about 1,250, because the clock
-edges still set time points. The loop testbench takes about 5 s at each corner, because its
-seeded operating point converges at once. `make held-guess` takes about 4 minutes for its three
-corners in parallel. An extracted function run took about 20 minutes with two runs side by side,
-so the whole pump on the extracted power stage would need about twice the schematic's time.
+A pumped microsecond costs about 2,350 time points and an idle one about 1,250, because `.tran 1n`
+capped every step at 1 ns. The whole-pump testbenches now let steps grow to 10 ns, and the
+no-load regulation run holds VOUT inside the skip band and ends at 26 µs (see Simulation). Each of
+these decks prints ngspice's `rusage` after its run, so its log in the run folder ends with the
+analysis time, the iterations and the accepted and rejected time points. The table compares the
+decks before and after at tt on the schematic. Each pair ran side by side, the new deck in
+`signoff sim` and the old one in ngspice on the deck that signoff wrote, with the step ceiling and
+the no-load hold undone, so both saw the same load on the machine.
+
+| Testbench at tt | CPU time before / after | Iterations before / after | Figures before / after |
+|---|---|---|---|
+| function | 247 / 207 s | 117,872 / 102,695 | 10 µA 2.2114 / 2.2115 V, 100 µA 2.1911 / 2.1912 V, 8.66 / 8.93 mV pk-pk, drift 3.44 / 3.43 mV, 2 / 2 plateaus |
+| regulation, no load | 295 / 104 s | 141,827 / 48,173 | 2.21311 / 2.21314 V, 37.085 / 37.091 µA |
+| regulation, 10 µA | 169 / 144 s | 69,233 / 56,584 | 2.2114 / 2.2115 V, 70.17 / 70.20 µA |
+| regulation, 25 µA | 232 / 197 s | 101,529 / 89,677 | 2.2065 / 2.2064 V, 121.87 / 121.88 µA |
+| regulation, 100 µA | 144 / 131 s | 68,680 / 61,372 | 2.19452 / 2.19452 V, 7.86 / 7.87 mV pk-pk, 49.20 / 49.21 % |
+| step | 250 / 200 s | 108,175 / 91,799 | 58.38 / 58.42 mV rising, 28.12 / 28.08 mV falling |
+| startup | 308 / 272 s | 146,763 / 133,328 | 6.772 / 6.774 µs to 2.1902 V, VMAX margin −375.5 / −374.5 mV |
+| enable | 93 / 48 s | 33,890 / 18,867 | 2.721 / 2.721 mV drop, 8.12 / 8.03 mV restart dip |
+
+Every verdict is the same. The 100 µA ripple of the function plateau moved by 0.27 mV because its
+window starts on the creeping plateau. At no load the pk-pk figure fell from 18.2 to 14.3 mV,
+because the old window began in the rest after the lead-in's burst to 2.2262 V, and no row
+judges it.
+
+Scaled testbench by testbench from the CI run, with the regulation loads weighted by their CI times
+at tt (25 µA taken as 10 µA and 50 µA as 100 µA), the spec check comes to about 222 CPU minutes
+against 278, or about 29 minutes on eight cores against 2,193 s. This is under the 30 minutes, but
+not the half that the extracted power stage needs (an extracted function run took about 20 minutes
+with two runs side by side, about twice the schematic's time). Each run is short against the total
+over eight cores, so the order of the runs does not set the wall time. CI ran each testbench 1.7 to
+2.1 times slower than the side-by-side runs above, so function, step and startup would still take
+about 6.4, 6.2 and 9.3 minutes there, over the 6-minute cap, because each pumps for 9 to 11 µs and
+every pumped edge needs its 35 fine steps. The loop testbench takes about 5 s at each corner,
+because its seeded operating point converges at once. `make held-guess` takes about 4 minutes for
+its three corners in parallel.
