@@ -703,8 +703,12 @@ directly in ngspice with the power stage's nodes saved shows shift4 falling and 
 −0.11 V there. The first stacked version without estimates stopped at 9.49 µs, about 7 ns after
 PH2 fell, where the PH1 shifter flips. This is the marginal convergence of the shifter nodes that
 the whole pump's entries describe at ss_cold, and the stacked drawing leaves them 7.6 to 10.1 fF
-against 11 to 20 fF before. The stacked drawing without estimates ran through at tt and ss_cold,
-and the ff_hot stop above was not examined.
+against 11 to 20 fF before. The stacked drawing without estimates ran through at tt and ss_cold.
+The ff_hot stop at 9.89 µs was examined by rerunning the same deck in ngspice with the stage's
+nodes saved. It falls 2.7 ns after PH2 falls, while the S3 shifter flips, and at the two PH2
+edges before it shift3_b and shift1_b are driven to −0.28 and −0.2 V as their pull-downs let go,
+the gate-drain charge of the 4 µm NMOS against about 9 fF of node. So every stop found so far on
+the drawn stage is the same event at the VMAX shifters.
 
 **The whole pump's rows are still judged on the schematic.** Because of the 10 µA plateau,
 `signoff/emrip.toml` gives the power stage an empty layout key through its power_stage_layout
@@ -1034,6 +1038,16 @@ plateau is still creeping up after the dip at the load edge: it passes the 4 mV 
 is read against that decay. Start-up reaches 2.1 V at 4 µs and then creeps to 2.19 V by 12 µs.
 At ss_cold the 10 µA plateaus of function and step show no burst (review Y4), which the tracking
 floor has since cured.
+
+**The merged cut meets both plateaus at every corner.** With the steered and tracking floor,
+C_C of 5.0 pF, the parked clamp tail, the stacked drawing's estimates, the 10 ns step ceiling and
+the cascoded skip comparator, the function testbench (`signoff sim`, schematic) gives 2.2114,
+2.2088 and 2.2115 V in skip mode at 10 µA (3 bursts each, 76.6, 61.0 and 76.6 % of cycles
+skipped) and 2.1922, 2.1920 and 2.1918 V in linear mode at 100 µA with 0.46, 0.59 and 0.49 mV of
+drift at tt, ss_cold and ff_hot. The same merge without the skip comparator's change met both
+plateaus at tt but stopped on "timestep too small" at 0.97 µs at ss_cold and 0.33 µs at ff_hot,
+during the bias start-up. Those two stops were not examined. Together with the order-dependent
+stop above, they show that the whole pump's runs still sit close to a numerical edge.
 
 ## Load step on the mismatch samples
 
