@@ -13,8 +13,8 @@ Iload vload 0 0
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
-* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
-.tran 1n 10u 0 10n
+* Let steps grow to 2 ns, because tstep alone caps them at 1 ns
+.tran 1n 10u 0 2n
 
 .control
 set wr_singlescale

@@ -19,8 +19,8 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 .param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
 
-* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
-.tran 1n {tstop} 0 10n
+* Let steps grow to 2 ns, because tstep alone caps them at 1 ns
+.tran 1n {tstop} 0 2n
 
 .control
 set wr_singlescale

@@ -14,8 +14,8 @@ XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 * Run on until the last microsecond, where the final value is read, is steady. VOUT creeps up
 * for several microseconds after the mode change while the tap loses its kick from enable.
 
-* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
-.tran 1n 13u 0 10n
+* Let steps grow to 2 ns, because tstep alone caps them at 1 ns
+.tran 1n 13u 0 2n
 
 .control
 set wr_singlescale

@@ -15,8 +15,8 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
-* Let steps grow to 10 ns, because tstep alone caps them at 1 ns
-.tran 1n 13u 0 10n
+* Let steps grow to 2 ns, because tstep alone caps them at 1 ns
+.tran 1n 13u 0 2n
 
 .control
 set wr_singlescale

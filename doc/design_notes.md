@@ -103,6 +103,15 @@ the ceiling gave 2.1989 against 2.1988 V at 10 µA and 2.1909 V with 7.47 agains
 100 µA, and the same verdict (one plateau, because 10 µA shows no burst). The figures of every
 whole-pump testbench at tt, before and after, are in the CPU table.
 
+**The 10 ns ceiling stopped the merged cut.** After the steered floor, the parked clamp tail and
+the cascoded skip comparator were merged, a spec run with the 10 ns ceiling stopped on "timestep
+too small" in the no-load regulation run at 0.47 µs at tt and 1.94 µs at ss_cold and in startup at
+4.80 µs at tt. The no-load stop at tt falls in a stretch where nothing in the power stage
+switches, after the steps had grown. The three decks that signoff wrote were rerun in ngspice with
+the ceiling at 1, 3 and 5 ns to 4 µs, and with 2 ns to their ends, and each ran through. The
+decks now let steps grow to 2 ns only. With it the no-load run at tt gives 36.87 µA in 109 s and
+startup at tt gives 6.87 µs in 240 s.
+
 **Trapezoidal integration stopped the 100 µA regulation run.** Trap cut the CPU time of the
 function testbench by a quarter to two fifths with the same figures (above), and at ss_cold it gave
 the same verdict with VOUT within 0.2 mV. The regulation run at 100 µA at tt then stopped on
