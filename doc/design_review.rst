@@ -362,9 +362,9 @@ in ``signoff/pending`` under its key.
      - Measured, not changed. In a function run at tt with the drive rails saved, NDRV falls by
        34 mV and PDRV rises by 43 mV over the first three cycles of every burst, the buffers catch
        up by about the fifth cycle, and each later cycle dips 15 to 20 mV and recovers within it.
-       At tt the sag only lengthens the burst. Its share of the ss_cold floor (Y4) is not
-       separated yet.
-     - ``function`` at tt and ss_cold (review_x8).
+       The sag only lengthens the burst, and with the tracking floor the 10 µA plateau skips in
+       bursts at every corner, so no change is made.
+     - ``function`` at every corner (row function).
    * - X9
      - The bench holds hide the tap and VREF kicks at enable.
      - moderate
@@ -387,7 +387,8 @@ Faults found at the corners and in the drawn power stage
 --------------------------------------------------------
 
 These came from the ss_cold, ff_hot and extracted runs of the second cut, read from their
-waveforms. None changes the plan, so no fresh review was held for them.
+waveforms. The fix of Y4 changes the plan's drive floor, and it was reviewed afresh with the
+changes that came with it (below).
 
 .. list-table::
    :header-rows: 1
@@ -463,3 +464,74 @@ waveforms. None changes the plan, so no fresh review was held for them.
      - ``make layout`` (the extracted rerun of ``function`` at tt), ``power_stage`` on the
        extracted stage, power_stage_layout.
 
+Review of the tracking floor and the cascoded skip comparator
+-------------------------------------------------------------
+
+A fresh reviewer read only the specification, the plan, a description of five changes (the drive
+floor that tracks the corner, the steered floor current, C_C of 5.0 pF, the parked clamp tail and
+the cascoded skip comparator) and the circuit files, and worked cases by hand arithmetic with the
+kit's mismatch and corner models (no simulation). Its six findings are below, with what the spec
+run on the merged cut (``signoff run signoff/emrip.toml --only spec``, schematic) showed where it
+bears on one. A finding that is not fixed stands in ``signoff/pending`` under its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 35 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - In skip mode the drive floor is open loop. XMsum_d against the four XMisum_p gives about
+       23 % sigma on ISUM_P and about 30 % on ISUM_N at 0.24 µA, 55 to 70 mV sigma of switch
+       overdrive, against the 32 mV that the tracking adds at ss_cold. About half the ss_cold
+       samples would fall back to the old floor and about one ff_hot sample in nine would hold
+       100 µA in skip mode.
+     - serious
+     - Open. The mismatch run covers tt only, where 4 of 10 samples meet both plateaus and the
+       others fail on the mode window in load terms (X2). Larger or common-centroid copies of
+       the summing diode are the next step.
+     - ``function`` on the mismatch samples at ss_cold and ff_hot, not run yet (review_z1).
+   * - Z2
+     - C_C of 5.0 pF puts the zero near 243 kHz at tt and 300 kHz at ff_hot, where the plan's lag
+       budget gives it 6°, and the reviewer's budget put the duty-scaled margin near 48° at
+       ff_hot.
+     - serious
+     - The loop testbench measures 55.4° at tt, 57.0° at ss_cold and 55.3° at ff_hot, against
+       50°, so the margin holds with 5° to spare. The zero's share is larger than the plan's,
+       as eaout_lag shows (23.4 to 27.6° against 12°).
+     - ``loop`` at every corner (row phase_margin), ``ota`` (row eaout_lag).
+   * - Z3
+     - The tracking current follows VGS/R, which rises when devices are slow or cold, and has no
+       VIN term, while the three sign-off corners move process, temperature and VIN together.
+       ff at 1.6 V and 0 °C gets about 6.7 u with more k' than ff_hot, and ss at 1.35 V and
+       70 °C about 6.8 u with less k' than ss_cold.
+     - moderate
+     - Open. The specification's corners are the three of the lock, and the two crossed corners
+       are not run.
+     - ``function`` and ``regulation`` at the crossed corners as a make target, not built yet
+       (review_z3).
+   * - Z4
+     - The drive floor must exceed the drive path's I_SUM at the falling threshold, and with the
+       mode path's own fixed floor that 1 u gap has about 0.6 u sigma, so about one sample in
+       twenty would leave linear mode with less drive than it needs and chatter between modes.
+     - moderate
+     - Open, with X2. The mode_window testbench reads only the mode path.
+     - ``regulation`` at 25 and 50 µA on the mismatch samples, not run yet (review_z4).
+   * - Z5
+     - The skip comparator's larger loads lift NODE_A and NODE_B to about 0.43 V at ss_cold, which
+       leaves its second-stage tail source about 0.1 V.
+     - moderate
+     - The skip_comparator testbench at ss_cold gives a trip mid-point of −0.03 mV and 73.5 ns,
+       against 72.0 ns at tt, so the tail still works there. VIN − TAIL2 is not printed.
+     - ``skip_comparator`` at ss_cold (rows skip_threshold, skip_delay).
+   * - Z6
+     - The clamp tail parked at VIN shares its charge with clamp_drain at a falling mode change,
+       which can lift bank_gate by 10 to 20 mV through XMclamp_tail's overlap and move VFB_SKIP
+       by a few mV as skip mode starts.
+     - minor
+     - Open. The ota testbench's tap kick rose from 0.73 to 0.87 mV to 1.15 to 1.56 mV with the
+       park.
+     - the falling edge of ``step`` at ff_hot with bank_gate saved, not run yet (review_z6).
