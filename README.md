@@ -22,40 +22,40 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 ## Results
 
 Every row below is judged on the transistor schematic, simulated in ngspice by `signoff run
-signoff/emrip.toml` in `.ci/run` on a clean clone on 2026-12-19, at tt (1.5 V, 27 °C) unless a
-corner is named. The run ends SIGNOFF OPEN with 16 of its 32 items met, and every row that is not
-met stands in `signoff/pending`. The limits are the specification's. At ss_cold the runs reach their end, but
-the skip floor carries only about 10 µA there, so the 10 µA plateaus run every cycle and never
-skip.
+signoff/emrip.toml` in `.ci/run` on a clean clone on 2026-12-19 (commit dfd579b), at tt (1.5 V,
+27 °C) unless a corner is named. The run ends SIGNOFF OPEN with 19 of its 32 items met, and every
+row that is not met stands in `signoff/pending`. The limits are the specification's.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
-| function_typ (steady plateaus in their own mode, tt) | 2 | 2 (10 µA: 2.2114 V, skip, 70 % of cycles skipped; 100 µA: 2.1911 V, linear) | yes |
-| function (every corner) | 2 | 2 at tt, 1 at ff_hot and at ss_cold | no |
-| function_mismatch (10 samples) | 2 | 0 of 10 samples | no |
-| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.216 V where steady; 50 µA at tt and ff_hot is not steady | no |
-| ripple at 100 µA | 15 mV | 7.9 mV at tt, 5.5 mV at ss_cold, 5.9 mV at ff_hot | yes |
-| no-load current (tt) | 40 µA | 37.1 µA over whole skip periods | yes |
-| efficiency at 100 µA | 45 % | 49.2 %, 55.1 % at ss_cold, 44.6 % at ff_hot | no |
-| load step, 10 to 100 µA | 80 mV | 58.4 mV, 57.7 mV at ff_hot | no (ss_cold) |
-| phase margin at 100 µA | 50° | 58.7° at tt, 57.2° at ss_cold, 59.7° at ff_hot | yes |
-| start-up at 50 µA | 10 µs | 6.77 µs, 5.27 µs at ff_hot | no (ss_cold) |
-| enable drop (EN low 2 µs, no load) | 10 mV | 2.72 mV, 2.88 mV at ss_cold, 2.96 mV at ff_hot | yes |
+| function_typ (steady plateaus in their own mode, tt) | 2 | 2 (10 µA: 2.2113 V, skip, 77 % of cycles skipped; 100 µA: 2.1922 V, linear, 0.56 mV drift) | yes |
+| function (every corner) | 2 | 2 at tt, ss_cold and ff_hot | yes |
+| function_mismatch (10 samples) | 2 | 4 of 10 samples | no |
+| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.215 V where steady; 50 µA at tt and ff_hot is not steady in skip mode | no |
+| ripple at 100 µA | 15 mV | 8.0 mV at tt, 7.2 mV at ss_cold, 5.8 mV at ff_hot | yes |
+| no-load current (tt) | 40 µA | 36.9 µA over whole skip periods | yes |
+| efficiency at 100 µA | 45 % | 49.9 %, 56.2 % at ss_cold, 45.2 % at ff_hot | yes |
+| load step, 10 to 100 µA | 80 mV | 48.8 mV, 54.0 mV at ss_cold, 46.9 mV at ff_hot | yes |
+| phase margin at 100 µA | 50° | 55.4° at tt, 57.0° at ss_cold, 55.3° at ff_hot | yes |
+| start-up at 50 µA | 10 µs | 6.87 µs, 5.37 µs at ff_hot; the ss_cold run stopped on "timestep too small" | no (ss_cold) |
+| enable drop (EN low 2 µs, no load) | 10 mV | 2.69 mV, 2.92 mV at ff_hot | yes |
 
 The power stage is drawn (`layout/power_stage.py`, `make layout`). It is clean in the kit's
 KLayout deck, matches its schematic in LVS, and meets its own row, the PDRV drive lag, on its
-extracted netlist at every corner (3.3 to 4.9° against 6°), so `signoff run
-signoff/power_stage.toml` ends SIGNOFF PASS. Magic's full rules still report MIM.e on every
-cap_cmim unit, as they do on a bare cmim PCell of the kit. The whole pump is not yet judged on
-it, because on the extracted power stage the 10 µA plateau at tt holds VOUT in skip mode but
-skips no cycle, as the design notes and `signoff/pending` (power_stage_layout) explain. Until
+extracted netlist at every corner (3.3 to 4.8° against 6° in the same CI run), so `signoff run signoff/power_stage.toml` ends SIGNOFF PASS. Magic's full rules
+still report MIM.e on every cap_cmim unit, as they do on a bare cmim PCell of the kit. The whole
+pump is not yet judged on it. The extracted function run at tt still takes the power stage's
+wire-load estimates on top of the extraction, and with them its 10 µA plateau pumps every cycle.
+Without them it skips in bursts, and the runs on the drawn stage stop at flips of the VMAX level
+shifters at ff_hot, as the design notes and `signoff/pending` (power_stage_layout) explain. Until
 then the power stage's wire-load estimates sit in `circuit/emrip.spice`.
 
 ![Power stage layout](doc/power_stage_layout.png)
 
-The running pump's loop gain, measured by transient injection at 0.5, 1 and 2 MHz (`make
-loop-running`), agrees with the duty-scaled held-phase loop within 0.5 dB and 4.7°. The MIM area
-of the IP is 99,758 µm² in nine cap_cmim instances, those of the power stage in units of 29.8 µm, under the 100,000 µm² share of the
+The running pump's loop gain, measured on the schematic by transient injection at 0.5, 1 and
+2 MHz (`make loop-running`) before the tracking floor and the 5.0 pF C_C, agreed with the
+duty-scaled held-phase loop within 0.5 dB and 4.7°. It was not rerun on the present cut. The MIM area
+of the IP is 98,599 µm² in nine cap_cmim instances, those of the power stage in units of 29.8 µm, under the 100,000 µm² share of the
 kit's rule MIM.gR, as `tests/test_mim_area.py` computes from `circuit/`. The block testbenches
 and their own rows are in `signoff/emrip.toml`, and doc/design_notes.md gives the figures behind
 each entry.

@@ -1163,8 +1163,24 @@ power stage's 10 µA plateau (see the layout's entries).
 
 ## CPU time
 
-Each testbench runs on one ngspice thread with klu, eight at a time. The times below are from
-`.ci/run` on a clean clone on 2026-12-19 (commit f6d31b4), read from each run's deck and post
+Each testbench runs on one ngspice thread with klu, eight at a time. On the merged cut with the
+tracking floor and the 2 ns step ceiling, `.ci/run` on a clean clone (commit dfd579b) took 26.5
+minutes in all, and the spec check of `signoff/emrip.toml` 1,190 s, inside the 30 minutes. The
+analysis times of its runs, read from each run's log, are below. The power stage's own
+configuration took its DRC (29 s), extraction (71 s), LVS (71 s), the PDRV lag on the extraction
+(287 s) and the planted layout fault (93 s).
+
+| Testbench | Runs | At tt | Longest | All runs |
+|---|---|---|---|---|
+| function (13 µs) | 13 | 4.6 min | 6.1 min (mismatch sample 5) | 63 min |
+| regulation (26 µs at no load, 10 µs below 40 µA, else 6 µs) | 15 | 2.3 to 3.2 min | 4.0 min | 39 min |
+| startup (13 µs) | 3 | 5.5 min | 5.5 min | 15 min |
+| step (13 µs) | 3 | 3.9 min | 4.7 min | 12 min |
+| enable (10 µs) | 3 | 0.7 min | 0.9 min | 2 min |
+
+Function on mismatch samples 5 and 3 (366 and 353 s) is still over the 6-minute cap (review
+X10). The table below it is from the run before, `.ci/run` on a clean clone on 2026-12-19
+(commit f6d31b4), read from each run's deck and post
 log in its run folder, so they include no queueing. The spec check of `signoff/emrip.toml` took
 2,193 s on eight cores, over the 30 minutes that a whole signoff run may take. The drawn power
 stage's own configuration then took its DRC (98 s), extraction (138 s), LVS (141 s), the PDRV lag
