@@ -493,7 +493,7 @@ bears on one. A finding that is not fixed stands in ``signoff/pending`` under it
      - Open. The mismatch run covers tt only, where 4 of 10 samples meet both plateaus and the
        others fail on the mode window in load terms (X2). Larger or common-centroid copies of
        the summing diode are the next step.
-     - ``function`` on the mismatch samples at ss_cold and ff_hot, not run yet (review_z1).
+     - ``function`` on the mismatch samples at ss_cold and ff_hot (1 and 3 of 10 pass), review_z1.
    * - Z2
      - C_C of 5.0 pF puts the zero near 243 kHz at tt and 300 kHz at ff_hot, where the plan's lag
        budget gives it 6°, and the reviewer's budget put the duty-scaled margin near 48° at

@@ -1061,23 +1061,34 @@ stop above, they show that the whole pump's runs still sit close to a numerical 
 ## Load step on the mismatch samples
 
 `make step-mismatch` ran the step testbench on the ten fixed-seed mismatch samples at ss_cold and
-ff_hot on 2026-12-19 (`signoff sim`). Every edge that ran at ff_hot stays within the
-specification's 80 mV, but two samples stay in linear mode after the falling edge, which the
-mode window on mismatch explains (design review X2). At ss_cold the pump does not regulate (see
-above), so the deviations there describe that fault rather than the loop.
+ff_hot on the merged cut with the tracking floor (`signoff sim`, schematic, 2026-12-19), and the
+function testbench was run on the same samples at both corners (design review Z1). Every edge that
+gives a figure stays within the specification's 80 mV, but most samples give no figure for one
+edge, because the reference before it is not steady: the 10 µA reference runs every cycle in
+linear mode or shows fewer than two bursts, which is the drive floor and the mode window on
+mismatch (review Z1 and X2). Sample 1 at ff_hot stopped on "timestep too small" at 11.54 µs.
 
-| Sample | ss_cold rise / fall (mV) | ff_hot rise / fall (mV) | ff_hot linear share after the fall |
-|---|---|---|---|
-| 1 | 329.3 / 141.8 | 42.7 / 55.0 | 0.61 |
-| 2 | 327.0 / 143.8 | stops at 2.54 µs | |
-| 3 | 327.7 / 138.7 | 47.8 / 43.7 | 0 |
-| 4 | stops at 1.79 µs | 55.7 / 44.3 | 0 |
-| 5 | 322.3 / 141.9 | 45.9 / 37.3 | 0 |
-| 6 | 311.5 / 142.5 | 69.8 / 49.8 | 0 |
-| 7 | stops at 2.44 µs | 56.0 / 33.3 | 0 |
-| 8 | 322.6 / 145.3 | 41.1 / 31.1 | 0 |
-| 9 | stops at 2.64 µs | 44.6 / 60.9 | 1 |
-| 10 | 318.6 / 140.5 | 76.6 / 63.1 | 0 |
+| Sample | ss_cold rise / fall (mV) | ff_hot rise / fall (mV) |
+|---|---|---|
+| nominal | 54.0 / 29.0 | 46.9 / 27.3 |
+| 1 | 62.6 / 33.5 | stops at 11.54 µs |
+| 2 | 55.9 / 26.3 | 49.2 / 27.4 |
+| 3 | no reference / 36.2 | no reference / 33.5 |
+| 4 | 41.4 / no reference | no reference for either |
+| 5 | no reference / 34.5 | no reference / 31.6 |
+| 6 | no reference / 34.1 | 59.6 / 32.3 |
+| 7 | no reference / 30.7 | 39.6 / 28.2 |
+| 8 | 51.3 / 27.3 | 41.8 / no reference |
+| 9 | no reference / 37.0 | 36.9 / 34.1 |
+| 10 | no reference / 35.1 | no reference / 32.4 |
+
+The function testbench meets both plateaus on 1 of 10 samples at ss_cold (sample 2) and on 3 of
+10 at ff_hot (samples 1, 2 and 7), against 4 of 10 at tt. At ss_cold samples 1, 3, 5, 9 and 10 run
+linear at 10 µA, samples 4, 6 and 7 stay in skip mode without two bursts, sample 4 also holds
+100 µA in skip mode, and sample 8 stopped at 1.50 µs. At ff_hot samples 3 and 9 run linear at
+10 µA, samples 4, 5 and 10 show fewer than two bursts, samples 4 and 8 hold 100 µA in skip mode,
+and samples 5, 6, 9 and 10 drift more than 4 mV at 100 µA. So the fresh review's case holds: the
+drive floor's spread across samples is larger than the corner correction.
 
 ## Loop
 
