@@ -490,9 +490,9 @@ bears on one. A finding that is not fixed stands in ``signoff/pending`` under it
        samples would fall back to the old floor and about one ff_hot sample in nine would hold
        100 µA in skip mode.
      - serious
-     - Open. The mismatch run covers tt only, where 4 of 10 samples meet both plateaus and the
-       others fail on the mode window in load terms (X2). Larger or common-centroid copies of
-       the summing diode are the next step.
+     - Open. The function testbench meets both plateaus on 4 of 10 samples at tt, 1 at ss_cold
+       and 3 at ff_hot, the others running linear at 10 µA, short of bursts or in skip mode at
+       100 µA. Larger or common-centroid copies of the summing diode are the next step.
      - ``function`` on the mismatch samples at ss_cold and ff_hot (1 and 3 of 10 pass), review_z1.
    * - Z2
      - C_C of 5.0 pF puts the zero near 243 kHz at tt and 300 kHz at ff_hot, where the plan's lag
