@@ -1058,6 +1058,12 @@ plateaus at tt but stopped on "timestep too small" at 0.97 µs at ss_cold and 0.
 during the bias start-up. Those two stops were not examined. Together with the order-dependent
 stop above, they show that the whole pump's runs still sit close to a numerical edge.
 
+**Start-up at tt pauses below its level.** In the clean-clone CI run on commit 0d09e1f (schematic)
+VOUT reaches 2.12 V at 4.2 µs, then no cycle runs from 4.9 to 5.6 µs while VOUT falls to 2.05 V,
+and the pump then creeps up to 2.19 V by 12 µs, so settle_us (6.87 µs) is read on that slow
+creep. The 50 µA regulation window at tt in the same run still wanders by about 10 mV over 3 µs.
+Neither was examined further.
+
 ## Load step on the mismatch samples
 
 `make step-mismatch` ran the step testbench on the ten fixed-seed mismatch samples at ss_cold and
