@@ -83,6 +83,14 @@ XMDA LATCH_A REQUEST VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch
 XMDB LATCH_B REQUEST_B VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMLA LATCH_A LATCH_B VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
 XMLB LATCH_B LATCH_A VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
+
+* Hold the released latch node
+* A falling REQUEST couples the released node below VSS until the latch flips, so the
+* opposite node holds it down through a small NMOS.
+XMKA LATCH_A LATCH_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMKB LATCH_B LATCH_A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Buffer the request
 XMOP PUMP_REQ LATCH_A VLOGIC VLOGIC sg13_lv_pmos w=1u l=0.13u
 XMON PUMP_REQ LATCH_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
