@@ -15,8 +15,13 @@ module emrip_controller (
   logic       pump_req_sync;
   logic       linear_sync;
   logic       ready_sync;
+  logic       slot;
+  logic       slow;
+  logic       idle;
+  logic       start;
   logic       phase_pos;
   logic       phase_neg;
+  logic       phase_late;
 
   // Synchronise the release of enable
   always_ff @(posedge clk or negedge en) begin
@@ -39,24 +44,54 @@ module emrip_controller (
     end
   end
 
-  // Toggle on every rising edge of a cycle that runs
-  // PH2 waits for READY, because the high-side drivers run from VMAX, which nothing drives
-  // until the power stage's VMAX comparator has chosen a side.
+  // Alternate the linear-mode slots
   always_ff @(posedge clk or negedge en) begin
-    if (!en)
-      phase_pos <= 1'b0;
-    else if (running && ready_sync && (linear_sync || pump_req_sync))
-      phase_pos <= ~phase_pos;
+    if (!en)          slot <= 1'b0;
+    else if (running) slot <= ~slot;
   end
 
-  // Copy on the falling edge, so PH2 covers the clock-high half
+  // Change mode only between cycles
+  // SLOW moves only while the toggle and both its copies agree, and no cycle starts at a mode
+  // change, so the PH2 mux never sees two of its inputs move at one edge.
+  assign idle = (phase_pos == phase_late) && (phase_pos == phase_neg);
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      slow <= 1'b0;
+    else if (running && idle && slow != linear_sync)
+      slow <= linear_sync;
+  end
+
+  // Start a linear cycle in every second slot and a skip cycle at any edge
+  // PH2 waits for READY, because the high-side drivers run from VMAX, which nothing drives
+  // until the power stage's VMAX comparator has chosen a side.
+  assign start = running && ready_sync
+              && (slow ? linear_sync && slot : pump_req_sync && !linear_sync);
+
+  // Toggle at the start of every cycle
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)        phase_pos <= 1'b0;
+    else if (start) phase_pos <= ~phase_pos;
+  end
+
+  // Copy on the falling edge, which ends a skip cycle after the clock-high half
   always_ff @(negedge clk or negedge en) begin
     if (!en) phase_neg <= 1'b0;
     else     phase_neg <= phase_pos;
   end
 
+  // Copy on the next rising edge, which ends a linear cycle after a whole period
+  // The copy holds at every edge that starts a cycle, so it never moves with the toggle in
+  // back-to-back skip cycles.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)         phase_late <= 1'b0;
+    else if (!start) phase_late <= phase_pos;
+  end
+
+  // Close PH2 with the copy of the present mode
+  assign ph2 = phase_pos ^ (slow ? phase_late : phase_neg);
+
   // PH1 follows enable at once, so C_FLY charges before the first cycle runs
-  assign ph2 = phase_pos ^ phase_neg;
   assign ph1 = en & ~ph2;
 
 endmodule

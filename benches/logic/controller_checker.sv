@@ -15,31 +15,40 @@ module emrip_controller_checker #(
 );
 
   localparam int MAX_MESSAGES = 10;
+  localparam realtime PERIOD = 50.0;
 
   // Reference state, from the pins alone
   logic armed = 1'b0;
   int   edges_enabled;
   logic sample_req, sample_lin, sample_rdy, sample_ambiguous;
   logic ready_seen;
-  logic cycle_runs;
+  logic slot;
+  logic slow;
+  logic toggle, toggle_copy;
   logic cycle_open;
+  logic cycle_runs;
   logic pulse;
-  logic decide_from_pins;
+  logic long_pulse;
+  logic last_ran_skip;
   realtime edge_time = -1.0;
+  realtime ph2_rise = -1.0;
   realtime changed_req = -2.0, changed_lin = -2.0, changed_rdy = -2.0;
 
   // Failure counts, one a rule
   int overlap, enable_low, unknown, before_ready, wrong_cycle, ph2_low_half, ph1_rule, skip_left_ph1;
+  int ph2_too_long;
   int messages;
 
   // Coverage
   int cycles_run, cycles_skipped, cycles_held_by_ready, ambiguous_edges;
-  int en_falls, en_falls_in_ph2, en_falls_clock_low, en_rises_clock_high;
-  int runs_linear_only, runs_request_only, late_ready_starts, near_edge_changes;
+  int linear_cycles, skip_cycles, skip_back_to_back, linear_without_request;
+  int mode_to_linear, mode_to_skip, mode_changes_delayed;
+  int en_falls, en_falls_in_ph2, en_falls_in_linear_ph2, en_falls_clock_low, en_rises_clock_high;
+  int late_ready_starts, near_edge_changes;
 
   function automatic int failures();
     return overlap + enable_low + unknown + before_ready + wrong_cycle + ph2_low_half + ph1_rule
-         + skip_left_ph1;
+         + skip_left_ph1 + ph2_too_long;
   endfunction
 
   function automatic void note(string rule);
@@ -64,6 +73,7 @@ module emrip_controller_checker #(
     if (armed) begin
       en_falls++;
       if (pulse) en_falls_in_ph2++;
+      if (pulse && long_pulse && !clk) en_falls_in_linear_ph2++;
       if (!clk) en_falls_clock_low++;
     end
     restart();
@@ -74,37 +84,76 @@ module emrip_controller_checker #(
     edges_enabled = 0;
     {sample_req, sample_lin, sample_rdy, sample_ambiguous} = '0;
     ready_seen = 1'b0;
-    cycle_runs = 1'b0;
+    slot = 1'b0;
+    slow = 1'b0;
+    toggle = 1'b0;
+    toggle_copy = 1'b0;
     cycle_open = 1'b0;
+    cycle_runs = 1'b0;
     pulse = 1'b0;
-    decide_from_pins = 1'b0;
+    long_pulse = 1'b0;
+    last_ran_skip = 1'b0;
+    ph2_rise = -1.0;
   endfunction
 
   always @(posedge en) if (armed && clk) en_rises_clock_high++;
 
-  // Decide each cycle at the rising edge from the previous edge's samples
-  // An input that changed at the very edge may have been taken either way, so the pins decide
-  // that cycle and the checker only holds them to one decision for the whole cycle.
+  // Decide each edge from the previous edge's samples, from the third edge after release
+  // The slot is high from the fourth edge on and every second edge after it, and only those
+  // edges start a linear cycle. The mode follows LINEAR at an edge with no cycle in progress,
+  // where the controller's toggle and its rising-edge copy agree, and that edge starts nothing.
+  // The copy follows the toggle at every edge that starts no cycle, so after an odd run of
+  // back-to-back skip cycles a mode change waits one edge more.
   always @(posedge clk) begin
     if (armed && en === 1'b1) begin
-      logic runs;
-      runs = edges_enabled >= 2 && sample_rdy && (sample_lin || sample_req);
-      decide_from_pins = edges_enabled >= 2 && sample_ambiguous;
-      if (decide_from_pins) ambiguous_edges++;
+      logic runs, slot_high, idle;
+      runs = 1'b0;
+      if (sample_ambiguous) ambiguous_edges++;
 
-      cycle_runs = runs;
-      cycle_open = 1'b1;
-      pulse = runs;
-      if (!decide_from_pins) begin
-        if (runs) begin
-          cycles_run++;
-          if (sample_lin && !sample_req) runs_linear_only++;
-          if (sample_req && !sample_lin) runs_request_only++;
-        end else if (edges_enabled >= 2) begin
-          cycles_skipped++;
-          if (!sample_rdy && (sample_lin || sample_req)) cycles_held_by_ready++;
+      if (edges_enabled >= 2) begin
+        slot_high = slot;
+        slot = ~slot;
+        idle = toggle == toggle_copy;
+
+        if (slow != sample_lin && !idle) mode_changes_delayed++;
+        if (idle && slow != sample_lin) begin
+          slow = sample_lin;
+          if (slow) mode_to_linear++;
+          else      mode_to_skip++;
+        end else if (slow) begin
+          runs = sample_rdy && sample_lin && slot_high;
+          if (runs) begin
+            linear_cycles++;
+            if (!sample_req) linear_without_request++;
+          end
+          if (slot_high) begin
+            if (runs) cycles_run++;
+            else begin
+              cycles_skipped++;
+              if (!sample_rdy && sample_lin) cycles_held_by_ready++;
+            end
+          end
+        end else begin
+          runs = sample_rdy && sample_req && !sample_lin;
+          if (runs) begin
+            cycles_run++;
+            skip_cycles++;
+            if (last_ran_skip) skip_back_to_back++;
+          end else begin
+            cycles_skipped++;
+            if (!sample_rdy && sample_req && !sample_lin) cycles_held_by_ready++;
+          end
         end
+
+        if (runs) toggle = ~toggle;
+        else      toggle_copy = toggle;
       end
+
+      cycle_open = edges_enabled >= 2;
+      cycle_runs = runs;
+      pulse = runs;
+      long_pulse = runs && slow;
+      last_ran_skip = runs && !slow;
 
       if (edges_enabled >= 3 && sample_rdy && !ready_seen) late_ready_starts++;
       if (sample_rdy) ready_seen = 1'b1;
@@ -118,7 +167,10 @@ module emrip_controller_checker #(
     end
   end
 
-  always @(negedge clk) pulse = 1'b0;
+  // End a skip cycle's PH2 at the falling edge
+  always @(negedge clk) if (!long_pulse) pulse = 1'b0;
+
+  always @(posedge ph2) ph2_rise = $realtime;
 
   // Check every pin 1 ps after any pin moves
   always @(clk or en or pump_req or linear or ready or ph1 or ph2)
@@ -138,22 +190,19 @@ module emrip_controller_checker #(
       return;
     end
 
-    if (decide_from_pins && clk && $realtime - edge_time < 0.01) begin
-      cycle_runs = ph2;
-      pulse = ph2;
-      decide_from_pins = 1'b0;
-    end
-
     if (ph1 && ph2) begin overlap++; note("PH1 and PH2 high together"); end
     if (!en && (ph1 || ph2)) begin enable_low++; note("a phase high while EN is low"); end
     if (ph1 !== (en && !ph2)) begin ph1_rule++; note("PH1 is not EN and not PH2"); end
 
     if (ph2 && !ready_seen)
       begin before_ready++; note("PH2 high before READY was taken"); end
-    else if (ph2 && !clk)
-      begin ph2_low_half++; note("PH2 high in the clock-low half"); end
+    else if (ph2 && !clk && !long_pulse)
+      begin ph2_low_half++; note("PH2 high in the clock-low half outside a linear cycle"); end
     else if (ph2 !== pulse)
       begin wrong_cycle++; note(pulse ? "PH2 low in a cycle that runs" : "PH2 high in a cycle that skips"); end
+
+    if (ph2 && ph2_rise >= 0.0 && $realtime - ph2_rise > PERIOD + 0.01)
+      begin ph2_too_long++; note("PH2 high for longer than one clock period"); end
 
     if (en && cycle_open && !cycle_runs && (!ph1 || ph2))
       begin skip_left_ph1++; note("a skipped cycle left PH1"); end
@@ -161,15 +210,18 @@ module emrip_controller_checker #(
 
   // Report the rules and the coverage
   function automatic void report();
-    $display("%s: overlap %0d, enable_low %0d, unknown %0d, before_ready %0d, wrong_cycle %0d, ph2_low_half %0d, ph1_rule %0d, skip_left_ph1 %0d",
+    $display("%s: overlap %0d, enable_low %0d, unknown %0d, before_ready %0d, wrong_cycle %0d, ph2_low_half %0d, ph1_rule %0d, skip_left_ph1 %0d, ph2_too_long %0d",
              NAME, overlap, enable_low, unknown, before_ready, wrong_cycle, ph2_low_half, ph1_rule,
-             skip_left_ph1);
-    $display("%s: cycles run %0d, skipped %0d (held by READY %0d), linear only %0d, request only %0d, ambiguous edges %0d",
-             NAME, cycles_run, cycles_skipped, cycles_held_by_ready, runs_linear_only,
-             runs_request_only, ambiguous_edges);
-    $display("%s: EN falls %0d (in PH2 %0d, clock low %0d), EN rises with clock high %0d, late READY %0d, input changes near an edge %0d",
-             NAME, en_falls, en_falls_in_ph2, en_falls_clock_low, en_rises_clock_high,
-             late_ready_starts, near_edge_changes);
+             skip_left_ph1, ph2_too_long);
+    $display("%s: cycles run %0d, skipped %0d (held by READY %0d), ambiguous edges %0d",
+             NAME, cycles_run, cycles_skipped, cycles_held_by_ready, ambiguous_edges);
+    $display("%s: linear cycles at 10 MHz %0d (without PUMP_REQ %0d), skip cycles at 20 MHz %0d (back to back %0d)",
+             NAME, linear_cycles, linear_without_request, skip_cycles, skip_back_to_back);
+    $display("%s: mode changes to linear %0d, to skip %0d, delayed by a cycle in progress %0d",
+             NAME, mode_to_linear, mode_to_skip, mode_changes_delayed);
+    $display("%s: EN falls %0d (in PH2 %0d, in a linear PH2 with clock low %0d, clock low %0d), EN rises with clock high %0d, late READY %0d, input changes near an edge %0d",
+             NAME, en_falls, en_falls_in_ph2, en_falls_in_linear_ph2, en_falls_clock_low,
+             en_rises_clock_high, late_ready_starts, near_edge_changes);
   endfunction
 
 endmodule

@@ -5,6 +5,7 @@
 module model_tb;
 
   localparam realtime HALF = 25.0;
+  localparam realtime STEP_OFFSET = 0.25;
 
   logic clk = 1'b0;
   logic en = 1'bx;
@@ -38,7 +39,13 @@ module model_tb;
     .ph2      (dut.controller.ph2)
   );
 
-  always #HALF clk = ~clk;
+  // Offset the clock by half a model step
+  // The model moves its outputs on its own 0.5 ns steps, and an input that moves at the very
+  // clock edge is a race in a zero-delay simulation.
+  initial begin
+    #(STEP_OFFSET);
+    forever #HALF clk = ~clk;
+  end
 
   task automatic hold(realtime microseconds);
     #(microseconds * 1000.0);
@@ -59,7 +66,7 @@ module model_tb;
     en = 1'b0;
   endtask
 
-  // Step the load and toggle EN, every change 7.3 ns clear of a clock edge
+  // Step the load and toggle EN, every change about 7 ns clear of a clock edge
   initial begin
     #7.3 en = 1'b0;
     hold(0.5);
@@ -97,8 +104,11 @@ module model_tb;
     shortfall = 0;
     if (monitor.cycles_run < 100)        shortfall++;
     if (monitor.cycles_skipped < 20)     shortfall++;
-    if (monitor.runs_linear_only < 10)   shortfall++;
-    if (monitor.runs_request_only < 20)  shortfall++;
+    if (monitor.linear_cycles < 10)      shortfall++;
+    if (monitor.skip_cycles < 20)        shortfall++;
+    if (monitor.mode_to_linear < 1)      shortfall++;
+    if (monitor.mode_to_skip < 1)        shortfall++;
+    if (monitor.ambiguous_edges != 0)    shortfall++;
     if (monitor.en_falls < 2)            shortfall++;
     if (monitor.en_falls_in_ph2 < 1)     shortfall++;
     $display("model: coverage shortfalls %0d", shortfall);
