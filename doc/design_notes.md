@@ -159,13 +159,50 @@ VOUT sagged. PH1 now follows EN at once (PH1 = EN and not PH2). Only the first t
 for the release.
 
 **High-side gate charge could be drawn from a VMAX that nothing drove.** The controller now takes
-READY from the power stage through one synchronising flop, and a cycle runs only when READY and
-LINEAR or PUMP_REQ were high at the rising edge. PH1 still follows EN at once.
+READY from the power stage through one synchronising flop, and no cycle starts unless READY was
+high at the previous rising edge. PH1 still follows EN at once.
+
+**Linear mode runs at 10 MHz.** On the extracted power stage with the trial's level-shifter
+keepers, the pump reached 43.3 % at 100 µA and ff_hot with 20 MHz in both modes, against the
+specification's 45 %. The trial that halved the
+rate in linear mode only reached 53.7, 60.6 and 48.3 % at tt, ss_cold and ff_hot (Power stage on
+the extraction). The controller therefore starts a linear cycle only at every second rising edge
+and holds PH2 for a whole clock period, while skip cycles keep 20 MHz, because the skip-mode
+floor's load range rests on it. CLK stays at 20 MHz.
+
+| Register | Clock edge | Function |
+|---|---|---|
+| release_sync | rising | two-flop release of EN |
+| pump_req_sync, linear_sync, ready_sync | rising | one synchronising flop each |
+| slot | rising | toggles at every edge once released, and a linear cycle starts only where it is high |
+| slow | rising | linear mode, follows linear_sync at an edge where phase_pos, phase_late and phase_neg agree |
+| phase_pos | rising | toggles at the start of every cycle |
+| phase_neg | falling | copy of phase_pos, which ends a skip cycle |
+| phase_late | rising | copy of phase_pos at every edge that starts no cycle, which ends a linear cycle |
+
+PH2 = phase_pos XOR (slow ? phase_late : phase_neg), and PH1 = EN and not PH2. Every decision uses
+PUMP_REQ, LINEAR and READY as taken at the previous rising edge, and no cycle starts without READY.
+
+| Mode | Cycle starts at | PH2 high | Cycle |
+|---|---|---|---|
+| skip (PUMP_REQ without LINEAR) | any rising edge from the third after release | the clock-high half, 25 ns | 50 ns |
+| linear (LINEAR) | the fourth rising edge after release and every second one after it | the whole following clock period, 50 ns | 100 ns |
+
+PH2 is glitch-free because at each clock edge at most one input of the XOR and its mux moves:
+phase_pos at a cycle start, phase_late at the next rising edge, phase_neg at the falling edge, and
+slow only at an edge where the other three agree and no cycle starts. phase_late holds at every
+edge that starts a cycle, so that it does not move with phase_pos through back-to-back skip
+cycles. A change of LINEAR therefore takes effect only between cycles, a linear cycle in progress
+always runs its whole period, and the first cycle of the new mode can start one to three edges
+after the first edge that decides with the new LINEAR. Synthesis keeps the PH2 path as one sg13g2_mux2_1 and one
+sg13g2_xor2_1.
 
 **Testbench and reset test.** `make logic` runs the controller's testbenches in Icarus
 (`benches/logic/`). A checker that sees only the controller's pins rebuilds each cycle from the
 previous rising edge's PUMP_REQ, LINEAR and READY and the two-edge release, and compares every pin
-1 ps after any pin moves. It counts these failures:
+1 ps after any pin moves. It keeps its own slot, high from the fourth edge after release, and its
+own mode, which follows LINEAR at the edges where the controller's toggle and its rising-edge copy
+agree, as rebuilt from the cycles it has decided. It counts these failures:
 
 | Count | Failure |
 |---|---|
@@ -173,26 +210,53 @@ previous rising edge's PUMP_REQ, LINEAR and READY and the two-edge release, and 
 | enable_low | a phase high while EN is low |
 | ph1_rule | PH1 other than EN and not PH2 |
 | before_ready | PH2 high before READY was taken |
-| ph2_low_half | PH2 high in the clock-low half |
+| ph2_low_half | PH2 high in the clock-low half outside a linear cycle |
 | wrong_cycle | PH2 low in a cycle that runs, or high in one that skips |
 | skip_left_ph1 | PH1 low or PH2 high in a skipped cycle |
+| ph2_too_long | PH2 high for longer than one clock period |
 | unknown | PH1 or PH2 unknown after EN was first low |
 
 The controller alone runs 20,000 cycles of fixed-seed stimulus (EN toggles, late READY, PUMP_REQ
 and LINEAR moving within 2 ns of either edge), and the same checker watches the `controller`
 instance inside the real-number model through load steps between 0 and 100 µA, VIN at 1.35 and
-1.6 V and two EN falls, one of them inside PH2. Where the model moves an input at the very clock edge, either decision
-is accepted for that cycle, but the pins are held to it for the whole cycle. A coverage minimum that
-a run misses (cycles run, skipped and held by READY, EN falling inside PH2 and with the clock low,
-late READY, changes near an edge) counts as a failure. The reset test drives EN from unknown to low
-with the clock stopped and every input unknown, holds a second controller's EN low from time zero
-under a running clock, releases both, and samples PH1 and PH2 every 0.5 ns. In a `signoff sim` run
-at tt of commit 644efc8 with the real-number model compiled in from outside the tree, failures = 0
-and reset_unknowns = 0, with 12,559 cycles run and 6,376 skipped alone and 314 and 426 inside the
-model. The whole command took 20 s. The planted fault, PH2 taken from the rising-edge flop alone,
-gave 43,749 failures. Hand-made mutants (PH1 without EN, no READY gate, unsynchronised requests, a
-one-flop release, a synchronous reset on any flop) each gave failures, and those without an
-asynchronous reset gave unknowns in the reset test too.
+1.6 V and two EN falls, one of them inside PH2. The model testbench's clock is offset by 0.25 ns,
+half the model's step, so that no model output moves at a clock edge. A coverage minimum that a
+run misses counts as a failure: cycles run, skipped and held by READY, linear cycles and those
+without PUMP_REQ, skip cycles and back-to-back ones, mode changes to linear, to skip and delayed
+by a cycle in progress, EN falling inside PH2, inside a linear PH2 with the clock low and with the
+clock low, late READY, changes near an edge, and any input that moved at the very edge. The
+checker cannot see a glitch in a zero-delay simulation, so PH2's glitch freedom rests on the
+structure above. The reset test drives EN from unknown to low with the clock stopped and every
+input unknown, holds a second controller's EN low from time zero under a running clock, releases
+both, and samples PH1 and PH2 every 0.5 ns.
+
+In `signoff sim signoff/emrip.toml logic` at commit cb26aac, failures = 0 and reset_unknowns = 0,
+and the whole command took 18 s. The coverage was:
+
+| Count | Controller alone | Inside the model |
+|---|---|---|
+| cycles run, skipped, held by READY | 8,053, 5,672, 1,077 | 252, 393, 0 |
+| linear cycles at 10 MHz (without PUMP_REQ) | 4,078 (2,028) | 84 (14) |
+| skip cycles at 20 MHz (back to back) | 3,975 (2,832) | 168 (155) |
+| mode changes to linear, to skip, delayed | 342, 211, 142 | 3, 3, 3 |
+| EN falls (in PH2, in a linear PH2 with the clock low) | 316 (76, 24) | 2 (1, 0) |
+
+Mode changes to skip are fewer than those to linear because EN low returns the controller to skip
+mode without one. The planted fault, PH2 taken from the toggle flop alone, gave 54,107 failures
+(52,805 alone and 1,302 inside the model). Hand-made mutants each gave failures: PH2 closed by the
+falling-edge copy in both modes (13,135 alone), a linear cycle at every edge (19,539), the slot
+started high (54,502), slow changed without waiting for agreement (499), and phase_late copied at
+every edge (72 alone, 2 in the model). Earlier mutants of the 20 MHz controller (PH1 without EN,
+no READY gate, unsynchronised requests, a one-flop release, a synchronous reset on any flop) each
+gave failures, and those without an asynchronous reset gave unknowns in the reset test too. They
+were not rerun on this controller.
+
+**Model at 10 MHz.** The real-number model runs the controller's RTL and integrates each
+switch's current over the PH1 and PH2 that the controller gives, so its equations needed no change.
+In `signoff sim signoff/emrip.toml model --corner tt` at commit cb26aac, vout_error_mv was 0.88
+(limit 10) and load_reg_pct 1.00 (stretch limit 0.5, missed as before at 1.01). The transistor
+pump at 100 µA ran in linear mode with PH2 high for 50 ns in every 100 ns, at 2.1934 V against
+the model's 2.1926 V.
 
 **$isunknown misread known outputs.** In Icarus 13, `$isunknown({ph1, ph2})` returned 1 with both
 bits known, so the first controller run counted every check as unknown. The checker and the reset
@@ -201,27 +265,32 @@ test use `(ph1 ^ ph2) === 1'bx` instead.
 **Flow.** `make flow` takes the controller through the stock OpenROAD flow on sg13g2_stdcell
 (`flow/run_flow.py`) in a folder of its own, then checks the final layout's routing and times
 6_final.odb with its SPEF at each corner alone, with a 5 % derate on every delay. The clock is
-20 MHz with both edges used. PUMP_REQ, LINEAR, READY and EN are constrained at 10 ns, a fifth of the
-period, so the synchronisers' inputs and EN's recovery and removal stay timed. EN's release is
+20 MHz with both edges used. A linear cycle spans two rising edges, but every flop is timed over
+one clock period, which is the stricter check, so no path is declared multicycle. PUMP_REQ,
+LINEAR, READY and EN are constrained at 10 ns, a fifth of the period, so the synchronisers' inputs
+and EN's recovery and removal stay timed. EN's release is
 asynchronous all the same, and it is harmless near an edge because every flop but the synchronisers
 holds its reset value through the first edge. The die is 140 µm square around a 100 µm core, which
-the power ring needs. Synthesis gives 15 cells, 7 of them flip-flops. Figures from `signoff sim`, the
-same in every run from commit 1eecff9 to 14f377a:
+the power ring needs. Synthesis gives 32 cells, 10 of them flip-flops. Figures from `signoff sim
+signoff/emrip.toml flow` at commit cb26aac:
 
 | Figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
 |---|---|---|
-| worst setup slack | 13.959 ns (phase_neg to PH1) | 14.566 ns |
-| worst hold slack | 0.276 ns | 0.117 ns (release synchroniser) |
+| worst setup slack | 13.729 ns (phase_neg to PH1) | 14.470 ns |
+| worst hold slack | 0.294 ns | 0.124 ns (release synchroniser) |
 
 The router's report, its last-iteration metric and a routing check of the final layout each give 0
 violations. The routed netlist then passes the controller-alone testbench and the reset test
 (netlist_failures = 0, netlist_reset_unknowns = 0), with cell models that Yosys writes from the
 typical Liberty, because Icarus rejects the specify blocks of the kit's own models. The flow took
-99 to 112 s on two cores, and the whole command about 2 minutes (1 min 55 s at commit 14f377a).
+99 to 101 s on two cores, and `make flow` 1 min 46 s. The 20 MHz controller gave 13.959 ns and
+0.117 ns with 15 cells, 7 of them flip-flops, from commit 1eecff9 to 14f377a.
 
 When EN falls with both phase flops high, their resets reach Q 37 ps apart at the slow corner
 (OpenSTA on the routed netlist, without derate), less than the XOR's own delay of about 120 ps, so
 PH2 can show at most a runt pulse while PH1 falls. That pulse was not simulated at the power stage.
+phase_late is reset with them and can give the same runt in linear mode, and its skew was not
+measured.
 
 ## V-I converter and mode window
 
