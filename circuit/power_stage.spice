@@ -151,6 +151,11 @@ XLN2 shift1 phase1_off VSS VSS sg13_hv_nmos w=4u l=0.45u
 XLF1 shift1 ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLP1 shift1_b shift1 vmax vmax sg13_hv_pmos w=0.5u l=0.8u
 XLP2 shift1 shift1_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+* Hold the released shifter node
+* Each keeper pins its node to VSS until the opposite node falls. Without it the
+* released node floats, and the pull-down's gate-drain charge drives it below VSS.
+XLK1 shift1 shift1_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; weak, the 4 um pull-down still flips the latch
+XLK2 shift1_b shift1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBN1 phase1_hv_b shift1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBP1 phase1_hv_b shift1 vmax vmax sg13_hv_pmos w=1u l=0.4u
 XBN2 phase1_hv phase1_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -163,6 +168,9 @@ XLN4 shift4 s4_off VSS VSS sg13_hv_nmos w=4u l=0.45u
 XLF4 shift4 ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLP3 shift4_b shift4 vmax vmax sg13_hv_pmos w=0.5u l=0.8u
 XLP4 shift4 shift4_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+* Hold the released shifter node
+XLK3 shift4 shift4_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XLK4 shift4_b shift4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBN3 s4_hv_b shift4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBP3 s4_hv_b shift4 vmax vmax sg13_hv_pmos w=1u l=0.4u
 XBN4 s4_hv s4_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -175,6 +183,9 @@ XLN6 shift3 s3_off VSS VSS sg13_hv_nmos w=4u l=0.45u
 XLF3 shift3 ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLP5 shift3_b shift3 vmax vmax sg13_hv_pmos w=0.5u l=0.8u
 XLP6 shift3 shift3_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+* Hold the released shifter node
+XLK5 shift3 shift3_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XLK6 shift3_b shift3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBN5 s3_hv_b shift3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBP5 s3_hv_b shift3 vmax vmax sg13_hv_pmos w=1u l=0.4u
 XBN6 s3_hv s3_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -253,6 +264,9 @@ XRU1 ready_hv_b ready_vin VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the PMO
 XRU2 ready_hv ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XRU3 ready_hv_b ready_hv vmax vmax sg13_hv_pmos w=0.5u l=0.8u
 XRU4 ready_hv ready_hv_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
+* Hold the released flag node
+XRU5 ready_hv ready_hv_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XRU6 ready_hv_b ready_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * Gate the selector until the flag is set
 XGVIN1 vmax_gate_vin ready_hv vmax vmax sg13_hv_pmos w=1u l=0.4u ; drives the 4 um selector

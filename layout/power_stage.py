@@ -62,7 +62,7 @@ ROWS = [
     ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
      "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
-     "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4",
+     "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4", "XRU5", "XRU6",
      "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
     # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
     ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
@@ -76,11 +76,11 @@ ROWS = [
     # the switches, S2 and S3 common-centroid with their replicas
     ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN"), "@XDRP3", ("XS3", "XMRP")],
     # each shifter with its buffers and its driver, in the order of the switches below
-    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XBN3", "XBP3", "XBN4", "XBP4",
+    ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XLK3", "XLK4", "XBN3", "XBP3", "XBN4", "XBP4",
      "XDRN4", "XDRP4",
-     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XBN1", "XBP1", "XBN2", "XBP2",
+     "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XLK1", "XLK2", "XBN1", "XBP1", "XBN2", "XBP2",
      "XDRN1", "XDRP1", "XDRN2", "XDTN2", "XDTP2",
-     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XBN5", "XBP5", "XBN6", "XBP6",
+     "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XLK5", "XLK6", "XBN5", "XBP5", "XBN6", "XBP6",
      "XDRP3", "XDTN3"],
     # VLOGIC timing over the shifter inputs, and the READY latch
     ["XGN4", "XGP4", "XGN5", "XGP5",

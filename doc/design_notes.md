@@ -868,9 +868,10 @@ shifters (review Y3).
 
 The whole pump is still judged with the power stage's schematic. A trial cut was run with every
 testbench on the extracted stage (layout key set, the stage's inner wire-load estimates removed)
-and three changes, and it did not yet hold every row that the schematic meets, so none of the
-changes is in the circuit of record. The figures below are from `signoff sim` runs of that trial
-cut on the extraction, one run a corner, unless an entry says otherwise.
+and three changes, and it did not yet hold every row that the schematic meets. Of its changes,
+only the level-shifter keepers have been taken into the circuit of record. The figures below are
+from `signoff sim` runs of that trial cut on the extraction, one run a corner, unless an entry says
+otherwise.
 
 **Released level-shifter nodes were driven below VSS.** A VMAX shifter leaves the node of its
 released pull-down floating near 0 V until the latch flips, and the gate-drain charge of the 4 µm
@@ -886,6 +887,30 @@ first cycles, 0.348 V at tt). The keepers cost 0.7 points of efficiency at 20 MH
 the skip comparator's down-shifter: the trial's function run at tt stopped on "timestep too small"
 at 5.58 µs with LATCH_B at −0.43 V, because its lv latch has only two PMOS. A cross-coupled lv NMOS
 pair is the fix there, and the mode comparator's down-shifter has the same latch.
+
+**The shifter keepers are in the circuit of record.** The eight keepers (XLK1 to XLK6 on the
+phase shifters, XRU5 and XRU6 on the READY shifter) are drawn beside their latches, in the
+shifter row and in row 0. The cause and the fix are those of the trial above. The shifter
+testbench (`benches/power_stage_shifters.sp`) runs the stage alone in linear mode at 20 MHz, with
+VOUT held at 2.19 V through 10 Ω, from ENA through READY to 3 µs. The project's row
+shifter_junction_bias in `signoff/power_stage.toml` allows at most 0.3 V of forward bias on any
+junction of the saved nodes from the third PH2 cycle after READY. The start-up figure covers ENA
+to that cycle and is printed only. These figures are from `signoff run signoff/power_stage.toml`
+on the extraction, which ended SIGNOFF PASS:
+
+| Extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lowest shifter node (V) | −0.146 | −0.068 | −0.224 |
+| largest forward bias (V) | 0.190 | 0.202 | 0.224 |
+| largest forward bias in start-up (V) | 0.382 | 0.344 | 0.238 |
+| PDRV lag (°) | 3.83 | 4.80 | 3.24 |
+
+The lowest node is shift4_b at every corner, as shift4 falls. The settled bias is ct over
+s1_well at tt and ss_cold and shift4_b below VSS at ff_hot. In start-up it is VIN over s1_well
+just after ENA at tt and ss_cold. The keepers raise a shifter's static flip point at ss and
+0 °C. For a phase shifter the gate must reach 0.76 V instead of 0.64 V at VMAX = 1.35 V, and
+0.91 V instead of 0.67 V at VMAX = 2.4 V. That still leaves 0.17 V below VLOGIC = 1.08 V, so the
+pull-downs keep their size. The READY shifter flips at 0.78 and 0.94 V against its 1.35 V drive.
 
 **At 20 MHz the drawn VMAX domain costs about 2 points at ff_hot.** The trial's ledger metered the
 power stage's VMAX pins by group inside the netlist that it is given (a command bench, so it runs
