@@ -36,6 +36,10 @@ def main():
     names = [name for name in names
              if "#" not in name and not name.startswith("n.") and not name.endswith("_source")]
 
+    # Leave out the inner nodes of the extracted power stage's devices, whose names follow the
+    # extraction's instance numbers and change with every drawing
+    names = [name for name in names if not (name.startswith("xps.") and name.count(".") > 1)]
+
     lines = [HEADER]
     for name in names:
         ss, ff, tt = (states[corner][name] for corner in CORNERS)

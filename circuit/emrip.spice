@@ -9,33 +9,12 @@ XMC VIN VSS VLOGIC ENA ISUM_M IREF_M LINEAR LINEAR_V mode_comparator
 XSC VIN VSS VLOGIC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
 XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY power_stage
 
-* Power stage wire loads
-* Estimates on the power stage's inner nets, placed at this level because the drawn block's LVS
-* takes no ideal elements. They go once the whole pump runs on the extracted power stage.
-Cw_vbn XPS.vbn VSS 100f
-Cw_vbp XPS.vbp VSS 50f
+* Power stage pin wire loads
+* The drawn stage's extraction holds its inner nets, so only the wiring to its pins is estimated here.
 Cw_isum_n ISUM_N VSS 5f
-Cw_ndrv XPS.ndrv VSS 50f
 Cw_isum_p ISUM_P VSS 5f
-Cw_pdrv XPS.pdrv VSS 50f
-Cw_s1_gate XPS.s1_gate VSS 9f
-Cw_s4_gate XPS.s4_gate VSS 7f
-Cw_s2_gate XPS.s2_gate VSS 14f
-Cw_s3_gate XPS.s3_gate VSS 19f
-Cw_ct XPS.ct VSS 300f ; MIM bottom plate included
-Cw_cb XPS.cb VSS 150f
 Cw_vout VOUT VSS 200f
-Cw_vmax XPS.vmax VSS 100f
 Cw_ready READY VSS 10f
-Cw_shift1 XPS.shift1 VSS 10f ; level-shifter nodes, 7.6 to 10.1 fF drawn
-Cw_shift1_b XPS.shift1_b VSS 8f
-Cw_shift3 XPS.shift3 VSS 8f
-Cw_shift3_b XPS.shift3_b VSS 8f
-Cw_shift4 XPS.shift4 VSS 8f
-Cw_shift4_b XPS.shift4_b VSS 8f
-Cw_enable1 XPS.enable1 VSS 2f ; series nodes of the shifters, 1.9 to 2.0 fF drawn
-Cw_enable3 XPS.enable3 VSS 2f
-Cw_enable4 XPS.enable4 VSS 2f
 
 * controller
 XCTL VLOGIC VSS CLK EN PUMP_REQ LINEAR READY PH1 PH2 emrip_control
