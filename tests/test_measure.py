@@ -87,6 +87,24 @@ def test_plateaus_of_a_step_up_and_down():
     assert stretches[1][0] == pytest.approx(8.01e-6, abs=2e-9)
 
 
+def test_plateaus_of_a_no_load_run_with_leakage_noise():
+    # The extracted pump's no-load meter read 2.16 to 2.27 pA, moving with each burst
+    time = np.linspace(0, 26e-6, 26001)
+    rng = np.random.default_rng(7)
+    load = 2.21e-12 + 0.05e-12 * rng.standard_normal(time.size)
+    stretches = measure.plateaus(time, load)
+    assert len(stretches) == 1
+    assert stretches[0][0] == 0.0 and stretches[0][1] == pytest.approx(26e-6)
+
+
+def test_plateaus_still_see_a_small_load_step():
+    time = np.array([0, 10e-6, 10.01e-6, 20e-6])
+    load = np.array([0, 0, 1e-6, 1e-6])
+    dense = np.linspace(0, 20e-6, 20001)
+    stretches = measure.plateaus(dense, np.interp(dense, time, load))
+    assert [round(level * 1e6, 3) for _, _, level in stretches] == [0, 1.0]
+
+
 def test_deviation_takes_the_larger_excursion_in_either_order():
     time = np.linspace(0, 4e-6, 4001)
     dip = 2.2 - 0.040 * np.exp(-((time - 1e-6) / 0.1e-6) ** 2)

@@ -123,7 +123,9 @@ def skipped_percent(time, phase, level, period, start, stop):
 
 def plateaus(time, load, tolerance=0.01, shortest=50e-9):
     """Stretches of constant load as (start, stop, level), ramps left out."""
-    span = max(float(np.max(np.abs(load))), 1e-12)
+    # A no-load run's meter reads only leakage, a few pA that move by several percent with each
+    # burst, so changes are judged against at least 1 nA.
+    span = max(float(np.max(np.abs(load))), 1e-9)
     stretches = []
     first = 0
     for index in range(1, len(load) + 1):
