@@ -30,7 +30,7 @@ $(GDS): layout/power_stage.py circuit/power_stage.spice
 	@echo "== drawing the power stage"
 	$(PYTHON) layout/power_stage.py
 
-# Check the drawn power stage, extract it and rerun the function testbench on it
+# Check the drawn power stage, extract it and run the function testbench on it
 layout: build $(GDS)
 	@status=0; \
 	$(PYTHON) layout/magic_drc.py $(GDS) power_stage || status=1; \
@@ -39,7 +39,7 @@ layout: build $(GDS)
 	echo "== extraction"; \
 	signoff extract signoff/power_stage.toml power_stage || status=1; \
 	echo "== function testbench at tt on the extracted power stage"; \
-	signoff sim $(CONFIG) function --corner tt --samples 0 -D power_stage_layout=$(GDS) || status=1; \
+	signoff sim $(CONFIG) function --corner tt --samples 0 || status=1; \
 	exit $$status
 
 typ: build

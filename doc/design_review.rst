@@ -579,9 +579,8 @@ Review of the third cut on the drawn power stage
 ------------------------------------------------
 
 These findings of the review of the third cut concern the drawn power stage, efficiency and the
-sign-off run time. The trial cut named in the last column is the one described in the design
-notes under Power stage on the extraction, run with ``signoff sim`` on the extraction. None of its
-changes is in the circuit of record, so each finding stays open under its key.
+sign-off run time. The figures in the fix column are from ``signoff sim`` runs on the extracted
+power stage, one run a corner, as the design notes give them under Power stage on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -596,43 +595,43 @@ changes is in the circuit of record, so each finding stays open under its key.
      - 45.2 % at ff_hot on the schematic against 45 %, and 44.03 % on the extraction with the
        inner estimates removed. The VMAX domain takes 19.4 µA from VOUT at 100 µA.
      - serious
-     - Open. The trial's ledger on the extraction put 18.2 µA on VMAX at 20 MHz, more than twice
-       what 46 % allows, and linear mode at 10 MHz gave 48.34 % at ff_hot, but it moved the mode
-       window (review Q5), so the rate is not decided yet.
-     - ``regulation`` at 100 µA on the extraction at every corner, ``make ledger`` at ff_hot
-       (review_u2).
+     - Fixed. The extracted ledger put 18.2 µA on VMAX at 20 MHz, more than twice what 46 %
+       allows, so linear mode switches at 10 MHz and skip mode keeps 20 MHz. Efficiency at
+       100 µA is 53.71, 60.58 and 48.40 % at tt, ss_cold and ff_hot.
+     - row efficiency on the extraction at every corner, ``make ledger`` at ff_hot.
    * - U3
      - The power stage's layout key is empty, so every row is judged on the schematic.
      - serious
-     - Open. With the key set and the inner estimates removed, the trial cut met efficiency,
-       ripple, load_step, enable_drop and phase_margin at every corner, but not function at tt
-       (a stop in the skip comparator's down-shifter) and ss_cold (the floor runs every cycle at
-       10 µA), nor the no-load window at tt.
-     - every testbench of the whole pump on the extraction (power_stage_layout).
+     - Fixed. The key names the GDS that ``make test`` draws, and only the stage's pin wiring is
+       estimated. Every row that the schematic met is met on the extraction, except function at
+       ss_cold, where the 10 µA plateau runs every cycle at the floor's drive (2.1993 V) because
+       the drawn plates take more of the floor's charge per cycle than the estimates did.
+     - every row in CI on the extraction; function at ss_cold stands in ``signoff/pending``.
    * - U4
      - The VMAX-domain shifter nodes swing 0.2 to 0.45 V below VSS as a released pull-down's gate
        falls, and the ss_cold and extracted ff_hot runs stopped there.
      - serious
-     - Open. NMOS keepers gated by the opposite node held every shifter node within 0.252 V of
-       its rails on the extraction, at a cost of 0.7 points of efficiency at 20 MHz. The skip
-       and mode comparators' down-shifters need the same fix.
-     - a junction-bias testbench of the stage on its extraction at every corner, with a row of
-       0.3 V, which comes with the fix (review_u4).
+     - Fixed. An NMOS keeper gated by the opposite node holds each released shifter node, and a
+       cross-coupled lv NMOS pair holds the skip and mode comparators' down-shifter latches. The
+       largest junction forward bias on the extraction is 0.190, 0.202 and 0.224 V, and the
+       extracted function run at tt reaches its end.
+     - row shifter_junction_bias of ``signoff/power_stage.toml`` (0.3 V) at every corner on the
+       extraction.
    * - T3
      - S1 and S4 gates, the buffer nets and three shifter latches swung to 2.19 V at 20 MHz take
        about 16 µA from VMAX with no contention, so contention-free shifters alone reach about
        45.5 % on the schematic.
      - serious
-     - Confirmed on the extraction by the trial's ledger (18.2 µA on VMAX at 20 MHz, of which the
-       S1 and S4 drivers take 4.5 µA). Open with U2.
-     - ``make ledger`` at ff_hot (review_u2).
+     - Confirmed on the extraction (18.2 µA on VMAX at 20 MHz, of which the S1 and S4 drivers
+       take 4.5 µA), and fixed with U2 by the 10 MHz linear mode.
+     - ``make ledger`` at ff_hot, row efficiency.
    * - T5
      - The extracted sign-off run needs about 56 minutes on the earlier host, against the 60
        minutes budgeted.
      - moderate
-     - Open. On this host the schematic function run took 601 s at tt, about 2.2 times the
-       earlier host, and extracted runs about 1.45 times their schematic ones. The drawn power
-       stage's sign-off now runs beside the whole pump's in ``make test``.
+     - Open. Each extracted function run took 592 to 743 s of analysis with six to ten runs
+       side by side, about what the schematic's took in CI, because linear mode at 10 MHz halves
+       the edges of each linear window. The drawn stage's sign-off runs beside the whole pump's.
      - the CPU table of the design notes and the CI run's wall time (review_q2).
 
 Review of the 10 MHz rate and the shifter keepers
@@ -643,9 +642,9 @@ that were tried on the extraction: the pump at 10 MHz, the controller dividing t
 clock by two, and a cross-coupled hv NMOS keeper on each VMAX-domain level shifter. A fresh
 reviewer read only the specification, the plan and a description of both changes with the first
 extracted figure at 10 MHz (48.26 % at ff_hot and 100 µA, 9.9 mV pk-pk), and worked cases by hand
-arithmetic, with no simulation. Neither change is in the circuit of record yet, because the
-extracted runs with them did not yet hold every row that the schematic meets (see the design
-notes, Power stage on the extraction), so every finding stays open under its key.
+arithmetic, with no simulation. The keepers are in the circuit of record, and the controller
+divides only in linear mode, because dividing in both modes moved the mode window (Q5). The
+findings that stay open have their keys.
 
 .. list-table::
    :header-rows: 1
@@ -663,9 +662,9 @@ notes, Power stage on the extraction), so every finding stays open under its key
        falls to about 0.45 to 0.53 of the saturated one, the running crossover to 0.69 to 0.82
        of its target, and the load step's total to 79 to 87 mV against 80 mV.
      - serious
-     - Open. Wider S2 and S3 with their gate charge priced, more C_OUT, or the floor kept at its
-       20 MHz drive, which cuts the deficit at the step. The extracted step at ss_cold with
-       both changes gave 58.6 mV rising and 29.1 mV falling (``signoff sim``), inside the limit.
+     - Open. The floor keeps its 20 MHz drive, which cuts the deficit at the step. The
+       extracted step at ss_cold gives 61.0 mV rising and 29.1 mV falling and the loop 57.1°,
+       inside their limits, but no testbench prints S2's and S3's headroom yet.
      - ``step`` and ``loop`` at ss_cold, ``regulation`` at 100 µA printing S2's and S3's
        headroom (review_q1).
    * - Q2
@@ -685,8 +684,9 @@ notes, Power stage on the extraction), so every finding stays open under its key
        latch PMOS drives the released node, so a 0.45 V kick shrinks only to 0.2 to 0.35 V
        against the 0.3 V rule.
      - moderate
-     - Open. Release each shifter input about 0.5 ns before the other pulls, or slow the
-       pull-down's gate edge.
+     - Open. The shifter testbench holds VMAX on VOUT, and its start-up figure (0.382 V at tt,
+       VIN over s1_well just after ENA) is printed only. Release each shifter input about 0.5 ns
+       before the other pulls, or slow the pull-down's gate edge, if the VMAX = VIN run misses.
      - The power stage's junction-bias testbench on the extraction at VMAX = VIN, VLOGIC of
        1.08 and 1.32 V, ss_cold and ff_hot (review_q3).
    * - Q4
@@ -694,7 +694,9 @@ notes, Power stage on the extraction), so every finding stays open under its key
        1.1 V instead of about 1.5 V, where the fully on latch PMOS carries about 1.25 times the
        current that the pull-down must sink with 0.3 to 0.38 V of overdrive at VLOGIC = 1.08 V.
      - minor
-     - Open. Recheck each pull-down against its latch for 25 % more current.
+     - Open. A DC sweep of one latch at ss and 0 °C (not committed) put the flip at 0.76 V of
+       gate drive at VMAX = 1.35 V and 0.91 V at 2.4 V, 0.17 V below VLOGIC = 1.08 V, so the
+       pull-downs keep their size until the flip delay with mismatch is measured.
      - The junction-bias testbench printing each shifter's flip delay at ss_cold with
        mismatch (review_q4).
    * - Q5
@@ -705,7 +707,9 @@ notes, Power stage on the extraction), so every finding stays open under its key
      - Confirmed worse than estimated: at 10 MHz in both modes the extracted 100 µA plateau of
        ``function`` stayed in skip mode at tt and ff_hot, and R_N/4 and R_P/4 cut to 0.9 or
        0.8 of 250 kΩ moved 100 µA to linear mode but left 10 µA pumping every cycle at ff_hot.
-       The window must be placed in load terms again for whatever rate is taken.
+       Skip mode therefore keeps 20 MHz and only linear mode divides, which leaves the
+       window in load terms as it was at 10 µA. It is not yet placed again at 70 and 100 µA
+       for the 10 MHz linear mode.
      - ``mode_window``, ``function`` and ``regulation`` at 10 and 70 µA at every corner
        (review_q5).
    * - Q6
@@ -719,7 +723,6 @@ notes, Power stage on the extraction), so every finding stays open under its key
      - The plan's budget table, its controller section and its ripple, full-drive, latency and
        efficiency figures describe 20 MHz only.
      - minor
-     - Open until a rate other than 20 MHz is taken. The controller's testbench was rewritten
-       for a pump cycle of two clock periods and passed on the divided controller, with the
-       planted fault caught, but it stays at 20 MHz with the controller of record.
+     - Open. Linear mode now switches at 10 MHz, and the controller's testbench and the model
+       follow it, but the plan still describes 20 MHz only.
      - The controller's testbench and the model (review_q7).

@@ -230,7 +230,7 @@ structure above. The reset test drives EN from unknown to low with the clock sto
 input unknown, holds a second controller's EN low from time zero under a running clock, releases
 both, and samples PH1 and PH2 every 0.5 ns.
 
-In `signoff sim signoff/emrip.toml logic` at commit cb26aac, failures = 0 and reset_unknowns = 0,
+In `signoff sim signoff/emrip.toml logic` at commit e556359, failures = 0 and reset_unknowns = 0,
 and the whole command took 18 s. The coverage was:
 
 | Count | Controller alone | Inside the model |
@@ -253,7 +253,7 @@ were not rerun on this controller.
 
 **Model at 10 MHz.** The real-number model runs the controller's RTL and integrates each
 switch's current over the PH1 and PH2 that the controller gives, so its equations needed no change.
-In `signoff sim signoff/emrip.toml model --corner tt` at commit cb26aac, vout_error_mv was 0.88
+In `signoff sim signoff/emrip.toml model --corner tt` at commit e556359, vout_error_mv was 0.88
 (limit 10) and load_reg_pct 1.00 (stretch limit 0.5, missed as before at 1.01). The transistor
 pump at 100 µA ran in linear mode with PH2 high for 50 ns in every 100 ns, at 2.1934 V against
 the model's 2.1926 V.
@@ -272,7 +272,7 @@ and EN's recovery and removal stay timed. EN's release is
 asynchronous all the same, and it is harmless near an edge because every flop but the synchronisers
 holds its reset value through the first edge. The die is 140 µm square around a 100 µm core, which
 the power ring needs. Synthesis gives 32 cells, 10 of them flip-flops. Figures from `signoff sim
-signoff/emrip.toml flow` at commit cb26aac:
+signoff/emrip.toml flow` at commit e556359:
 
 | Figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
 |---|---|---|
@@ -1385,7 +1385,7 @@ The ff_hot run of the same length shows one burst only, so it gives no figure.
 
 The regulation testbench gives 50.3 % at 100 µA at tt and 47.2 % at ff_hot (signoff run of
 2026-12-19, the ff_hot window still drifting by 7.5 mV). Both meet the specification's 45 %, so
-the 10 MHz fallback is not taken. ss_cold gives no figure yet.
+the 10 MHz fallback was not taken then. On the extracted stage it is taken in linear mode (see Power stage on the extraction).
 
 **Efficiency misses at ff_hot by 0.4 %.** The ledger testbench at ff_hot and 100 µA
 (`signoff sim`, schematic) gives 293.1 µA from VIN and 10.2 µA from VLOGIC, of which the power
