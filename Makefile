@@ -3,7 +3,7 @@
 CONFIG  := signoff/emrip.toml
 PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
-RTL     := rtl/emrip_controller.sv rtl/emrip_controller_cosim.sv
+RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
 .PHONY: all build gds layout typ loop loop-running held-guess ledger step-mismatch logic flow model sim test pytest signoff pending plots clean
 
@@ -18,7 +18,7 @@ $(COSIM): $(RTL)
 	ln -s ../../rtl/emrip_controller_cosim.sv build/cosim/emrip_controller_cosim.v
 	printf -- '--top-module emrip_controller_cosim\n-Wall\n' > build/cosim/verilator.args
 	cd build/cosim && ngspice vlnggen -- -f verilator.args emrip_controller_cosim.v \
-		../../rtl/emrip_controller.sv > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
+		../../rtl/emrip_controller.sv ../../rtl/emrip_phase_select.sv > vlnggen.log 2>&1 || { tail -40 vlnggen.log; exit 1; }
 	@test -f $(COSIM) || { tail -40 build/cosim/vlnggen.log; echo "no $(COSIM)"; exit 1; }
 
 GDS := build/gds/power_stage.gds

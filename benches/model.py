@@ -193,7 +193,8 @@ def compile_model():
     target = os.path.join(folder, "emrip_model.vvp")
     sources = [os.path.join(ROOT, "model", "emrip_model_bench.sv"),
                os.path.join(ROOT, "model", "emrip_model.sv"),
-               os.path.join(ROOT, "rtl", "emrip_controller.sv")]
+               os.path.join(ROOT, "rtl", "emrip_controller.sv"),
+               os.path.join(ROOT, "rtl", "emrip_phase_select.sv")]
     say("compiling the model in Icarus")
     result = subprocess.run(["iverilog", "-g2012", "-o", target, *sources], capture_output=True, text=True)
     if result.returncode != 0:

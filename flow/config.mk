@@ -5,7 +5,7 @@ export DESIGN_NICKNAME = emrip_controller
 export PLATFORM        = ihp-sg13g2
 
 export FLOW_DIR      := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/emrip_controller.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/emrip_controller.sv $(FLOW_DIR)/../rtl/emrip_phase_select.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
 # Time the slow and fast corners, and repair both

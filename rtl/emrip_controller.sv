@@ -89,9 +89,25 @@ module emrip_controller (
   end
 
   // Close PH2 with the copy of the present mode
-  assign ph2 = phase_pos ^ (slow ? phase_late : phase_neg);
+  // Select after the XORs, not between the copies. At a mode change the toggle equals both
+  // copies, so both select inputs are low and a slow select edge cannot pulse PH2, where a mux
+  // of two high copies could dip for a gate delay. The select is a module of its own, so
+  // synthesis cannot fold it back ahead of one XOR.
+  logic close_linear;
+  logic close_skip;
+
+  assign close_linear = phase_pos ^ phase_late;
+  assign close_skip   = phase_pos ^ phase_neg;
+
+  emrip_phase_select select (
+    .slow        (slow),
+    .close_linear(close_linear),
+    .close_skip  (close_skip),
+    .ph2         (ph2)
+  );
 
   // PH1 follows enable at once, so C_FLY charges before the first cycle runs
   assign ph1 = en & ~ph2;
 
 endmodule
+

@@ -139,7 +139,7 @@ def test_model_regulates_in_icarus(tmp_path):
     print("running the model at 100 uA in Icarus")
     program = str(tmp_path / "model.vvp")
     sources = [os.path.join(ROOT, "model", name) for name in ("emrip_model_bench.sv", "emrip_model.sv")]
-    sources.append(os.path.join(ROOT, "rtl", "emrip_controller.sv"))
+    sources += [os.path.join(ROOT, "rtl", name) for name in ("emrip_controller.sv", "emrip_phase_select.sv")]
     assert shutil.which("iverilog"), "Icarus is not installed"
     subprocess.run(["iverilog", "-g2012", "-o", program, *sources], check=True)
     result = subprocess.run(["vvp", "-n", program, "+iload=1e-4", "+settle=8e-6", "+window=2e-6",

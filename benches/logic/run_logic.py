@@ -10,7 +10,7 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
-RTL = ROOT / "rtl" / "emrip_controller.sv"
+RTL = [ROOT / "rtl" / "emrip_controller.sv", ROOT / "rtl" / "emrip_phase_select.sv"]
 MODEL = ROOT / "model" / "emrip_model.sv"
 CHECKER = BENCH / "controller_checker.sv"
 MINUTES = 5
@@ -71,9 +71,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     runs = {
-        "controller": ([RTL, CHECKER, BENCH / "controller_tb.sv"], "failures"),
-        "reset": ([RTL, BENCH / "reset_tb.sv"], "unknowns"),
-        "model": ([RTL, MODEL, CHECKER, BENCH / "model_tb.sv"], "failures"),
+        "controller": ([*RTL, CHECKER, BENCH / "controller_tb.sv"], "failures"),
+        "reset": ([*RTL, BENCH / "reset_tb.sv"], "unknowns"),
+        "model": ([*RTL, MODEL, CHECKER, BENCH / "model_tb.sv"], "failures"),
     }
 
     # Run the controller alone, the reset test and the controller inside the model

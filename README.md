@@ -111,7 +111,7 @@ uses and calls `make test`.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, and `emrip.spice`, the top level with the controller's co-simulation |
 | `layout/` | the power stage's layout script, its Magic DRC run and the picture's renderer |
-| `rtl/emrip_controller.sv` | the controller, with a wrapper that packs its pins into the two vectors that d_cosim passes |
+| `rtl/` | the controller, its PH2 select, and a wrapper that packs its pins into the two vectors that d_cosim passes |
 | `model/` | the real-number SystemVerilog model of the pump, which runs the controller's RTL, and its Icarus testbench |
 | `benches/` | ngspice testbenches and their Python post scripts, and in `benches/logic/` the controller's Icarus testbenches |
 | `flow/` | the controller's OpenROAD flow settings, constraints and run script |
