@@ -726,3 +726,82 @@ findings that stay open have their keys.
      - Open. Linear mode now switches at 10 MHz, and the controller's testbench and the model
        follow it, but the plan still describes 20 MHz only.
      - The controller's testbench and the model (review_q7).
+
+Review of the 10 MHz linear mode as built
+-----------------------------------------
+
+A fresh reviewer read only the specification, the plan and a description of the built changes
+(linear mode at 10 MHz with skip cycles at 20 MHz, the shifter keepers, the comparators' NMOS
+pairs and the extracted figures of Power stage on the extraction in the design notes), and worked
+cases by hand arithmetic, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At a load step from skip mode, the mode flag changes only at the second edge after the
+       last skip cycle starts, no cycle starts there, and the first linear slot can come one
+       edge later. VOUT then goes unfed for 125 to 175 ns instead of 50 ns, 9 to 15 mV more
+       droop at 100 µA, and the extracted runs at each corner saw one slot phase only.
+     - serious
+     - Open. The extracted load step gives 51.4, 61.0 and 50.7 mV rising at tt, ss_cold and
+       ff_hot against 80 mV. Start the first linear cycle at the edge where the flag changes,
+       with the slot set there.
+     - a logic testbench case with PUMP_REQ and LINEAR rising together at both slot phases,
+       and ``step`` at ss_cold with the edge moved by 0, 50, 100 and 150 ns (review_k1).
+   * - K2
+     - At ss_cold the extracted 10 µA plateau runs every cycle at 2.1993 V, so the floor
+       carries at most about 10.6 µA there with the divider, and each pumped cycle delivers
+       only about 1.5 times what it takes back, against the plan's factor of 2. The plate
+       parasitics explain about 0.39 pC of the 1.1 pC a cycle lost against the schematic.
+     - serious
+     - Open. Raise the floor's overdrive at ss with the mode-window gaps rechecked, move C_FLY
+       off the MOS part of C_OUT (the 391 fF to VOUT), or cut the VMAX charge per cycle.
+     - ``function`` at ss_cold (the row function in ``signoff/pending``), and ``regulation`` at
+       0 and 10 µA on the mismatch samples printing the charge delivered and taken back per
+       cycle (review_k2).
+   * - K3
+     - At 100 µA and ss_cold in linear mode, C_FLY droops by about 146 mV in a 100 ns cycle
+       (162 mV with a MIM 10 % low) and S1 and S4 take about 76 mV each, which leaves S2 and S3
+       about 180 mV against the plan's 233 mV and its 0.25 V for both saturation voltages.
+       The loop testbench holds C_FLY at its average and overstates their gain.
+     - moderate
+     - Open with Q1. Widen S2 and S3 (their gate charge per second halves at 10 MHz), or budget
+       the triode gain.
+     - ``regulation`` at 100 µA at ss_cold printing the least V_DS − V_DSsat of S2 and S3, and
+       ``loop`` with C_FLY held at its end-of-PH2 voltage (review_q1).
+   * - K4
+     - The running pump at 10 MHz adds T/2 = 50 ns of sampling delay, about 10.8° at 0.6 MHz,
+       which the plan's lag budget has no line for. With the 55.3° of the held-phase testbench at
+       ff_hot, the running margin comes to about 53.4° with C_C's zero at f_h/10 and 45.7° at
+       f_h/5.
+     - moderate
+     - Open. Keep the zero at or below f_h/10 and add the sampling delay to the lag budget.
+     - ``make loop-running`` at ff_hot and ss_cold on the 10 MHz controller, judged at the
+       lower margin (review_k4).
+   * - K5
+     - The keepers cut a phase shifter's flip margin at VMAX = 2.4 V from 0.41 to 0.17 V
+       against VLOGIC = 1.08 V, before the keeper's own 44 mV of 3σ mismatch, and VMAX near
+       2.4 V occurs in overshoot. The shifter testbench holds VMAX on VOUT at 2.19 V and judges
+       from the third cycle after READY, so it sees neither VMAX on VIN nor the first cycles.
+     - minor
+     - Open with Q3 and Q4. Lengthen the keepers so that the flip stays near 0.8 V, and confirm
+       that they still hold the kick.
+     - the shifter testbench from EN at VMAX = 1.35 and 2.4 V with mismatch, printing each
+       shifter's delay and the dead time (review_q3, review_q4).
+   * - K6
+     - At a mode change the toggle equals both copies, so with the toggle high a mux between
+       the copies ahead of one XOR had both inputs high, and an AND-OR mux can dip for a gate
+       delay as its select moves, which pulses PH2.
+     - minor
+     - Fixed. The select follows the two XORs, whose outputs are both low at a mode change, in
+       a module that synthesis keeps whole (rtl/emrip_phase_select.sv). The routed netlist
+       holds one sg13g2_mux2_1 fed by two sg13g2_xor2_1.
+     - the controller's testbench and reset test on the RTL and the routed netlist (zero
+       delay); a gate-level run with SDF through both mode changes is not run (review_k6).

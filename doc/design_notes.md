@@ -180,7 +180,7 @@ floor's load range rests on it. CLK stays at 20 MHz.
 | phase_neg | falling | copy of phase_pos, which ends a skip cycle |
 | phase_late | rising | copy of phase_pos at every edge that starts no cycle, which ends a linear cycle |
 
-PH2 = phase_pos XOR (slow ? phase_late : phase_neg), and PH1 = EN and not PH2. Every decision uses
+PH2 = slow ? (phase_pos XOR phase_late) : (phase_pos XOR phase_neg), and PH1 = EN and not PH2. Every decision uses
 PUMP_REQ, LINEAR and READY as taken at the previous rising edge, and no cycle starts without READY.
 
 | Mode | Cycle starts at | PH2 high | Cycle |
@@ -194,8 +194,17 @@ slow only at an edge where the other three agree and no cycle starts. phase_late
 edge that starts a cycle, so that it does not move with phase_pos through back-to-back skip
 cycles. A change of LINEAR therefore takes effect only between cycles, a linear cycle in progress
 always runs its whole period, and the first cycle of the new mode can start one to three edges
-after the first edge that decides with the new LINEAR. Synthesis keeps the PH2 path as one sg13g2_mux2_1 and one
-sg13g2_xor2_1.
+after the first edge that decides with the new LINEAR.
+
+**A mode change could pulse PH2.** The first controller of this kind selected between the two
+copies ahead of one XOR. At a mode change the toggle and both copies agree, so with the toggle
+high both inputs of the select are high, and a mux that dips for a gate delay while its select
+moves gives a PH2 pulse of that length. The select now follows the two XORs, whose outputs are both
+low at a mode change, and it sits in a module of its own (rtl/emrip_phase_select.sv, kept whole
+through synthesis), because Yosys had folded the expression back into a mux ahead of one XOR.
+The routed netlist holds one sg13g2_mux2_1 fed by two sg13g2_xor2_1. The logic is unchanged, so
+the testbench figures below stand, and the flow gave 13.711 and 14.463 ns of setup slack and 0.292
+and 0.124 ns of hold slack at the slow and fast corners (`make flow` at commit 82261c6).
 
 **Testbench and reset test.** `make logic` runs the controller's testbenches in Icarus
 (`benches/logic/`). A checker that sees only the controller's pins rebuilds each cycle from the
@@ -866,33 +875,25 @@ shifters (review Y3).
 
 ## Power stage on the extraction
 
-The whole pump is still judged with the power stage's schematic. A trial cut was run with every
-testbench on the extracted stage (layout key set, the stage's inner wire-load estimates removed)
-and three changes, and it did not yet hold every row that the schematic meets. Of its changes,
-only the level-shifter keepers have been taken into the circuit of record. The figures below are
-from `signoff sim` runs of that trial cut on the extraction, one run a corner, unless an entry says
-otherwise.
+Every testbench of the whole pump runs on the extracted power stage. `signoff/emrip.toml` sets the
+stage's layout key to the GDS that `make test` draws, so signoff extracts it once a run and puts
+the extracted subcircuit in every deck, and `circuit/emrip.spice` estimates only the wiring to
+the stage's pins (ISUM_N, ISUM_P, VOUT and READY). `-D power_stage_layout=` runs a testbench on
+the schematic instead. The figures below are from `signoff sim` runs of commits 9c4ccb2 and 7055d9e on the
+extraction (function at tt and ss_cold on the same circuit before it was committed), one run a
+corner, several side by side, unless an entry names another run.
 
 **Released level-shifter nodes were driven below VSS.** A VMAX shifter leaves the node of its
 released pull-down floating near 0 V until the latch flips, and the gate-drain charge of the 4 µm
 pull-down, with that of the latch PMOS as the other node falls, drives it 0.3 to 0.5 V below
-ground. The trial's shifter testbench (the stage alone in linear mode, every junction node saved)
-read shift1_b at −0.51 V and 0.59 V of junction forward bias at ss_cold on the schematic. A
-0.5/0.45 µm NMOS keeper on each latch node, gated by the opposite node (the READY shifter too),
-held the released node until the latch had flipped. On the extraction the lowest shifter node was
-−0.187, −0.093 and −0.252 V at tt, ss_cold and ff_hot, and the largest forward bias from the third
-cycle after READY 0.196, 0.208 and 0.252 V (S1's well is charged once through its junction in the
-first cycles, 0.348 V at tt). The keepers cost 0.7 points of efficiency at 20 MHz (43.34 against
-44.03 % at ff_hot and 100 µA) and left the PDRV lag at 3.83, 4.80 and 3.24°. The same fault stops
-the skip comparator's down-shifter: the trial's function run at tt stopped on "timestep too small"
-at 5.58 µs with LATCH_B at −0.43 V, because its lv latch has only two PMOS. A cross-coupled lv NMOS
-pair is the fix there, and the mode comparator's down-shifter has the same latch.
+ground. A shifter testbench of an earlier trial read shift1_b at −0.51 V and 0.59 V of junction
+forward bias at ss_cold on the schematic. A 0.5/0.45 µm NMOS keeper on each latch node, gated by
+the opposite node, holds the released node until the latch has flipped. The eight keepers (XLK1
+to XLK6 on the phase shifters, XRU5 and XRU6 on the READY shifter) are drawn beside their latches,
+in the shifter row and in row 0.
 
-**The shifter keepers are in the circuit of record.** The eight keepers (XLK1 to XLK6 on the
-phase shifters, XRU5 and XRU6 on the READY shifter) are drawn beside their latches, in the
-shifter row and in row 0. The cause and the fix are those of the trial above. The shifter
-testbench (`benches/power_stage_shifters.sp`) runs the stage alone in linear mode at 20 MHz, with
-VOUT held at 2.19 V through 10 Ω, from ENA through READY to 3 µs. The project's row
+The shifter testbench (`benches/power_stage_shifters.sp`) runs the stage alone in linear mode at
+20 MHz, with VOUT held at 2.19 V through 10 Ω, from ENA through READY to 3 µs. The project's row
 shifter_junction_bias in `signoff/power_stage.toml` allows at most 0.3 V of forward bias on any
 junction of the saved nodes from the third PH2 cycle after READY. The start-up figure covers ENA
 to that cycle and is printed only. These figures are from `signoff run signoff/power_stage.toml`
@@ -908,52 +909,80 @@ on the extraction, which ended SIGNOFF PASS:
 The lowest node is shift4_b at every corner, as shift4 falls. The settled bias is ct over
 s1_well at tt and ss_cold and shift4_b below VSS at ff_hot. In start-up it is VIN over s1_well
 just after ENA at tt and ss_cold. The keepers raise a shifter's static flip point at ss and
-0 °C. For a phase shifter the gate must reach 0.76 V instead of 0.64 V at VMAX = 1.35 V, and
-0.91 V instead of 0.67 V at VMAX = 2.4 V. That still leaves 0.17 V below VLOGIC = 1.08 V, so the
-pull-downs keep their size. The READY shifter flips at 0.78 and 0.94 V against its 1.35 V drive.
+0 °C (a DC sweep of one latch, not committed). For a phase shifter the gate must reach 0.76 V
+instead of 0.64 V at VMAX = 1.35 V, and 0.91 V instead of 0.67 V at VMAX = 2.4 V. That still
+leaves 0.17 V below VLOGIC = 1.08 V, so the pull-downs keep their size. The READY shifter flips
+at 0.78 and 0.94 V against its 1.35 V drive.
 
-**At 20 MHz the drawn VMAX domain costs about 2 points at ff_hot.** The trial's ledger metered the
-power stage's VMAX pins by group inside the netlist that it is given (a command bench, so it runs
-on the extraction), at ff_hot and 100 µA with the keepers:
+**The comparators' down-shifters had the same fault.** An extracted function run at tt of an
+earlier trial stopped on "timestep too small" at 5.58 µs with the skip comparator's LATCH_B at
+−0.43 V, because its lv latch had only two PMOS. A cross-coupled lv NMOS pair (0.3/0.13 µm) now
+holds the released node in the skip comparator and in the mode comparator. With it the extracted
+function run at tt reaches its end with both plateaus met, and the skip comparator's delay at tt
+went from 72.0 to 70.0 ns on its own testbench.
 
-| Extracted, ff_hot, 100 µA | 20 MHz | 10 MHz in linear mode |
-|---|---|---|
-| VIN (µA) | 305.1 | 278.3 |
-| VLOGIC (µA) | 13.7 | 7.0 |
-| VMAX, shifters and READY (µA) | 8.15 | 4.08 |
-| VMAX, their buffers (µA) | 5.54 | 2.73 |
-| VMAX, S1 and S4 drivers (µA) | 4.46 | 2.25 |
-| VMAX in all (µA) | 18.18 | 9.06 |
-| efficiency, regulation testbench (%) | 43.34 | 48.26 |
+**Linear mode switches at 10 MHz.** At 20 MHz the drawn VMAX domain costs about 2 points at
+ff_hot. The ledger of an earlier trial with the keepers, at ff_hot and 100 µA on the extraction,
+put 18.2 µA on VMAX. 46 % needs about 9.5 µA less, more than half of the domain, and the S1 and
+S4 drivers take only 4.5 µA of it, so smaller switches alone cannot reach it. The controller
+therefore starts a linear cycle only at every second rising edge and holds PH2 for a whole clock
+period (see Controller), and skip cycles keep 20 MHz, so the floor keeps its charge per cycle.
+Dividing in both modes was tried first. It moved the mode window in load terms, so the 100 µA
+plateau of the function testbench stayed in skip mode at tt and ff_hot (review Q5). `make ledger`
+at ff_hot on commit 7055d9e gives the after column, and the before column is the earlier trial's
+ledger at 20 MHz with the same keepers:
 
-At 20 MHz, 46 % at ff_hot needs about 9.5 µA less on VMAX, more than half of the domain, and the
-S1 and S4 drivers take only 4.5 µA of it, so smaller switches alone cannot reach it.
+| Extracted, ff_hot | 20 MHz, 100 µA (trial) | 10 MHz in linear mode, 100 µA | No load |
+|---|---|---|---|
+| VIN (µA) | 305.1 | 281.8 | 41.11 |
+| VLOGIC (µA) | 13.7 | 6.91 | 0.69 |
+| VMAX, shifters and READY (µA) | 8.15 | 5.49 | 0.48 |
+| VMAX, their buffers (µA) | 5.54 | 2.91 | 0.25 |
+| VMAX, S1 and S4 drivers (µA) | 4.46 | 2.48 | 0.22 |
+| VMAX in all (µA) | 18.18 | 10.89 | 0.96 |
+| rising edges that start a cycle (%) | 100 | 50 | 4.3 |
+| charge delivered / taken back a cycle (pC) | | 11.27 / 1.21 | 2.60 / 1.90 |
+| efficiency, regulation testbench (%) | 43.34 | 48.40 | |
 
-**10 MHz moved the mode window in load terms.** With the controller dividing the bench clock by
-two in both modes, each cycle at the floor's drive delivered more and the pump took half the
-charge back, so the 100 µA plateau of the function testbench stayed in skip mode with every cycle
-running at tt and ff_hot (2.1974 and 2.1990 V), and the step testbench's reference before the
-falling edge at ff_hot was not steady. R_N/4 and R_P/4 cut to 0.9 and 0.8 of 250 kΩ moved 100 µA
-to linear mode at ff_hot but left 10 µA pumping every cycle there (2.2075 and 2.1997 V) and, with
-0.8, linear at ss_cold, so a single resistor does not place the window (review Q5). In the trial's
-controller for linear mode only, a slot flop toggles on every rising edge, a linear cycle starts
-only where the slot flop is high and copies the toggle flop on the next rising edge, so PH2 holds a
-whole clock period, and a skip cycle keeps the falling-edge copy of 20 MHz. With 10 MHz in
-linear mode only and the floor at 20 MHz, efficiency at 100 µA was 53.68, 60.56 and 48.34 % at tt,
-ss_cold and ff_hot, ripple 11.4, 12.4 and 10.1 mV, the load step 51.3/26.2, 56.5/29.1 and
-49.6/33.4 mV, the enable drop 2.93 to 3.25 mV, and the phase margin 55.6, 57.2 and 55.4° with the
-loop seed regenerated on the extraction. But at ss_cold the floor at 20 MHz ran every cycle at
-10 µA at 2.1995 V, because the drawn VMAX domain and the keepers take about 0.9 pC a cycle back
-from VOUT, so function met one plateau there, and at tt and no load the skip period of about
-11 µs left the regulation testbench's 26 µs window without a burst. Those rows are met on the
-schematic, so the trial cut was not taken.
+At no load a pumped cycle delivers only 1.37 times what it takes back, against the factor of 2 of
+the plan, and the skip-mode cycles at 20 MHz keep the VMAX charge of the old rate. The ledger's
+no-load VIN at ff_hot (41.1 µA) is over the 40 µA that the specification sets at tt, where the
+regulation testbench gives 37.23 µA.
 
-**What the extracted runs cost.** On this host an extracted function run took 8.2 minutes alone
-and 17 minutes beside four others at 10 MHz in linear mode, the extracted regulation run at 100 µA
-7 to 8.5 minutes, and each `signoff sim` call first extracts the stage for 2.5 to 4 minutes. The
-extracted regulation run at 100 µA and tt took 502 s of analysis at 20 MHz for 58,142 iterations,
-about 1.45 times the schematic's cost per iteration on the same host, and the schematic function run
-at tt 601 s for 101,408 iterations, about 2.2 times the 4.6 minutes of the earlier CI host.
+Efficiency at 100 µA (regulation testbench) is 53.71 % at tt, 60.58 % at ss_cold and 48.40 % at
+ff_hot, against 45 % and the plan's 46 % at ff_hot. The ripple at 100 µA is 11.5, 12.4 and
+10.0 mV, against about 6 mV at 20 MHz on the schematic, because the output goes unfed for a whole
+PH1 of 50 ns. The load step gives 51.4/26.3, 61.0/29.1 and 50.7/33.6 mV (rising/falling), the
+enable drop 2.94, 2.91 and 3.23 mV, and the loop testbench 55.6, 57.1 and 55.3° of phase margin
+with its seed regenerated on the extraction (`make held-guess`, which leaves out the inner nodes
+of the extracted devices). The model bench, which runs the transistor pump on the extraction,
+gives model_match of 0.51 to 2.32 mV.
+
+**The floor misses 10 µA at ss_cold on the extraction.** At tt and ff_hot function meets both
+plateaus (2.2110 V with 73 % of cycles skipped at 10 µA at tt), but at ss_cold the 10 µA plateau
+runs every cycle at the floor's drive and holds 2.1993 V with no burst, so the skip-mode rule
+rejects it. The schematic at ss_cold skips 61 % of the cycles at 10 µA with the same controller,
+so the floor's capacity there falls from about 26 µA to about 10 µA on the extraction. Part of
+it is the drawn C_FLY's bottom plate (CT), which lies over the MOS part of C_OUT. The extraction
+gives CT 391 fF to VOUT and 336 fF to VSS, and CB 169 fF to VSS, against the 300 and 150 fF that
+the schematic estimated. CT swings by VOUT − VIN every cycle, so each of those charges is taken
+from the floor's charge per cycle. A diagnostic run with the CT to VOUT coupling removed from the
+extracted netlist (ngspice on a copy of the run's deck, not committed) raised the plateau to
+2.2047 V but still ran every cycle, so the coupling is only part of the loss. The row stays in `signoff/pending` (function) until the floor is applied at the switches' drive
+and placed against the extracted stage's losses.
+
+**A no-load run found a load edge at its end.** The regulation testbench at no load read the
+meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
+end, because the plateau finder judged changes against 1 % of the largest reading. It now judges
+them against at least 1 nA, and the extracted no-load run at tt gives 37.23 µA over whole skip
+periods (96 % of cycles skipped, three bursts in the window).
+
+**What the extracted runs cost.** Each `signoff sim` call first extracts the stage for 2.5 to 4
+minutes. With six to ten runs side by side, an extracted function run took 592 s at tt, 743 s at
+ss_cold and 707 s at ff_hot, the regulation run at 100 µA 263 to 391 s, the step run 491 to 602 s
+and the enable run 168 to 201 s of analysis. Linear mode at 10 MHz halves the edges of each linear
+window, which offsets most of the extraction's cost per iteration (about 1.45 times the
+schematic's on this host).
 
 ## Error amplifier and skip comparator
 
