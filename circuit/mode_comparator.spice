@@ -36,12 +36,6 @@ XMdn_set latch_b LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMdn_reset latch decision_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMlatch_b latch_b latch VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u ; weak against the hv pull-downs
 XMlatch latch latch_b VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u
-
-* Hold the released latch node
-XMkeep_b latch_b latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMkeep latch latch_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* Buffer LINEAR
 XMout_p LINEAR latch_b VLOGIC VLOGIC sg13_lv_pmos w=0.6u l=0.13u
 XMout_n LINEAR latch_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Cw_linear LINEAR VSS 10f ; wire load estimate

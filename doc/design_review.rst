@@ -612,7 +612,7 @@ power stage, one run a corner, as the design notes give them under Power stage o
        falls, and the ss_cold and extracted ff_hot runs stopped there.
      - serious
      - Fixed. An NMOS keeper gated by the opposite node holds each released shifter node, and a
-       cross-coupled lv NMOS pair holds the skip and mode comparators' down-shifter latches. The
+       cross-coupled lv NMOS pair holds the skip comparator's down-shifter latch. The
        largest junction forward bias on the extraction is 0.190, 0.202 and 0.224 V, and the
        extracted function run at tt reaches its end.
      - row shifter_junction_bias of ``signoff/power_stage.toml`` (0.3 V) at every corner on the

@@ -914,12 +914,20 @@ instead of 0.64 V at VMAX = 1.35 V, and 0.91 V instead of 0.67 V at VMAX = 2.4 V
 leaves 0.17 V below VLOGIC = 1.08 V, so the pull-downs keep their size. The READY shifter flips
 at 0.78 and 0.94 V against its 1.35 V drive.
 
-**The comparators' down-shifters had the same fault.** An extracted function run at tt of an
+**The skip comparator's down-shifter had the same fault.** An extracted function run at tt of an
 earlier trial stopped on "timestep too small" at 5.58 µs with the skip comparator's LATCH_B at
 −0.43 V, because its lv latch had only two PMOS. A cross-coupled lv NMOS pair (0.3/0.13 µm) now
-holds the released node in the skip comparator and in the mode comparator. With it the extracted
-function run at tt reaches its end with both plateaus met, and the skip comparator's delay at tt
-went from 72.0 to 70.0 ns on its own testbench.
+holds the released node. With it the extracted function run at tt reaches its end with both
+plateaus met, and the skip comparator's delay went from 72.0, 73.5 and 72.0 ns to 70.0, 74.0 and
+70.0 ns at tt, ss_cold and ff_hot (CI run of commit 21e8531).
+
+The mode comparator's down-shifter has the same latch, and the same pair was put there too. In the
+CI run of commit 21e8531 the mode_window run on mismatch sample 8 then stopped on "timestep too
+small" at 93.4 µs, and the function run on sample 4 at 1.36 µs. Each ran through with the pair
+taken out of a copy of its deck (ngspice on the run's own deck, function to 3 µs), so the pair was
+removed. The mode comparator flips only at a mode change, and no run of the whole pump has stopped
+in its latch. The kit draws each device's mismatch as the netlist is read, so the pair's removal
+can also change which offsets a sample of the whole pump gets after the mode comparator.
 
 **Linear mode switches at 10 MHz.** At 20 MHz the drawn VMAX domain costs about 2 points at
 ff_hot. The ledger of an earlier trial with the keepers, at ff_hot and 100 µA on the extraction,
