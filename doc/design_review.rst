@@ -629,9 +629,10 @@ power stage, one run a corner, as the design notes give them under Power stage o
      - The extracted sign-off run needs about 56 minutes on the earlier host, against the 60
        minutes budgeted.
      - moderate
-     - Open. Each extracted function run took 592 to 743 s of analysis with six to ten runs
-       side by side, about what the schematic's took in CI, because linear mode at 10 MHz halves
-       the edges of each linear window. The drawn stage's sign-off runs beside the whole pump's.
+     - Open. In the CI run of commit 9deced3 the extracted spec check took 3,724 s, 62 minutes
+       against 60, about what the schematic's took on this host, because linear mode at 10 MHz
+       halves the edges of each linear window. The function runs on the ten samples take the
+       largest share. The drawn stage's sign-off runs beside the whole pump's.
      - the CPU table of the design notes and the CI run's wall time (review_q2).
 
 Review of the 10 MHz rate and the shifter keepers

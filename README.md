@@ -21,51 +21,55 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 
 ## Results
 
-Every row below is judged on the transistor schematic of the whole pump, simulated in ngspice by
-`signoff run signoff/emrip.toml` in `.ci/run` on a clean clone on 2026-12-20 (commit b22f5e0),
-at tt (1.5 V, 27 °C) unless a corner is named. The model, logic and flow rows come from the
-real-number model, the controller's RTL in Icarus and its routed netlist. The run ends SIGNOFF
-OPEN with 25 of its 32 items met, and every row that is not met stands in `signoff/pending`. The
-limits are the specification's.
+Every row below is judged by `signoff run signoff/emrip.toml` in `.ci/run` on a clean clone on
+2026-12-20 (commit 9deced3). The power stage is the extraction of its drawn layout in every
+testbench of the whole pump, and the other blocks are transistor schematics with estimated wire
+loads, simulated in ngspice at tt (1.5 V, 27 °C) unless a corner is named. The block rows (mode
+window, bias, skip comparator, amplifier) run on the blocks' schematics alone. The model, logic and
+flow rows come from the real-number model, the controller's RTL in Icarus and its routed netlist.
+The run ended SIGNOFF FAIL with 24 of its 32 items met. Every miss but one stood in
+`signoff/pending`. The exception is start-up, which the run before had met at every corner and
+whose ff_hot run stopped here, after the mode comparator's keeper pair was taken out (see the design
+notes, Power stage on the extraction). Its row is now on `signoff/pending`, a change that no CI
+run has checked yet. The limits are the specification's.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
 | function_typ (steady plateaus in their own mode, tt) | 2 | 2 | yes |
-| function (every corner) | 2 | 2 at tt, ss_cold and ff_hot | yes |
-| function_mismatch (10 samples) | 2 | 4 of 10 samples | no |
-| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.215 V where steady; 50 µA at tt and ff_hot is not steady in skip mode | no |
-| ripple at 100 µA | 15 mV | 8.0 mV at tt, 7.2 mV at ss_cold, 5.8 mV at ff_hot | yes |
-| no-load current (tt) | 40 µA | 36.9 µA over whole skip periods | yes |
-| efficiency at 100 µA | 45 % | 49.9 %, 56.2 % at ss_cold, 45.2 % at ff_hot | yes |
-| load step, 10 to 100 µA | 80 mV | 48.8 mV, 54.0 mV at ss_cold, 46.9 mV at ff_hot | yes |
-| phase margin at 100 µA | 50° | 55.4° at tt, 57.0° at ss_cold, 55.3° at ff_hot | yes |
-| start-up at 50 µA | 10 µs | 6.87 µs, 5.37 µs at ff_hot; the ss_cold run stopped on "timestep too small" | no (ss_cold) |
-| enable drop (EN low 2 µs, no load) | 10 mV | 2.69 mV, 2.86 mV at ss_cold, 2.92 mV at ff_hot | yes |
-| model against transistors, VOUT at 100 µA | 10 mV | 0.67 mV, 1.88 mV at ss_cold, 1.64 mV at ff_hot | yes |
+| function (every corner) | 2 | 2 at tt and ff_hot, 1 at ss_cold (10 µA pumps every cycle at 2.1993 V) | no (ss_cold) |
+| function_mismatch (10 samples) | 2 | 2 of 10 samples; samples 6 and 7 stopped on "timestep too small" | no |
+| vout, 0 to 100 µA | 2.134 to 2.266 V | 2.193 to 2.214 V where steady; 50 µA at tt and ff_hot, 25 µA at ff_hot and 10 µA at ss_cold pump every cycle in skip mode with no burst | no |
+| ripple at 100 µA | 15 mV | 11.5 mV, 12.4 mV at ss_cold, 10.0 mV at ff_hot | yes |
+| no-load current (tt) | 40 µA | 37.2 µA over whole skip periods | yes |
+| efficiency at 100 µA | 45 % | 53.7 %, 60.6 % at ss_cold, 48.4 % at ff_hot | yes |
+| load step, 10 to 100 µA | 80 mV | 51.4 mV, 61.0 mV at ss_cold, 50.7 mV at ff_hot | yes |
+| phase margin at 100 µA | 50° | 55.6° at tt, 57.1° at ss_cold, 55.3° at ff_hot | yes |
+| start-up at 50 µA | 10 µs | 6.87 µs, 9.92 µs at ss_cold; the ff_hot run stopped on "timestep too small" at 1.22 µs | no (ff_hot) |
+| enable drop (EN low 2 µs, no load) | 10 mV | 2.94 mV, 2.91 mV at ss_cold, 3.23 mV at ff_hot | yes |
+| model against transistors, VOUT at 100 µA | 10 mV | 2.32 mV, 0.51 mV at ss_cold, 0.51 mV at ff_hot | yes |
 | load regulation, 0 to 100 µA (model, stretch) | 0.5 % | 1.01 %, 0.93 % at ss_cold, 0.92 % at ff_hot | no (gates nothing) |
 | controller testbench failures | 0 | 0 | yes |
 | unknown outputs after reset (Icarus) | 0 | 0 | yes |
 | routing violations (OpenROAD flow) | 0 | 0 | yes |
-| worst setup and hold slack, slow and fast, 5 % derate | 0 ns | 13.96 ns and 0.117 ns | yes |
+| worst setup and hold slack, slow and fast, 5 % derate | 0 ns | 13.71 ns and 0.124 ns | yes |
 
 In the same run every planted fault was caught: R_C cut to a tenth (phase margin), a divider
-segment with its length's digits transposed (model_match), PH2 taken from the rising-edge flop
-alone (the controller's testbench), and in the drawn stage's own run a dropped gate via (LVS).
-The specification check took 3,551 s and the planted faults 857 s, and the whole `.ci/run` took
-74 minutes, while up to four other runs shared the machine for its first 32 minutes. A second
-clean-clone run, of commit 61751fc with nothing else on the machine, gave the same figures in 63
-minutes (specification check 2,932 s, planted faults 788 s).
+segment with its length's digits transposed (model_match), PH2 taken from the toggle flop alone
+(the controller's testbench), and in the drawn stage's own run a dropped gate via (LVS). The
+specification check took 3,724 s and the planted faults 834 s, and the whole `.ci/run` took
+77 minutes, while a few short diagnostic runs shared the machine.
+
+Linear mode switches at 10 MHz (a linear cycle starts at every second rising edge of the 20 MHz
+clock and PH2 lasts a whole period), and skip mode keeps 20 MHz cycles. At 20 MHz the drawn
+stage's VMAX domain cost about two points of efficiency at ff_hot, as the design notes (Power stage
+on the extraction) explain.
 
 The power stage is drawn (`layout/power_stage.py`, `make layout`). It is clean in the kit's
-KLayout deck, matches its schematic in LVS, and meets its own row, the PDRV drive lag, on its
-extracted netlist at every corner in the same CI run, so `signoff run signoff/power_stage.toml`
-ends SIGNOFF PASS. Magic's full rules still report MIM.e on every cap_cmim unit, as they do on a
-bare cmim PCell of the kit. The whole pump is not yet judged on the drawn stage. On the
-extraction at 20 MHz, efficiency at ff_hot is 44.03 % against 45 %, and a trial cut with level
-shifter keepers and linear mode at 10 MHz met efficiency (48.34 % at ff_hot) but not every row
-that the schematic meets, as the design notes (Power stage on the extraction) and
-`signoff/pending` (power_stage_layout) explain. Until then the power stage's wire-load estimates
-sit in `circuit/emrip.spice`.
+KLayout deck, matches its schematic in LVS, and meets its own rows on its extraction at every
+corner in the same CI run, so `signoff run signoff/power_stage.toml` ends SIGNOFF PASS: the PDRV
+drive lag (3.24 to 4.80° against 6°) and the largest junction forward bias at the level shifters
+(0.190 to 0.224 V against 0.3 V). Magic's full rules still report MIM.e on every cap_cmim unit, as they
+do on a bare cmim PCell of the kit.
 
 ![Power stage layout](doc/power_stage_layout.png)
 
@@ -93,7 +97,7 @@ Two commands set everything up:
 | `make test` | builds everything from source, runs the pytest suite, runs `signoff run` whole on `signoff/emrip.toml` and `signoff/power_stage.toml`, and prints `signoff/pending` |
 
 `make layout` draws the power stage, runs Magic's DRC, the kit's KLayout deck, LVS and the
-extraction, and reruns the function testbench at tt on the extracted power stage. `make
+extraction, and runs the function testbench at tt. `make
 held-guess` settles the held pump at every corner and rewrites the loop testbench's seed, which a
 circuit change that moves the held state needs. `make loop` runs the held-phase loop testbench at tt, `make loop-running` injects into the running
 pump at 0.5, 1 and 2 MHz, `make ledger` measures each block's supply current and each VMAX group's at 0 and 100 µA (at ff_hot unless LEDGER_CORNER names another corner),

@@ -925,8 +925,11 @@ The mode comparator's down-shifter has the same latch, and the same pair was put
 CI run of commit 21e8531 the mode_window run on mismatch sample 8 then stopped on "timestep too
 small" at 93.4 µs, and the function run on sample 4 at 1.36 µs. Each ran through with the pair
 taken out of a copy of its deck (ngspice on the run's own deck, function to 3 µs), so the pair was
-removed. The mode comparator flips only at a mode change, and no run of the whole pump has stopped
-in its latch. The kit draws each device's mismatch as the netlist is read, so the pair's removal
+removed. Without it, the CI run of commit 9deced3 stopped the startup run at ff_hot on "timestep
+too small" at 1.22 µs, as LINEAR_V rose for the first time and the latch flipped (ngspice on a copy
+of the deck, every node written over the last 0.2 µs), where the run with the pair had settled in
+6.57 µs. So the latch needs a keeper that holds its released node without stopping the mode_window
+run on sample 8, which is not found yet, and the startup row stands in `signoff/pending`. The kit draws each device's mismatch as the netlist is read, so the pair's removal
 can also change which offsets a sample of the whole pump gets after the mode comparator.
 
 **Linear mode switches at 10 MHz.** At 20 MHz the drawn VMAX domain costs about 2 points at
@@ -978,6 +981,15 @@ from the floor's charge per cycle. A diagnostic run with the CT to VOUT coupling
 extracted netlist (ngspice on a copy of the run's deck, not committed) raised the plateau to
 2.2047 V but still ran every cycle, so the coupling is only part of the loss. The row stays in `signoff/pending` (function) until the floor is applied at the switches' drive
 and placed against the extracted stage's losses.
+
+**Two mismatch samples stop as the S4 shifter flips.** In the CI run of commit 9deced3 the
+function runs on mismatch samples 6 and 7 stopped on "timestep too small" at 2.94 and 1.04 µs
+(in the run before, with the mode comparator's pair, sample 4 at 1.36 µs instead). ngspice on a
+copy of each run's deck, with every node written over the last 0.15 µs, shows the same event in
+both: the S4 shifter flips as PH2 ends, shift4_b rising from about −0.13 to 2.04 V and S4's gate
+from 0 to 2.19 V in the last steps. With its keepers each shifter is a cross-coupled inverter pair
+written by its pull-downs, and the stop comes at that regenerative flip on the extracted nets. The
+cause is not found yet, so these runs stand as misses of function_mismatch in `signoff/pending`.
 
 **A no-load run found a load edge at its end.** The regulation testbench at no load read the
 meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
@@ -1582,6 +1594,29 @@ two model runs about 40 s in Icarus, and the rest is the transistor pump, 5.5 µ
 7.5 µs with the extension.
 
 ## CPU time
+
+With the power stage extracted, `.ci/run` on a clean clone of commit 9deced3 took 77 minutes on
+this host, while up to three short diagnostic runs of ngspice shared the machine for parts of it. The spec check of
+`signoff/emrip.toml` took 3,724 s (62 minutes, against the 60 minutes that the extracted run may
+take), its planted faults 834 s, and `signoff/power_stage.toml` ran beside it and ended
+SIGNOFF PASS within the spec check's time. The run of commit 21e8531 before it took 80 minutes
+(spec check 3,693 s, faults 1,057 s). The analysis times of the extracted runs, read from each
+run's log, were:
+
+| Testbench (extracted power stage) | Runs | At tt | Longest | All runs |
+|---|---|---|---|---|
+| function (13 µs) | 13 | 17.7 min | 23.5 min (mismatch sample 5) | 198 min |
+| regulation | 15 | | 13.0 min (ff_hot, 25 µA) | 123 min |
+| step (13 µs) | 3 | 8.9 min | 10.7 min | 28 min |
+| startup (13 µs) | 3 | 10.1 min | 10.1 min | 21 min (ff_hot stopped at 1.22 µs) |
+| enable (10 µs) | 3 | 3.1 min | 3.5 min | 10 min |
+
+Linear mode at 10 MHz halves the pumped edges of every linear window, which about offsets the
+extraction, so the spec check took about as long as the last schematic one on this host (2,932 s
+with nothing else running). The function runs on the ten samples are the largest share, and the
+regulation runs at 10 to 50 µA, which pump at 20 MHz in skip mode, the next.
+
+The figures before, on the schematic, follow.
 
 `.ci/run` on a clean clone of commit b22f5e0 took 74 minutes on this host, and for its first
 32 minutes up to four other ngspice runs shared the eight cores. The spec check of `signoff/emrip.toml`
