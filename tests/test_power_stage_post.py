@@ -11,17 +11,10 @@ import measure
 import power_stage
 import power_stage_lag
 import power_stage_startup
+from records import write_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 50e-9
-
-
-def write_table(path, names, columns):
-    data = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def run_body(body, folder, monkeypatch, capsys, vdd=1.5):

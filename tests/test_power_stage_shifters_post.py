@@ -8,19 +8,12 @@ import pytest
 
 import measure
 import power_stage_shifters
+from records import write_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 50e-9
 ENABLE = 0.2e-6
 READY = 0.9e-6
-
-
-def write_table(path, names, columns):
-    data = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def dip(time, at, depth, width=1e-9):

@@ -86,21 +86,19 @@ def body():
     stop = float(time[-1])
     print(f"READY at {ready * 1e6:.3f} us, settled from {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
 
-    # Report the settled figures
-    low, name, at = lowest_node(table, start, stop)
-    print(f"lowest shifter node {name} at {at * 1e6:.4f} us")
-    measure.report("lowest_node_v", low)
-    bias, junction, at = largest_bias(table, start, stop)
-    print(f"largest forward bias {junction} at {at * 1e6:.4f} us")
-    measure.report("junction_bias_v", bias)
+    # Report the settled figures, then the start-up from ENA to the settled cycle
+    report_window(table, start, stop, "")
+    report_window(table, enable, start, "startup_")
 
-    # Report the start-up from ENA to the settled cycle
-    low, name, at = lowest_node(table, enable, start)
-    print(f"start-up lowest shifter node {name} at {at * 1e6:.4f} us")
-    measure.report("startup_lowest_node_v", low)
-    bias, junction, at = largest_bias(table, enable, start)
-    print(f"start-up largest forward bias {junction} at {at * 1e6:.4f} us")
-    measure.report("startup_junction_bias_v", bias)
+
+def report_window(table, start, stop, prefix):
+    label = prefix.replace("_", " ")
+    low, name, at = lowest_node(table, start, stop)
+    print(f"{label}lowest shifter node {name} at {at * 1e6:.4f} us")
+    measure.report(f"{prefix}lowest_node_v", low)
+    bias, junction, at = largest_bias(table, start, stop)
+    print(f"{label}largest forward bias {junction} at {at * 1e6:.4f} us")
+    measure.report(f"{prefix}junction_bias_v", bias)
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ run has checked yet. The limits are the specification's.
 | efficiency at 100 µA | 45 % | 53.7 %, 60.6 % at ss_cold, 48.4 % at ff_hot | yes |
 | load step, 10 to 100 µA | 80 mV | 51.4 mV, 61.0 mV at ss_cold, 50.7 mV at ff_hot | yes |
 | phase margin at 100 µA | 50° | 55.6° at tt, 57.1° at ss_cold, 55.3° at ff_hot | yes |
-| start-up at 50 µA | 10 µs | 6.87 µs, 9.92 µs at ss_cold; the ff_hot run stopped on "timestep too small" at 1.22 µs | no (ff_hot) |
+| start-up at 50 µA | 10 µs | 6.87 µs, 9.92 µs at ss_cold after an overshoot to 2.287 V and a dip to 2.136 V; the ff_hot run stopped on "timestep too small" at 1.22 µs | no |
 | enable drop (EN low 2 µs, no load) | 10 mV | 2.94 mV, 2.91 mV at ss_cold, 3.23 mV at ff_hot | yes |
 | model against transistors, VOUT at 100 µA | 10 mV | 2.32 mV, 0.51 mV at ss_cold, 0.51 mV at ff_hot | yes |
 | load regulation, 0 to 100 µA (model, stretch) | 0.5 % | 1.01 %, 0.93 % at ss_cold, 0.92 % at ff_hot | no (gates nothing) |
