@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running held-guess ledger step-mismatch logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
@@ -67,6 +67,15 @@ step-mismatch: build
 	@status=0; for corner in ss_cold ff_hot; do \
 		signoff sim $(CONFIG) step --corner $$corner --samples 10 || status=$$?; \
 	done; exit $$status
+
+# Record regulation from 1 to 100 uA at tt, and at three loads at ss_cold and ff_hot
+SWEEP_TT      := 1e-6,2e-6,5e-6,1e-5,2e-5,3e-5,4e-5,5e-5,6e-5,7e-5,8e-5,9e-5,1e-4
+SWEEP_CORNERS := 1e-5,5e-5,1e-4
+sweep-load: build $(GDS)
+	-signoff sim $(CONFIG) regulation --corner tt --samples 0 --at iload=$(SWEEP_TT) --out build/sweep/tt
+	-signoff sim $(CONFIG) regulation --corner ss_cold,ff_hot --samples 0 --at iload=$(SWEEP_CORNERS) \
+		--out build/sweep/corners
+	$(PYTHON) doc/sweep_load.py build/sweep/tt build/sweep/corners --out doc/sweep_load.csv
 
 # Run the controller's testbenches and reset test in Icarus
 logic:

@@ -1,11 +1,12 @@
-Emrip enable: EN low for 2 us from a steady 2.2 V at no load
+Emrip enable: EN low for 2 us at no load, then a restart under 50 uA
 .param en_initial=0 ten=20n
 .include circuit/emrip.spice
 .include benches/fixture.spice
-.param ten_off=4u ten_on=6u
+.param ten_off=4u ten_on=6u ten_off2=10u ten_on2=10.5u
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
-Iload vload 0 0
+* 50 uA from 9 us, so the second restart starts under load
+Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 
 * Start VOUT inside the no-load skip band, about the 2.218 V average of the regulation run at
 * tt, so the hold ends in the rest of a skip cycle. A hold below the skip threshold ends in a
@@ -14,13 +15,13 @@ Iload vload 0 0
 .include benches/initial_state.spice
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
-.tran 1n 10u 0 2n
+.tran 1n 12u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata enable.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
+wrdata enable.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 .endc
 .end

@@ -8,12 +8,16 @@ import enable
 PERIOD = 50e-9
 OFF = 4e-6
 ON = 6e-6
-STOP = 10e-6
+LOADED = 9e-6
+OFF_LOADED = 10e-6
+ON_LOADED = 10.5e-6
+STOP = 12e-6
 
 
-def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None):
-    time = np.linspace(0, STOP, 20001)
-    en = np.where((time > 20e-9) & ((time < OFF) | (time > ON)), 1.2, 0.0)
+def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None, load=50e-6):
+    time = np.linspace(0, STOP, 24001)
+    disabled = ((time > OFF) & (time < ON)) | ((time > OFF_LOADED) & (time < ON_LOADED))
+    en = np.where((time > 20e-9) & ~disabled, 1.2, 0.0)
     if enable_level is not None:
         en = enable_level(time)
     # 3 mV lost linearly while disabled, recovered 1 us after EN returns
@@ -23,13 +27,17 @@ def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None)
         vout = np.where(time < OFF, lead_in(time), vout)
     phase_in_cycle = np.mod(time, PERIOD) / PERIOD
     clock = np.where(phase_in_cycle < 0.5, 1.2, 0.0)
-    runs = pumped(time) if pumped is not None else np.zeros_like(time, dtype=bool)
+    # Cycles resume at the second clock edge after each restart by default
+    if pumped is None:
+        pumped = lambda t: (t > ON + 2 * PERIOD) & (t < ON + 12 * PERIOD) | (t > ON_LOADED + 2 * PERIOD)
+    runs = pumped(time)
     ph2 = np.where(runs & (phase_in_cycle > 0.02) & (phase_in_cycle < 0.48), 1.2, 0.0)
     vin = np.full_like(time, 1.5)
     vmax = vout + 0.002 - vmax_sag * ((time > OFF) & (time < ON))
+    meter = np.where(time > LOADED, load, 2e-12)
     names = ["time", "v(vout)", "v(clk)", "v(vin)", "v(en)", "v(linear)", "v(xemrip.ph2)",
-             "v(xemrip.xps.vmax)"]
-    data = np.column_stack([time, vout, clock, vin, en, np.zeros_like(time), ph2, vmax])
+             "v(xemrip.xps.vmax)", "i(vmeter)"]
+    data = np.column_stack([time, vout, clock, vin, en, np.zeros_like(time), ph2, vmax, meter])
     np.savetxt(tmp_path / "enable.txt", data, header=" ".join(names), comments="")
 
 
@@ -59,8 +67,36 @@ def test_decay_from_the_release_fails(tmp_path, post_figures):
 
 def test_burst_in_the_reference_fails(tmp_path, post_figures):
     # A burst that runs while EN falls leaves no rest to read the drop from
-    record(tmp_path, pumped=lambda t: (t > OFF - 0.4e-6) & (t < OFF))
+    record(tmp_path, pumped=lambda t: (t > OFF - 0.4e-6) & (t < OFF) | (t > ON_LOADED))
     with pytest.raises(enable.measure.MeasureError, match="not in steady state"):
+        post_figures(enable.body, tmp_path)
+
+
+def test_first_cycle_after_each_restart(tmp_path, post_figures):
+    # PH2 rises 1 ns into the cycle that starts 250 ns (loaded) and 100 ns (no load) after EN
+    record(tmp_path, pumped=lambda t: (t > ON + 2 * PERIOD) & (t < LOADED)
+           | (t > ON_LOADED + 5 * PERIOD))
+    found = post_figures(enable.body, tmp_path)
+    assert found["first_cycle_us"] == pytest.approx(0.251, abs=0.002)
+    assert found["first_cycle_noload_us"] == pytest.approx(0.101, abs=0.002)
+
+
+def test_restart_without_a_cycle_fails(tmp_path, post_figures):
+    record(tmp_path, pumped=lambda t: (t > ON + 2 * PERIOD) & (t < LOADED))
+    with pytest.raises(enable.measure.MeasureError, match="no cycle runs"):
+        post_figures(enable.body, tmp_path)
+
+
+def test_restart_without_load_fails(tmp_path, post_figures):
+    record(tmp_path, load=0.0)
+    with pytest.raises(enable.measure.MeasureError, match="load never rises"):
+        post_figures(enable.body, tmp_path)
+
+
+def test_single_disabled_stretch_fails(tmp_path, post_figures):
+    record(tmp_path, enable_level=lambda time: np.where((time > 20e-9) & ((time < OFF) | (time > ON)),
+                                                        1.2, 0.0))
+    with pytest.raises(enable.measure.MeasureError, match="fall and rise twice"):
         post_figures(enable.body, tmp_path)
 
 

@@ -17,15 +17,33 @@ RELEASE = common.HOLD_RELEASE
 
 
 def edges(time, enable):
+    """EN's two low stretches after the hold, as (fall, rise) pairs."""
     level = common.logic_level()
     falls = measure.crossings(time, enable, level, -1)
     rises = measure.crossings(time, enable, level, +1)
     falls = falls[falls > RELEASE]
     rises = rises[rises > RELEASE]
-    if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
-        raise measure.MeasureError(f"expected EN to fall once and then rise once after "
+    if len(falls) != 2 or len(rises) != 2 or not falls[0] < rises[0] < falls[1] < rises[1]:
+        raise measure.MeasureError(f"expected EN to fall and rise twice after "
                                    f"{RELEASE * 1e6:.1f} us, found {len(falls)} falls and {len(rises)} rises")
-    return float(falls[0]), float(rises[0])
+    return (float(falls[0]), float(rises[0])), (float(falls[1]), float(rises[1]))
+
+
+def load_start(time, load):
+    """First time the load exceeds the lead-in level."""
+    above = np.nonzero(load > common.LEAST_LOAD)[0]
+    if len(above) == 0:
+        raise measure.MeasureError("the load never rises, so there is no restart under load")
+    return float(time[above[0]])
+
+
+def first_cycle(time, phase, start):
+    """Time from start to the first PH2 rising edge after it."""
+    rising = measure.crossings(time, phase, common.logic_level(), +1)
+    rising = rising[rising > start]
+    if len(rising) == 0:
+        raise measure.MeasureError(f"no cycle runs after EN rises at {start * 1e6:.2f} us")
+    return float(rising[0] - start)
 
 
 def rest_failures(table, start, stop):
@@ -50,9 +68,13 @@ def body():
     vout = measure.column(table, "v(vout)")
     vin = measure.column(table, "v(vin)")
     vmax = measure.column(table, "v(xemrip.xps.vmax)")
-    off, on = edges(time, measure.column(table, "v(en)"))
-    if off - REFERENCE_SPAN < RELEASE or time[-1] - on < 2 * FINAL_SPAN:
+    phase = measure.column(table, "v(xemrip.ph2)")
+    (off, on), (off_loaded, on_loaded) = edges(time, measure.column(table, "v(en)"))
+    loaded = load_start(time, measure.column(table, "i(vmeter)"))
+    if off - REFERENCE_SPAN < RELEASE or loaded - on < 2 * FINAL_SPAN:
         raise measure.MeasureError("the run leaves too little time around the disabled stretch")
+    if not on < loaded < off_loaded:
+        raise measure.MeasureError("the load must rise between the two disabled stretches")
 
     # Judge the reference before the figures read against it
     failed, figures = rest_failures(table, off - REFERENCE_SPAN, off)
@@ -62,20 +84,28 @@ def body():
 
     before = measure.mean(time, vout, off - REFERENCE_SPAN, off)
     lowest = measure.extreme(time, vout, off, on, "min")
-    final = measure.mean(time, vout, time[-1] - FINAL_SPAN, time[-1])
+    final = measure.mean(time, vout, loaded - FINAL_SPAN, loaded)
     margin = measure.extreme(time, vmax - np.maximum(vin, vout), RELEASE, time[-1], "min")
     print(f"VOUT {before:.4f} V before EN falls, {lowest:.4f} V at its lowest while disabled, "
-          f"{final:.4f} V at the end")
+          f"{final:.4f} V before the load rises")
     measure.report("vout_before_v", before)
     measure.report("vmax_margin_mv", 1e3 * margin)
     measure.report("final_v", final)
+
+    # Time the restart under load
+    answer = first_cycle(time, phase, on_loaded)
+    print(f"EN rises under load at {on_loaded * 1e6:.2f} us, first cycle {answer * 1e9:.0f} ns later")
+    measure.report("first_cycle_us", 1e6 * answer)
+    measure.report("first_cycle_noload_us", 1e6 * first_cycle(time, phase, on))
     if failed:
         raise measure.MeasureError("VOUT before EN falls is not in steady state, so the drop and "
                                    "the restart have no reference")
     measure.report("drop_mv", 1e3 * (before - lowest))
-    measure.report("restart_dip_mv", 1e3 * (before - measure.extreme(time, vout, on, time[-1], "min")))
-    measure.report("restart_peak_mv", 1e3 * (measure.extreme(time, vout, on, time[-1], "max") - before))
-    measure.report("settle_us", 1e6 * measure.settle_time(time, vout, on, final, TOLERANCE))
+    restart = (time >= on) & (time <= loaded)
+    measure.report("restart_dip_mv", 1e3 * (before - vout[restart].min()))
+    measure.report("restart_peak_mv", 1e3 * (vout[restart].max() - before))
+    measure.report("settle_us", 1e6 * measure.settle_time(time[time <= loaded], vout[time <= loaded],
+                                                          on, final, TOLERANCE))
 
 
 if __name__ == "__main__":

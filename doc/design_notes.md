@@ -982,14 +982,22 @@ extracted netlist (ngspice on a copy of the run's deck, not committed) raised th
 2.2047 V but still ran every cycle, so the coupling is only part of the loss. The row stays in `signoff/pending` (function) until the floor is applied at the switches' drive
 and placed against the extracted stage's losses.
 
-**Two mismatch samples stop as the S4 shifter flips.** In the CI run of commit 9deced3 the
+**Two mismatch samples stopped as the S4 shifter flipped.** In the CI run of commit 9deced3 the
 function runs on mismatch samples 6 and 7 stopped on "timestep too small" at 2.94 and 1.04 µs
-(in the run before, with the mode comparator's pair, sample 4 at 1.36 µs instead). ngspice on a
-copy of each run's deck, with every node written over the last 0.15 µs, shows the same event in
-both: the S4 shifter flips as PH2 ends, shift4_b rising from about −0.13 to 2.04 V and S4's gate
-from 0 to 2.19 V in the last steps. With its keepers each shifter is a cross-coupled inverter pair
-written by its pull-downs, and the stop comes at that regenerative flip on the extracted nets. The
-cause is not found yet, so these runs stand as misses of function_mismatch in `signoff/pending`.
+(in the run before, with the mode comparator's pair, sample 4 at 1.36 µs instead). Both stops came
+as PH2 ended, with the S4 shifter and the S1 shifter flipping in the same nanosecond on VMAX and
+ngspice naming no node. The cause was the solver's absolute tolerances. At 1 pA and 1 µV the
+extracted pump took about 9.4 Newton iterations a time point (9,190 for 973 points on sample 7),
+so a step at a regenerative flip ran out of iterations and was cut until it was too small. The
+stop moved with any small change of the solver (reltol 5e-4, trtol 1, method=trap or Sparse in
+place of klu each ran sample 6 or 7 through), and tying the extraction's 136 floating resistor
+bodies to ground through 1 GΩ did not. With abstol at 100 pA and vntol at 10 µV both samples run
+to the end, sample 6 in 88 s to 3 µs instead of 189 s to its stop at 2.94 µs, with 24,551
+iterations for 5,692 points. Its average VOUT over 2.86 to 3 µs agreed with the run at the old
+tolerances (without klu, which also ran through) within 1 µV, and its cell current within
+0.004 %. Both tolerances are far below what the testbenches resolve (VOUT in mV, loads from 1 µA),
+so signoff/emrip.toml sets them for every testbench. The error amplifier's testbench gained most:
+its 11 µs transient took 103,338 iterations for 5,989 points (121 s) before and 11,120 (14 s) after.
 
 **A no-load run found a load edge at its end.** The regulation testbench at no load read the
 meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
