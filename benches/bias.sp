@@ -1,8 +1,8 @@
-Emrip bias: the bias core and I_REF2 from EN, and the I_REF2 loop in .ac
-.param ten=100n
+Emrip bias: the bias core and I_REF2 from EN and from a VIN ramp, and the I_REF2 loop in .ac
+.param ten=100n tramp=10u ramp=0
 
-* cell, logic rail and reference as in the fixture
-Vcell cell 0 {vdd}
+* cell, logic rail and reference as in the fixture, the cell ramping from 0 V with ramp=1
+Vcell cell 0 dc {vdd} pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
 Rcell cell vin 1
 Ccell vin 0 100n
 Vlogic vlogic_source 0 {vlogic}
@@ -12,8 +12,9 @@ Vref vref_source 0 dc 0.3 ac 1
 Rref vref_source vref 10k
 Cref vref 0 1p
 
-* enable through 50 ohm with a 1 ns edge; the .ac operating point takes the DC value, enabled
-Ven en_source 0 dc {vlogic} pwl(0 0 {ten} 0 {ten + 1n} {vlogic})
+* enable through 50 ohm with a 1 ns edge, or high from the start with ramp=1. The .ac operating
+* point takes the DC value, enabled.
+Ven en_source 0 dc {vlogic} pwl(0 {vlogic*ramp} {ten} {vlogic*ramp} {ten + 1n} {vlogic})
 Ren en_source en 50
 
 * block under test, with LINEAR_V held low (skip mode) and EAOUT at its floor level
@@ -49,5 +50,10 @@ let closed = v(xvi.vr1)/v(vref)
 let closed_re = real(closed)
 let closed_im = imag(closed)
 wrdata bias_ac.txt closed_re closed_im
+* power-on with EN already high, judged from VIN reaching its level
+alterparam ramp=1
+reset
+tran 5n 14u 0 10n
+wrdata bias_ramp.txt v(vin) v(xvi.vr1) i(vthreshold) v(xvi.mirror_gate) v(xvi.start_sense)
 .endc
 .end

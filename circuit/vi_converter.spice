@@ -33,12 +33,14 @@ XR_stage stage_source VSS VSS rppd w=0.5u l=96u b=19 ; 1 Mohm, cuts the loop gai
 XMcomp VSS ref_drain VSS VSS sg13_hv_nmos w=16u l=16u ; dominant pole, inverted at 0.8 V or more
 
 * Start the bias core
-* The follower alone stalls near the threshold of M2 at ss and 1.35 V (over 5 us),
-* so a kick into ref_drain runs from ENA rising until the mirror conducts.
+* A copy of the core's current races a weak sink on start_sense, and the kick charges ref_drain
+* while the sink wins, so the core starts whenever EN is high, whatever VIN did. A kick armed by
+* the ENA edge alone came and went while VIN ramped with EN already high. The sink's gate sits
+* on EN, so its channel charge does not move with VIN.
 XMsu_on start_supply ena_b VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMsu_follow start_supply mirror_gate ref_drain VSS sg13_hv_nmos w=0.5u l=2u ; off once mirror_gate is a VGS below VIN
 XMsu_kick ref_drain start_sense start_supply VIN sg13_hv_pmos w=1u l=0.4u
-XMsu_sense start_sense mirror_gate VIN VIN sg13_hv_pmos w=0.5u l=2u
+XMsu_sense start_sense mirror_gate VIN VIN sg13_hv_pmos w=1u l=2u ; half of XMp_r1, 0.25 uA once the core runs
+XMsu_sink start_sense EN VSS VSS sg13_hv_nmos w=0.3u l=200u ; 10 to 40 nA, the start-up's whole draw
 XMsu_reset start_sense ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * Copy the bias in 0.05 uA units

@@ -1,4 +1,4 @@
-"""Bias bench: start-up of the bias core and I_REF2 from EN, and the I_REF2 loop's margin."""
+"""Bias bench: the bias core and I_REF2 from EN and from a VIN ramp, and the I_REF2 loop's margin."""
 
 import numpy as np
 
@@ -12,11 +12,24 @@ FINAL_SPAN = 0.3e-6
 # Voltage across the R1 twin in the bench
 TWIN_VOLTS = 0.3
 
+# VIN is up once it is within this share of the corner's level
+SUPPLY_BAND = 0.01
+
 
 def enable_time(time, enable, level):
     edges = measure.crossings(time, enable, level, +1)
     if len(edges) == 0:
         raise measure.MeasureError("EN never rises")
+    return float(edges[0])
+
+
+def supply_up_time(time, supply, level):
+    """First time the supply comes within the band of its level."""
+    if level <= 0:
+        raise measure.MeasureError("the supply level is not positive")
+    edges = measure.crossings(time, supply, (1 - SUPPLY_BAND) * level, +1)
+    if len(edges) == 0:
+        raise measure.MeasureError("VIN never reaches its level")
     return float(edges[0])
 
 
@@ -27,6 +40,12 @@ def startup(time, values, start):
     if final <= 0:
         raise measure.MeasureError("the settled value is not positive")
     return final, measure.settle_time(time, values, start, final, SETTLE_BAND)
+
+
+def supply_at_settle(time, values, supply):
+    """Supply at the moment values enter their band for good, counted from the first sample."""
+    _, settle = startup(time, values, float(time[0]))
+    return float(np.interp(time[0] + settle, time, supply))
 
 
 def loop_gain(closed):
@@ -50,6 +69,18 @@ def body():
     measure.report("iref2_ua", 1e6 * iref2)
     measure.report("bank_startup_us", 1e6 * threshold_settle)
     measure.report("iref_m_ua", 1e6 * threshold_final)
+
+    print("reading the power-on with EN high")
+    ramp = common.data("bias_ramp.txt")
+    time = ramp["scale"]
+    vin = measure.column(ramp, "v(vin)")
+    vr1 = measure.column(ramp, "v(xvi.vr1)")
+    start = supply_up_time(time, vin, measure.env_float("SIGNOFF_VDD"))
+    _, settle = startup(time, vr1, start)
+    _, threshold_settle = startup(time, measure.column(ramp, "i(vthreshold)"), start)
+    measure.report("ramp_startup_us", 1e6 * settle)
+    measure.report("ramp_bank_startup_us", 1e6 * threshold_settle)
+    measure.report("ramp_settle_vin_v", supply_at_settle(time, vr1, vin))
 
     print("reading the I_REF2 loop")
     sweep = common.data("bias_ac.txt")

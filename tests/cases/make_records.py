@@ -50,6 +50,29 @@ def bias():
     write(os.path.join(HERE, "bias", "bias_ac.txt"), ["frequency", "closed_re", "closed_im"],
           [frequency, closed.real, closed.imag])
 
+    # VIN ramps to 1.5 V in 10 us and is up at 9.9 us; V(vr1) settles to 0.3 V with 0.2 us from
+    # 10 us, and a bank copy to 1 uA with 0.3 us from 10.2 us
+    time = np.arange(801) * 20e-9
+    vin = np.minimum(time / 10e-6, 1.0) * 1.5
+    names = ["time", "v(vin)", "v(xvi.vr1)", "i(vthreshold)", "v(xvi.mirror_gate)", "v(xvi.start_sense)"]
+    gate = vin - 0.8
+    sense = vin
+    write(os.path.join(HERE, "bias", "bias_ramp.txt"), names,
+          [time, vin, ramp_rise(time, 10e-6, 0.2e-6, 0.3), ramp_rise(time, 10.2e-6, 0.3e-6, 1e-6), gate, sense])
+
+    # The same ramp with the core starting 2 us late
+    write(os.path.join(HERE, "bias", "ramp_late.txt"), names,
+          [time, vin, ramp_rise(time, 12e-6, 0.2e-6, 0.3), ramp_rise(time, 12.2e-6, 0.3e-6, 1e-6), gate, sense])
+
+    # A core that rings by 10 % of V(vr1) at 1 MHz to the end of the run
+    ringing = ramp_rise(time, 10e-6, 0.2e-6, 0.3) * (1 + 0.1 * np.cos(2 * np.pi * 1e6 * (time - 16e-6)))
+    write(os.path.join(HERE, "bias", "ramp_ringing.txt"), names,
+          [time, vin, ringing, ramp_rise(time, 10.2e-6, 0.3e-6, 1e-6), gate, sense])
+
+
+def ramp_rise(time, start, tau, final):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
 
 if __name__ == "__main__":
     mode_window()
