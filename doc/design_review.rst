@@ -806,3 +806,33 @@ cases by hand arithmetic, with no simulation.
        holds one sg13g2_mux2_1 fed by two sg13g2_xor2_1.
      - the controller's testbench and reset test on the RTL and the routed netlist (zero
        delay); a gate-level run with SDF through both mode changes is not run (review_k6).
+
+Review of the third cut's start and restart runs
+------------------------------------------------
+
+This finding came from the third cut's start runs with EN high while VIN ramps. The figures in
+the fix column are from ``signoff sim`` of the bias testbench on the schematic, as the design
+notes give them under V-I converter and mode window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U10
+     - At ss_cold, with VIN ramped from 0 to 1.35 V in 10 µs, EN high and a 44 kΩ load, the
+       core's mirror_gate sat within about 0.1 V of VIN and fell only by leakage. The core
+       started about 19 µs after VIN was up, and no pump cycle ran until then. The kick ran from
+       the ENA edge, which rose along with VIN while VIN was too low.
+     - serious
+     - Fixed. A copy of the core's current races a weak sink gated by EN, and the kick charges
+       ref_drain while the sink wins. I_REF2 is within 2 % before VIN is up at every corner
+       (ramp_startup_us of 0, against 3.39 µs at tt and 13.6 µs at ss_cold with the old kick),
+       bias_startup_us is 0.575 to 0.733 µs, and the start-up draws 9.4 to 37.9 nA once the core
+       runs.
+     - row bias_ramp_startup of the bias testbench at every corner. The startup testbench has no
+       VIN ramp yet.

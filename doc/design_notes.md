@@ -399,6 +399,41 @@ testbench gives bank_startup_us of 0.98, 1.02 and 0.93 µs at tt, ss_cold and ff
 2.59 and 2.12 µs before. While the flag is set, that testbench's threshold source also carries
 the hold current, which shows as about 30 µA before the bank is up.
 
+**The bias core did not start while VIN ramped with EN high.** The kick into ref_drain was armed by
+the ENA edge and ran until the core's copy charged its gate node, so with EN high from the start it
+came and went while VIN was still below about 0.8 V, and mirror_gate then sat within 0.1 V of VIN
+(design review U10). In the bias testbench's ramp (VIN from 0 in 10 µs, EN high) with the old
+start-up, I_REF2 came within 2 % 13.6 µs after VIN was up at ss_cold (run to 40 µs) and 3.39 µs
+after at tt, in ngspice on copies of the deck. The start-up now lets a copy of the core's current
+(`XMsu_sense`, half of `XMp_r1`) race a weak sink (`XMsu_sink`), and the kick charges ref_drain
+while the sink wins, so it acts whenever the core is off and EN is high. The sink's gate is EN
+itself. A long PMOS pull-up whose gate sat at VSS while VIN ramped drew its channel charge from the
+sense node, which fell to −0.4 V and held the kick off, and a sense device on ref_gate stopped the
+kick so close to the operating point that the core and the kick oscillated.
+
+The figures are from `signoff sim` of the bias testbench on the schematic, except the start-up's
+draw, which is an operating point of the same deck in ngspice with a 0 V meter in series with the
+sink (not committed). ramp_settle_vin_v is VIN at the moment I_REF2 enters its 2 % band for good.
+EN low leaves the sink without current.
+
+| Corner | bias_startup_us (before) | ramp_startup_us | ramp_settle_vin_v | Start-up draw |
+|---|---|---|---|---|
+| tt | 0.575 (0.637) | 0 | 1.133 V | 21.1 nA |
+| ss_cold | 0.733 (0.837) | 0 | 1.235 V | 9.4 nA |
+| ff_hot | 0.603 (0.545) | 0 | 1.063 V | 37.9 nA |
+
+The core now starts at a VIN of about 0.65 V at ff_hot to 0.9 V at ss_cold, and I_REF2 is within
+2 % before VIN is up, so ramp_startup_us reads 0 at every corner. The NMOS bank's boost needs no
+change, because its sense pair compares two copies of the bias and not an edge, and
+ramp_bank_startup_us also reads 0. The phase margin of the I_REF2 loop is unchanged (86.9°, 87.3°
+and 86.9°).
+
+The whole pump's enable testbench at tt (`signoff sim` with the extracted power stage) gives a
+drop of 2.99 mV and a restart dip of 8.89 mV, against 2.94 and 8.86 mV with the old start-up in
+the same deck. No pump cycle runs after the restart in that window, because VOUT stays above
+V_SKIP at no load. The startup testbench has no VIN ramp yet, so the whole pump's power-on with EN
+high is not run.
+
 **The skip-mode clamp kicked the tap at a mode change.** Its 1 µA tail was switched at its
 source, so its 40 µm² channel turned on and off with the mode, and the gate charge dipped
 bank_gate by 21 mV. Once the bias mirrors of the amplifier and the skip comparator were made
