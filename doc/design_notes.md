@@ -430,8 +430,8 @@ and 86.9°).
 
 The whole pump's enable testbench at tt (`signoff sim` with the extracted power stage) gives a
 drop of 2.99 mV and a restart dip of 8.89 mV, against 2.94 and 8.86 mV with the old start-up in
-the same deck. No pump cycle runs after the restart in that window, because VOUT stays above
-V_SKIP at no load. The startup testbench has no VIN ramp yet, so the whole pump's power-on with EN
+the same deck. No pump cycle runs after the restart in that window, because at no load VOUT is
+still falling toward the skip threshold (2.2084 V at the end). The startup testbench has no VIN ramp yet, so the whole pump's power-on with EN
 high is not run.
 
 **The skip-mode clamp kicked the tap at a mode change.** Its 1 µA tail was switched at its
