@@ -24,8 +24,29 @@ XMBOFF IB_SKIP ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; parks the bias line at VIN
 XMT TAIL IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=8 ; 4 uA, sets the first stage time constant
 XMT2 TAIL2 IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=3 ; 1.5 uA, keeps the total near 6.5 uA
 
+* Settling timer
+* The tap's gate is held on VREF until the tails are up, because the pair's gate charge
+* changes by about 0.4 pC as TAIL and its well rise, and through the tap's 0.5 Mohm that
+* kicked VFB_SKIP by 0.38 V. VREF is a stiff source and takes the charge within the hold.
+XMTIM TIMER IB_SKIP VIN VIN sg13_hv_pmos w=2u l=1u ; a quarter unit, off once TIMER reaches VIN
+XMTIMR TIMER RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ; reset while disabled
+XCTIM VSS TIMER VSS VSS sg13_hv_nmos w=10u l=12u ; sets the hold, 1.3 to 1.8 us after ENA over the corners
+XMTIP TIMER_B TIMER VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMTIN TIMER_B TIMER VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMSEP SETTLED TIMER_B VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMSEN SETTLED TIMER_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMSBP SETTLED_B SETTLED VIN VIN sg13_hv_pmos w=1u l=0.4u
+XMSBN SETTLED_B SETTLED VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Gate switches
+* A dummy of a sixth of the width on the tap takes back part of the channel charge that the tap
+* switch draws as it closes. The width is set on the enable testbench at the three corners.
+XMSWT GATE_TAP SETTLED VFB_SKIP VSS sg13_hv_nmos w=6u l=0.45u ; a few kohm against the pair's gate
+XMSWD VFB_SKIP SETTLED_B VFB_SKIP VSS sg13_hv_nmos w=1u l=0.45u
+XMSWR GATE_TAP SETTLED_B VREF VSS sg13_hv_nmos w=6u l=0.45u ; as wide as the tap switch, whose charge it partly returns
+
 * Input pair
-XMI1 CASCODE_A VFB_SKIP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
+XMI1 CASCODE_A GATE_TAP TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10 ; 600 um2 for offset, well on source for gm
 XMI2 CASCODE_B VREF TAIL TAIL sg13_hv_pmos w=150u l=4u ng=10
 
 * Cascode the pair

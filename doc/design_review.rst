@@ -806,3 +806,42 @@ cases by hand arithmetic, with no simulation.
        holds one sg13g2_mux2_1 fed by two sg13g2_xor2_1.
      - the controller's testbench and reset test on the RTL and the routed netlist (zero
        delay); a gate-level run with SDF through both mode changes is not run (review_k6).
+
+Review of the third transistor cut: the skip comparator
+-------------------------------------------------------
+
+These two findings of the review of the third cut concern the skip comparator. The figures in
+the fix column are from ``signoff sim`` runs of the skip_comparator testbench on the schematic,
+one run a corner, as the design notes give them under Error amplifier and skip comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U8
+     - After VOUT had stood about 130 mV above V_SKIP for about 2 µs (18 mV at the comparator),
+       PUMP_REQ rose about 1 µs after VOUT fell back through V_SKIP, and VOUT reached 2.07 V at
+       100 µA, below 2.134 V. The testbench's delay is for a 5 mV step only.
+     - serious
+     - The comparator alone recovers from 20 mV held for 3.5 µs in 85.8, 92.0 and 85.8 ns at tt, ss_cold
+       and ff_hot, and none of its nodes sits far from its trip point, so no clamp was added.
+       The 1 µs in the whole pump has another cause, which is not found yet.
+     - row skip_recovery (100 ns) at every corner, and the whole pump's overshoot case, which
+       is not run yet.
+   * - U9
+     - As the input pair's tail comes up at enable, its gate charge kicks VFB_SKIP, which settles
+       through about 0.5 MΩ, and a kick of about 0.2 V held the pump off for microseconds. The
+       whole pump's testbenches hide it by holding the taps until 2.5 µs.
+     - serious
+     - Fixed at the comparator. The tap-side gate is held on VREF by a timer until the tails
+       are up and is then switched to VFB_SKIP. The tap moves by 1.48, 1.51 and 1.84 mV at tt, ss_cold and
+       ff_hot (0.38 V before), while VREF takes both gates' charge (about 38 mV behind 10 kΩ
+       during the hold). The amplifier's share and the bias start with EN high are not part of
+       this fix.
+     - row skip_enable_kick (5 mV) at every corner, and ``enable`` with the taps released,
+       which is not run yet.

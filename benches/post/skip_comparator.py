@@ -1,4 +1,4 @@
-"""Skip comparator bench: threshold each way, hysteresis and overdrive delay."""
+"""Skip comparator bench: threshold each way, hysteresis, overdrive delay, recovery and enable."""
 
 import numpy as np
 
@@ -13,6 +13,13 @@ RAMP_UP = (20e-6, 36e-6)
 STEP_REQUEST = 39e-6
 STEP_RELEASE = 42e-6
 STEP_WINDOW = 2e-6
+
+# Recovery step of the deck, after the tap has stood 20 mV above VREF since 45 us
+STEP_RECOVERY = 48.5e-6
+RECOVERY_HOLD = 3e-6
+
+# The enable run's tap excursion is read for this long after ENA rises
+ENABLE_WINDOW = 3e-6
 
 # Supply current is read while the tap rests above the threshold
 QUIET = (0.5e-6, 2e-6)
@@ -46,6 +53,31 @@ def step_delay(time, source, request, level, at, direction, name):
     return change - float(edges[0])
 
 
+def recovery_delay(time, source, request, level):
+    """Time from the recovery step to PUMP_REQ rising, after PUMP_REQ has stayed low
+    through the hold above VREF."""
+    held = measure.extreme(time, request, STEP_RECOVERY - RECOVERY_HOLD, STEP_RECOVERY, "max")
+    if held > level:
+        raise measure.MeasureError("recovery: PUMP_REQ is not low while the tap is held above VREF")
+    return step_delay(time, source, request, level, STEP_RECOVERY, +1, "recovery step")
+
+
+def enable_kick(enable):
+    """Largest move of the tap from its source (mV) within ENABLE_WINDOW of ENA rising."""
+    time = enable["scale"]
+    ena = measure.column(enable, "v(ena)")
+    offset = measure.column(enable, "v(vfb_skip)") - measure.column(enable, "v(tap_source)")
+    middle = 0.5 * (ena.max() + ena.min())
+    rises = measure.crossings(time, ena, middle, +1)
+    falls = measure.crossings(time, ena, middle, -1)
+    if len(rises) != 1 or len(falls) != 0:
+        raise measure.MeasureError(f"enable: ENA rises {len(rises)} times and falls {len(falls)} times")
+    start = float(rises[0])
+    highest = measure.extreme(time, offset, start, start + ENABLE_WINDOW, "max")
+    lowest = measure.extreme(time, offset, start, start + ENABLE_WINDOW, "min")
+    return 1e3 * max(highest, -lowest)
+
+
 def figures(ramp, step, level):
     time = ramp["scale"]
     tap = measure.column(ramp, "v(tap_source)") - measure.column(ramp, "v(vref_source)")
@@ -59,6 +91,7 @@ def figures(ramp, step, level):
     request = measure.column(step, "v(pump_req)")
     request_delay = step_delay(time, source, request, level, STEP_REQUEST, +1, "request step")
     release_delay = step_delay(time, source, request, level, STEP_RELEASE, -1, "release step")
+    recovery = recovery_delay(time, source, request, level)
     return {
         "threshold_fall_mv": fall,
         "threshold_rise_mv": rise,
@@ -67,6 +100,7 @@ def figures(ramp, step, level):
         "delay_request_ns": 1e9 * request_delay,
         "delay_release_ns": 1e9 * release_delay,
         "delay_ns": 1e9 * max(request_delay, release_delay),
+        "recovery_ns": 1e9 * recovery,
         "supply_ua": 1e6 * supply,
     }
 
@@ -74,8 +108,10 @@ def figures(ramp, step, level):
 def body():
     ramp = common.data("skip_ramp.txt")
     step = common.data("skip_step.txt")
+    enable = common.data("skip_enable.txt")
     for name, value in figures(ramp, step, common.logic_level()).items():
         measure.report(name, value)
+    measure.report("enable_kick_mv", enable_kick(enable))
 
 
 if __name__ == "__main__":

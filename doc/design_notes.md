@@ -1135,6 +1135,49 @@ saturation at 2 µA per side. Halving each part needs about twice the current, 1
 while the no-load current of 37.1 µA at tt leaves less than 3 µA below the specification's
 40 µA. So 45 ns is out of reach within the no-load budget, after three recorded attempts.
 
+**The skip comparator kicked its tap by 0.38 V at enable.** The skip_comparator testbench's
+enable run steps ENA with the tap on VREF behind 469 kΩ and 1 pF. Before the change VFB_SKIP rose
+by 384, 424 and 247 mV at tt, ss_cold and ff_hot, about 0.75 µs after ENA at tt, and took
+microseconds to return (the new testbench run in ngspice outside signoff with the committed
+circuit, schematic). TAIL and the pair's well rise from about 0.05 V to 0.96 V as the tail
+comes up, and the gate of the 600 µm² pair couples to both, so about 0.4 pC has to come from the
+tap. No pre-bias can hold TAIL at its working level without current, and a few percent of error
+in it would still leave tens of millivolts. The pair's tap-side gate is therefore switched. A
+timer (a quarter bias unit into the gate of a 120 µm² NMOS) holds the gate on VREF for 1.3 to
+1.8 µs after ENA over the corners, and the charge comes from VREF instead. An NMOS switch then connects the
+gate to VFB_SKIP, with a small dummy on the tap that takes back part of the switch's channel
+charge. The switch widths were chosen on the enable run at the three corners (4 µm switches gave
+the same kick but cost 2 ns of delay at ss_cold). The comparator draws no more current once
+the timer has run.
+
+The `signoff sim` runs of the skip_comparator testbench on the schematic give these figures.
+
+| Corner | enable_kick_mv | recovery_ns | delay_ns | threshold_mv | supply_ua |
+|---|---|---|---|---|---|
+| tt | 1.48 | 85.8 | 72.0 | −0.034 | 6.49 |
+| ss_cold | 1.51 | 92.0 | 74.0 | −0.031 | 6.38 |
+| ff_hot | 1.84 | 85.8 | 72.0 | −0.042 | 6.53 |
+
+Before the change the same testbench gave delays of 72.0, 74.0 and 72.0 ns, recoveries of 86.0,
+90.0 and 84.0 ns and supply currents of 6.49, 6.38 and 6.53 µA, so the gate switch costs 2 ns of
+recovery at ss_cold and ff_hot and nothing on the 5 mV steps. VREF now takes both gates' charge during the hold and rises by about
+38 mV behind the testbench's 10 kΩ for about 0.5 µs (24 mV before). The hold ends after that,
+but the error amplifier reads the same VREF, and this is not yet run with the amplifier's
+testbench hold taken out. PUMP_REQ is not parked during the hold, and the enable run shows it
+high for about 60 ns at 0.3 µs after ENA, as it was before the change.
+
+**The skip comparator's recovery from a large overdrive.** The recovery case of the
+skip_comparator testbench holds the tap source 20 mV above VREF for 3.5 µs and steps it to
+5 mV below, with the 20 pF compensation of the overdrive steps. It gave 86.0, 90.0 and 84.0 ns
+at tt, ss_cold and ff_hot before the change above and 85.8, 92.0 and 85.8 ns after it. No node of the comparator sits far from its trip
+point after microseconds at 20 mV. The first stage's outputs are 143 mV apart (36 mV at a 5 mV
+step), OUT stands at 1.18 V against a trip level of 0.75 V at tt (1.09 V after a 5 mV step), and
+no node drifts over the hold (a run of the circuit before the change with the internal nodes
+saved, tt). Recovery costs about 14 ns more than the 5 mV step at tt, most
+of it in the first stage's larger swing, so no clamp was added. The delay of about 1 µs
+after a 130 mV overshoot of VOUT in the whole pump (design review U8) is therefore not the
+comparator's own recovery. The whole pump's overshoot case has not been run again here.
+
 ## Whole pump
 
 **A 10 µA plateau in skip mode is a limit cycle slower than its window.** On the second cut at tt
