@@ -1166,6 +1166,17 @@ but the error amplifier reads the same VREF, and this is not yet run with the am
 testbench hold taken out. PUMP_REQ is not parked during the hold, and the enable run shows it
 high for about 60 ns at 0.3 µs after ENA, as it was before the change.
 
+Over the ten mismatch samples at tt (`signoff sim`, schematic) the kick ranges from 1.37 to
+4.23 mV, close to the 5 mV row, which is judged on the nominal device only. Recovery ranges
+from 81.8 to 89.8 ns and the delay from 68 to 76 ns. The trip mid-point's 3σ band is −1.07 to
++1.17 mV (σ 0.373 mV, mean +0.05 mV) against −1.25 to +0.70 mV before. The new devices carry
+no DC current into either gate, and they come before the pair in the netlist, so every later
+instance takes a different draw from the fixed seeds. The function testbench at tt on the
+extracted power stage (`signoff sim`) still meets both plateaus with the new comparator:
+2.2107 V in skip mode at 10 µA (3 bursts, 73.3 % skipped, 17.9 mV pk-pk) and 2.1924 V in
+linear mode at 100 µA (drift −1.05 mV, 10.8 mV pk-pk). That testbench still holds the taps
+until 2.5 µs, so it does not exercise the enable change.
+
 **The skip comparator's recovery from a large overdrive.** The recovery case of the
 skip_comparator testbench holds the tap source 20 mV above VREF for 3.5 µs and steps it to
 5 mV below, with the 20 pF compensation of the overdrive steps. It gave 86.0, 90.0 and 84.0 ns
