@@ -810,9 +810,10 @@ cases by hand arithmetic, with no simulation.
 Review of the third cut's start and restart runs
 ------------------------------------------------
 
-This finding came from the third cut's start runs with EN high while VIN ramps. The figures in
-the fix column are from ``signoff sim`` of the bias testbench on the schematic, as the design
-notes give them under V-I converter and mode window.
+These findings of the review of the third cut concern starting, restarting and recovering. The
+figures in the fix column are from ``signoff sim`` runs of the block testbenches on the schematic
+and of the whole-pump testbenches on the extracted power stage, one run a corner, as the design
+notes give them.
 
 .. list-table::
    :header-rows: 1
@@ -823,6 +824,28 @@ notes give them under V-I converter and mode window.
      - Severity
      - Fix
      - Covered by
+   * - U8
+     - After VOUT had stood about 130 mV above V_SKIP for about 2 µs (18 mV at the comparator),
+       PUMP_REQ rose about 1 µs after VOUT fell back through V_SKIP, and VOUT reached 2.07 V at
+       100 µA, below 2.134 V. The testbench's delay is for a 5 mV step only.
+     - serious
+     - The comparator alone recovers from 20 mV held for 3.5 µs in 85.8, 92.0 and 85.8 ns at tt, ss_cold
+       and ff_hot, and none of its nodes sits far from its trip point, so no clamp was added.
+       The 1 µs in the whole pump has another cause, which is not found yet.
+     - row skip_recovery (100 ns) at every corner, and the whole pump's overshoot case, which
+       is not run yet.
+   * - U9
+     - As the input pair's tail comes up at enable, its gate charge kicks VFB_SKIP, which settles
+       through about 0.5 MΩ, and a kick of about 0.2 V held the pump off for microseconds. The
+       whole pump's testbenches hide it by holding the taps until 2.5 µs.
+     - serious
+     - Fixed at the comparator. The tap-side gate is held on VREF by a timer until the tails
+       are up and is then switched to VFB_SKIP. The tap moves by 1.48, 1.51 and 1.84 mV at tt, ss_cold and
+       ff_hot (0.38 V before), while VREF takes both gates' charge (about 38 mV behind 10 kΩ
+       during the hold). The amplifier's share and the bias start with EN high are not part of
+       this fix.
+     - row skip_enable_kick (5 mV) at every corner, and ``enable`` with the taps released,
+       which is not run yet.
    * - U10
      - At ss_cold, with VIN ramped from 0 to 1.35 V in 10 µs, EN high and a 44 kΩ load, the
        core's mirror_gate sat within about 0.1 V of VIN and fell only by leakage. The core
