@@ -3,12 +3,12 @@
 * Hold the plates of C_FLY through 100 ohm while the operating point is found with EN low, and let
 * go at 2 ns. Hold VOUT, VMAX, EAOUT and the divider tap until 2.5 us, while the references, the
 * bias lines and the VMAX comparator start, so the loads are applied to a pump that runs from its
-* steady state. EAOUT needs it because VREF rises by about 15 mV while the input pairs' tails come
-* up, and the amplifier winds EAOUT down against the held VOUT. The tap needs it because the input
-* pairs' gate charge kicks it by about 0.2 V as their tails come up, and it settles through about
-* 0.5 Mohm with a time constant near 2 us. The tails are up within 1.3 us of EN at every corner,
-* so both kicks are over well before the release. The switches are testbench elements on the IP's
-* nodes and stand for .ic, which leaves ngspice without an operating point on this circuit.
+* steady state. EAOUT needs it because VREF rises by up to about 40 mV while the input pairs come
+* up, and the amplifier winds EAOUT down against the held VOUT. The tap needs it because that
+* rise of VREF still lifts the taps by about 12 mV through the amplifier's pair, and they settle
+* through about 0.5 Mohm with a time constant near 2 us. The switches are testbench elements on
+* the IP's nodes and stand for .ic, which leaves ngspice without an operating point on this
+* circuit.
 Vhold hold 0 pwl(0 1 1n 1 2n 0)
 Vhold_output hold_output 0 pwl(0 1 2.5u 1 2.501u 0)
 .model initial_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e15)

@@ -372,7 +372,7 @@ in ``signoff/pending`` under its key.
        up to 18 mV) and ends inside the testbench hold. No pre-bias is built, because a tail
        with no current cannot be held at its working level and a tail parked at VIN gives back
        more charge than it takes now.
-     - ``startup``, ``enable`` (review_x9).
+     - ``startup``, ``enable`` (open with U9 under review_u9).
    * - X10
      - The longest runs break the 6-minute cap.
      - moderate

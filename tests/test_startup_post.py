@@ -59,3 +59,10 @@ def test_final_window_that_hunts_between_modes_fails(tmp_path, post_figures):
 def test_missing_record_fails(tmp_path, post_figures):
     with pytest.raises(startup.measure.MeasureError):
         post_figures(startup.body, tmp_path)
+
+
+def test_final_window_of_every_cycle_in_skip_mode_counts_as_steady(tmp_path, post_figures):
+    # The band above the floor: skip flag with every cycle running is judged by the linear rule
+    record(tmp_path, linear_of_time=lambda t: np.zeros_like(t))
+    found = post_figures(startup.body, tmp_path)
+    assert found["final_v"] == pytest.approx(2.19, abs=1e-4)

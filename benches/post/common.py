@@ -112,17 +112,30 @@ def steady_checks(figures, linear_expected):
     }
 
 
+def judged_linear(figures, linear_flag):
+    """Whether a window takes the linear steady rule.
+
+    A window in which every cycle runs regulates through the drive, as linear mode does, so it
+    takes the linear rule whatever the mode flag says. The skip rule would reject it for having no
+    bursts however flat it is.
+    """
+    every_cycle = figures["bursts"] == 0 and figures["skipped_pct"] < 50.0
+    return linear_flag or every_cycle
+
+
 def steady_reference(table, start, stop, linear_expected):
     """Figures of a window that a bench reads another figure against, with its level and the
     names of the checks that it fails.
 
-    The level is the average VOUT over the window in linear mode and over whole burst periods in
-    skip mode. A window in the other mode fails, as does one that is not steady.
+    The level is the average VOUT over the window in linear mode, or where every cycle runs, and
+    over whole burst periods in skip mode. A window in the other mode fails, as does one that is
+    not steady.
     """
     figures = plateau_figures(table, start, stop)
+    linear_rule = judged_linear(figures, linear_expected)
     checks = {"mode": in_mode(figures["linear"], linear_expected),
-              **steady_checks(figures, linear_expected)}
-    figures["level_v"] = figures["vout_v"] if linear_expected else figures["vout_periods_v"]
+              **steady_checks(figures, linear_rule)}
+    figures["level_v"] = figures["vout_v"] if linear_rule else figures["vout_periods_v"]
     figures["failed"] = [name for name, good in checks.items() if not good]
     return figures
 

@@ -20,7 +20,7 @@ def body():
     figures = common.plateau_figures(table, start, stop)
 
     # Average a skip limit cycle over whole burst periods, a linear plateau over the window
-    linear = figures["linear"] >= 0.5
+    linear = common.judged_linear(figures, figures["linear"] >= 0.5)
     low, high = (start, stop) if linear else figures["periods"]
 
     vout = measure.column(table, "v(vout)")
