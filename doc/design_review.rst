@@ -834,18 +834,31 @@ notes give them.
        The 1 µs in the whole pump has another cause, which is not found yet.
      - row skip_recovery (100 ns) at every corner, and the whole pump's overshoot case, which
        is not run yet.
+   * - U5
+     - At tt VOUT reached 2.12 V at 4.2 µs, no cycle ran from 4.9 to 5.6 µs while VOUT fell to
+       2.05 V, and VOUT crept to 2.19 V by 12 µs, so 6.87 µs was read on the creep. At ss_cold
+       VOUT overshot past 2.25 V.
+     - moderate
+     - Cause found. The pause and the creep were the skip comparator's tap kick at enable (U9),
+       which read VOUT high for microseconds. With the comparator's gate switch the start at tt
+       has no pause, but it overshoots to 2.36 V because the amplifier winds up while VOUT is
+       low (U7), and it settles in skip mode with every cycle running, which the linear rule now
+       judges (U6).
+     - row startup at every corner on the extraction, and row startup_vin_ramp.
    * - U9
      - As the input pair's tail comes up at enable, its gate charge kicks VFB_SKIP, which settles
        through about 0.5 MΩ, and a kick of about 0.2 V held the pump off for microseconds. The
        whole pump's testbenches hide it by holding the taps until 2.5 µs.
      - serious
-     - Fixed at the comparator. The tap-side gate is held on VREF by a timer until the tails
-       are up and is then switched to VFB_SKIP. The tap moves by 1.48, 1.51 and 1.84 mV at tt, ss_cold and
-       ff_hot (0.38 V before), while VREF takes both gates' charge (about 38 mV behind 10 kΩ
-       during the hold). The amplifier's share and the bias start with EN high are not part of
-       this fix.
-     - row skip_enable_kick (5 mV) at every corner, and ``enable`` with the taps released,
-       which is not run yet.
+     - Partly fixed. The skip comparator holds its tap-side gate on VREF by a timer until the
+       tails are up and then switches it to VFB_SKIP, so the tap moves by 1.48, 1.51 and 1.84 mV
+       in the comparator's own testbench at tt, ss_cold and ff_hot (0.38 V before). In the whole
+       pump the pair's charge now lifts VREF by about 38 mV behind the SoC's 10 kΩ, which lifts
+       both taps by about 12 mV through the amplifier's pair, so the testbenches still hold the
+       tap. The restart under 50 µA takes 0.56 µs to its first cycle at tt on the extraction,
+       against 0.3 µs.
+     - row skip_enable_kick (5 mV) at every corner, row enable_first_cycle, and review_u9 in
+       ``signoff/pending``.
    * - U10
      - At ss_cold, with VIN ramped from 0 to 1.35 V in 10 µs, EN high and a 44 kΩ load, the
        core's mirror_gate sat within about 0.1 V of VIN and fell only by leakage. The core

@@ -1431,6 +1431,50 @@ and the pump then creeps up to 2.19 V by 12 µs, so settle_us (6.87 µs) is read
 creep. The 50 µA regulation window at tt in the same run still wanders by about 10 mV over 3 µs.
 Neither was examined further.
 
+## Start and restart
+
+**The start-up pause was the skip comparator's kick.** In the extracted CI run of commit 9deced3 the
+startup run at tt ran linear at full drive to 2.077 V at 4.25 µs, then no cycle ran from 4.4 to
+5.25 µs while VOUT fell to 2.011 V, and VOUT crept to 2.19 V by 12 µs. An enable run of the
+amplifier's testbench with VOUT fixed at 2.19 V and EN rising at 0.2 µs showed the cause: as the
+skip comparator's tail rose from 0.04 to 0.97 V (0.6 to 1.1 µs), both taps rose by about 0.24 V and
+then decayed with a time constant near 2 µs. A tap reading high told the skip comparator that
+VOUT was above V_SKIP and told the amplifier to back off, so LINEAR fell 100 mV below V_LIN and the
+pump rested, and the decay of the kick set the creep. With the comparator's gate switch (below)
+the startup run at tt on the extraction has no pause: VOUT rises at full drive to 2.119 V at 4 µs,
+but then overshoots to 2.36 V at 5 µs, because the amplifier has wound EAOUT down to full drive
+while VOUT was low (design review U7), and it settles at 2.1972 V in skip mode with every cycle
+running (`signoff sim` of commit 327e25b's circuits).
+
+**VREF still lifts the taps at enable.** The skip comparator now holds its tap-side gate on VREF
+until its tails are up, so the pair's gate charge (about 1.9 pC as TAIL rises) comes from VREF.
+Behind the SoC's 10 kΩ VREF rises by about 38 mV for about 0.5 µs, and the amplifier's tail
+follows VREF and lifts both taps by about 12 mV through XM1's gate, which then settle with a time
+constant near 2 µs. With the testbench's tap hold removed, the function run at tt on the
+extraction failed its 10 µA plateau, because the bursts started at VOUT levels that crept up by
+16 mV from 3.2 to 8.4 µs (7.5 mV apart in the window). A 2,000 µm² PMOS on VREF with its well on
+VSS, meant as an accumulation capacitor, left the rise unchanged, because at 0.3 V its gate is
+not in accumulation, and the MIM left for the IP (about 1,400 µm²) is far below the 50 pF that
+1.9 pC would need for a few mV. So the whole-pump testbenches keep the tap hold until 2.5 µs,
+and the fault stays open under review_u9.
+
+**Restart under load.** The enable testbench now also disables the pump for 0.5 µs under 50 µA and
+times the first pumped cycle after EN rises, against the project's 0.3 µs. In the extracted run
+at tt on commit a1482ce it took 1.21 µs: the bias core settled about 0.1 µs after EN, the bank
+and the skip comparator's bias line IB_SKIP about 0.5 µs after EN, because a 0.5 µA unit charges
+about 0.5 pF of leg gates, and READY came 0.85 µs after EN, as its timer's 0.2 µA discharged the
+0.08 pF of XRTC only after the bias was up. XRTC is now 2 × 2 µm, and READY follows the bias by
+about 0.1 µs. On the schematic that gave 0.46 µs (`signoff sim --schematic` at tt), and with the
+bias start and the comparator's gate switch on the extraction 0.56 µs at tt (commit 327e25b's
+circuits). The rest is the bias lines' charge time and the gate switch, so the row stays in
+`signoff/pending`.
+
+**A start with EN tied high.** startup_ramp ramps VIN from 0 in 10 µs with EN high and 50 µA and
+judges the start-up from VIN within 1 % of its level. With the old bias kick no cycle ran by
+23 µs at ss_cold. With the core's start sensing its own current the pump starts while VIN is
+still at about 1.0 V, VOUT reaches 2.2 V at about 14.5 µs, overshoots to 2.29 V as the amplifier
+has wound up, and the run stopped on "timestep too small" at 15.67 µs (extracted, ss_cold).
+
 ## Load step on the mismatch samples
 
 `make step-mismatch` ran the step testbench on the ten fixed-seed mismatch samples at ss_cold and
