@@ -824,16 +824,6 @@ notes give them.
      - Severity
      - Fix
      - Covered by
-   * - U8
-     - After VOUT had stood about 130 mV above V_SKIP for about 2 µs (18 mV at the comparator),
-       PUMP_REQ rose about 1 µs after VOUT fell back through V_SKIP, and VOUT reached 2.07 V at
-       100 µA, below 2.134 V. The testbench's delay is for a 5 mV step only.
-     - serious
-     - The comparator alone recovers from 20 mV held for 3.5 µs in 85.8, 92.0 and 85.8 ns at tt, ss_cold
-       and ff_hot, and none of its nodes sits far from its trip point, so no clamp was added.
-       The 1 µs in the whole pump has another cause, which is not found yet.
-     - row skip_recovery (100 ns) at every corner, and the whole pump's overshoot case, which
-       is not run yet.
    * - U5
      - At tt VOUT reached 2.12 V at 4.2 µs, no cycle ran from 4.9 to 5.6 µs while VOUT fell to
        2.05 V, and VOUT crept to 2.19 V by 12 µs, so 6.87 µs was read on the creep. At ss_cold
@@ -845,6 +835,16 @@ notes give them.
        low (U7), and it settles in skip mode with every cycle running, which the linear rule now
        judges (U6).
      - row startup at every corner on the extraction, and row startup_vin_ramp.
+   * - U8
+     - After VOUT had stood about 130 mV above V_SKIP for about 2 µs (18 mV at the comparator),
+       PUMP_REQ rose about 1 µs after VOUT fell back through V_SKIP, and VOUT reached 2.07 V at
+       100 µA, below 2.134 V. The testbench's delay is for a 5 mV step only.
+     - serious
+     - The comparator alone recovers from 20 mV held for 3.5 µs in 85.8, 92.0 and 85.8 ns at tt, ss_cold
+       and ff_hot, and none of its nodes sits far from its trip point, so no clamp was added.
+       The 1 µs in the whole pump has another cause, which is not found yet.
+     - row skip_recovery (100 ns) at every corner, and the whole pump's overshoot case, which
+       is not run yet.
    * - U9
      - As the input pair's tail comes up at enable, its gate charge kicks VFB_SKIP, which settles
        through about 0.5 MΩ, and a kick of about 0.2 V held the pump off for microseconds. The
