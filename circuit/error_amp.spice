@@ -61,6 +61,21 @@ XMOFF EAOUT ENA VIN VIN sg13_hv_pmos w=1u l=0.4u ; minimum size, static
 XRC EAOUT COMP VSS rppd w=0.5u l=257u ; R_C 131 kohm, balances the zero against the EAOUT pole
 XCC COMP VSS cap_cmim w=57.7u l=57.7u ; C_C 5.0 pF, so the zero's tail after a load step is over within 2 us
 
+* Bound the C_C node below the operating range
+* With VOUT far below V_LIN the amplifier sinks its whole tail and EAOUT falls to about 70 mV.
+* The bound keeps the C_C node where I_SUM is 75 to 80 % of full drive, so the loop answers at
+* once when the pump catches up, while EAOUT stays free and the pump keeps full drive. Held at
+* 97 % the recovery still overshot to 2.305 V at tt, because R_C alone must then carry EAOUT to
+* the 50 uA level. An EAOUT clamp would have to source the 12 uA tail from a top near 1.4 V at
+* ss_cold, above VIN. Above the bound XMbound_sense takes all of the reference, so the mirror is off.
+XMbound_ref bound_surplus IB_EA VIN VIN sg13_hv_pmos w=1u l=1.5u ; about 40 nA, the quarter-scale I_EA at 75 % of full drive at tt
+XMbound_sense bound_surplus COMP bound_source VSS sg13_hv_nmos w=5u l=1u ; XMvi_d at a quarter scale
+XRbound bound_source VSS VSS rppd w=0.5u l=132u b=19 ; 4 x R2, so its source sits as far up as XMvi_d's
+XMbound_mirror bound_surplus bound_surplus VSS VSS sg13_hv_nmos w=1u l=1u ; off while the C_C node lies above the bound
+XMbound_copy bound_gate bound_surplus VSS VSS sg13_hv_nmos w=1u l=1u m=5 ; x5
+XMbound_diode bound_gate bound_gate VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMbound_out COMP bound_gate VIN VIN sg13_hv_pmos w=1u l=0.5u m=32 ; x32, up to 5 uA against the 4.4 uA that R_C draws with EAOUT low
+
 * Wire loads
 Cw_eaout EAOUT VSS 20f ; wire load estimate
 Cw_vfb_skip VFB_SKIP VSS 10f ; wire load estimate
