@@ -617,6 +617,18 @@ power stage, one run a corner, as the design notes give them under Power stage o
        extracted function run at tt reaches its end.
      - row shifter_junction_bias of ``signoff/power_stage.toml`` (0.3 V) at every corner on the
        extraction.
+   * - U7
+     - With VOUT held far below V_LIN, EAOUT and the C_C node run to the bottom, and the pump
+       stays at full drive until the amplifier has carried them back. The recovery overshot to
+       2.47 V at tt, and after 1 mA for 1 µs the C_C node fell to 0.134 V while VOUT passed
+       2.23 V still rising.
+     - serious
+     - Open at ff_hot. The C_C node is bounded where I_SUM is 75 to 80 % of full drive, while
+       EAOUT stays free, so the pump keeps full drive through the overload. After 1 mA for
+       1 µs the peak is 2.2599, 2.2125 and 2.2883 V at tt, ss_cold and ff_hot on the
+       extraction. Bounded at 97 % of full drive it still reached 2.305 V at tt, because R_C
+       alone must then carry EAOUT to the 50 µA level.
+     - ``overload`` at every corner (row overload_recovery, 2.266 V).
    * - T3
      - S1 and S4 gates, the buffer nets and three shifter latches swung to 2.19 V at 20 MHz take
        about 16 µA from VMAX with no contention, so contention-free shifters alone reach about

@@ -1135,6 +1135,65 @@ saturation at 2 µA per side. Halving each part needs about twice the current, 1
 while the no-load current of 37.1 µA at tt leaves less than 3 µA below the specification's
 40 µA. So 45 ns is out of reach within the no-load budget, after three recorded attempts.
 
+**The amplifier wound up during an overload, and VOUT overshot on the recovery.** The overload
+testbench (`benches/overload.sp`) holds 50 µA, then 1 mA for 1 µs, then 50 µA again, from the
+held state of the other whole-pump testbenches. Full drive cannot carry 1 mA, so VOUT falls to
+1.555 V at tt by the end of the overload. Before the bound, the amplifier sank its whole 12 µA
+tail, EAOUT fell to about 50 mV, and the C_C node followed it through R_C and reached 0.134 V
+during the recovery. The drive could not fall until the amplifier had carried EAOUT back through
+the 0.5 V below full drive, and VOUT passed 2.23 V still rising when the run stopped on
+"timestep too small" 1.36 µs after the overload (`signoff sim` at tt with the overload from 4 to
+5 µs, extracted power stage, the waveform from ngspice on a copy of its deck). The review's
+case, VOUT held 200 mV below V_LIN at 20 µA, overshot to 2.47 V the same way.
+
+The bound sits on the C_C node in the error amplifier, not on EAOUT. An EAOUT clamp has to
+source the whole tail, and a follower or a PMOS diode that carries 12 µA near 0.58 V (full
+drive at ss_cold) needs its top at about 1.4 V, above the 1.35 V of VIN. The C_C node needs
+only the 4.4 µA that R_C draws with EAOUT near VSS, and its 5 pF keeps the bound's own loop
+stable. EAOUT stays free, so the pump keeps full drive through the overload. The bound is a
+quarter-scale copy of the V-I input device with its degeneration, its gate on the C_C node,
+against about 40 nA from the amplifier's bias. The reference's surplus is mirrored (x160) into
+the C_C node. Above the bound the copy takes all of the reference and the mirror is off. Three
+levels were tried, each in a run of the overload testbench at tt on the extracted power stage:
+
+| Attempt | Bound on the C_C node at tt | Lowest C_C node | Peak VOUT |
+|---|---|---|---|
+| PMOS pair against a replica, at 97 % of full drive | 0.47 V | 0.400 V | 2.305 V |
+| copy of the V-I device, at 88 to 94 % | 0.57 V | 0.452 V | 2.284 V |
+| the same, at 75 to 80 % (kept) | 0.62 V | 0.536 V | 2.2599 V |
+
+The first two runs had the overload from 4 to 5 µs and stopped before VOUT was back within 2 %.
+Held at full drive, the bound does not cure the overshoot. From there R_C alone must carry
+EAOUT up to the 50 µA level (0.81 V at tt), which takes about 0.1 V of VOUT for each 0.2 V of
+EAOUT, and VOUT overshoots by about that before the drive falls. The kept bound sits where I_SUM
+is 75 to 80 % of full drive (0.65, 0.73 and 0.54 V at tt, ss_cold and ff_hot in a sweep of the
+V-I converter with the bound, in ngspice outside signoff). The mirror reaches 2 µA at those levels
+and passes 1 nA about 25 mV above them.
+
+The kept bound gives these figures in the overload testbench (`signoff sim`, extracted power
+stage):
+
+| Corner | Lowest VOUT | Lowest C_C node | Peak VOUT | Back within 2 % |
+|---|---|---|---|---|
+| tt | 1.554 V | 0.536 V | 2.2599 V | 1.71 µs |
+| ss_cold | 1.356 V | 0.611 V | 2.2125 V | 2.82 µs |
+| ff_hot | 1.648 V | 0.435 V | 2.2883 V | 1.76 µs |
+
+At ff_hot full drive brings VOUT back at about 0.6 V/µs, against 0.5 V/µs at tt and 0.3 V/µs at
+ss_cold, and the peak misses 2.266 V. A bound nearer the C_C node's level at 100 µA would cut
+it, but at ss_cold the bound (0.73 V) is already only 0.15 V below that level (0.885 V in the
+loop testbench), and the amplifier's DC gain there starts to fall at 0.79 V. The row
+overload_recovery stands in `signoff/pending`. The tt run took 331 s of analysis beside one
+other run.
+
+The bound leaves the loop alone at 100 µA. On the extraction (`signoff sim`) the loop
+testbench gives 57.16° at ss_cold against 57.1° before, and the step testbench 61.1 mV on the
+rising edge at ss_cold against 61.0 mV. The ota testbench (schematic, no mismatch samples)
+gives 29.61 µA of supply at tt against 29.53 µA before, so the bound adds about 0.08 µA to the
+no-load current, and EAOUT lags by 24.9, 23.3 and 27.5° at tt, ss_cold and ff_hot. Loop and
+step at tt and ff_hot, the ota testbench's mismatch samples and the no-load regulation run
+were not run with the bound.
+
 ## Whole pump
 
 **A 10 µA plateau in skip mode is a limit cycle slower than its window.** On the second cut at tt
