@@ -14,6 +14,10 @@ XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 * Run on until the last microsecond, where the final value is read, is steady. VOUT creeps up
 * for several microseconds after the mode change while the tap loses its kick from enable.
 
+* Solve with Sparse rather than KLU, because KLU failed this operating point at ss_cold, with
+* every block disabled, while Sparse found it at once
+.option sparse
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n
 

@@ -106,8 +106,12 @@ logic` runs the controller's testbenches and its reset test in Icarus, `make flo
 controller through the stock OpenROAD flow and prints its routing violations and worst slacks at
 the slow and fast corners, `make model` characterises the blocks at tt, runs the real-number model
 on those figures and compares its VOUT at 100 µA with the transistors', and `make sim BENCH=step
-CORNER=tt` runs any one testbench at one corner. `.ci/run` installs what CI
-uses and calls `make test`.
+CORNER=tt` runs any one testbench at one corner. `make sweep-load` runs the regulation testbench
+at 13 loads from 1 to 100 µA at tt and at three loads at ss_cold and ff_hot on the extracted power
+stage, and `doc/sweep_load.py` writes the efficiency, ripple, VOUT and mode of every point, failures
+included, to `doc/sweep_load.csv`. `make plots` draws the datasheet's curves from the last sign-off
+run and that table, and `doc/results_table.py` prints the table of every row at every corner from
+the last sign-off run. `.ci/run` installs what CI uses and calls `make test`.
 
 ## Files
 
@@ -121,4 +125,4 @@ uses and calls `make test`.
 | `flow/` | the controller's OpenROAD flow settings, constraints and run script |
 | `signoff/` | the sign-off configurations (the whole pump as models, the power stage as a drawn block), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and of the MIM area, and the planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, the load sweep's and the results table's generators, and the plot script in `doc/plots/` |
