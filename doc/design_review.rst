@@ -841,12 +841,21 @@ notes give them.
        2.05 V, and VOUT crept to 2.19 V by 12 µs, so 6.87 µs was read on the creep. At ss_cold
        VOUT overshot past 2.25 V.
      - moderate
-     - Cause found. The pause and the creep were the skip comparator's tap kick at enable (U9),
-       which read VOUT high for microseconds. With the comparator's gate switch the start at tt
-       has no pause, but it overshoots to 2.36 V because the amplifier winds up while VOUT is
-       low (U7), and it settles in skip mode with every cycle running, which the linear rule now
-       judges (U6).
-     - row startup at every corner on the extraction, and row startup_vin_ramp.
+     - Fixed. The pause and the creep were the skip comparator's tap kick at enable (U9), which
+       read VOUT high for microseconds, and the overshoot was the amplifier's wind-up (U7). With
+       the comparator's gate switch and the C_C node bound the start settles within 2 % at 5.58,
+       6.49 and 5.82 µs at tt, ss_cold and ff_hot with no overshoot, and with EN tied high while
+       VIN ramps at 3.46, 5.76 and 1.97 µs after VIN is up. At tt VOUT still creeps from 2.13 to
+       2.19 V as the C_C node leaves its bound.
+     - row startup and row startup_vin_ramp at every corner on the extraction.
+   * - U6
+     - At 50 µA the pump stays in skip mode, runs every cycle and regulates on skip-mode buffer
+       bias, and the skip rule rejected its window for having no burst.
+     - moderate
+     - Partly fixed. A window in which every cycle runs is judged by the linear steady rule,
+       whatever the flag, with test records of a steady and of a drifting window. The linear
+       bias in that band is not built (review_c3).
+     - row vout at 25 and 50 µA at every corner, and the regulation and startup post tests.
    * - U8
      - After VOUT had stood about 130 mV above V_SKIP for about 2 µs (18 mV at the comparator),
        PUMP_REQ rose about 1 µs after VOUT fell back through V_SKIP, and VOUT reached 2.07 V at

@@ -1530,9 +1530,21 @@ circuits). The rest is the bias lines' charge time and the gate switch, so the r
 
 **A start with EN tied high.** startup_ramp ramps VIN from 0 in 10 µs with EN high and 50 µA and
 judges the start-up from VIN within 1 % of its level. With the old bias kick no cycle ran by
-23 µs at ss_cold. With the core's start sensing its own current the pump starts while VIN is
-still at about 1.0 V, VOUT reaches 2.2 V at about 14.5 µs, overshoots to 2.29 V as the amplifier
-has wound up, and the run stopped on "timestep too small" at 15.67 µs (extracted, ss_cold).
+23 µs at ss_cold. With the core's start sensing its own current and the amplifier's C_C node
+bounded, the pump starts while VIN is still near 1.0 V and settles 3.46, 5.76 and 1.97 µs after
+VIN is up at tt, ss_cold and ff_hot (`signoff sim` on the extracted power stage, commit 2606066's
+circuits). Before the bound the ss_cold run overshot to 2.29 V and stopped on "timestep too
+small" at 15.67 µs.
+
+**Start-up after the fixes.** From EN rising, with the tap kick cured at the comparator and the
+C_C node bounded, the start at tt no longer pauses or overshoots: VOUT rises at full drive to
+2.09 V at 4 µs, settles within 2 % at 5.58 µs and creeps from 2.13 to 2.19 V between 5 and 12 µs
+while the C_C node climbs from its bound to its level at 50 µA (final 2.1913 V, steady). At ff_hot
+it settles at 5.82 µs (`signoff sim` on the extracted power stage). At ss_cold the operating point
+with every block disabled failed with KLU (gmin and source stepping failed, then the transient
+operating point alternated between the analog and event solutions at PUMP_REQ and READY), while
+Sparse found it at once. Reverting any one of the three changed blocks also let KLU find it, so
+no block is at fault, and the start-up testbench now solves with Sparse.
 
 ## Load step on the mismatch samples
 
