@@ -63,32 +63,22 @@ def sweep_plot(sweep, out):
     save(figure, out, "vout_efficiency.png")
 
 
-def ripple_plot(runs, out):
+def time_plot(runs, out, bench, record, name, title, last=None, start=None, unit=1.0):
+    """VOUT against time at every corner, over the whole run or its last stretch."""
     figure, axis = plt.subplots(figsize=(5.5, 3))
     for corner in CORNERS:
-        table = run_file(runs, "regulation", f"{corner}_iload_0.0001", "regulation.txt")
+        table = run_file(runs, bench, record(corner), f"{bench}.txt")
         time = table["time"]
-        window = time >= time[-1] - 0.5e-6
-        axis.plot(1e9 * (time[window] - time[window][0]), 1e3 * table["v(vout)"][window],
-                  STYLE[corner], label=corner)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("VOUT (mV)")
-    axis.set_title("100 uA, linear mode")
+        shown = time >= time[-1] - last if last else time >= (start or 0.0)
+        offset = time[shown][0] if last else 0.0
+        scale = 1e9 if last else 1e6
+        axis.plot(scale * (time[shown] - offset), unit * table["v(vout)"][shown], STYLE[corner],
+                  label=corner)
+    axis.set_xlabel("time (ns)" if last else "time (us)")
+    axis.set_ylabel("VOUT (mV)" if unit != 1.0 else "VOUT (V)")
+    axis.set_title(title)
     axis.legend()
-    save(figure, out, "ripple.png")
-
-
-def step_plot(runs, out):
-    figure, axis = plt.subplots(figsize=(5.5, 3))
-    for corner in CORNERS:
-        table = run_file(runs, "step", corner, "step.txt")
-        axis.plot(1e6 * table["time"], table["v(vout)"], STYLE[corner], label=corner)
-    axis.set_xlim(left=2.5)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title("10 to 100 uA and back, 10 ns edges")
-    axis.legend()
-    save(figure, out, "load_step.png")
+    save(figure, out, name)
 
 
 def loop_plot(runs, out):
@@ -106,18 +96,6 @@ def loop_plot(runs, out):
     save(figure, out, "loop_gain.png")
 
 
-def startup_plot(runs, out):
-    figure, axis = plt.subplots(figsize=(5.5, 3))
-    for corner in CORNERS:
-        table = run_file(runs, "startup", corner, "startup.txt")
-        axis.plot(1e6 * table["time"], table["v(vout)"], STYLE[corner], label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title("EN rising at 0.5 us, 50 uA")
-    axis.legend()
-    save(figure, out, "startup.png")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "emrip"),
@@ -128,10 +106,12 @@ def main():
     runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
     print(f"reading {runs} and {args.sweep}")
     sweep_plot(args.sweep, out)
-    ripple_plot(runs, out)
-    step_plot(runs, out)
+    time_plot(runs, out, "regulation", lambda corner: f"{corner}_iload_0.0001", "ripple.png",
+              "100 uA, linear mode", last=0.5e-6, unit=1e3)
+    time_plot(runs, out, "step", lambda corner: corner, "load_step.png",
+              "10 to 100 uA and back, 10 ns edges", start=2.5e-6)
     loop_plot(runs, out)
-    startup_plot(runs, out)
+    time_plot(runs, out, "startup", lambda corner: corner, "startup.png", "EN rising at 0.5 us, 50 uA")
 
 
 if __name__ == "__main__":
