@@ -2,6 +2,11 @@ Emrip start-up: enable with a 50 uA load
 .param en_initial=0 ten=0.5u
 .include circuit/emrip.spice
 .include benches/fixture.spice
+
+* Bring the cell up in 0.2 us before EN rises
+* KLU failed the operating point at ss_cold with the cell up and every block disabled, and Sparse
+* found it but stopped the run at tt, so the operating point is taken with the cell at 0 V.
+.param vin_initial=0 tvin=0.2u
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * 50 uA transistor sink
@@ -13,10 +18,6 @@ XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 
 * Run on until the last microsecond, where the final value is read, is steady. VOUT creeps up
 * for several microseconds after the mode change while the tap loses its kick from enable.
-
-* Solve with Sparse rather than KLU, because KLU failed this operating point at ss_cold, with
-* every block disabled, while Sparse found it at once
-.option sparse
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n

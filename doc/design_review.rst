@@ -843,10 +843,10 @@ notes give them.
      - moderate
      - Fixed. The pause and the creep were the skip comparator's tap kick at enable (U9), which
        read VOUT high for microseconds, and the overshoot was the amplifier's wind-up (U7). With
-       the comparator's gate switch and the C_C node bound the start settles within 2 % at 5.58,
-       6.49 and 5.82 µs at tt, ss_cold and ff_hot with no overshoot, and with EN tied high while
-       VIN ramps at 3.46, 5.76 and 1.97 µs after VIN is up. At tt VOUT still creeps from 2.13 to
-       2.19 V as the C_C node leaves its bound.
+       the comparator's gate switch and the C_C node bound the start settles within 2 % at 6.17,
+       7.97 and 5.87 µs at tt, ss_cold and ff_hot with no overshoot, and with EN tied high while
+       VIN ramps at 3.46, 5.76 and 1.97 µs after VIN is up. VOUT still dips by up to 60 mV at the
+       hand-over (ff_hot) and creeps by about 50 mV as the C_C node leaves its bound.
      - row startup and row startup_vin_ramp at every corner on the extraction.
    * - U6
      - At 50 µA the pump stays in skip mode, runs every cycle and regulates on skip-mode buffer

@@ -1537,14 +1537,18 @@ circuits). Before the bound the ss_cold run overshot to 2.29 V and stopped on "t
 small" at 15.67 µs.
 
 **Start-up after the fixes.** From EN rising, with the tap kick cured at the comparator and the
-C_C node bounded, the start at tt no longer pauses or overshoots: VOUT rises at full drive to
-2.09 V at 4 µs, settles within 2 % at 5.58 µs and creeps from 2.13 to 2.19 V between 5 and 12 µs
-while the C_C node climbs from its bound to its level at 50 µA (final 2.1913 V, steady). At ff_hot
-it settles at 5.82 µs (`signoff sim` on the extracted power stage). At ss_cold the operating point
-with every block disabled failed with KLU (gmin and source stepping failed, then the transient
-operating point alternated between the analog and event solutions at PUMP_REQ and READY), while
-Sparse found it at once. Reverting any one of the three changed blocks also let KLU find it, so
-no block is at fault, and the start-up testbench now solves with Sparse.
+C_C node bounded, the start no longer pauses for microseconds or overshoots. It settles within
+2 % at 6.17, 7.97 and 5.87 µs at tt, ss_cold and ff_hot (final 2.1907, 2.1847 and 2.1916 V, no
+VOUT above 2.194 V), `signoff sim` on the extracted power stage with the testbench as committed.
+At tt and ff_hot VOUT still dips by 7 and 60 mV around 5 µs as full drive hands over to the loop,
+and then creeps up by about 50 mV over 7 µs while the C_C node climbs from its bound to its level
+at 50 µA, and at ss_cold the final window still drifts by 3.2 mV, inside the 4 mV of the steady
+rule. With the cell already up, KLU failed the operating point at ss_cold with every block
+disabled (gmin and source stepping failed, then the transient operating point alternated between
+the analog and event solutions at PUMP_REQ and READY). Sparse found it but stopped the tt run on
+"timestep too small" at 5.21 µs, and reverting any one of the three changed blocks also let KLU
+find it, so no block is at fault. The testbench therefore brings the cell up from 0 V in 0.2 µs
+before EN rises at 0.5 µs, and the operating point is taken with the cell at 0 V.
 
 ## Load step on the mismatch samples
 
