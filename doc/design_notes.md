@@ -1034,6 +1034,15 @@ tolerances (without klu, which also ran through) within 1 µV, and its cell curr
 so signoff/emrip.toml sets them for every testbench. The error amplifier's testbench gained most:
 its 11 µs transient took 103,338 iterations for 5,989 points (121 s) before and 11,120 (14 s) after.
 
+**The flips still stop runs.** In the clean-clone CI run of commit 35c9c88, with the new bias
+start, the skip comparator's gate switch and the C_C node bound in place, the function run on
+mismatch sample 2 stopped at 6.46 µs in the 10 µA plateau and the step run at tt at 11.66 µs,
+after the falling load edge. ngspice on a copy of the sample 2 deck, with every node written over
+the last 0.17 µs, shows the same event as before: PH2 ends, and in one accepted step shift4 falls
+from 2.19 to 0.52 V and S4's gate rises while shift4_b goes to −0.13 V. So the looser tolerances
+moved the stops rather than removing them, and the regenerative flip of the S4 shifter on the
+extracted nets stays the open cause.
+
 **A no-load run found a load edge at its end.** The regulation testbench at no load read the
 meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
 end, because the plateau finder judged changes against 1 % of the largest reading. It now judges
