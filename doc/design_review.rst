@@ -642,9 +642,10 @@ power stage, one run a corner, as the design notes give them under Power stage o
        minutes budgeted.
      - moderate
      - Open. In the CI run of commit 9deced3 the extracted spec check took 3,724 s, 62 minutes
-       against 60, about what the schematic's took on this host, because linear mode at 10 MHz
-       halves the edges of each linear window. The function runs on the ten samples take the
-       largest share. The drawn stage's sign-off runs beside the whole pump's.
+       against 60. The solver's looser absolute tolerances cut the error amplifier's testbench
+       from about 4 to 1 minute a run, but startup_ramp, overload and the enable testbench's
+       restart added about 50 CPU minutes, and the CI run of commit 35c9c88 took 4,130 s. The
+       function runs on the ten samples take the largest share.
      - the CPU table of the design notes and the CI run's wall time (review_q2).
 
 Review of the 10 MHz rate and the shifter keepers

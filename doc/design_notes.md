@@ -1820,6 +1820,28 @@ two model runs about 40 s in Icarus, and the rest is the transistor pump, 5.5 µ
 
 ## CPU time
 
+With the power stage extracted, the spec check of `signoff/emrip.toml` in `.ci/run` on a clean
+clone of commit 35c9c88 took 4,130 s on this host (69 minutes, against the 60 minutes that the
+extracted run may take), while for its first half one short diagnostic run of ngspice shared the
+machine. `signoff/power_stage.toml` ran beside it. The analysis times of its runs, read from each
+run's log, were:
+
+| Testbench (extracted power stage) | Runs | At tt | Longest | All runs |
+|---|---|---|---|---|
+| function (13 µs) | 13 | 12.1 min | 17.2 min (mismatch sample 5) | 180 min |
+| regulation | 15 | | 11.0 min (tt, 25 µA) | 105 min |
+| startup (13 µs) | 3 | 8.8 min | 9.6 min | 28 min |
+| startup_ramp (23 µs) | 3 | 12.6 min | 12.6 min | 24 min |
+| step (13 µs) | 3 | 7.5 min | 10.0 min (ss_cold) | 25 min |
+| enable (12 µs) | 3 | 5.1 min | 5.3 min | 16 min |
+| overload (7.6 µs) | 3 | 5.4 min | 5.4 min | 16 min |
+
+The whole-pump testbenches took 394 CPU minutes, against about 380 in the run of commit 9deced3,
+because startup_ramp, overload and the restart under load added about 50. The error amplifier's
+testbench, 13 runs, fell from about 4 to about 1 minute of wall time a run with the looser tolerances.
+
+The figures of the run of commit 9deced3 follow.
+
 With the power stage extracted, `.ci/run` on a clean clone of commit 9deced3 took 77 minutes on
 this host, while up to three short diagnostic runs of ngspice shared the machine for parts of it. The spec check of
 `signoff/emrip.toml` took 3,724 s (62 minutes, against the 60 minutes that the extracted run may
