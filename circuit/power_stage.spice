@@ -251,9 +251,9 @@ XMQP2 vmax_pick_vout vmax_pick_vin vmax vmax sg13_hv_pmos w=2u l=0.4u
 * The bias itself discharges the timer, so READY waits for the bias and for the
 * comparator that runs on it. XRT3 snaps the node once the inverter trips.
 XRT1 ready_timer ENA VIN VIN sg13_hv_pmos w=2u l=0.4u
-XRT2 ready_timer vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2 ; 0.2 uA
+XRT2 ready_timer vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2 ; 0.2 uA, about 0.3 us after the bias
 XRT3 ready_timer ready_vin VSS VSS sg13_hv_nmos w=0.5u l=1u ; weak, so XRT1 resets it at disable
-XRTC VSS ready_timer VSS VSS sg13_hv_nmos w=2u l=2u ; about 0.016 pF above threshold, READY about 0.1 us after the bias
+XRTC VSS ready_timer VSS VSS sg13_hv_nmos w=10u l=2u ; about 0.08 pF above threshold
 XRI1 ready_vin ready_timer VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowbar current on the slow ramp
 XRI2 ready_vin ready_timer VIN VIN sg13_hv_pmos w=1u l=1u
 XRI3 ready_vin_b ready_vin VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -85,7 +85,7 @@ def cell(row, values, failures, total):
     if row.get("statistic") == "3sigma":
         mean = sum(values) / len(values)
         sigma = (sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1)) ** 0.5
-        text = f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} (3 sigma)"
+        text = f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g} (3 sigma of {len(values)})"
     elif "min" in row and "max" in row:
         text = f"{min(values):.4g} to {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"
     else:
@@ -129,8 +129,8 @@ def main():
                    "stretch": "stretch, printed only"}.get(item["status"], item["status"])
         if "pending" in item:
             verdict += " (pending)"
-        if row.get("samples"):
-            cells[0] = f"{cells[0]}, {row.get('statistic', 'each')} of {row['samples']} samples"
+        if row.get("samples") and row.get("statistic") != "3sigma":
+            cells[0] = f"{cells[0]}, each of {row['samples']} samples"
         source = SOURCE.get(row["figure"].split(".")[0], "")
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {source} | {verdict} |")
 

@@ -1531,11 +1531,13 @@ times the first pumped cycle after EN rises, against the project's 0.3 µs. In t
 at tt on commit a1482ce it took 1.21 µs: the bias core settled about 0.1 µs after EN, the bank
 and the skip comparator's bias line IB_SKIP about 0.5 µs after EN, because a 0.5 µA unit charges
 about 0.5 pF of leg gates, and READY came 0.85 µs after EN, as its timer's 0.2 µA discharged the
-0.08 pF of XRTC only after the bias was up. XRTC is now 2 × 2 µm, and READY follows the bias by
-about 0.1 µs. On the schematic that gave 0.46 µs (`signoff sim --schematic` at tt), and with the
-bias start and the comparator's gate switch on the extraction 0.56 µs at tt (commit 327e25b's
-circuits). The rest is the bias lines' charge time and the gate switch, so the row stays in
-`signoff/pending`.
+0.08 pF of XRTC only after the bias was up. With XRTC at 2 × 2 µm READY followed the bias by about
+0.1 µs, and the CI run of commit 35c9c88 gave 0.56, 1.16 and 0.46 µs at tt, ss_cold and ff_hot.
+But in the same run the power stage's shifter testbench found CB 0.351 V above VIN at ss_cold,
+0.16 µs after the earlier READY (0.882 µs, against 1.221 µs in the run of commit 9deced3), as the
+first cycles ran while the drive was still settling, against the project's 0.3 V. XRTC is
+therefore back at 10 × 2 µm, and the row stays in `signoff/pending` with the bias lines' charge
+time, the READY timer and the skip comparator's gate switch as the causes to take next.
 
 **A start with EN tied high.** startup_ramp ramps VIN from 0 in 10 µs with EN high and 50 µA and
 judges the start-up from VIN within 1 % of its level. With the old bias kick no cycle ran by
