@@ -877,8 +877,9 @@ notes give them.
        in the comparator's own testbench at tt, ss_cold and ff_hot (0.38 V before). In the whole
        pump the pair's charge now lifts VREF by about 38 mV behind the SoC's 10 kΩ, which lifts
        both taps by about 12 mV through the amplifier's pair, so the testbenches still hold the
-       tap. The restart under 50 µA takes 0.56 µs to its first cycle at tt on the extraction,
-       against 0.3 µs.
+       tap. The restart under 50 µA takes 1.06 µs to its first cycle at tt on the extraction,
+       against 0.3 µs (0.56 µs with a READY timer five times shorter, which let the first
+       cycles run before the drive had settled).
      - row skip_enable_kick (5 mV) at every corner, row enable_first_cycle, and review_u9 in
        ``signoff/pending``.
    * - U10
