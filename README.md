@@ -21,7 +21,8 @@ pump with active regulation" (Ye Qiang et al., Journal of Semiconductors 30(12),
 
 ## Results
 
-Every row below is judged by `signoff run signoff/emrip.toml` in `.ci/run` on a clean clone on
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions,
+these figures and the main curves. Every row below is judged by `signoff run signoff/emrip.toml` in `.ci/run` on a clean clone on
 2026-12-20 (commit 35c9c88). The power stage is the extraction of its drawn layout in every
 testbench of the whole pump ("extracted"), and the other blocks are transistor schematics with
 estimated wire loads. The block rows run on the blocks' schematics alone ("schematic"), and the
