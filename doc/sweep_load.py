@@ -16,6 +16,10 @@ def read_post(path):
     """Figures and the first failure line of one run's post log."""
     figures, failure = {}, ""
     if not path.is_file():
+        log = path.with_name("run.log")
+        stop = re.search(r"Timestep too small; time = ([0-9.e+-]+)", log.read_text()) if log.is_file() else None
+        if stop:
+            return figures, f"ngspice stopped on timestep too small at {1e6 * float(stop.group(1)):.2f} us"
         return figures, "no post log (the run did not finish)"
     for line in path.read_text().splitlines():
         if " = " in line:

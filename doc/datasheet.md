@@ -113,9 +113,19 @@ on "timestep too small" at 11.66 µs, as the S4 level shifter flipped at the end
 
 ## Curves
 
-The plots are drawn by `doc/plots/make_plots.py` (`make plots`) from the same sign-off run. The
-load sweep (`make sweep-load`) that gives VOUT and efficiency against load has not been recorded
-yet.
+The plots are drawn by `doc/plots/make_plots.py` (`make plots`) from the same sign-off run and from
+the load sweep in `doc/sweep_load.csv` (`make sweep-load` on commit 52e24fc, extracted power stage).
+
+![VOUT and efficiency against load](plots/vout_efficiency.png)
+
+VOUT and efficiency against load. Up to 40 µA at tt the pump runs in skip mode and gates cycles,
+so VOUT sits up to 20 mV above its linear-mode level, and the efficiency falls at light load
+because the pump's own draw (about 37 µA at no load) stays. From 50 µA at tt it runs in linear
+mode. The plot draws every point that gave a figure, and `doc/sweep_load.csv` says for each one
+whether its window was steady. Four points were not: 40 µA at tt, 10 µA at ss_cold and 50 µA at
+ff_hot drift by more than 4 mV, and the run at 20 µA at tt stopped on "timestep too small" at
+0.33 µs.
+
 
 ![Ripple at 100 µA](plots/ripple.png)
 
