@@ -27,7 +27,9 @@ XMT2 TAIL2 IB_SKIP VIN VIN sg13_hv_pmos w=8u l=1u ng=2 m=3 ; 1.5 uA, keeps the t
 * Settling timer
 * The tap's gate is held on VREF until the tails are up, because the pair's gate charge
 * changes by about 0.4 pC as TAIL and its well rise, and through the tap's 0.5 Mohm that
-* kicked VFB_SKIP by 0.38 V. VREF is a stiff source and takes the charge within the hold.
+* kicked VFB_SKIP by 0.38 V. VREF takes that charge instead, and behind the SoC's 10 kohm it
+* rises about 38 mV during the hold, which still lifts the taps by about 12 mV through the
+* amplifier's pair.
 XMTIM TIMER IB_SKIP VIN VIN sg13_hv_pmos w=2u l=1u ; a quarter unit, off once TIMER reaches VIN
 XMTIMR TIMER RUN_B VSS VSS sg13_hv_nmos w=1u l=0.45u ; reset while disabled
 XCTIM VSS TIMER VSS VSS sg13_hv_nmos w=10u l=12u ; sets the hold, 1.3 to 1.8 us after ENA over the corners
@@ -40,7 +42,8 @@ XMSBN SETTLED_B SETTLED VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Gate switches
 * A dummy of a sixth of the width on the tap takes back part of the channel charge that the tap
-* switch draws as it closes. The width is set on the enable testbench at the three corners.
+* switch draws as it closes. The width is set on the comparator testbench's enable case at the
+* three corners.
 XMSWT GATE_TAP SETTLED VFB_SKIP VSS sg13_hv_nmos w=6u l=0.45u ; a few kohm against the pair's gate
 XMSWD VFB_SKIP SETTLED_B VFB_SKIP VSS sg13_hv_nmos w=1u l=0.45u
 XMSWR GATE_TAP SETTLED_B VREF VSS sg13_hv_nmos w=6u l=0.45u ; as wide as the tap switch, whose charge it partly returns

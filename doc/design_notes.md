@@ -1537,7 +1537,11 @@ But in the same run the power stage's shifter testbench found CB 0.351 V above V
 0.16 µs after the earlier READY (0.882 µs, against 1.221 µs in the run of commit 9deced3), as the
 first cycles ran while the drive was still settling, against the project's 0.3 V. XRTC is
 therefore back at 10 × 2 µm, and the row stays in `signoff/pending` with the bias lines' charge
-time, the READY timer and the skip comparator's gate switch as the causes to take next.
+time, the READY timer and the skip comparator's gate switch as the causes to take next. The waveform
+shows more than the late first cycle: after the 0.5 µs disable VOUT falls to 2.087 V at 11.57 µs
+at tt (2.055 V at ss_cold in the CI run of commit 35c9c88), below the specification's 2.134 V,
+before the pump catches up, and the run ends at 12 µs while VOUT still recovers. No row judges
+that dip yet.
 
 **A start with EN tied high.** startup_ramp ramps VIN from 0 in 10 µs with EN high and 50 µA and
 judges the start-up from VIN within 1 % of its level. With the old bias kick no cycle ran by
