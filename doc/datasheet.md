@@ -32,8 +32,11 @@ the mode from I_SUM, the summed drive current, against K3·I_REF2, and the pin L
 | corners signed off | tt (1.5 V, 27 °C), ss_cold (ss, 1.35 V, 0 °C, high resistance and MIM), ff_hot (ff, 1.6 V, 70 °C, low resistance and MIM) |
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
-pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold). After EN
-falls, VOUT is held by its own capacitance and loses about 3 mV in 2 µs at no load.
+pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the
+startup_ramp run of the CI run of commit 35c9c88, extracted). After EN falls, VOUT is held by its
+own capacitance and loses 2.9 to 3.2 mV in 2 µs at no load (enable_drop, same run, extracted).
+A restart under load is slow: after EN is low for 0.5 µs under 50 µA, VOUT falls to about 2.09 V
+at tt before the pump catches up (`signoff sim`, extracted).
 
 ## How it differs from a discrete pump
 
