@@ -40,6 +40,10 @@ def main():
     # extraction's instance numbers and change with every drawing
     names = [name for name in names if not (name.startswith("xps.") and name.count(".") > 1)]
 
+    # Leave out the extraction's unnamed nets too, whose names are their drawn coordinates and
+    # change whenever a device of the power stage is drawn again
+    names = [name for name in names if not name.startswith("xps.net_")]
+
     lines = [HEADER]
     for name in names:
         ss, ff, tt = (states[corner][name] for corner in CORNERS)

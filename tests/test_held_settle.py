@@ -46,3 +46,14 @@ def test_file_without_values_fails(tmp_path):
     path.write_text(RAW[:RAW.index("Values:")])
     with pytest.raises(measure.MeasureError):
         held_settle.read_raw(str(path))
+
+
+def test_seed_names_no_drawn_coordinates():
+    # The extraction names an unlabelled net by its drawn coordinates, so a seed on such a net
+    # stops ngspice's operating point as soon as a device of the power stage moves
+    import os
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "held_guess.spice")
+    with open(path) as handle:
+        seeds = [line for line in handle if line.startswith(".nodeset")]
+    assert seeds
+    assert not [line for line in seeds if "xps.net_" in line]

@@ -1638,6 +1638,15 @@ margin. These figures are from before C_C was cut to 5.0 pF, and `make loop-runn
 | 1 MHz | −4.96 dB, −120.7° | −4.46 dB, −118.4° | 1.56 dB |
 | 2 MHz | −10.82 dB, −139.9° | −10.63 dB, −136.6° | −4.61 dB |
 
+The loop testbench's seed failed once on a redrawn power stage. The READY timer was drawn
+again at its first size, the extraction's unnamed nets took new names from their new drawn
+coordinates, and ngspice stopped the operating point on a seed for a net that no longer existed
+(".nodeset syntax error" after "Nodeset on non-existent node"), so the CI run of commit 5bfa0dd
+had no phase margin at any corner. `make held-guess` now leaves out every `xps.net_` name and
+seeds 219 named nodes. With that seed, `signoff sim` of the loop testbench on the extracted power
+stage gave 55.8°, 57.4° and 55.3° at tt, ss_cold and ff_hot. A test checks that the seed names no
+drawn coordinate.
+
 ## Supply ledger and efficiency
 
 `make ledger` runs the whole pump with a meter on every block's supply pins. The no-load run lasts
