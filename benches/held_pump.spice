@@ -7,33 +7,13 @@ XMC vin 0 vlogic ena isum_m iref_m linear linear_v mode_comparator
 XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
 XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
 
-* Power stage wire loads
-* Estimates on the power stage's inner nets, placed in the testbench because the drawn block's LVS
-* takes no ideal elements. They go once the whole pump runs on the extracted power stage.
-Cw_vbn XPS.vbn 0 100f
-Cw_vbp XPS.vbp 0 50f
+* Wire loads between the blocks
+* The same estimates as the top level's, on the nets between the blocks. The power stage's inner
+* nets carry no estimate, because the extraction holds them.
 Cw_isum_n isum_n 0 5f
-Cw_ndrv XPS.ndrv 0 50f
 Cw_isum_p isum_p 0 5f
-Cw_pdrv XPS.pdrv 0 50f
-Cw_s1_gate XPS.s1_gate 0 9f
-Cw_s4_gate XPS.s4_gate 0 7f
-Cw_s2_gate XPS.s2_gate 0 14f
-Cw_s3_gate XPS.s3_gate 0 19f
-Cw_ct XPS.ct 0 300f ; MIM bottom plate included
-Cw_cb XPS.cb 0 150f
 Cw_vout vout 0 200f
-Cw_vmax XPS.vmax 0 100f
 Cw_ready ready 0 10f
-Cw_shift1 XPS.shift1 0 10f ; level-shifter nodes, 7.6 to 10.1 fF drawn
-Cw_shift1_b XPS.shift1_b 0 8f
-Cw_shift3 XPS.shift3 0 8f
-Cw_shift3_b XPS.shift3_b 0 8f
-Cw_shift4 XPS.shift4 0 8f
-Cw_shift4_b XPS.shift4_b 0 8f
-Cw_enable1 XPS.enable1 0 2f ; series nodes of the shifters, 1.9 to 2.0 fF drawn
-Cw_enable3 XPS.enable3 0 2f
-Cw_enable4 XPS.enable4 0 2f
 
 * I_SUM probes between the V-I converter and the mode comparator, and into R_P/4
 Vsense isum_m isum_m_vi 0

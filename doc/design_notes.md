@@ -1645,7 +1645,9 @@ coordinates, and ngspice stopped the operating point on a seed for a net that no
 had no phase margin at any corner. `make held-guess` now leaves out every `xps.net_` name and
 seeds 219 named nodes. With that seed, `signoff sim` of the loop testbench on the extracted power
 stage gave 55.8°, 57.4° and 55.3° at tt, ss_cold and ff_hot. A test checks that the seed names no
-drawn coordinate.
+drawn coordinate. The held pump that the loop testbench shares with the seed's run still carried
+the power stage's inner wire-load estimates on top of the extraction; with them removed (the nets
+between the blocks keep theirs, as in the top level) the same runs gave 55.85°, 57.45° and 55.38°.
 
 ## Supply ledger and efficiency
 
