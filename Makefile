@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running noise held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
@@ -51,6 +51,10 @@ loop: build
 # Inject into the running pump at three frequencies about its crossover
 loop-running: build
 	signoff sim $(CONFIG) loop_running --corner tt --samples 0 --at finj=5e5,1e6,2e6
+
+# Estimate VOUT's noise with the discharge phase held, at each corner
+noise: build
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3
 
 # Settle the held pump at each corner and write the loop testbench's seed from it
 held-guess: build

@@ -21,7 +21,7 @@ Rhold hold vout 10
 
 * Use the pump testbenches' solver options, with reltol tightened as in the start-up
 * testbench, because the shifter edges are the fastest in the stage.
-.option method=gear reltol=3e-4 chgtol=1e-13 xtrtol=7 rshunt=1e12 klu
+.option method=gear reltol=3e-4 xtrtol=7 rshunt=1e12 klu
 .tran 1n 3u
 
 .control

@@ -52,7 +52,26 @@ low ripple charge pump with active regulation", Journal of Semiconductors 30(12)
 - The ranges suit a single cell: VIN from 1.35 to 1.6 V, VOUT at 2.2 V, loads to 100 µA, and a
   no-load draw under 40 µA.
 
-Noise is not given. ngspice has no periodic noise analysis, and no `.noise` estimate has been made.
+## Noise (an estimate from .noise)
+
+ngspice has no periodic noise analysis, so the noise below is an estimate. `make noise` holds the
+pump in its discharge phase at the 100 µA operating point, as the loop testbench does, closes the
+loop through the divider and runs `.noise` on VOUT from 1 kHz to 10 MHz, half the clock. The
+switching is not in it: the noise that the clock folds down and the ripple are not counted. The
+SoC's 10 kΩ reference source is counted, the reference's own noise is not. Figures are from
+`signoff sim` of the noise testbench on commit cdaaa12 with the extracted power stage.
+
+| VOUT noise | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| density at 10 kHz | 679 nV/√Hz | 673 nV/√Hz | 697 nV/√Hz |
+| density at 100 kHz | 549 nV/√Hz | 494 nV/√Hz | 624 nV/√Hz |
+| density at 1 MHz | 483 nV/√Hz | 399 nV/√Hz | 602 nV/√Hz |
+| rms, 1 kHz to 100 kHz | 196 µV | 187 µV | 210 µV |
+| rms, 1 kHz to 10 MHz | 792 µV | 732 µV | 881 µV |
+
+The low-frequency density is set mostly by the divider (hand arithmetic). Its source resistance at
+the tap, 3.45 MΩ in parallel with 0.547 MΩ or 0.47 MΩ, gives 88 nV/√Hz at 27 °C, and the loop
+carries it to VOUT by the divider's ratio of 7.3, about 650 nV/√Hz against the 679 nV/√Hz at tt. Above the loop's crossover near 1.2 MHz the density falls, to 21 nV/√Hz at 10 MHz at tt.
 
 ## Figures
 

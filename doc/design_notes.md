@@ -1043,6 +1043,23 @@ from 2.19 to 0.52 V and S4's gate rises while shift4_b goes to −0.13 V. So the
 moved the stops rather than removing them, and the regenerative flip of the S4 shifter on the
 extracted nets stays the open cause.
 
+**The stops came from chgtol.** The clean-clone CI run of commit e2f6309, the same circuit with
+the READY timer as drawn, stopped the function runs on samples 3, 5 and 10 at 2.34, 3.39 and
+8.99 µs, each just after PH2 fell, while sample 2 ran through. ngspice on a copy of the step deck
+at tt, with every node written from 11.55 µs, shows the step before the stop: the solver had grown
+its steps to 0.49 and then 0.58 ns as PH2 ended, and the 0.58 ns step took delay1 from 0.90 to
+0.23 V, shift4 from 2.21 to 0.61 V and shift4_b to −0.13 V in one go; the next step never
+converged and was cut to 2.5e-21 s. chgtol sets the charge that the truncation error may reach
+on a small node, and at 1e-13 C a 1 fF shifter node could be 0.1 V off within it, so the solver
+stepped over the regenerative flip. With chgtol at its default of 1e-14 C and nothing else
+changed, the step deck ran to 13 µs at tt (98,757 iterations for 28,959 points, against 121,414
+iterations for 16,025 points to the stop at 11.66 µs), and the function decks of samples 3, 5 and
+10 ran past their stops (each run on a copy, samples 3 and 5 stopped by hand at 7.6 and 3.2 µs to
+free the cores; sample 10 ran to its end in 126,422 iterations, against 84,769 to 119,620 for the samples that
+ran through at 1e-13 C in that CI run). So the step deck took fewer iterations and the function
+deck up to about a quarter more; the CI run's times are in the CPU time section. signoff/emrip.toml now leaves chgtol at its default, and the
+shifter testbench, which takes the pump testbenches' options, does too.
+
 **A no-load run found a load edge at its end.** The regulation testbench at no load read the
 meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
 end, because the plateau finder judged changes against 1 % of the largest reading. It now judges
