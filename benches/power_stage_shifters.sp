@@ -20,7 +20,8 @@ Vhold hold 0 2.19
 Rhold hold vout 10
 
 * Use the pump testbenches' solver options, with reltol tightened as in the start-up
-* testbench, because the shifter edges are the fastest in the stage.
+* testbench and chgtol at its default, because the shifter edges are the fastest in the stage
+* and this testbench reads their lowest voltages.
 .option method=gear reltol=3e-4 xtrtol=7 rshunt=1e12 klu
 .tran 1n 3u
 

@@ -614,7 +614,13 @@ power stage, one run a corner, as the design notes give them under Power stage o
      - Fixed. An NMOS keeper gated by the opposite node holds each released shifter node, and a
        cross-coupled lv NMOS pair holds the skip comparator's down-shifter latch. The
        largest junction forward bias on the extraction is 0.190, 0.202 and 0.224 V, and the
-       extracted function run at tt reaches its end.
+       extracted function run at tt reaches its end. The later stops at the S4 shifter's flip
+       (function on mismatch samples 2, 3, 5 and 10, step and overload at tt, at one run or
+       another) came from the solver, not from the nodes: at chgtol=1e-13 a step of 0.58 ns
+       crossed the whole flip and the next one never converged. With chgtol at its default the CI
+       run of commit b8b0f28 ran every whole-pump testbench to its end, and the shifter figures
+       are 0.195 to 0.224 V, but that run's spec check took 6,008 s, so the sign-off keeps
+       chgtol=1e-13 until the runs are shortened (T5).
      - row shifter_junction_bias of ``signoff/power_stage.toml`` (0.3 V) at every corner on the
        extraction.
    * - U7
@@ -645,7 +651,8 @@ power stage, one run a corner, as the design notes give them under Power stage o
        against 60. The solver's looser absolute tolerances cut the error amplifier's testbench
        from about 4 to 1 minute a run, but startup_ramp, overload and the enable testbench's
        restart added about 50 CPU minutes, and the CI run of commit 35c9c88 took 4,130 s. The
-       function runs on the ten samples take the largest share.
+       function runs on the ten samples take the largest share. The default chgtol, which ends
+       the stops at the S4 shifter's flip, raised it to 6,008 s in the CI run of commit b8b0f28.
      - the CPU table of the design notes and the CI run's wall time (review_q2).
 
 Review of the 10 MHz rate and the shifter keepers

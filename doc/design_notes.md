@@ -1056,9 +1056,17 @@ changed, the step deck ran to 13 µs at tt (98,757 iterations for 28,959 points,
 iterations for 16,025 points to the stop at 11.66 µs), and the function decks of samples 3, 5 and
 10 ran past their stops (each run on a copy, samples 3 and 5 stopped by hand at 7.6 and 3.2 µs to
 free the cores; sample 10 ran to its end in 126,422 iterations, against 84,769 to 119,620 for the samples that
-ran through at 1e-13 C in that CI run). So the step deck took fewer iterations and the function
-deck up to about a quarter more; the CI run's times are in the CPU time section. signoff/emrip.toml now leaves chgtol at its default, and the
-shifter testbench, which takes the pump testbenches' options, does too.
+ran through at 1e-13 C in that CI run). The clean-clone CI run of commit b8b0f28, with chgtol at
+its default and nothing else changed, then ran every whole-pump testbench to its end at every
+corner and on the ten samples, with no stop. But each function run took about 1.6 times the
+iterations (116,543 against 74,128 at tt), the spec check took 6,008 s against 4,960 s, and the
+model bench's quiescent run at ff_hot, on the schematic blocks, stopped on "timestep too small" at
+0.22 µs at node xea.top4, which it had not done at 1e-13 C. A CI run stops at 120 minutes, and
+that one would have come to about 115, so signoff/emrip.toml keeps chgtol=1e-13 until the runs
+are shortened to what their steady rules need (review Q2), and the cure waits with them. The
+shifter testbench of the drawn stage, which reads the shifter nodes' lowest voltages, now runs at
+the default (0.195, 0.206 and 0.224 V at tt, ss_cold and ff_hot with `signoff sim`, against
+0.190, 0.202 and 0.224 V before).
 
 **A no-load run found a load edge at its end.** The regulation testbench at no load read the
 meter's leakage (2.16 to 2.27 pA, moving with each burst) as a load change 0.31 µs before the
@@ -1853,6 +1861,30 @@ two model runs about 40 s in Icarus, and the rest is the transistor pump, 5.5 µ
 7.5 µs with the extension.
 
 ## CPU time
+
+Two clean-clone CI runs of the same circuit on this host differ in the solver's chgtol alone. That
+of commit e2f6309 (chgtol=1e-13, the sign-off's setting) spent 4,960 s in the spec check with up
+to four other ngspice runs sharing the machine for most of it, and ended SIGNOFF OPEN after 96
+minutes. That of commit b8b0f28 (chgtol at its default of 1e-14) had the machine to itself and
+spent 6,008 s, with no whole-pump run stopping. The analysis times of its runs, read from each
+run's log, were:
+
+| Testbench (extracted power stage) | Runs | At tt | Longest | All runs | At 1e-13 (e2f6309, shared machine) |
+|---|---|---|---|---|---|
+| function (13 µs) | 13 | 16.4 min | 26.9 min (sample 2) | 273 min | 191 min, three runs stopped |
+| regulation | 15 | | 19.4 min (ss_cold, 10 µA) | 157 min | 154 min |
+| startup_ramp (23 µs) | 3 | 21.3 min | 21.4 min | 61 min | 41 min |
+| startup (13 µs) | 3 | 16.6 min | 17.1 min | 50 min | 46 min |
+| step (13 µs) | 3 | 14.0 min | 17.8 min (ss_cold) | 45 min | 43 min, tt stopped at 11.66 µs |
+| overload (7.6 µs) | 3 | 9.1 min | 10.1 min | 28 min | 17 min, tt stopped at 6.79 µs |
+| enable (12 µs) | 3 | 6.0 min | 7.0 min | 19 min | 14 min |
+
+The whole-pump testbenches took 633 CPU minutes at the default chgtol, about 80 minutes on eight
+cores before any packing loss, so the spec check cannot meet the 60 minutes of T5 by solver
+settings alone. The function runs on the ten samples and the regulation runs, 430 of the 633
+minutes, are where the runs must be shortened to what their steady rules need.
+
+The figures of the run of commit 35c9c88 follow.
 
 With the power stage extracted, the spec check of `signoff/emrip.toml` in `.ci/run` on a clean
 clone of commit 35c9c88 took 4,130 s on this host (69 minutes, against the 60 minutes that the
