@@ -59,7 +59,8 @@ pump in its discharge phase at the 100 µA operating point, as the loop testbenc
 loop through the divider and runs `.noise` on VOUT from 1 kHz to 10 MHz, half the clock. The
 switching is not in it: the noise that the clock folds down and the ripple are not counted. The
 SoC's 10 kΩ reference source is counted, the reference's own noise is not. Figures are from
-`signoff sim` of the noise testbench on commit cdaaa12 with the extracted power stage.
+`signoff sim` of the noise testbench as committed in 8094043, on the circuit of commit cdaaa12 with
+the extracted power stage.
 
 | VOUT noise | tt | ss_cold | ff_hot |
 |---|---|---|---|
