@@ -1062,7 +1062,8 @@ corner and on the ten samples, with no stop. But each function run took about 1.
 iterations (116,543 against 74,128 at tt), the spec check took 6,008 s against 4,960 s, and the
 model bench's quiescent run at ff_hot, on the schematic blocks, stopped on "timestep too small" at
 0.22 µs at node xea.top4, which it had not done at 1e-13 C. A CI run stops at 120 minutes, and
-that one would have come to about 115, so signoff/emrip.toml keeps chgtol=1e-13 until the runs
+that one took 117 and failed, because the planted model fault could catch nothing while the model
+bench stopped. So signoff/emrip.toml keeps chgtol=1e-13 until the runs
 are shortened to what their steady rules need (review Q2), and the cure waits with them. The
 shifter testbench of the drawn stage, which reads the shifter nodes' lowest voltages, now runs at
 the default (0.195, 0.206 and 0.224 V at tt, ss_cold and ff_hot with `signoff sim`, against
