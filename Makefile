@@ -42,32 +42,32 @@ layout: build $(GDS)
 	signoff sim $(CONFIG) function --corner tt --samples 0 || status=1; \
 	exit $$status
 
-typ: build
+typ: build $(GDS)
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
-loop: build
+loop: build $(GDS)
 	signoff sim $(CONFIG) loop --corner tt --samples 0
 
 # Inject into the running pump at three frequencies about its crossover
-loop-running: build
+loop-running: build $(GDS)
 	signoff sim $(CONFIG) loop_running --corner tt --samples 0 --at finj=5e5,1e6,2e6
 
 # Estimate VOUT's noise with the discharge phase held, at each corner
-noise: build
+noise: build $(GDS)
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3
 
 # Settle the held pump at each corner and write the loop testbench's seed from it
-held-guess: build
+held-guess: build $(GDS)
 	signoff sim $(CONFIG) held_settle --samples 0 -j 3
 	$(PYTHON) benches/make_held_guess.py
 
 # Measure the supply ledger at no load and at full load, e.g. make ledger LEDGER_CORNER=tt
 LEDGER_CORNER ?= ff_hot
-ledger: build
+ledger: build $(GDS)
 	signoff sim $(CONFIG) ledger --corner $(LEDGER_CORNER) --samples 0 --at iload=0,1e-4
 
 # Run the load step on the mismatch samples at both extreme corners
-step-mismatch: build
+step-mismatch: build $(GDS)
 	@status=0; for corner in ss_cold ff_hot; do \
 		signoff sim $(CONFIG) step --corner $$corner --samples 10 || status=$$?; \
 	done; exit $$status
@@ -90,14 +90,14 @@ flow:
 	signoff sim $(CONFIG) flow --corner tt --samples 0
 
 # Characterise the blocks, run the real-number model on them and compare it with the transistors
-model: build
+model: build $(GDS)
 	@status=0; signoff sim $(CONFIG) model --corner tt --samples 0 || status=$$?; \
 	grep ' = ' build/signoff/emrip.sim.model/spec/model/tt/command.log; exit $$status
 
 # Run one bench at one corner, e.g. make sim BENCH=step CORNER=tt
 BENCH  ?= function
 CORNER ?= tt
-sim: build
+sim: build $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 pytest:

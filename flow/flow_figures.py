@@ -85,3 +85,10 @@ def flow_paths(text, name):
     if not value:
         raise FlowReportError(f"flow variable {name} is empty")
     return value
+
+
+def total_power_w(text):
+    """Total power (W) from OpenROAD's report_power."""
+    total = _one(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s+100\.0%\s*$", text,
+                 "power report")
+    return float(total)

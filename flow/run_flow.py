@@ -9,7 +9,8 @@ import time
 from pathlib import Path
 
 from flow_figures import (FlowReportError, final_check_violations, flow_paths,
-                          route_metric_violations, route_report_violations, worst_slacks)
+                          route_metric_violations, route_report_violations, total_power_w,
+                          worst_slacks)
 
 FLOW = Path(__file__).resolve().parent
 ROOT = FLOW.parent
@@ -139,6 +140,26 @@ def main():
     except BenchOutputError as error:
         sys.exit(f"flow: routed netlist: {error}")
 
+    # Price the routed controller at 20 MHz from its netlist's own activity
+    # The d_cosim controller draws nothing from VLOGIC in the transient, so its power is taken
+    # here, at the typical Liberty, in linear mode with every cycle run and in skip mode idle.
+    power = {}
+    for mode, linear in (("linear", 1), ("idle", 0)):
+        say(f"pricing the routed netlist in {mode} running")
+        image = work / f"power_{mode}.vvp"
+        run(["iverilog", "-g2012", "-Wno-timescale", f"-Ppower_tb.LINEAR={linear}", "-o", str(image),
+             *map(str, netlist), str(FLOW / "power_tb.sv")], work / f"power_{mode}_compile.log", work,
+            env, 5)
+        run(["vvp", "-n", str(image)], work / f"power_{mode}_vvp.log", work, env, 5)
+        vcd = read_path(work / "power.vcd").rename(work / f"power_{mode}.vcd")
+        power_env = dict(env_checks, CORNER_LIB=" ".join(libraries["typ"]), POWER_VCD=str(vcd))
+        report = run(["openroad", "-no_init", "-exit", str(FLOW / "power.tcl")],
+                     work / f"power_{mode}.log", work, power_env, 5)
+        try:
+            power[mode] = total_power_w(report)
+        except FlowReportError as error:
+            sys.exit(f"flow: {mode} power: {error}")
+
     say(f"router report {router}, router metric {metric}, final check {final}")
     for corner, (corner_setup, corner_hold) in per_corner.items():
         say(f"{corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns")
@@ -147,6 +168,8 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"netlist_failures = {netlist_failures}")
     print(f"netlist_reset_unknowns = {netlist_unknowns}")
+    print(f"controller_power_uw = {1e6 * power['linear']:.2f}")
+    print(f"controller_idle_power_uw = {1e6 * power['idle']:.2f}")
     print(f"flow_seconds = {flow_seconds:.0f}")
     if netlist_failures or netlist_unknowns:
         sys.exit("flow: the routed netlist fails the controller's testbench or its reset test")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).parents[1] / "flow"))
 
 from flow_figures import (FlowReportError, corner_slacks, final_check_violations,  # noqa: E402
                           flow_paths, route_metric_violations, route_report_violations,
-                          worst_slacks)
+                          total_power_w, worst_slacks)
 
 
 def text(name):
@@ -93,3 +93,16 @@ def test_flow_paths():
         flow_paths(printed, "TYP_LIB_FILES")
     with pytest.raises(FlowReportError, match="empty"):
         flow_paths("TYP_LIB_FILES: \n", "TYP_LIB_FILES")
+
+
+def test_total_power_of_a_known_report():
+    assert total_power_w(text("power_linear.log")) == pytest.approx(21.62606e-6)
+
+
+def test_power_report_without_its_total_fails():
+    broken = "\n".join(line for line in text("power_linear.log").splitlines()
+                       if not line.startswith("Total"))
+    with pytest.raises(FlowReportError):
+        total_power_w(broken)
+    with pytest.raises(FlowReportError):
+        total_power_w(text("power_linear.log").replace("100.0%", "99.0%"))
