@@ -6,8 +6,8 @@ who had no part in them and who worked concrete cases through, mostly by hand ar
 and M entries were found in the runs themselves. Each entry gives the failing case, its severity,
 the fix or the reason for none, and the run or test that covers it. Most open entries stand in
 ``signoff/pending``, under their own key (``review_x2`` for X2) or under the row that they miss.
-The entries marked "not built yet" have no run that covers them, and F1 to F11, T2 and U8 are
-not on that list yet. Figures name their run, and "extracted" means the drawn power stage's
+In an entry marked "not built yet" the fix or its covering run does not exist yet, and F1 to
+F11, T2 and U8 are not on that list yet. Figures name their run, and "extracted" means the drawn power stage's
 extraction. The design notes give the reasons behind each fix.
 
 Review of the plan

@@ -36,17 +36,15 @@ need about 22 mV instead of 16 mV (review_x3).
 
 **The amplifier wound up during an overload.** With VOUT far below V_LIN, EAOUT and the C_C node ran
 to the bottom, and the pump stayed at full drive until the amplifier had carried them back. A bound
-now keeps the C_C node at the level where I_SUM is 75 to 80 % of full drive (0.65, 0.73 and 0.54 V
-at tt, ss_cold and ff_hot), while EAOUT stays free, so the pump keeps full drive through the
-overload. The bound is on the C_C node because an EAOUT clamp must source the whole 12 µA tail,
-which near 0.58 V needs its top at about 1.4 V, above VIN at ss_cold, while the C_C node needs only
-the 4.4 µA that R_C draws. It is a quarter-scale copy of the V-I input device against about 40 nA,
-whose surplus is mirrored (x160) into the C_C node, and it costs 0.08 µA. Bounds at 97 % and at 88
-to 94 % of full drive gave peaks of 2.305 and 2.284 V at tt, because R_C alone must then carry EAOUT
-up to the 50 µA level. After 1 mA for 1 µs the peak is 2.2630, 2.2146 and 2.2900 V at tt, ss_cold
-and ff_hot (CI run of commit b8b0f28 at the default chgtol, extracted). At ff_hot full drive returns
-VOUT at about 0.6 V/µs, and a bound nearer the 100 µA level would reach the loop at ss_cold, where
-it is already only 0.15 V below, so overload_recovery is open after three attempts.
+now holds the C_C node at the level where I_SUM is 75 to 80 % of full drive, while EAOUT stays free,
+so the pump keeps full drive through the overload. The bound acts on the C_C node because an EAOUT
+clamp must source the whole 12 µA tail, which needs its top above VIN at ss_cold, while the C_C node
+needs only the 4.4 µA that R_C draws. It is a quarter-scale copy of the V-I input device against
+about 40 nA, mirrored (x160) into the C_C node, for 0.08 µA. Bounds at 97 % and 88 to 94 % of full
+drive gave 2.305 and 2.284 V at tt, because R_C alone must then carry EAOUT up to the 50 µA level.
+After 1 mA for 1 µs the peak is 2.2630, 2.2146 and 2.2900 V at tt, ss_cold and ff_hot (CI run of
+commit b8b0f28 at the default chgtol, extracted). A bound nearer the 100 µA level would reach the
+loop at ss_cold, so overload_recovery is open after three attempts.
 
 ## V-I converter and mode window
 
@@ -212,11 +210,10 @@ ss and 0 °C), and the flip delay with mismatch is not measured (review_q4).
 restart to 0.56, 1.16 and 0.46 µs, but the first cycles then ran before the drive had settled and CB
 rose 0.351 V above VIN at ss_cold (CI run of commit 35c9c88).
 
-**S2 and S3 are short of saturation at ss_cold.** They need 0.174 and 0.187 V and keep about 0.87
-and 0.81 of their saturated gain (a DC run at 20 MHz). At 10 MHz C_FLY's droop leaves them about
-197 mV together at 100 µA (hand arithmetic), against the plan's 0.25 V, and no testbench prints it
-(review_x7, review_q1). Full drive at ss_cold is 268 µA (schematic) against the start-up budget's
-550 µA, but start-up settles in 7.97 µs there, so the switches keep their size.
+**S2 and S3 are short of saturation at ss_cold.** They need 0.174 and 0.187 V of the 0.29 V that
+20 MHz left and keep about 0.87 and 0.81 of their saturated gain (a DC run). At 10 MHz C_FLY's droop
+leaves them about 197 mV together at 100 µA (hand arithmetic), against the plan's 0.25 V, and no
+testbench prints it (review_x7, review_q1).
 
 **The floor misses 10 µA at ss_cold on the extraction.** The plateau runs every cycle at 2.1993 V,
 where the schematic skips 61 % of cycles, so the floor's capacity falls from about 26 to about
@@ -237,15 +234,13 @@ Metal3 track in the channel below their row and gates go up to one above it, a n
 a channel shares one track, and Metal4 risers beside the pins join signals across channels. VIN,
 VSS, VOUT, VMAX and both plates run on wide Metal4 trunks.
 
-| Row | Contents |
-|---|---|
-| 1 | enable, bias, VMAX comparator, start timer, READY shifter and selector gating |
-| 2 | NDRV and PDRV buffers, each pair drawn XNA, XNB, XNB, XNA (and XPA, XPB, XPB, XPA) |
-| 3 | rppd resistors, R_N/4 and R_P/4 over their pairs, VMAX selector, S1's well switch, reservoirs |
-| 4 | S4, S1, S2 with XMRN as S2, XMRN, XMRN, S2, and S3 with XMRP as S3, XMRP, XMRP, S3 |
-| 5 | the S4, S1 and S3 paths (shifter with keepers, two buffers, driver), then the S2 driver |
-| 6 | phase buffers, delays and timing gates on VLOGIC, and the READY down-shifter |
-| 7 and 8 | the MOS part of C_OUT, 34 fingers of 250/20 µm, under C_FLY and the MIM part of C_OUT |
+From the bottom, the rows hold the enable, bias, VMAX comparator, start timer and READY shifter,
+then the NDRV and PDRV buffers with each input pair drawn XNA, XNB, XNB, XNA, then the rppd
+resistors with R_N/4 and R_P/4 over their pairs, the VMAX selector, S1's well switch and the
+reservoirs. The switches follow in one row, S2 drawn S2, XMRN, XMRN, S2 with its replica and S3
+likewise, and above them the S4, S1 and S3 paths (shifter with keepers, two buffers, driver) and the
+VLOGIC timing. The MOS part of C_OUT, 34 fingers of 250/20 µm, lies under C_FLY and the MIM part of
+C_OUT.
 
 C_FLY is a grid of 60 cap_cmim units of 29.8 µm and the MIM part of C_OUT a grid of 45, each on one
 Metal5 sheet with its top plates joined by 8 µm straps, because Magic's slot rule (Slt.c) refused
@@ -331,22 +326,18 @@ because Icarus rejects the kit's specify blocks.
 `model/emrip_model.sv` runs the controller's RTL (instance `controller`) and integrates the analog
 state in 0.5 ns steps in Icarus. It takes VFB and VFB_SKIP from the divider as designed, drives
 EAOUT from the amplifier's gm and output resistance into R_C·C_C, maps EAOUT to I_SUM through the
-fitted V-I curve with the floor and the clamp, and drives NDRV = V_GS,RN + I_SUM·R_N and VIN − PDRV
-= V_SG,RP + I_SUM·R_P. The switch currents are solved across the plates of C_FLY in each phase,
-which gives the charge of the reference's equations (4) to (23) cycle by cycle. The switch law is
-the EKV form of the reference's square law, because the floor drives the switches near threshold,
-where a square law gives 2.3 µA against the 19 µA that S2 carries. Every figure of the model is a
-plusarg of the same name (`+s2_k=21.1e-3`), with tt defaults, and the model bench (`make model`)
-takes them from these decks at its own corner:
+fitted V-I curve with the floor and the clamp, and sets the drive rails from I_SUM as the
+architecture's equations do. The switch currents are solved across the plates of C_FLY in each
+phase, which gives the charge of the reference's equations (4) to (23) cycle by cycle. The switch
+law is the EKV form of the reference's square law, because the floor drives the switches near
+threshold, where a square law gives 2.3 µA against the 19 µA that S2 carries. Every figure of the
+model is a plusarg of the same name (`+s2_k=21.1e-3`), with tt defaults. The model bench (`make
+model`) takes them at its own corner from four decks: the amplifier and the V-I converter
+(`model_ota.sp`), the fit of S2 and S3 with the drive rails against I_SUM (`model_switch.sp`), the
+quiescent current over the last 0.5 µs of 3 µs from EN low (`model_quiescent.sp`), and the
+transistor pump at 100 µA (`model_pump.sp`).
 
-| Deck | Blocks | Figures taken |
-|---|---|---|
-| `model_ota.sp` | error_amp, vi_converter | gm, output resistance and balance, I_SUM against EAOUT, both thresholds referred to the drive path, the floor, the clamp |
-| `model_switch.sp` | power_stage | the EKV fit of S2 and S3 at ten I_SUM levels, NDRV and PDRV against I_SUM, S1 and S4 |
-| `model_quiescent.sp` | all five | supply current from VIN and static draw from VOUT, over the last 0.5 µs of 3 µs from EN low |
-| `model_pump.sp` | the top level | the 100 µA steady state of the regulation testbench |
-
-The quiescent deck starts from EN low, because with EN high the operating point failed. The divider,
+The quiescent deck starts from EN low, because with EN high its operating point failed. The divider,
 R_C, C_C, both capacitors, the skip comparator, the mode comparator's 0.3 µs, READY and 0.9 pC a
 cycle from the VMAX domain are taken as designed, and the drive rails' sag is not modelled. The
 transistor pump runs to 5.5 µs, and 2 µs more when its window's halves differ by over 1 mV. The CI
@@ -420,10 +411,9 @@ creeps up by about 50 mV over 7 µs while the C_C node climbs from its bound. At
 full-drive cycle moves VOUT about 68 mV at ff_hot, so the hand-over must begin a cycle's step below
 V_LIN (review_q6).
 
-**Start-up paused and then crept.** In the CI run of commit 9deced3 (extracted) the pump ran no
-cycle from 4.4 to 5.25 µs at tt and crept to 2.19 V by 12 µs, because the skip comparator's tail
-kicked both taps by about 0.24 V. The tap-side gate switch removed the pause, and the C_C node's
-bound removed the overshoot to 2.36 V that followed it.
+**Start-up paused and then crept** (no cycle from 4.4 to 5.25 µs at tt in the CI run of commit
+9deced3, extracted), because the skip comparator's tail kicked both taps by about 0.24 V. The
+tap-side gate switch removed the pause, and the C_C node's bound the overshoot that followed.
 
 **CT rises above VMAX during start-up.** While VMAX still sits on VIN, the startup testbench printed
 a VMAX margin of −376 mV at tt and −400 mV at ff_hot on the second cut's schematic, with S4's drain
