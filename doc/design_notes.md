@@ -153,13 +153,12 @@ to 30 mV at each mode change. The leg gates sit on the diode and the mirror unit
 microseconds at ss_cold. The lv down-shifter latch holds its released node with a cross-coupled lv
 NMOS pair (0.3/0.13 µm), without which it reached −0.43 V and stopped a run.
 
-Its enable kick, recovery, delay and threshold at the three corners are in the datasheet (CI run of
-commit e2f6309, schematic), and it draws 6.38 to 6.53 µA (`signoff sim`, schematic). On its ten
-samples at tt the trip point's 3σ band is −1.07 to +1.17 mV (σ 0.373 mV), the kick 1.37 to 4.23 mV
-and the delay 68 to 76 ns. The overdrive steps run with 20 pF across R_TAP, as the compensated
-divider gives, because the 600 µm² gate otherwise took half of each step. XCTAP is 1.5 pF with XCFF
-at 0.45 pF, because without XCTAP the input gates set the taps and they rose by 5.4 dB at ff_hot.
-Both taps stay within 0.57 dB and 4.5° to 5 MHz (CI run of commit e2f6309, schematic).
+Its enable kick, recovery, delay and threshold are in the datasheet (CI run of commit e2f6309,
+schematic), and it draws 6.38 to 6.53 µA. On ten samples at tt the trip point's 3σ band is −1.07 to
++1.17 mV (σ 0.373 mV) and the kick 1.37 to 4.23 mV. Its overdrive steps run with 20 pF across R_TAP,
+as the compensated divider gives. XCTAP is 1.5 pF with XCFF at 0.45 pF, because without XCTAP the
+input gates set the taps and they rose by 5.4 dB at ff_hot. Both taps stay within 0.57 dB and 4.5°
+to 5 MHz (same run).
 
 **The delay is 72 to 74 ns against 45 ns.** It is about 22 ns in the first stage, 30 ns for the
 second stage to carry OUT to the decision level and 6 to 14 ns in the decision stage. Three attempts
@@ -304,22 +303,20 @@ built (review_m1). When EN falls with both phase flops high, their resets reach 
 slow corner (OpenSTA, no derate), under the XOR's 120 ps, so PH2 can show a runt that was not
 simulated at the power stage.
 
-`make logic` runs a checker on the controller's pins, which rebuilds each cycle from the previous
-edge's inputs and counts every rule broken, with coverage minima that count as failures. In `signoff
-sim signoff/emrip.toml logic` at commit e556359 it found no failure and no unknown in 20,000 cycles
-of the controller alone (8,053 run, 5,672 skipped, 1,077 held by READY, 342 mode changes to linear)
-and inside the real-number model. The planted fault, PH2 from the toggle flop alone, gave 54,107
-failures. A zero-delay run cannot show a glitch, and no gate-level run with SDF is made (review_k6).
-The checker tests `(ph1 ^ ph2) === 1'bx`, because `$isunknown` in Icarus 13 returned 1 with both
-bits known.
+`make logic` runs a checker on the controller's pins that rebuilds each cycle from the previous
+edge's inputs, with coverage minima that count as failures. In `signoff sim signoff/emrip.toml
+logic` at commit e556359 it found no failure and no unknown in 20,000 cycles of the controller alone
+(8,053 run, 5,672 skipped, 1,077 held by READY) and inside the model, and the planted fault (PH2
+from the toggle flop alone) gave 54,107. A zero-delay run cannot show a glitch, and no gate-level
+run with SDF is made (review_k6). The checker tests `(ph1 ^ ph2) === 1'bx`, because `$isunknown` in
+Icarus 13 returned 1 with both bits known.
 
-`make flow` takes the controller through the stock OpenROAD flow and times the routed design with
-its SPEF at each corner with a 5 % derate. Every flop is timed over one clock period, the stricter
-check, so no path is multicycle. The die is 140 µm square around a 100 µm core for the power ring,
-with 32 cells, 10 of them flops. At commit 82261c6 the worst setup slack was 13.711 and 14.463 ns
-and the worst hold slack 0.292 and 0.124 ns at the slow and fast corners, with no routing violation.
-The routed netlist passes the testbench with cell models that Yosys writes from the typical Liberty,
-because Icarus rejects the kit's specify blocks.
+`make flow` takes the controller through the stock OpenROAD flow (32 cells, 10 of them flops, on a
+140 µm die for the power ring) and times the routed design with its SPEF and a 5 % derate. Every
+flop is timed over one clock period, the stricter check, so no path is multicycle. At commit 82261c6
+the worst setup slack was 13.711 and 14.463 ns and the worst hold slack 0.292 and 0.124 ns at the
+slow and fast corners, with no routing violation. The routed netlist passes the testbench with cell
+models that Yosys writes from the typical Liberty, because Icarus rejects the kit's specify blocks.
 
 ## Model
 
