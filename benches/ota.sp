@@ -1,9 +1,8 @@
 Emrip error amplifier: transconductance, EAOUT phase and divider taps
-* VOUT comes from a bench source whose DC level is servoed until EAOUT sits at eaout_target. The
-* servo's time constant is far below the sweep, so the AC runs open loop. The servo is bounded
-* to 50 mV at VOUT because an unbounded one let the operating point run away on a mismatch sample. rpin pins EAOUT for the
-* short-circuit transconductance, and linear selects the mode.
-.param eaout_target=0.8 rpin=1e15 linear=1 gservo=1 voffset=0 toggle=0
+* VOUT comes from a bench source whose DC offset is set, from a DC sweep, where EAOUT sits at
+* 0.8 V, so the AC runs open loop about that point. rpin pins EAOUT for the short-circuit
+* transconductance, and linear selects the mode.
+.param rpin=1e15 linear=1 voffset=0 toggle=0
 
 * cell through 1 ohm with its decoupling
 Vcell cell 0 {vdd}
@@ -52,7 +51,9 @@ set wr_singlescale
 set wr_vecnames
 
 * find the VOUT offset that puts EAOUT at 0.8 V, and the output swing
-dc Vac -0.06 0.06 0.5m
+* Sweep downwards, because the first point 60 mV below balance left gmin and source stepping
+* without an operating point on some samples, and ngspice then fell back on a transient one.
+dc Vac 0.06 -0.06 -0.5m
 wrdata ota_swing.txt v(eaout) v(xea.vfb) v(vref)
 meas dc balance_at when v(eaout)=0.8 cross=1
 set balance = $&balance_at
