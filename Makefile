@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running noise held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
