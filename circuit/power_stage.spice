@@ -144,6 +144,18 @@ XGP7 s3_on delay2_b s3_mid VLOGIC sg13_lv_pmos w=2u l=0.13u
 XGN8 s3_off s3_on VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XGP8 s3_off s3_on VLOGIC VLOGIC sg13_lv_pmos w=1u l=0.13u
 
+* Load the shifter inputs
+* Each VLOGIC input of a VMAX shifter gets one MOS capacitor (25 fF above 0.4 V, 5 fF at 0 V), so
+* the solver's charge tolerance bounds the step across the input edge and the latch flip. The
+* extracted inputs alone are split into capacitors of at most 9 fF, and at chgtol=1e-13 one
+* 0.5 ns step crossed a whole flip and the next step never converged.
+XTC1 VSS phase1_on VSS VSS sg13_lv_nmos w=2u l=1u
+XTC2 VSS phase1_off VSS VSS sg13_lv_nmos w=2u l=1u
+XTC3 VSS s4_on VSS VSS sg13_lv_nmos w=2u l=1u
+XTC4 VSS s4_off VSS VSS sg13_lv_nmos w=2u l=1u
+XTC5 VSS s3_on VSS VSS sg13_lv_nmos w=2u l=1u
+XTC6 VSS s3_off VSS VSS sg13_lv_nmos w=2u l=1u
+
 * Shift phase 1 to VMAX
 XLN1 shift1_b phase1_on enable1 VSS sg13_hv_nmos w=4u l=0.45u ; overpowers the PMOS at VLOGIC = 1.08 V
 XLE1 enable1 ENA VSS VSS sg13_hv_nmos w=4u l=0.45u

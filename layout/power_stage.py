@@ -83,11 +83,11 @@ ROWS = [
      "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XLK5", "XLK6", "XBN5", "XBP5", "XBN6", "XBP6",
      "XDRP3", "XDTN3"],
     # VLOGIC timing over the shifter inputs, and the READY latch
-    ["XGN4", "XGP4", "XGN5", "XGP5",
+    ["XGN4", "XGP4", "XGN5", "XGP5", "XTC3", "XTC4",
      "XIN1", "XIP1", "XIN2", "XIP2", "XIN3", "XIP3", "XDN1", "XDP1", "XDC1", "XDN2", "XDP2",
      "XDN3", "XDP3", "XDC2", "XDN4", "XDP4",
-     "@XLN1", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3",
-     "@XLN5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8",
+     "@XLN1", "XGN1", "XGN2", "XGP1", "XGP2", "XGN3", "XGP3", "XTC1", "XTC2",
+     "@XLN5", "XGN6", "XGN7", "XGP6", "XGP7", "XGN8", "XGP8", "XTC5", "XTC6",
      "XRD1", "XRD2", "XRL1", "XRL2", "XRL3", "XRL4", "XRO1", "XRO2"],
 ]
 
