@@ -56,6 +56,10 @@ loop-running: build
 noise: build
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3
 
+# Ramp the load from 0 to 100 uA and back over 62.5 us at tt
+soak: build $(GDS)
+	signoff sim $(CONFIG) soak --corner tt --samples 0
+
 # Settle the held pump at each corner and write the loop testbench's seed from it
 held-guess: build
 	signoff sim $(CONFIG) held_settle --samples 0 -j 3
