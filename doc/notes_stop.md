@@ -15,8 +15,8 @@ clock edge, where the S1 shifter flips. The step run at tt stopped at 11.6637 µ
 notes' look at a copy of its deck found the S4 flip crossed in one step. All four stop times agree
 with those of the CI run of commit e2f6309.
 
-**Fix.** Each of the six shifter inputs carries one lv NMOS capacitor of 2/1 µm (XTC1 to XTC6,
-25 fF above 0.4 V and 5 fF at 0 V in an AC run at tt). They are drawn in the VLOGIC timing row beside
+**Fix.** Each of the six shifter inputs carries one lv NMOS capacitor of 2/1 µm (XTC1 to XTC6, 25 fF
+above 0.4 V and 5 fF at 0 V in an AC run at tt). They are drawn in the VLOGIC timing row beside
 the gates that drive them. The steps stay near 0.5 ns, but each one crosses less of an edge: on
 sample 3 the largest change of s4_on in one step fell from 1.08 to 0.58 V. The truncation error
 does not bound the step as such, so this cures these stops without proving that no other flip can
@@ -37,7 +37,9 @@ meets both plateaus: 2.2108 V with 17.4 mV ripple in skip mode at 10 µA and 2.1
 in linear mode at 100 µA. It took 73,809 iterations, against the 74,128 that the design notes give
 at chgtol=1e-13 before the fix. `signoff run signoff/power_stage.toml` ended SIGNOFF PASS, with the
 largest shifter junction bias at 0.193, 0.207 and 0.176 V and the PDRV lag at 3.83, 4.80 and 3.24°
-at tt, ss_cold and ff_hot (extracted).
+at tt, ss_cold and ff_hot (extracted). The step and overload runs at ss_cold and ff_hot (`signoff
+sim`, extracted) reached their ends, with 63.3 and 50.5 mV and peaks of 2.2144 and 2.2897 V,
+against 62.05 and 50.34 mV and 2.214 and 2.290 V in the CI run of commit e2f6309.
 
 **Open.** Sample 5 now stops earlier, at 1.12348 µs, before any shifter flips. The skip
 comparator's OUT_FULL fell from 1.36 to 0.94 V in one 2 ns step, and the next step never converged.
