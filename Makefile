@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running noise held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
@@ -55,6 +55,10 @@ loop-running: build $(GDS)
 # Estimate VOUT's noise with the discharge phase held, at each corner
 noise: build $(GDS)
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3
+
+# Ramp the load from 0 to 100 uA and back over 62.5 us at tt
+soak: build $(GDS)
+	signoff sim $(CONFIG) soak --corner tt --samples 0
 
 # Settle the held pump at each corner and write the loop testbench's seed from it
 held-guess: build $(GDS)
