@@ -102,6 +102,13 @@ XMQN2 REQUEST OUT_FULL VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMQIP REQUEST_B REQUEST VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMQIN REQUEST_B REQUEST VSS VSS sg13_hv_nmos w=1u l=0.45u
 
+* Load the down-shifter inputs
+* At chgtol=1e-13 one 2 ns step crossed the fall of OUT_FULL on a mismatch sample of the function
+* testbench, and the next step never converged. About 19 fF in inversion on each input of the
+* down-shifter, as on the power stage's shifter inputs, runs that sample through.
+XMCQA VSS REQUEST VSS VSS sg13_hv_nmos w=4u l=1u
+XMCQB VSS REQUEST_B VSS VSS sg13_hv_nmos w=4u l=1u
+
 * Down-shifter to VLOGIC
 XMDA LATCH_A REQUEST VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch
 XMDB LATCH_B REQUEST_B VSS VSS sg13_hv_nmos w=2u l=0.45u
