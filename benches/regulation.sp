@@ -1,10 +1,12 @@
 Emrip regulation: steady state at one load
 .param iload=1e-4
 .param en_initial=0 ten=20n
-* The skip window must hold two burst starts. A skip period lasts about 2 us at 10 uA and, at no
-* load, 7 to 12.5 us (ss_cold to ff_hot). From the hold below, the first no-load burst comes near
-* 6 us, so 26 us leaves room for a period of up to 20 us.
-.param tstop={iload < 5e-6 ? 26u : (iload < 40e-6 ? 10u : 6u)}
+* The skip window opens at 4 us and must hold two burst starts. At no load, from the hold below,
+* the second burst starts by about 16.6 us at the three corners (periods of 6.8 to 10.8 us), so
+* the run ends at 18 us. At 10 and 25 uA a period lasts 1.1 to 1.5 us and the first burst in the
+* window follows the one at the hold's release, so 7.5 us holds two of them. The sweep's 5 uA
+* keeps 10 us.
+.param tstop={iload < 5e-6 ? 18u : (iload < 8e-6 ? 10u : (iload < 40e-6 ? 7.5u : 6u))}
 .include circuit/emrip.spice
 .include benches/fixture.spice
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
@@ -18,6 +20,10 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 * cycle at 2.199 V from 10 uA on.
 .param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
+
+* Save only the written vectors
+.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic)
++ v(xemrip.xps.ct) v(xemrip.xps.cb)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n {tstop} 0 2n
