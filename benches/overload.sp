@@ -14,6 +14,9 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 50u 3u 50u 3.01u 1m 4u 1m 4.01u 50u 7.6u 50u)
 .param vout_initial=2.195 eaout_initial={0.845 - 650*50u}
 .include benches/initial_state.spice
 
+* Save only the written vectors
+.save v(vout) v(xemrip.eaout) i(vmeter) v(xemrip.xea.comp)
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 7.6u 0 2n
 

@@ -19,6 +19,9 @@ XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 * Run on until the last microsecond, where the final value is read, is steady. VOUT creeps up
 * for several microseconds after the mode change while the tap loses its kick from enable.
 
+* Save only the written vectors
+.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n
 
