@@ -7,9 +7,9 @@ import function
 
 PERIOD = 50e-9
 STEP = 1e-9
-STOP = 11.5e-6
+STOP = 12.5e-6
 SKIP_EDGE = 2.5e-6
-LINEAR_EDGE = 7e-6
+LINEAR_EDGE = 8e-6
 
 
 def record(skip_vout, skip_pumps, linear_vout=None):
@@ -68,7 +68,7 @@ def test_ramping_plateau_fails(tmp_path, post_figures):
         return 2.205 - 0.020 * (time - SKIP_EDGE) / (LINEAR_EDGE - SKIP_EDGE)
     figures = run(tmp_path, post_figures, record(ramp, bursts))
     assert figures["plateaus_ok"] == 1
-    assert figures["bursts_10ua"] == pytest.approx(12, abs=1)
+    assert figures["bursts_10ua"] == pytest.approx((LINEAR_EDGE - 4.0e-6) / (5 * PERIOD), abs=1)
 
 
 def test_all_pumped_plateau_fails(tmp_path, post_figures):
