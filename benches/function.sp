@@ -6,10 +6,10 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * load plateaus with 10 ns edges
 * No load while the pump starts, then the 10 and 100 uA plateaus. The 10 uA window opens at 4 us
-* and must hold two burst starts. The first comes 4.2 to 4.9 us into the run and the next 1.4 us
-* (tt) to 2.4 us (the slowest mismatch sample) later, so the plateau ends at 8 us. The 100 uA
-* plateau lasts 4.5 us, because the loop takes about 2 us to leave the floor's drive.
-Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8u 10u 8.01u 100u 12.5u 100u)
+* and must hold two burst starts. On mismatch sample 10 the first comes at 5.8 us and the next
+* about 2.3 us later, so the plateau lasts 6 us. The 100 uA plateau lasts 4.5 us, because the
+* loop takes about 2 us to leave the floor's drive.
+Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8.5u 10u 8.51u 100u 13u 100u)
 
 .param vout_initial=2.195 eaout_initial=0.845
 .include benches/initial_state.spice
@@ -18,7 +18,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8u 10u 8.01u 100u 12.5u 100u)
 .save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) i(vmeter) i(vcell) i(vlogic)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
-.tran 1n 12.5u 0 2n
+.tran 1n 13u 0 2n
 
 .control
 set wr_singlescale

@@ -7,9 +7,9 @@ import function
 
 PERIOD = 50e-9
 STEP = 1e-9
-STOP = 12.5e-6
+STOP = 13e-6
 SKIP_EDGE = 2.5e-6
-LINEAR_EDGE = 8e-6
+LINEAR_EDGE = 8.5e-6
 
 
 def record(skip_vout, skip_pumps, linear_vout=None):
@@ -60,7 +60,7 @@ def test_steady_plateaus_both_count(tmp_path, post_figures):
     assert figures["skipped_10ua_pct"] == pytest.approx(60.0, abs=3.5)
     # The sawtooth averages to 2.205 V over whole burst periods
     assert figures["vout_10ua_v"] == pytest.approx(2.205, abs=3e-5)
-    assert figures["bursts_10ua"] == pytest.approx((LINEAR_EDGE - 4.0e-6) / (5 * PERIOD), abs=1)
+    assert figures["bursts_10ua"] == pytest.approx(4.5e-6 / (5 * PERIOD), abs=1)
 
 
 def test_ramping_plateau_fails(tmp_path, post_figures):
@@ -68,7 +68,7 @@ def test_ramping_plateau_fails(tmp_path, post_figures):
         return 2.205 - 0.020 * (time - SKIP_EDGE) / (LINEAR_EDGE - SKIP_EDGE)
     figures = run(tmp_path, post_figures, record(ramp, bursts))
     assert figures["plateaus_ok"] == 1
-    assert figures["bursts_10ua"] == pytest.approx((LINEAR_EDGE - 4.0e-6) / (5 * PERIOD), abs=1)
+    assert figures["bursts_10ua"] == pytest.approx(18, abs=1)
 
 
 def test_all_pumped_plateau_fails(tmp_path, post_figures):
@@ -83,7 +83,7 @@ def test_silence_then_every_cycle_fails(tmp_path, post_figures):
     middle = 0.5 * (4.0e-6 + LINEAR_EDGE)
     first_pump = int(4.3e-6 / PERIOD)
     figures = run(tmp_path, post_figures,
-                  record(lambda t: 2.155 + 0.010 * ((t - middle) / (LINEAR_EDGE - middle)) ** 2,
+                  record(lambda t: 2.155 + 0.010 * ((t - middle) / 2.25e-6) ** 2,
                          lambda cycle: cycle >= first_pump))
     assert figures["plateaus_ok"] == 1
 
