@@ -15,6 +15,9 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
+* Save only the written vectors
+.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n
 
