@@ -10,6 +10,9 @@ Isink_ref 0 sink_gate 50u
 XMsink_ref sink_gate sink_gate 0 0 sg13_hv_nmos w=40u l=4u
 XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u
 
+* Save only the written vectors
+.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 23u 0 2n
 
