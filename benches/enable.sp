@@ -2,14 +2,11 @@ Emrip enable: EN low for 2 us at no load, then a restart under 50 uA
 .param en_initial=0 ten=20n
 .include circuit/emrip.spice
 .include benches/fixture.spice
-.param ten_off=3.6u ten_on=5.6u ten_off2=8.7u ten_on2=9.2u
+.param ten_off=4u ten_on=6u ten_off2=10u ten_on2=10.5u
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
-* 50 uA from 7.7 us, so the second restart starts under load
-* EN first falls 1.1 us after the hold, because the reference is the rest just before it. The
-* restart at no load gets the 2 us that its final value needs, and the run ends 1.5 us after
-* the restart under load, whose first cycle comes after about 1.1 us.
-Iload vload 0 pwl(0 0 7.7u 0 7.71u 50u 10.7u 50u)
+* 50 uA from 9 us, so the second restart starts under load
+Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 
 * Start VOUT inside the no-load skip band, about the 2.218 V average of the regulation run at
 * tt, so the hold ends in the rest of a skip cycle. A hold below the skip threshold ends in a
@@ -21,7 +18,7 @@ Iload vload 0 pwl(0 0 7.7u 0 7.71u 50u 10.7u 50u)
 .save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
-.tran 1n 10.7u 0 2n
+.tran 1n 12u 0 2n
 
 .control
 set wr_singlescale

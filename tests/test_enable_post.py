@@ -6,12 +6,12 @@ import pytest
 import enable
 
 PERIOD = 50e-9
-OFF = 3.6e-6
-ON = 5.6e-6
-LOADED = 7.7e-6
-OFF_LOADED = 8.7e-6
-ON_LOADED = 9.2e-6
-STOP = 10.7e-6
+OFF = 4e-6
+ON = 6e-6
+LOADED = 9e-6
+OFF_LOADED = 10e-6
+ON_LOADED = 10.5e-6
+STOP = 12e-6
 
 
 def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None, load=50e-6):
