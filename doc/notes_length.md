@@ -24,8 +24,7 @@ scatter by 15 % or more, while iteration counts do not.
 
 Saving fewer vectors alone took the runs at tt of function from 378 to 264 s (0.70), step from
 269 to 211 s (0.79) and enable from 186 to 145 s (0.78), each for the same iterations and the
-same figures. The step and overload runs at
-tt stop at the S4 shifter's flip, as in the CI run.
+same figures. The step and overload runs at tt stop at the S4 shifter's flip, as in the CI run.
 
 ## Corners
 
