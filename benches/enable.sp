@@ -14,6 +14,9 @@ Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 .param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
+* Save only the written vectors
+.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
+
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 12u 0 2n
 
