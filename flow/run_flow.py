@@ -142,23 +142,26 @@ def main():
 
     # Price the routed controller at 20 MHz from its netlist's own activity
     # The d_cosim controller draws nothing from VLOGIC in the transient, so its power is taken
-    # here, at the typical Liberty, in linear mode with every cycle run and in skip mode idle.
+    # here, in linear mode with every cycle run and in skip mode idle, at each Liberty corner
+    # (1.2, 1.08 and 1.32 V, the VLOGIC of tt, ss_cold and ff_hot).
     power = {}
     for mode, linear in (("linear", 1), ("idle", 0)):
-        say(f"pricing the routed netlist in {mode} running")
+        say(f"simulating the routed netlist in {mode} running")
         image = work / f"power_{mode}.vvp"
         run(["iverilog", "-g2012", "-Wno-timescale", f"-Ppower_tb.LINEAR={linear}", "-o", str(image),
              *map(str, netlist), str(FLOW / "power_tb.sv")], work / f"power_{mode}_compile.log", work,
             env, 5)
         run(["vvp", "-n", str(image)], work / f"power_{mode}_vvp.log", work, env, 5)
         vcd = read_path(work / "power.vcd").rename(work / f"power_{mode}.vcd")
-        power_env = dict(env_checks, CORNER_LIB=" ".join(libraries["typ"]), POWER_VCD=str(vcd))
-        report = run(["openroad", "-no_init", "-exit", str(FLOW / "power.tcl")],
-                     work / f"power_{mode}.log", work, power_env, 5)
-        try:
-            power[mode] = total_power_w(report)
-        except FlowReportError as error:
-            sys.exit(f"flow: {mode} power: {error}")
+        for corner in ("typ", "slow", "fast"):
+            say(f"pricing {mode} running at the {corner} Liberty")
+            power_env = dict(env_checks, CORNER_LIB=" ".join(libraries[corner]), POWER_VCD=str(vcd))
+            report = run(["openroad", "-no_init", "-exit", str(FLOW / "power.tcl")],
+                         work / f"power_{mode}_{corner}.log", work, power_env, 5)
+            try:
+                power[mode, corner] = total_power_w(report)
+            except FlowReportError as error:
+                sys.exit(f"flow: {mode} power at {corner}: {error}")
 
     say(f"router report {router}, router metric {metric}, final check {final}")
     for corner, (corner_setup, corner_hold) in per_corner.items():
@@ -168,8 +171,8 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"netlist_failures = {netlist_failures}")
     print(f"netlist_reset_unknowns = {netlist_unknowns}")
-    print(f"controller_power_uw = {1e6 * power['linear']:.2f}")
-    print(f"controller_idle_power_uw = {1e6 * power['idle']:.2f}")
+    for (mode, corner), watts in power.items():
+        print(f"controller_{mode}_{corner}_uw = {1e6 * watts:.2f}")
     print(f"flow_seconds = {flow_seconds:.0f}")
     if netlist_failures or netlist_unknowns:
         sys.exit("flow: the routed netlist fails the controller's testbench or its reset test")
