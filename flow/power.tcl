@@ -1,4 +1,4 @@
-# Emrip controller power at the typical corner
+# Emrip controller power at one corner
 
 foreach library $::env(CORNER_LIB) {
   read_liberty $library
