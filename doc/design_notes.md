@@ -3,7 +3,7 @@
 Emrip is five hand-written analog blocks, a controller on VLOGIC and one drawn block, the power
 stage. These notes give the reason for each size or setting that the netlists do not explain, and
 each failure met while the pump was brought up, with its cause and fix. The figures of record are in
-the datasheet (Figures), from the clean-clone CI run of commit e2f6309, and every row still missed
+the datasheet (Figures), from the clean-clone CI run of commit 4d86a12, and every row still missed
 stands in `signoff/pending`. Every other figure names its run and says whether it comes from the
 extracted power stage ("extracted"), the schematic or the model. A `signoff sim` run is one
 testbench at one corner. Earlier cuts and their figures are kept in git.
@@ -82,8 +82,8 @@ leave its linear-mode level on the testbench's ramp.
 
 **The window holds in I_SUM but not in load terms on mismatch.** The drive path's copies into ISUM_P
 and ISUM_N are 0.5 µm² devices in weak inversion, about 23 and 30 % σ, and the mode comparator reads
-the other path. On the extraction no mismatch sample meets both plateaus (CI runs of commits e2f6309
-and b8b0f28). The plan's cure, the floor and both thresholds applied at the drive rails, is not
+the other path. On the extraction no mismatch sample meets both plateaus, and in the CI run of
+commit 4d86a12, where every sample ran to its end, nine met one plateau and sample 8 none. The plan's cure, the floor and both thresholds applied at the drive rails, is not
 built (design review U1, F1, F7), so function_mismatch, review_x2 and review_z1 are open.
 
 **The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
@@ -228,7 +228,7 @@ reltol=3e-4, because stepped runs stopped at switch edges.
 
 `layout/power_stage.py` draws the stage with the kit's PCells, and `make layout` runs Magic DRC, the
 kit's KLayout deck, LVS, the extraction and the function testbench at tt. The block is 505.9 by
-735.3 µm. Devices are placed in rows from the bottom up. Sources, drains and taps come down to a
+734.8 µm. Devices are placed in rows from the bottom up. Sources, drains and taps come down to a
 Metal3 track in the channel below their row and gates go up to one above it, a net on both sides of
 a channel shares one track, and Metal4 risers beside the pins join signals across channels. VIN,
 VSS, VOUT, VMAX and both plates run on wide Metal4 trunks.
@@ -377,22 +377,53 @@ rshunt=1e12 klu`, set once in `signoff/emrip.toml`, for these reasons:
   start-up a cycle late.
 - abstol and vntol at 100 pA and 10 µV, because at 1 pA and 1 µV the extracted pump took about 9.4
   Newton iterations a point and stopped at latch flips.
-- chgtol=1e-13, which lets a 1 fF shifter node move 0.1 V within the truncation error, so a step can
-  cross the S4 shifter's regenerative flip whole and the next never converges. Three function runs
-  on samples, the load step and the overload at tt stop there (CI run of commit e2f6309). At the
-  default of 1e-14 C every run ends (CI run of commit b8b0f28), but each function run takes about
-  1.6 times the iterations and the model bench's quiescent run at ff_hot stopped at node xea.top4,
-  so 1e-13 stays until the runs are shortened (review_q2).
+- chgtol=1e-13, which ngspice turns into 1e-16 C of truncation error a capacitor (reltol times
+  chgtol), so the error alone never bounds a step across a latch flip. The default of 1e-14 C ran
+  every whole-pump run to its end (CI run of commit b8b0f28) but took about 1.6 times the
+  iterations in each function run, which the spec check cannot afford.
 - A 2 ns ceiling on the time step (the fourth `.tran` argument), because the 1 ns print step capped
   every step, and a 10 ns ceiling stopped the no-load run and startup.
+
+**Runs stopped at the level shifters' flips.** At chgtol=1e-13 five runs stopped on "timestep too
+small" (function on mismatch samples 3, 5 and 10, step and overload at tt, CI run of commit
+e2f6309). ngspice on a copy of the function deck of sample 3 at tt, with every node written, showed
+the cause. The VLOGIC inputs of the three VMAX shifters carry no extracted capacitor above 9 fF, so
+after PH2 fell at 2.3359 µs one 0.46 ns step took s4_on from 1.20 to 0.12 V and shift4 from 2.19 to
+0.91 V. 2.2 ns later one 0.55 ns step took phase1_off from 1.20 to 0.55 V while shift1_b began to
+fall, and the next step was cut to 2.5e-21 s without converging. Sample 5 and the overload run
+stopped at the same point of the cycle. Each of the six shifter inputs now carries a 2/1 µm lv MOS
+capacitor (XTC1 to XTC6, 25 fF above 0.4 V and 5 fF at 0 V), drawn beside the gate that drives it.
+The steps stay near 0.5 ns, but on sample 3 one step now crosses at most 0.58 V of s4_on, not 1.08 V.
+Sample 3, the overload and the step then ran to their ends at tt (51.8 mV, 2.2628 V), and the step
+and overload at ss_cold and ff_hot too (63.3 and 50.5 mV, 2.2144 and 2.2897 V), all `signoff sim`
+or ngspice on the decks that it wrote, extracted. Sample 5 then stopped earlier, at 1.12348 µs, where
+one 2 ns step took the skip comparator's OUT_FULL from 1.36 to 0.94 V. A 4/1 µm capacitor on
+OUT_FULL ran the sample through but stopped the skip comparator's own testbench at 49.35 µs at the
+same edge, so the down-shifter's inputs REQUEST and REQUEST_B each carry a 4/1 µm hv MOS capacitor
+instead. That ran sample 5 past 3 µs and the comparator's testbench to its end at every corner and on
+its ten samples, with skip_delay 72.0 to 75.6 ns and skip_recovery 85.8 to 94.0 ns (`signoff sim`,
+schematic). The cure changes the trajectory, not the solver's rule, so a flip elsewhere can still
+stop a run. `make soak` ramps the load from 0 to 100 µA over 25 µs and back at tt (62.5 µs on the
+extracted stage), and with the shifter capacitors it reached its end with VOUT between 2.1797 and
+2.2225 V in 1,693 s of analysis, linear from 70 µA rising to 22 µA falling.
+
+**Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
+the analysis time at tt with the same iterations. The regulation runs end once their windows hold
+two bursts: at no load the second burst in the window starts by 16.61, 16.16 and 15.51 µs at tt,
+ss_cold and ff_hot, so the run ends at 18 µs, and at 10 and 25 µA a period lasts 1.1 to 1.5 µs, so
+7.5 µs holds two. The function testbench keeps 13 µs, because with its 10 µA plateau ended at 8 µs
+mismatch sample 10 (first burst at 5.81 µs, period about 2.3 µs) lost its second burst, and with its
+100 µA plateau cut to 4 µs the drift at ff_hot grew from −0.3 to −1.7 mV. The startup testbenches
+keep their length because at ss_cold VOUT still rises 3.2 and 0.5 mV over their last microsecond,
+and the enable testbench because its reference window at ss_cold needs the pump to have stopped
+running, which it does at about 2.7 µs.
 
 The operating point is found with EN low, and 100 Ω bench switches hold VOUT, VMAX, EAOUT, the
 divider tap and both plates of C_FLY in place of `.ic`, which left ngspice without an operating
 point. The plates are let go at 2 ns and the rest at 2.5 µs, once the bias and the VMAX comparator
 are up, and from 1.5 µs the EAOUT hold follows the clamp's reference by its tt offset. The tap hold
 stays until VREF no longer lifts the taps at enable (review_u9). The no-load run holds VOUT at
-2.211 V, inside the skip band, and ends at 26 µs, which holds two burst starts for any period up to
-20 µs, and its plateau finder judges load changes against at least 1 nA. The startup testbench
+2.211 V, inside the skip band, and its plateau finder judges load changes against at least 1 nA. The startup testbench
 brings the cell up from 0 V in 0.2 µs before EN rises at 0.5 µs, because KLU failed the operating
 point at ss_cold with the cell up. The mode_window testbench runs at reltol=1e-4, because two
 samples stopped at the rising mode edge. The drive path's instance order is kept, because listing
@@ -433,11 +464,9 @@ EN is low, VOUT loses 2.97, 2.88 and 3.19 mV in 2 µs at no load (same run).
 ### Load step
 
 The step testbench holds VOUT at 2.218 V, so the hold ends in a skip rest, and runs 10 µA from 2.51
-to 6.5 µs, 100 µA to 11.3 µs and 10 µA to 13 µs. At chgtol=1e-13 the run at tt stops at 11.66 µs as
-the S4 shifter flips, and ss_cold and ff_hot give 62.05 and 50.34 mV (CI run of commit e2f6309,
-extracted). At the default chgtol the CI run of commit b8b0f28 gives 52.3, 61.9 and 50.2 mV at tt,
-ss_cold and ff_hot. The falling edges gave 26.3, 29.1 and 33.6 mV (`signoff sim` of commit 7055d9e,
-extracted). The first linear cycle can start 125 to 175 ns after the last skip PH2 (hand
+to 6.5 µs, 100 µA to 11.3 µs and 10 µA to 13 µs. With the shifter inputs' capacitors every run
+reaches its end, and the rising edges give 51.8, 63.3 and 50.5 mV and the falling edges 26.6, 29.3
+and 33.7 mV at tt, ss_cold and ff_hot (CI run of commit 4d86a12, extracted). The first linear cycle can start 125 to 175 ns after the last skip PH2 (hand
 arithmetic), which no run has shown with the edge moved (review_k1).
 
 `make step-mismatch` on the schematic, before the extraction and the 10 MHz linear mode, kept every
@@ -497,22 +526,28 @@ comparator and 1.19 µA in the mode comparator, and the total stays over its 28 
 
 ## CPU time
 
-The clean-clone CI runs of commits e2f6309 and b8b0f28 ran the same circuit and differ in chgtol
-alone. The first (1e-13, the sign-off's setting) spent 4,960 s in the spec check with up to four
-other ngspice runs on the machine. The second (the default) had the machine to itself and spent
-6,008 s, with no whole-pump run stopping. Analysis times from each run's log:
+The clean-clone `.ci/run` of commit 4d86a12 took 48.7 minutes on this 8-core host with nothing
+else running. Its spec check took 2,369 s and the planted faults 518 s, while
+`signoff run signoff/power_stage.toml` ran beside them and ended SIGNOFF PASS. Every whole-pump run
+reached its end. The table gives the analysis time that each run's ngspice log reports
+(`doc/run_times.py`), eight runs side by side, on the extracted power stage at chgtol=1e-13.
 
-| Testbench (extracted) | Runs | At tt | Longest | All runs | At 1e-13 (e2f6309) |
+<!-- generated by doc/run_times.py from the CI run of commit 4d86a12 -->
+| Testbench | Runs | At tt | Longest | All runs | Stopped |
 |---|---|---|---|---|---|
-| function (13 µs) | 13 | 16.4 min | 26.9 min (sample 2) | 273 min | 191 min, three runs stopped |
-| regulation | 15 | | 19.4 min (ss_cold, 10 µA) | 157 min | 154 min |
-| startup_ramp (23 µs) | 3 | 21.3 min | 21.4 min | 61 min | 41 min |
-| startup (13 µs) | 3 | 16.6 min | 17.1 min | 50 min | 46 min |
-| step (13 µs) | 3 | 14.0 min | 17.8 min (ss_cold) | 45 min | 43 min, tt stopped at 11.66 µs |
-| overload (7.6 µs) | 3 | 9.1 min | 10.1 min | 28 min | 17 min, tt stopped at 6.79 µs |
-| enable (12 µs) | 3 | 6.0 min | 7.0 min | 19 min | 14 min |
+| function | 13 | 7.0 min | 10.7 min (tt_sample_7) | 113 min | none |
+| regulation | 15 | 4.5 min | 4.9 min (ss_cold_iload_1e-05) | 49 min | none |
+| step | 3 | 3.9 min | 5.2 min (ss_cold) | 13 min | none |
+| overload | 3 | 3.2 min | 3.2 min (tt) | 9 min | none |
+| startup | 3 | 5.0 min | 5.4 min (ff_hot) | 15 min | none |
+| startup_ramp | 3 | 6.4 min | 9.2 min (ff_hot) | 22 min | none |
+| enable | 3 | 1.8 min | 2.1 min (ss_cold) | 6 min | none |
+| all | 43 | | | 226 min | |
 
-The whole-pump testbenches took 633 CPU minutes at the default chgtol, about 80 minutes on eight
-cores, so no solver setting alone brings the spec check within its budget. The function runs on the
-ten samples and the regulation runs, 430 of the 633 minutes, must be shortened to what their steady
-rules need (review_q2).
+The block testbenches (ota, skip_comparator, mode_window, bias and loop, 45 runs) and the model,
+logic and flow commands are not in the table, because their decks print no analysis time. CI stops
+at 120 minutes and hosts differ by up to two times, so the spec check keeps about a factor of two
+in hand. The clean-clone run of commit c6f7dc0 spent 374 CPU minutes in the whole-pump runs with
+five of them stopping. Since then each deck saves only the vectors that it writes, which took 21 to
+30 % off the analysis time at tt in `signoff sim` pairs with the same iterations, and the
+regulation runs are shorter. The rest of the difference was not traced.
