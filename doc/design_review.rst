@@ -384,7 +384,9 @@ Faults found at the corners and in the drawn power stage
      - serious
      - Fixed. A 2/1 µm lv MOS capacitor on each shifter input (XTC1 to XTC6), drawn beside its
        driver. Sample 3, step and overload then ran to their ends (``signoff sim``, extracted).
-     - every whole-pump run in CI, and ``make soak`` (62.5 µs, load ramped 0 to 100 µA and back).
+     - every whole-pump run in CI, and ``make soak`` (62.5 µs, load ramped 0 to 100 µA and back),
+       which reached its end with this cure alone but stops at 49.66 µs with Y8's added (open,
+       ``soak`` in the pending list).
    * - Y8
      - With Y7's cure, sample 5 stopped at 1.12 µs as one 2 ns step took the skip comparator's
        OUT_FULL from 1.36 to 0.94 V.

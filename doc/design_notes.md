@@ -393,8 +393,8 @@ after PH2 fell at 2.3359 µs one 0.46 ns step took s4_on from 1.20 to 0.12 V and
 fall, and the next step was cut to 2.5e-21 s without converging. Sample 5 and the overload run
 stopped at the same point of the cycle. Each of the six shifter inputs now carries a 2/1 µm lv MOS
 capacitor (XTC1 to XTC6, 25 fF above 0.4 V and 5 fF at 0 V), drawn beside the gate that drives it.
-The steps stay near 0.5 ns, but on sample 3 one step now crosses at most 0.58 V of s4_on, not 1.08 V.
-Sample 3, the overload and the step then ran to their ends at tt (51.8 mV, 2.2628 V), and the step
+The steps stay near 0.5 ns, but on sample 3 one step now crosses at most 0.58 V of s4_on, not
+1.08 V. Sample 3, the overload and the step then ran to their ends at tt (51.8 mV, 2.2628 V), and the step
 and overload at ss_cold and ff_hot too (63.3 and 50.5 mV, 2.2144 and 2.2897 V), all `signoff sim`
 or ngspice on the decks that it wrote, extracted. Sample 5 then stopped earlier, at 1.12348 µs, where
 one 2 ns step took the skip comparator's OUT_FULL from 1.36 to 0.94 V. A 4/1 µm capacitor on
@@ -402,10 +402,15 @@ OUT_FULL ran the sample through but stopped the skip comparator's own testbench 
 same edge, so the down-shifter's inputs REQUEST and REQUEST_B each carry a 4/1 µm hv MOS capacitor
 instead. That ran sample 5 past 3 µs and the comparator's testbench to its end at every corner and on
 its ten samples, with skip_delay 72.0 to 75.6 ns and skip_recovery 85.8 to 94.0 ns (`signoff sim`,
-schematic). The cure changes the trajectory, not the solver's rule, so a flip elsewhere can still
-stop a run. `make soak` ramps the load from 0 to 100 µA over 25 µs and back at tt (62.5 µs on the
-extracted stage), and with the shifter capacitors it reached its end with VOUT between 2.1797 and
-2.2225 V in 1,693 s of analysis, linear from 70 µA rising to 22 µA falling.
+schematic). In the CI run of commit 4d86a12 every whole-pump run reached its end at every corner
+and on the ten samples. The cure changes the trajectory, not the solver's rule, so a flip elsewhere
+can still stop a run. `make soak` ramps the load from 0 to 100 µA over 25 µs and back at tt (62.5 µs on the
+extracted stage). With the shifter capacitors alone it reached its end with VOUT between 2.1797 and
+2.2225 V in 1,693 s of analysis, linear from 70 µA rising to 22 µA falling. With the down-shifter's
+capacitors added as well, on the circuit of commit 4d86a12, it stopped on "timestep too small" at
+49.66 µs, on the falling ramp near 31 µA, after 702,808 iterations against the first run's 404,558
+for the whole run. That stop is not yet traced to its node, so the cure at the nodes is not yet
+shown on a long run (signoff/pending, soak).
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
