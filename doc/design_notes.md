@@ -409,8 +409,10 @@ extracted stage). With the shifter capacitors alone it reached its end with VOUT
 2.2225 V in 1,693 s of analysis, linear from 70 µA rising to 22 µA falling. With the down-shifter's
 capacitors added as well, on the circuit of commit 4d86a12, it stopped on "timestep too small" at
 49.66 µs, on the falling ramp near 31 µA, after 702,808 iterations against the first run's 404,558
-for the whole run. That stop is not yet traced to its node, so the cure at the nodes is not yet
-shown on a long run (signoff/pending, soak).
+for the whole run. ngspice on a copy of its deck, with every node written from 49.55 µs, put that
+stop at the S4 shifter again: one 0.58 ns step took s4_on from 1.20 to 0.09 V and shift4 from 2.19
+to 0.59 V, and the next step never converged. So the 25 fF on s4_on narrows the hazard but does not
+end it, and the cure is not yet shown on a long run (signoff/pending, soak).
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
