@@ -382,12 +382,11 @@ Faults found at the corners and in the drawn power stage
        Function on samples 3, 5 and 10, step and overload at tt stopped (CI run of commit
        e2f6309, extracted).
      - serious
-     - Partly fixed. A 2/1 µm lv MOS capacitor on each shifter input (XTC1 to XTC6), drawn beside
-       its driver. Every sign-off run now reaches its end (CI run of commit 4d86a12, extracted),
-       but the soak run still stops at an S4 flip.
+     - Fixed. A 2/1 µm lv MOS capacitor on each shifter input (XTC1 to XTC6), drawn beside
+       its driver. Every sign-off run now reaches its end (CI run of commit 4d86a12, extracted).
      - every whole-pump run in CI, and ``make soak`` (62.5 µs, load ramped 0 to 100 µA and back),
-       which reached its end with this cure alone but stops at 49.66 µs at the S4 shifter with
-       Y8's added (open, ``soak`` in the pending list).
+       which reached its end at tt, ss_cold and ff_hot on the circuit of commit 089ac27
+       (``signoff sim``, extracted).
    * - Y8
      - With Y7's cure, sample 5 stopped at 1.12 µs as one 2 ns step took the skip comparator's
        OUT_FULL from 1.36 to 0.94 V.

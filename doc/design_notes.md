@@ -403,16 +403,19 @@ same edge, so the down-shifter's inputs REQUEST and REQUEST_B each carry a 4/1 �
 instead. That ran sample 5 past 3 µs and the comparator's testbench to its end at every corner and on
 its ten samples, with skip_delay 72.0 to 75.6 ns and skip_recovery 85.8 to 94.0 ns (`signoff sim`,
 schematic). In the CI run of commit 4d86a12 every whole-pump run reached its end at every corner
-and on the ten samples. The cure changes the trajectory, not the solver's rule, so a flip elsewhere
-can still stop a run. `make soak` ramps the load from 0 to 100 µA over 25 µs and back at tt (62.5 µs on the
-extracted stage). With the shifter capacitors alone it reached its end with VOUT between 2.1797 and
-2.2225 V in 1,693 s of analysis, linear from 70 µA rising to 22 µA falling. With the down-shifter's
-capacitors added as well, on the circuit of commit 4d86a12, it stopped on "timestep too small" at
-49.66 µs, on the falling ramp near 31 µA, after 702,808 iterations against the first run's 404,558
-for the whole run. ngspice on a copy of its deck, with every node written from 49.55 µs, put that
-stop at the S4 shifter again: one 0.58 ns step took s4_on from 1.20 to 0.09 V and shift4 from 2.19
-to 0.59 V, and the next step never converged. So the 25 fF on s4_on narrows the hazard but does not
-end it, and the cure is not yet shown on a long run (signoff/pending, soak).
+and on the ten samples. The cure changes the trajectory, not the solver's rule, so a flip elsewhere can still stop a
+run, and `make soak` is the long run that shows it: the load ramps from 0 to 100 µA over 25 µs and
+back (62.5 µs on the extracted stage). On the circuit of commit 089ac27 (`signoff sim`, extracted)
+it reached its end at tt, ss_cold and ff_hot, in 1,735, 1,602 and 1,493 s of analysis (404,554,
+444,375 and 405,994 iterations), with VOUT between 2.1867 and 2.2225 V, 2.1827 and 2.2103 V, and
+2.1839 and 2.2235 V after the hold's release. The waveforms were plotted and read. At tt the pump
+went linear at 70.4 µA rising and back to skip mode at 21.6 µA falling, and at ff_hot at 72.2 and
+16.6 µA. At ss_cold it went linear at 28.8 µA and back at 8.2 µA, and after the load fell to zero
+it pumped every cycle with VOUT still climbing at the end, the floor's miss of the function row at
+ss_cold. A stop at 49.66 µs at tt that the pending list carried before came from a run whose folder
+had flattened a drawing made before XTC1 to XTC6 (its extraction held 507 devices against the
+committed drawing's 513, with no 2/1 µm lv capacitor): it was started by hand with `signoff sim`
+while build/gds still held the older drawing. `make soak` redraws the stage first.
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
