@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch function-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
@@ -74,6 +74,13 @@ ledger: build $(GDS)
 step-mismatch: build $(GDS)
 	@status=0; for corner in ss_cold ff_hot; do \
 		signoff sim $(CONFIG) step --corner $$corner --samples 10 || status=$$?; \
+	done; exit $$status
+
+# Run the function testbench on the mismatch samples at both extreme corners
+function-mismatch: build $(GDS)
+	@status=0; for corner in ss_cold ff_hot; do \
+		signoff sim $(CONFIG) function --corner $$corner --samples 10 --out build/function-mismatch/$$corner \
+			|| status=$$?; \
 	done; exit $$status
 
 # Record regulation from 1 to 100 uA at tt, and at three loads at ss_cold and ff_hot

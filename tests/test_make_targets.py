@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Targets that simulate the whole pump, whose power stage is the extraction of its drawing
-WHOLE_PUMP = ["typ", "loop", "loop-running", "noise", "held-guess", "ledger", "step-mismatch",
+WHOLE_PUMP = ["typ", "loop", "loop-running", "noise", "held-guess", "ledger", "step-mismatch", "function-mismatch",
               "sweep-load", "soak", "model", "sim", "layout", "signoff", "test"]
 
 
