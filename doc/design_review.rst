@@ -7,7 +7,7 @@ and M entries were found in the runs themselves. Each entry gives the failing ca
 the fix or the reason for none, and the run or test that covers it. Most open entries stand in
 ``signoff/pending``, under their own key (``review_x2`` for X2) or under the row that they miss.
 In an entry marked "not built yet" the fix or its covering run does not exist yet, and F1 to
-F11, T2 and U8 are not on that list yet. Figures name their run, and "extracted" means the drawn power stage's
+F11, T2 and U8 are not on that list yet. F12 to F19 are under their own keys. Figures name their run, and "extracted" means the drawn power stage's
 extraction. The design notes give the reasons behind each fix.
 
 Review of the plan
@@ -791,3 +791,89 @@ Neither plan is built yet.
      - minor
      - Open, not built yet. Both PMOS replicas at least 18 µm².
      - mode_window on the samples.
+
+Review of a first cut of the drive-rail decision
+------------------------------------------------
+
+One fresh reviewer read the specification, the plan and a first cut of the drive-rail decision of
+F1 to F11 (reference chains of a replica and rppd beside each drive replica, RC filters on NDRV and
+PDRV, two slow floor amplifiers that add current at the tops of R/4, and a mode comparator of two
+rail comparisons, with the mode path removed), by hand arithmetic and with no simulation, and
+worked failing cases through it. That cut is not the released circuit, because on the extraction it
+still misses rows that the released circuit meets (see the design notes), so every entry below is
+open here. The Fix column gives what the cut took in after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F12
+     - The rising decision waits for both rails. With the P levels at the copies' nominal ratio,
+       a P copy 10 % low moves the rising threshold to about 87 µA at tt and 78 µA at ff_hot,
+       because S2 still limits when the P rail decides.
+     - serious
+     - Open. The cut placed the P levels at equal switch current, about 0.93 of the N levels in
+       drive terms, estimated from S3's margin at equal drive (27 % at tt, 60 % at ff_hot) and
+       not measured per corner.
+     - function_mismatch, ``make function-mismatch``, mode_window per rail on the samples.
+   * - F13
+     - The fixed clamp holds the copies at 5 u under a floor applied after them, so after a step
+       from the floor the amplifier travels 2.5 u nominally and 5 u at a copy 25 % low before the
+       drive moves, and a copy over 1.5 times nominal puts the clamp's drive above the floor.
+     - serious
+     - Open. A slow servo that sets the clamp from the floor amplifier's top-up current is not
+       built. In the cut the load step stayed within 80 mV at the three corners (45.7, 60.0 and
+       39.2 mV, new devices on the released extraction).
+     - row load_step, ``make step-mismatch``.
+   * - F14
+     - The wider replicas (120 and 48 µm) lower their V_GS by 6 to 7.6 mV and 12 to 15 mV, so every
+       load needs that much more drive than the mapping measured on the old replicas, and the
+       floor carries about 17.7 µA at ss_cold.
+     - moderate
+     - Open. The cut raised the N chain 2.2 % to 377 kΩ and placed the P levels on the wider
+       replica.
+     - row function at every corner.
+   * - F15
+     - Every level is I_REF2 times ratios, and the I_REF2 OTA's 2 µm² mirror, the PMOS bank diode
+       and the chain units give about 3 % σ of the window's position, where the window needs
+       about 1 %.
+     - serious
+     - Open. The cut made the OTA's pair and mirror 32 µm² a device. The bank diode and the units
+       keep their size, and the levels do not follow k' (review_t1).
+     - function_mismatch, ``make function-mismatch`` at ss_cold.
+   * - F16
+     - The hold of REF_N at VIN while the bank is down also acts while EN is low and draws 2 to
+       3 µA through the chain.
+     - moderate
+     - Open. The cut runs the hold through a PMOS gated by ENA.
+     - hand arithmetic only. No testbench prints the supply current while disabled.
+   * - F17
+     - XFNO at W/L 0.25 needs its gate at 0.29 to 0.39 V at 1.35 V to add 0.35 to 0.67 µA, where the
+       floor pair leaves saturation.
+     - moderate
+     - Open. The cut made XFNO 4/4 µm and its park diode 8/4 µm.
+     - row function at ss_cold.
+   * - F18
+     - The floor loops' stability is not shown, with about 54° before the buffer's own lag by hand.
+     - minor
+     - Open. A floor loop testbench on the cut's extraction gave 49.6 and 58.6° (N) and 35.8 and
+       52.4° (P) at ss_cold and ff_hot, and found no settled point at tt.
+     - a floor loop testbench with a project row of 45°, not in this circuit.
+   * - F19
+     - The new chains, comparators and floor amplifiers draw about 2.47 µA against the 2.4 µA of
+       what they replace.
+     - minor
+     - Open. The no-load current of the cut was 37.56 µA at tt (regulation at 0 µA, extracted).
+     - ``make ledger LEDGER_CORNER=tt``, row noload_current.
+
+It found sound: the senses of both comparisons and both floor loops, the NOR and the down-shifter,
+skip mode while disabled, the hysteresis of about 74 and 71 mV from the switched references, the
+replicas' 4.5 to 4.8 mV at 3σ against their drive replicas, the comparators' and floor amplifiers'
+offsets (1.8 to 3.3 mV σ), the tails' headroom at ss_cold, the filters' attenuation of the dips,
+and the removal of the kick that the floor's steering gave at a mode change. It did not review the
+error amplifier or the skip comparator.

@@ -86,6 +86,45 @@ the other path. On the extraction no mismatch sample meets both plateaus, and in
 commit 4d86a12, where every sample ran to its end, nine met one plateau and sample 8 none. The plan's cure, the floor and both thresholds applied at the drive rails, is not
 built (design review U1, F1, F7), so function_mismatch, review_x2 and review_z1 are open.
 
+**The drive's mapping to load** places the window for the drive rails. Forced-mode copies of the
+regulation testbench (LINEAR_V tied high for linear mode, or PUMP_REQ tied high with LINEAR_V low
+for skip mode with every cycle pumped, `signoff sim` on the extraction of commit d410418, 6.5 µs
+each, not committed) gave the NDRV drive above its replica, dN = NDRV − V(ndrv_rep), which is
+4·I_SUM through R_N/4, averaged over the last 2 µs:
+
+| Mode, corner | 10 µA | 20 µA | 30 µA | 45 µA | 70 µA | 100 µA |
+|---|---|---|---|---|---|---|
+| linear, tt | 0.199 | 0.220 | | | 0.276 | 0.304 |
+| linear, ss_cold | 0.204 | 0.220 | | | 0.279 | 0.314 |
+| linear, ff_hot | 0.193 | 0.228 | | | 0.292 | |
+| skip, tt | floor | floor | 0.258 (floor) | 0.279 | 0.304 (from 75 µA) | |
+| skip, ss_cold | 0.246 | 0.261 | 0.275 | 0.292 | 0.326 (from 75 µA) | |
+| skip, ff_hot | floor | floor | 0.273 | 0.291 | | |
+
+The PDRV drive runs 3 to 4 % below dN at equal load. So a floor that carries 20 µA in skip mode at
+ss_cold (about 0.27 V) and a rising level below the skip-mode drive at 70 µA at tt (about 0.30 V)
+leave about 10 % between them. ss_cold and ff_hot both need 5 to 7 % more drive than tt, at 1.35 V
+and 0 °C and at 1.6 V and 70 °C, so a level that follows the switches' k' alone would not move the
+right way at both.
+
+**A first cut of the drive-rail decision is not released.** It follows the plan's F1 to F11: a
+reference chain of a replica and rppd beside each drive replica (XMRN 120 µm and XMRP 48 µm, with
+references of 80 and 48 µm), RC filters on NDRV and PDRV, a slow floor amplifier on each rail that
+adds a one-sided current at the top of R/4, a mode comparator that raises LINEAR_V while both
+filtered rails are above their references, and no mode path or tracking floor. It is kept in git
+at commit 067c823 on branch mode-rails, with its drawing (SIGNOFF PASS for the power stage alone).
+In a `signoff run` of its commit 875ba76 on the extraction, stopped before its end, the function
+testbench met both plateaus at tt and ff_hot and one at ss_cold, both on samples 4 and 5 of the
+eight samples that finished, and the no-load current was 37.56 µA at tt. It is held back because of
+four faults, found in that run and in `signoff sim` runs of the later commits:
+
+| Fault | Seen in | Cause |
+|---|---|---|
+| the floors take 4 to 6 µs to settle after enable, so 10 µA pumps every cycle at ss_cold | function at ss_cold | each floor integrator slews 0.1 µA into 0.9 to 1.1 pF, and its park transmission gate barely conducts at 1.35 V |
+| the 100 µA plateau of regulation still settles at 6 µs, so ripple and efficiency give no figure at tt and ss_cold | regulation at 100 µA | VOUT falls to 2.18 V while both comparators decide, then overshoots to 2.207 V and decays over about 2 µs |
+| the floor loops keep 35.8 to 58.6° and no settled point at tt | a floor loop testbench | the output devices' gain against the integrating capacitors, which a series resistor with each capacitor would cure without the capacitance that slows the start |
+| the 100 µA plateau drifts 4.5 to 27 mV on five samples at tt, and one sample goes linear in its 10 µA plateau | function on the samples | the fixed clamp's travel to the floor on a low copy, and the window's 3 % σ of position (design review F13, F15) |
+
 **The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
 charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
 drive-path floor adds 0.36 of the bias core's V_GS/R current less about 5 u of I_REF2, while the
@@ -533,6 +572,11 @@ not in these figures. By block, the ledger at tt (`signoff sim` on the schematic
 12.96 µA of the no-load current in the amplifier, 7.90 µA in the V-I converter, 6.78 µA in the skip
 comparator and 1.19 µA in the mode comparator, and the total stays over its 28 µA target
 (review_c5).
+
+At no load at tt, `make ledger LEDGER_CORNER=tt` on the extraction (commit d410418) gave 38.77 µA
+from VIN: 13.01 µA in the amplifier, 8.15 µA in the V-I converter, 6.78 µA in the skip comparator,
+1.19 µA in the mode comparator and 9.73 µA in the power stage, with 4.3 % of the rising edges
+starting a cycle and 2.29 pC delivered against 1.65 pC taken back a cycle.
 
 ## CPU time
 
