@@ -90,7 +90,8 @@ built (design review U1, F1, F7), so function_mismatch, review_x2 and review_z1 
 regulation testbench (LINEAR_V tied high for linear mode, or PUMP_REQ tied high with LINEAR_V low
 for skip mode with every cycle pumped, `signoff sim` on the extraction of commit d410418, 6.5 µs
 each, not committed) gave the NDRV drive above its replica, dN = NDRV − V(ndrv_rep), which is
-4·I_SUM through R_N/4, averaged over the last 2 µs:
+4·I_SUM through R_N/4, averaged over the last 2 µs. "floor" marks a load that the skip floor
+carried with VOUT above V_LIN, so the drive stayed at the floor:
 
 | Mode, corner | 10 µA | 20 µA | 30 µA | 45 µA | 70 µA | 100 µA |
 |---|---|---|---|---|---|---|
@@ -112,7 +113,8 @@ reference chain of a replica and rppd beside each drive replica (XMRN 120 µm an
 references of 80 and 48 µm), RC filters on NDRV and PDRV, a slow floor amplifier on each rail that
 adds a one-sided current at the top of R/4, a mode comparator that raises LINEAR_V while both
 filtered rails are above their references, and no mode path or tracking floor. It is kept in git
-at commit 067c823 on branch mode-rails, with its drawing (SIGNOFF PASS for the power stage alone).
+at commit 067c823 on branch mode-rails, with its drawing, which ended SIGNOFF PASS for the power
+stage alone at commit 875ba76.
 In a `signoff run` of its commit 875ba76 on the extraction, stopped before its end, the function
 testbench met both plateaus at tt and ff_hot and one at ss_cold, both on samples 4 and 5 of the
 eight samples that finished, and the no-load current was 37.56 µA at tt. It is held back because of
