@@ -96,8 +96,8 @@ module controller_tb;
     low_half(10);
     if (monitor.changes[rising][slot_low][req] == seen) begin
       directed_misses++;
-      $display("controller: directed case %s at slot %s, PUMP_REQ %b, shift %b missed its bin",
-               rising ? "rising" : "falling", slot_low ? "low" : "high", req, shift);
+      $display("controller: directed case (rising %b, slot low %b, PUMP_REQ %b, shift %b) missed its bin",
+               rising, slot_low, req, shift);
     end
   endtask
 
