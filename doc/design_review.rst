@@ -877,3 +877,77 @@ replicas' 4.5 to 4.8 mV at 3σ against their drive replicas, the comparators' an
 offsets (1.8 to 3.3 mV σ), the tails' headroom at ss_cold, the filters' attenuation of the dips,
 and the removal of the kick that the floor's steering gave at a mode change. It did not review the
 error amplifier or the skip comparator.
+
+Review of a second cut of the drive-rail decision
+-------------------------------------------------
+
+One fresh reviewer read the specification, the plan and the netlists of a second cut of the
+drive-rail decision (the V-I converter's chain feeds, the mode comparator, and the power stage with
+its filters, chains and floor amplifiers), without the project's notes or earlier reviews. It ran
+DC sweeps, .ac loop runs, short enable transients and Monte Carlo samples of those netlists with the
+phases held, and ran no whole-pump testbench. The cut is kept in git and taken back on main (see
+the design notes), so every entry below is open on main. The Fix column gives what the cut did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The REF_N copies (0.45/3 µm) are an eighth of the bank diode's width (3.6/3 µm) and carry
+       1.21 to 1.32 times their share over the corners and the cross points, so the N rail rises
+       at dN = 0.375 V, holds its floor at 0.337 V and falls at 0.281 V at tt, above the skip-mode
+       need at 100 µA at every corner.
+     - serious
+     - Taken into the cut: each copy is 1.8/10.6 µm, half the diode's width, its length scaled from
+       the 0.119 of I_REF2 that a 1.8/12 µm copy carried in a DC run at tt, ss_cold and ff_hot
+       (0.45/3 µm carried 0.151 to 0.160 there).
+     - mode_window at every corner, with each level printed in drive terms.
+   * - J2
+     - Every level is VREF times a ratio, so at ss with 1.35 V and 70 °C the skip-mode need at
+       20 µA (0.313 V) lies above the rising level and 20 µA goes linear, the floor carries less
+       than 20 µA at 1.35 V and 70 °C at every process, and at ff with 1.6 V and 0 °C 100 µA stays
+       in skip mode (0.293 V).
+     - serious
+     - Open. I_REF2·R1 is not yet set by a switch replica at the switch's density (design review
+       H1).
+     - mode_window and regulation at 20 and 100 µA at both cross points of each process.
+   * - J3
+     - The levels spread by 3.1 to 3.5 % σ, 2.15 % of it from the voltage across R1 (the I_REF2
+       amplifier's 1/2 µm loads), and the comparators add 2.65 (N) and 3.2 mV (P) σ and the floor
+       amplifier with its replica 3.0 mV. At ss_cold the falling level's 8.6 mV σ against a 21 mV
+       gap to the linear-mode need at 10 µA leaves a part at −2.4σ linear at 10 µA, and about one
+       part in seven carries less than 20 µA on the floor.
+     - serious
+     - Open.
+     - mode_window on at least 30 samples at ss_cold and ff_hot, and function_mismatch.
+   * - J4
+     - The N floor's preset switches are PMOS with the body on VIN passing about VIN − 0.57 V, and
+       at ss_cold they do not conduct, so in linear mode fn_gate sits at 0.543 V instead of the
+       0.779 V preset and the floor stays active at dN = 0.254 V, and after a restart dN stays at
+       0.40 to 0.42 V for about 0.5 µs after READY.
+     - moderate
+     - Open.
+     - a power stage check at ss_cold that fn_gate lies within 20 mV of fn_preset in linear mode
+       and before READY.
+   * - J5
+     - At ff_hot S3 carries what S2 carries at 0.85 of the N drive at the falling level, not the
+       P chain's 0.94, and with the P copy 14 % low (49 % of samples at the copies' 28 % σ) the
+       pump leaves linear mode on the P rail at up to 1.106 times the N falling level, which
+       leaves 7.3 % of floor gap.
+     - minor
+     - Open.
+     - mode_window at ff_hot with the P and N copies drawn separately.
+
+It found sound: both floor loops cross at 0.32 to 0.45 MHz with 58 to 66° at tt, ss_cold and
+ff_hot with the copy at 0.05 and 0.64 µA (loop broken at the output gates, .ac), the edge clamp's
+leak of about 15 nA (about 4 mV of drive), both comparators switching at their references at the
+five corners it ran, a rising decision that waits for both rails without delay (equal switch
+current at 1.00, 1.04 and 0.94 of the N drive at the rising level), the bank releasing the
+reference hold before READY with LINEAR_V low through enable, the chain ratios of the nine-segment
+chain that it read (floor over falling 1.184 with 1.1 % σ, rising over floor 1.125) and the floor amplifiers' range at ss_cold (about
+0.93 µA). It ran no whole-pump testbench, no layout, no noise and no cross-point need of its own.
