@@ -15,9 +15,9 @@ module emrip_controller (
   logic       pump_req_sync;
   logic       linear_sync;
   logic       ready_sync;
+  logic       slot;
   logic       slow;
-  logic       copy_lags;
-  logic       turn;
+  logic       idle;
   logic       start;
   logic       phase_pos;
   logic       phase_neg;
@@ -44,33 +44,29 @@ module emrip_controller (
     end
   end
 
-  // Note where the rising-edge copy lags the toggle
-  // Just before every rising edge the falling-edge copy equals the toggle, so the skip close is
-  // low there, and the linear close is high exactly when the copy lags the toggle: after a
-  // linear cycle's start, and after an odd run of back-to-back skip cycles.
-  assign copy_lags = phase_pos != phase_late;
-
-  // Change mode at an edge that starts nothing and holds both copies
-  // Only the select moves at such an edge, with the skip close low and the linear close
-  // steady, so PH2 moves once or not at all. Into linear mode the select turns at the edge
-  // after a skip cycle, with the linear close high, and that edge begins the first linear
-  // cycle, so it needs READY. Out of linear mode it turns at the edge that closes a linear
-  // cycle, or at a free edge that PUMP_REQ does not claim.
-  assign turn = running && (slow ? !linear_sync && (copy_lags || !(ready_sync && pump_req_sync))
-                                 : linear_sync && ready_sync && copy_lags);
-
+  // Alternate the linear-mode slots
   always_ff @(posedge clk or negedge en) begin
-    if (!en)       slow <= 1'b0;
-    else if (turn) slow <= ~slow;
+    if (!en)          slot <= 1'b0;
+    else if (running) slot <= ~slot;
   end
 
-  // Start a cycle on PUMP_REQ or LINEAR, a linear one only at a free edge
+  // Change mode only between cycles
+  // SLOW moves only while the toggle and both its copies agree, and no cycle starts at a mode
+  // change, so the PH2 mux never sees two of its inputs move at one edge.
+  assign idle = (phase_pos == phase_late) && (phase_pos == phase_neg);
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      slow <= 1'b0;
+    else if (running && idle && slow != linear_sync)
+      slow <= linear_sync;
+  end
+
+  // Start a linear cycle in every second slot and a skip cycle at any edge
   // PH2 waits for READY, because the high-side drivers run from VMAX, which nothing drives
-  // until the power stage's VMAX comparator has chosen a side. In skip mode LINEAR starts a skip
-  // cycle, so the edge after it can turn the select. In linear mode PUMP_REQ without LINEAR
-  // starts a linear cycle, which the select ends after a whole period.
-  assign start = running && ready_sync && !turn && (pump_req_sync || linear_sync)
-              && !(slow && copy_lags);
+  // until the power stage's VMAX comparator has chosen a side.
+  assign start = running && ready_sync
+              && (slow ? linear_sync && slot : pump_req_sync && !linear_sync);
 
   // Toggle at the start of every cycle
   always_ff @(posedge clk or negedge en) begin
@@ -86,18 +82,17 @@ module emrip_controller (
 
   // Copy on the next rising edge, which ends a linear cycle after a whole period
   // The copy holds at every edge that starts a cycle, so it never moves with the toggle in
-  // back-to-back skip cycles, and at every edge that turns the select, so it never moves with
-  // the select.
+  // back-to-back skip cycles.
   always_ff @(posedge clk or negedge en) begin
-    if (!en)                  phase_late <= 1'b0;
-    else if (!start && !turn) phase_late <= phase_pos;
+    if (!en)         phase_late <= 1'b0;
+    else if (!start) phase_late <= phase_pos;
   end
 
   // Close PH2 with the copy of the present mode
-  // Select after the XORs, not between the copies. At a mode change the skip close is low and
-  // the linear close holds, so a slow select edge moves PH2 once or not at all, where a mux of
-  // two high copies could dip for a gate delay. The select is a module of its own, so synthesis
-  // cannot fold it back ahead of one XOR.
+  // Select after the XORs, not between the copies. At a mode change the toggle equals both
+  // copies, so both select inputs are low and a slow select edge cannot pulse PH2, where a mux
+  // of two high copies could dip for a gate delay. The select is a module of its own, so
+  // synthesis cannot fold it back ahead of one XOR.
   logic close_linear;
   logic close_skip;
 

@@ -22,10 +22,9 @@ module emrip_controller_checker #(
   int   edges_enabled;
   logic sample_req, sample_lin, sample_rdy, sample_ambiguous;
   logic ready_seen;
+  logic slot;
   logic slow;
   logic toggle, toggle_copy;
-  logic began;
-  logic was_pending;
   logic cycle_open;
   logic cycle_runs;
   logic pulse;
@@ -37,22 +36,19 @@ module emrip_controller_checker #(
 
   // Failure counts, one a rule
   int overlap, enable_low, unknown, before_ready, wrong_cycle, ph2_low_half, ph1_rule, skip_left_ph1;
-  int ph2_too_long, lost_cycle;
+  int ph2_too_long;
   int messages;
 
   // Coverage
   int cycles_run, cycles_skipped, cycles_held_by_ready, ambiguous_edges;
   int linear_cycles, skip_cycles, skip_back_to_back, linear_without_request;
-  int mode_to_linear, mode_to_skip, ends_by_select;
-  // Mode changes by direction, slot and PUMP_REQ: [rising][slot low][PUMP_REQ]
-  int changes[2][2][2];
-  int rises_after_even_run;
+  int mode_to_linear, mode_to_skip, mode_changes_delayed;
   int en_falls, en_falls_in_ph2, en_falls_in_linear_ph2, en_falls_clock_low, en_rises_clock_high;
   int late_ready_starts, near_edge_changes;
 
   function automatic int failures();
     return overlap + enable_low + unknown + before_ready + wrong_cycle + ph2_low_half + ph1_rule
-         + skip_left_ph1 + ph2_too_long + lost_cycle;
+         + skip_left_ph1 + ph2_too_long;
   endfunction
 
   function automatic void note(string rule);
@@ -88,11 +84,10 @@ module emrip_controller_checker #(
     edges_enabled = 0;
     {sample_req, sample_lin, sample_rdy, sample_ambiguous} = '0;
     ready_seen = 1'b0;
+    slot = 1'b0;
     slow = 1'b0;
     toggle = 1'b0;
     toggle_copy = 1'b0;
-    began = 1'b0;
-    was_pending = 1'b0;
     cycle_open = 1'b0;
     cycle_runs = 1'b0;
     pulse = 1'b0;
@@ -104,73 +99,54 @@ module emrip_controller_checker #(
   always @(posedge en) if (armed && clk) en_rises_clock_high++;
 
   // Decide each edge from the previous edge's samples, from the third edge after release
-  // A cycle starts on READY with PUMP_REQ or LINEAR. The toggle flips at each start, and its copy
-  // follows it at every other edge, except an edge that changes mode. In skip mode a cycle lasts
-  // the clock-high half, and at an edge where the copy lags the toggle, LINEAR with READY changes
-  // the mode instead, which begins the first linear cycle with no toggle. In linear mode a cycle
-  // lasts a whole period and starts only where the copy does not lag, and LINEAR low changes the
-  // mode where it lags, which ends the cycle, or at a free edge that no request claims. The slot
-  // is low at an edge where a cycle began at the previous edge, and high otherwise.
+  // The slot is high from the fourth edge on and every second edge after it, and only those
+  // edges start a linear cycle. The mode follows LINEAR at an edge with no cycle in progress,
+  // where the controller's toggle and its rising-edge copy agree, and that edge starts nothing.
+  // The copy follows the toggle at every edge that starts no cycle, so after an odd run of
+  // back-to-back skip cycles a mode change waits one edge more.
   always @(posedge clk) begin
     if (armed && en === 1'b1) begin
-      logic runs, lags, pending, turned, asked;
+      logic runs, slot_high, idle;
       runs = 1'b0;
-      turned = 1'b0;
       if (sample_ambiguous) ambiguous_edges++;
 
       if (edges_enabled >= 2) begin
-        lags = toggle != toggle_copy;
+        slot_high = slot;
+        slot = ~slot;
+        idle = toggle == toggle_copy;
 
-        // Note the first edge of each change by its slot and PUMP_REQ
-        pending = slow ? !sample_lin : sample_lin && sample_rdy;
-        if (pending && !was_pending) begin
-          changes[!slow][began][sample_req]++;
-          if (!slow && began && !lags) rises_after_even_run++;
-        end
-        was_pending = pending;
-
-        if (slow) begin
-          if (lags) begin
-            if (!sample_lin) begin
-              slow = 1'b0;
-              turned = 1'b1;
-              mode_to_skip++;
-              ends_by_select++;
-            end
-          end else if (sample_rdy && (sample_lin || sample_req)) begin
-            runs = 1'b1;
+        if (slow != sample_lin && !idle) mode_changes_delayed++;
+        if (idle && slow != sample_lin) begin
+          slow = sample_lin;
+          if (slow) mode_to_linear++;
+          else      mode_to_skip++;
+        end else if (slow) begin
+          runs = sample_rdy && sample_lin && slot_high;
+          if (runs) begin
             linear_cycles++;
             if (!sample_req) linear_without_request++;
-          end else if (!sample_lin) begin
-            slow = 1'b0;
-            turned = 1'b1;
-            mode_to_skip++;
           end
-          if (!lags && !runs) begin
-            cycles_skipped++;
-            if (!sample_rdy && (sample_lin || sample_req)) cycles_held_by_ready++;
+          if (slot_high) begin
+            if (runs) cycles_run++;
+            else begin
+              cycles_skipped++;
+              if (!sample_rdy && sample_lin) cycles_held_by_ready++;
+            end
           end
         end else begin
-          if (sample_rdy && sample_lin && lags) begin
-            slow = 1'b1;
-            turned = 1'b1;
-            runs = 1'b1;
-            mode_to_linear++;
-            linear_cycles++;
-            if (!sample_req) linear_without_request++;
-          end else if (sample_rdy && (sample_req || sample_lin)) begin
-            runs = 1'b1;
+          runs = sample_rdy && sample_req && !sample_lin;
+          if (runs) begin
+            cycles_run++;
             skip_cycles++;
             if (last_ran_skip) skip_back_to_back++;
           end else begin
             cycles_skipped++;
-            if (!sample_rdy && (sample_req || sample_lin)) cycles_held_by_ready++;
+            if (!sample_rdy && sample_req && !sample_lin) cycles_held_by_ready++;
           end
         end
-        if (runs) cycles_run++;
 
-        if (runs && !turned)  toggle = ~toggle;
-        else if (!turned)     toggle_copy = toggle;
+        if (runs) toggle = ~toggle;
+        else      toggle_copy = toggle;
       end
 
       cycle_open = edges_enabled >= 2;
@@ -178,14 +154,6 @@ module emrip_controller_checker #(
       pulse = runs;
       long_pulse = runs && slow;
       last_ran_skip = runs && !slow;
-      began = runs;
-
-      // Every edge that READY and a request claim, with PH2 low before it, starts a cycle
-      asked = edges_enabled >= 2 && sample_rdy && (sample_req || sample_lin);
-      if (asked && !ph2)
-        fork
-          #1.0 if (en === 1'b1 && ph2 !== 1'b1) begin lost_cycle++; note("a requested cycle did not start"); end
-        join_none
 
       if (edges_enabled >= 3 && sample_rdy && !ready_seen) late_ready_starts++;
       if (sample_rdy) ready_seen = 1'b1;
@@ -242,20 +210,15 @@ module emrip_controller_checker #(
 
   // Report the rules and the coverage
   function automatic void report();
-    $display("%s: overlap %0d, enable_low %0d, unknown %0d, before_ready %0d, wrong_cycle %0d, ph2_low_half %0d, ph1_rule %0d, skip_left_ph1 %0d, ph2_too_long %0d, lost_cycle %0d",
+    $display("%s: overlap %0d, enable_low %0d, unknown %0d, before_ready %0d, wrong_cycle %0d, ph2_low_half %0d, ph1_rule %0d, skip_left_ph1 %0d, ph2_too_long %0d",
              NAME, overlap, enable_low, unknown, before_ready, wrong_cycle, ph2_low_half, ph1_rule,
-             skip_left_ph1, ph2_too_long, lost_cycle);
+             skip_left_ph1, ph2_too_long);
     $display("%s: cycles run %0d, skipped %0d (held by READY %0d), ambiguous edges %0d",
              NAME, cycles_run, cycles_skipped, cycles_held_by_ready, ambiguous_edges);
     $display("%s: linear cycles at 10 MHz %0d (without PUMP_REQ %0d), skip cycles at 20 MHz %0d (back to back %0d)",
              NAME, linear_cycles, linear_without_request, skip_cycles, skip_back_to_back);
-    $display("%s: mode changes to linear %0d, to skip %0d (linear cycle ended by the select %0d)",
-             NAME, mode_to_linear, mode_to_skip, ends_by_select);
-    $display("%s: rising changes at slot high %0d and %0d, at slot low %0d and %0d (after an even skip run %0d), without and with PUMP_REQ",
-             NAME, changes[1][0][0], changes[1][0][1], changes[1][1][0], changes[1][1][1],
-             rises_after_even_run);
-    $display("%s: falling changes at slot high %0d and %0d, at slot low %0d and %0d, without and with PUMP_REQ",
-             NAME, changes[0][0][0], changes[0][0][1], changes[0][1][0], changes[0][1][1]);
+    $display("%s: mode changes to linear %0d, to skip %0d, delayed by a cycle in progress %0d",
+             NAME, mode_to_linear, mode_to_skip, mode_changes_delayed);
     $display("%s: EN falls %0d (in PH2 %0d, in a linear PH2 with clock low %0d, clock low %0d), EN rises with clock high %0d, late READY %0d, input changes near an edge %0d",
              NAME, en_falls, en_falls_in_ph2, en_falls_in_linear_ph2, en_falls_clock_low,
              en_rises_clock_high, late_ready_starts, near_edge_changes);

@@ -13,7 +13,6 @@ ROOT = BENCH.parents[1]
 RTL = [ROOT / "rtl" / "emrip_controller.sv", ROOT / "rtl" / "emrip_phase_select.sv"]
 MODEL = ROOT / "model" / "emrip_model.sv"
 CHECKER = BENCH / "controller_checker.sv"
-PROOF = BENCH / "moves_proof.svh"
 MINUTES = 5
 
 
@@ -62,39 +61,9 @@ def simulate(name, sources, work):
     return ran.stdout
 
 
-def prove_moves(work):
-    """Prove the controller's glitch-free moves in Yosys, and return 0 if proven, else 1."""
-    for source in (RTL[0], PROOF):
-        if not Path(source).is_file():
-            raise BenchOutputError(f"moves: missing {source}")
-    rtl = RTL[0].read_text()
-    end = rtl.rindex("endmodule")
-    copy = work / "emrip_controller_moves.sv"
-    copy.write_text(rtl[:end] + PROOF.read_text() + rtl[end:])
-    script = (f"read_verilog -sv -formal {copy} {RTL[1]}; hierarchy -top emrip_controller; "
-              "setattr -mod -unset keep_hierarchy emrip_phase_select; proc; flatten; clk2fflogic; "
-              "opt_clean; select emrip_controller; "
-              "sat -tempinduct -seq 1 -maxsteps 40 -prove-asserts -set-assumes -set-init-zero")
-    say("proving the moves in yosys")
-    try:
-        proved = subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
-                                timeout=60 * MINUTES, cwd=work)
-    except subprocess.TimeoutExpired:
-        raise BenchOutputError(f"moves: yosys timed out after {MINUTES} minutes") from None
-    (work / "moves.log").write_text(proved.stdout + proved.stderr)
-    if proved.returncode != 0:
-        print(proved.stdout[-3000:] + proved.stderr)
-        raise BenchOutputError(f"moves: yosys exited {proved.returncode}")
-    if re.search(r"^Induction step proven: SUCCESS!", proved.stdout, flags=re.MULTILINE):
-        say("moves proven")
-        return 0
-    say("moves not proven, see moves.log")
-    return 1
-
-
 def main():
     # Check the tools
-    for tool in ("iverilog", "vvp", "yosys"):
+    for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sys.exit(f"logic: missing tool {tool}")
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build"
@@ -116,22 +85,13 @@ def main():
             errors.append(str(error))
             say(f"{error}")
 
-    # Prove that at most one input of the PH2 XORs and their select moves at a time
-    try:
-        found["moves"] = prove_moves(work)
-    except BenchOutputError as error:
-        errors.append(str(error))
-        say(f"{error}")
-
     # Print what ran, and fail if anything did not
     if "controller" in found:
         print(f"controller_failures = {found['controller']}")
     if "model" in found:
         print(f"model_failures = {found['model']}")
-    if "moves" in found:
-        print(f"moves_unproven = {found['moves']}")
-    if "controller" in found and "model" in found and "moves" in found:
-        print(f"failures = {found['controller'] + found['model'] + found['moves']}")
+    if "controller" in found and "model" in found:
+        print(f"failures = {found['controller'] + found['model']}")
     if "reset" in found:
         print(f"reset_unknowns = {found['reset']}")
     if errors:

@@ -319,50 +319,24 @@ rests on their rate, and dividing in both modes left 100 µA in skip mode (revie
 |---|---|---|
 | release_sync | rising | two-flop release of EN |
 | pump_req_sync, linear_sync, ready_sync | rising | one synchronising flop each |
-| slow | rising | linear mode, turns only at an edge that starts no cycle, and phase_late holds there |
+| slot | rising | toggles at every edge once released, and a linear cycle starts only where it is high |
+| slow | rising | linear mode, follows linear_sync at an edge where phase_pos, phase_late and phase_neg agree |
 | phase_pos | rising | toggles at the start of every cycle |
 | phase_neg | falling | copy of phase_pos, which ends a skip cycle |
-| phase_late | rising | copy of phase_pos at every edge that neither starts a cycle nor turns slow, which ends a linear cycle |
+| phase_late | rising | copy of phase_pos at every edge that starts no cycle, which ends a linear cycle |
 
 | Mode | Cycle starts at | PH2 high | Cycle |
 |---|---|---|---|
-| skip (slow low) | any rising edge from the third after release that takes READY and PUMP_REQ or LINEAR | the clock-high half, 25 ns | 50 ns |
-| linear (slow high) | any rising edge that takes READY and LINEAR or PUMP_REQ where phase_late equals phase_pos, so every second edge while LINEAR and READY stay high | the next clock period, 50 ns | 100 ns |
-
-| Change | slow turns at | First cycle of the new mode |
-|---|---|---|
-| skip to linear | the first edge that takes READY and LINEAR while phase_late lags phase_pos, that is after a skip cycle; at any other such edge one more skip cycle starts first | begins at that edge, 25 ns after the last skip PH2 ends: PH2 rises with the select and closes at the next edge |
-| linear to skip, a linear cycle in progress | the edge that closes it, where PH2 falls with the select | a skip cycle at the next edge |
-| linear to skip at a free edge, with READY and PUMP_REQ | the next edge, because this edge starts one more linear cycle | a skip cycle at the edge after |
-| linear to skip at a free edge, otherwise | that edge, with both XORs low | a skip cycle at the next edge |
+| skip (PUMP_REQ without LINEAR) | any rising edge from the third after release | the clock-high half, 25 ns | 50 ns |
+| linear (LINEAR) | the fourth rising edge after release and every second one after it | the next clock period, 50 ns | 100 ns |
 
 PH2 = slow ? (phase_pos XOR phase_late) : (phase_pos XOR phase_neg), and PH1 = EN and not PH2, so
 C_FLY charges from EN on. Every decision uses PUMP_REQ, LINEAR and READY as taken at the previous
-rising edge, and no cycle starts without READY. At each edge at most one of phase_pos, phase_late,
-phase_neg and slow moves: phase_neg moves only at falling edges, and phase_late holds at every edge
-that starts a cycle or turns slow. Just before every rising edge phase_neg equals phase_pos, so the
-skip XOR is low there, and slow turns only at an edge that starts nothing, so the skip XOR stays low
-and the linear XOR holds. PH2 then moves once, from low to the linear XOR or back, or not at all,
-and the select never moves with both XORs high, where a mux can dip. The select follows the two XORs
-in a module that synthesis keeps whole (`rtl/emrip_phase_select.sv`), because a select ahead of one
-XOR had both inputs high at a mode change and a dip of the mux would pulse PH2. The logic bench
-proves these moves in Yosys by induction over every input sequence, the clock's included
-(moves_unproven).
-
-A mode change loses no cycle: every edge that takes READY and PUMP_REQ or LINEAR with PH2 low just
-before it starts a cycle (an edge that closes a linear cycle has PH2 high before it). Into linear
-mode, an edge that takes READY and LINEAR turns the select if the linear XOR is high, as it is after
-a skip cycle at the edge before, and that edge begins the first linear cycle. At any other such edge
-LINEAR starts one more skip cycle, so the select turns at the next edge. The linear cadence runs
-from the first linear cycle, which no longer waits for a slot counted from the release. Out of
-linear mode at a free edge that PUMP_REQ claims, a skip cycle would need the toggle and the select
-to move at one edge, so one more linear cycle runs there and the select ends it a period later. In
-signoff sim, extracted power stage, function at tt, LINEAR rose at 9.537 µs, a skip cycle still ran
-from 9.561 to 9.586 µs, and the first linear PH2 ran from 9.611 to 9.661 µs, with the next at
-9.711 µs. With the controller before, in the same testbench, the first linear PH2 began at 9.711 µs,
-125 ns after the last skip PH2 ended at 9.586 µs, and VOUT fell to 2.163 V at 9.716 µs. With the new
-rule VOUT stayed above 2.175 V after LINEAR rose, 12 mV higher, and plateaus_ok stayed 2. In
-function and step at tt PH2 showed no gap and no runt at either change.
+rising edge, and no cycle starts without READY. At each edge at most one input of the XORs and their
+select moves, so PH2 is glitch-free. The select follows the two XORs in a module that synthesis
+keeps whole (`rtl/emrip_phase_select.sv`), because a select ahead of one XOR had both inputs high at
+a mode change and a dip of the mux would pulse PH2. A linear cycle in progress runs its whole
+period, so the first cycle of a new mode can come one to three edges late (review_k1).
 
 **The flops need an EN edge to reset.** With EN rising before the first clock edge (EN tied high
 while VLOGIC comes up) they stay unknown in Icarus and power up in any state. No power-on reset is
@@ -371,28 +345,19 @@ slow corner (OpenSTA, no derate), under the XOR's 120 ps, so PH2 can show a runt
 simulated at the power stage.
 
 `make logic` runs a checker on the controller's pins that rebuilds each cycle from the previous
-edge's inputs, with coverage minima that count as failures. The controller's testbench first runs 16
-directed mode changes from reset, each way at a slot high (no cycle began at the edge before the
-change) and low (one did), with PUMP_REQ held high and low around the change, and with READY raised
-at two edges to move the cadence against the release, and each must land in its bin. In signoff sim
-of the logic bench it found no failure and no unknown in 20,000 cycles of the controller alone
-(8,406 run, 6,500 skipped, 1,754 held by READY; rising changes 131 and 126 at a slot high and 28 and
-67 at a slot low, without and with PUMP_REQ, 35 of them after an even run of back-to-back skip
-cycles; falling changes 58, 57, 41 and 41) and inside the model, and the Yosys proof held. With the
-planted fault (PH2 from the toggle flop alone) the bench gave 55,504 failures (54,175 alone and
-1,329 in the model). The controller before this rule, run in Icarus on the same testbench, gave
-17,134 failures, 585 of them requested cycles that did not start. A zero-delay run cannot show a
-glitch, and no gate-level run with SDF is made (review_k6). The checker tests
-`(ph1 ^ ph2) === 1'bx`, because `$isunknown` in Icarus 13 returned 1 with both bits known.
+edge's inputs, with coverage minima that count as failures. In `signoff sim signoff/emrip.toml
+logic` at commit e556359 it found no failure and no unknown in 20,000 cycles of the controller alone
+(8,053 run, 5,672 skipped, 1,077 held by READY) and inside the model, and the planted fault (PH2
+from the toggle flop alone) gave 54,107. A zero-delay run cannot show a glitch, and no gate-level
+run with SDF is made (review_k6). The checker tests `(ph1 ^ ph2) === 1'bx`, because `$isunknown` in
+Icarus 13 returned 1 with both bits known.
 
-`make flow` takes the controller through the stock OpenROAD flow (42 cells after synthesis, 9 of
-them flops, on a 140 µm die for the power ring) and times the routed design with its SPEF and a 5 %
-derate. Every flop is timed over one clock period, the stricter check, so no path is multicycle. In
-signoff sim of the flow bench the worst setup slack was 13.822 and 14.507 ns and the worst hold
-slack 0.294 and 0.124 ns at the slow and fast corners, with no routing violation, and the routed
-netlist drew 18.6 µW in linear mode and 14.1 µW idle at the typical Liberty (21.6 and 16.5 µW with
-the slot flop before). The routed netlist passes the testbench with cell models that Yosys writes
-from the typical Liberty, because Icarus rejects the kit's specify blocks.
+`make flow` takes the controller through the stock OpenROAD flow (32 cells, 10 of them flops, on a
+140 µm die for the power ring) and times the routed design with its SPEF and a 5 % derate. Every
+flop is timed over one clock period, the stricter check, so no path is multicycle. At commit 82261c6
+the worst setup slack was 13.711 and 14.463 ns and the worst hold slack 0.292 and 0.124 ns at the
+slow and fast corners, with no routing violation. The routed netlist passes the testbench with cell
+models that Yosys writes from the typical Liberty, because Icarus rejects the kit's specify blocks.
 
 ## Model
 
@@ -581,15 +546,8 @@ EN is low, VOUT loses 2.97, 2.88 and 3.19 mV in 2 µs at no load (same run).
 The step testbench holds VOUT at 2.218 V, so the hold ends in a skip rest, and runs 10 µA from 2.51
 to 6.5 µs, 100 µA to 11.3 µs and 10 µA to 13 µs. With the shifter inputs' capacitors every run
 reaches its end, and the rising edges give 51.8, 63.3 and 50.5 mV and the falling edges 26.6, 29.3
-and 33.7 mV at tt, ss_cold and ff_hot (CI run of commit 4d86a12, extracted). With the first linear
-cycle at the edge after the last skip cycle (see Controller), signoff sim, extracted power stage,
-step at tt gave 51.8 mV on the rising edge, as before, because LINEAR rose at 7.60 µs, after VOUT's
-low point at 7.17 µs; the last skip PH2 ended at 7.636 µs and the first linear PH2 ran from 7.661 to
-7.711 µs. The falling edge gave 28.5 mV against 26.6 mV with the controller before in the same
-testbench: the linear cadence now runs from the mode change, one edge off the old one here, so a
-linear cycle decided on LINEAR as taken at 11.91 µs ran from 11.961 µs, after LINEAR fell at
-11.950 µs, and the select ended it at 12.011 µs. Step at ss_cold and ff_hot is not run with this
-controller yet (review_k1).
+and 33.7 mV at tt, ss_cold and ff_hot (CI run of commit 4d86a12, extracted). The first linear cycle can start 125 to 175 ns after the last skip PH2 (hand
+arithmetic), which no run has shown with the edge moved (review_k1).
 
 `make step-mismatch` on the schematic, before the extraction and the 10 MHz linear mode, kept every
 edge that gave a figure within 80 mV (26.3 to 62.6 mV at ss_cold, 27.4 to 59.6 mV at ff_hot), but
