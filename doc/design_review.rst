@@ -878,6 +878,77 @@ offsets (1.8 to 3.3 mV σ), the tails' headroom at ss_cold, the filters' attenua
 and the removal of the kick that the floor's steering gave at a mode change. It did not review the
 error amplifier or the skip comparator.
 
+Review of the pump at commit f75cd59 and of the window's placement
+------------------------------------------------------------------
+
+The clean-clone CI run of commit f75cd59 was read with its waveforms, and eleven forced-mode
+regulation runs on its extraction completed the mapping of drive to load (the design notes, "The
+drive's mapping to load"). One fresh reviewer then read the specification, the revised plan, the
+account of the first cut of the drive-rail decision, the circuits and the controller, and worked
+cases by hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A rising threshold 10 % below the skip-mode drive at 70 µA (at most 0.276 V at tt) and a
+       floor that carries 20 µA at ss_cold (0.261 V, so a rising threshold of at least 0.287 V)
+       leave no placement.
+     - serious
+     - Open. The rising threshold is bounded 10 % below the skip-mode drive at 100 µA with every
+       cycle pumped (0.333, 0.374 and 0.344 V at tt, ss_cold and ff_hot), about 0.303 V at most.
+     - mode_window at every corner and on the samples, and function_mismatch.
+   * - G2
+     - The notes described a first cut kept on a branch and cited its commits, which main lacked.
+     - serious
+     - Fixed. The notes cite no commit that main lacks, and the second cut is committed on main
+       and taken back there (see the design notes).
+     - the before-stop hook, which names any branch, stash or uncommitted change.
+   * - G3
+     - In function at tt LINEAR rose at 9.54 µs, the last skip PH2 ended at 9.585 µs and the first
+       linear PH2 began at 9.71 µs, and VOUT fell 17 mV more in that gap.
+     - moderate
+     - Open. A controller that started the first linear cycle 25 ns after the last skip PH2 was
+       built and taken back, because the start-up at ss_cold and regulation at 100 µA at tt then
+       drifted in their windows (see the design notes).
+     - the logic testbench's directed cases at each slot phase (review_k1), and load_step at
+       every corner.
+   * - H1
+     - Fixed levels cannot hold the window over 0 to 70 °C and 1.35 to 1.6 V: ss at 1.35 V and
+       70 °C needs dN = 0.313 V at 20 µA in skip mode, while ff at 1.6 V and 0 °C carries 100 µA
+       at 0.293 V.
+     - serious
+     - Open. The levels are still VREF times a ratio (the second cut's review J2).
+     - forced-mode regulation at the cross points of each process, and function there on the
+       samples.
+   * - H2
+     - While VMAX sits on VIN, VOUT stands up to 0.25 V above VMAX, so a cap of about 0.3 V on
+       CT − VOUT cannot hold the VMAX junctions within 0.3 V.
+     - serious
+     - Open, not built yet (S4's well switched from S4's drive, and the selector's threshold moved
+       to about VIN + 0.1 V).
+     - the junction rows of startup, overload and step at every corner.
+   * - H3
+     - At ss_cold, with the falling threshold at 0.237 V and the floor at 0.261 V, linear mode
+       leaves at about 32 µA, which the floor cannot carry, so a load of 30 to 40 µA can change mode
+       back and forth.
+     - moderate
+     - Open. The second cut places the falling level at 0.75 of the rising one and keeps its floor
+       loop at the edge of conduction in linear mode, but prints neither margin.
+     - mode_window printing both margins on the samples, and ``make soak`` at ss_cold.
+   * - H4
+     - The window was stated twice with different rules.
+     - minor
+     - Open in part. The plan states it once, but mode_window's floor gap is a share of the floor,
+       not of the falling level below it.
+     - mode_window.
+
 Review of a second cut of the drive-rail decision
 -------------------------------------------------
 

@@ -108,17 +108,14 @@ leave about 10 % between them. ss_cold and ff_hot both need 5 to 7 % more drive 
 and 0 °C and at 1.6 V and 70 °C, so a level that follows the switches' k' alone would not move the
 right way at both.
 
-**A first cut of the drive-rail decision is not released.** It follows the plan's F1 to F11: a
-reference chain of a replica and rppd beside each drive replica (XMRN 120 µm and XMRP 48 µm, with
-references of 80 and 48 µm), RC filters on NDRV and PDRV, a slow floor amplifier on each rail that
-adds a one-sided current at the top of R/4, a mode comparator that raises LINEAR_V while both
-filtered rails are above their references, and no mode path or tracking floor. It is kept in git
-at commit 067c823 on branch mode-rails, with its drawing, which ended SIGNOFF PASS for the power
-stage alone at commit 875ba76.
-In a `signoff run` of its commit 875ba76 on the extraction, stopped before its end, the function
-testbench met both plateaus at tt and ff_hot and one at ss_cold, both on samples 4 and 5 of the
-eight samples that finished, and the no-load current was 37.56 µA at tt. It is held back because of
-four faults, found in that run and in `signoff sim` runs of the later commits:
+**Two cuts of the drive-rail decision are not released.** Both follow the plan's F1 to F11: a
+reference chain of a replica and rppd beside each drive replica, RC filters on NDRV and PDRV, a
+slow floor amplifier on each rail that adds a one-sided current at the top of R/4, a mode
+comparator that raises LINEAR_V while both filtered rails are above their references, and no mode
+path or tracking floor. The first cut was built on a branch that did not land, so only its figures
+are kept here. In a `signoff run` on its extraction, stopped before its end, the function testbench
+met both plateaus at tt and ff_hot and one at ss_cold, both on two of the eight samples that
+finished, and the no-load current was 37.56 µA at tt. It was held back because of four faults:
 
 | Fault | Seen in | Cause |
 |---|---|---|
@@ -126,6 +123,41 @@ four faults, found in that run and in `signoff sim` runs of the later commits:
 | the 100 µA plateau of regulation still settles at 6 µs, so ripple and efficiency give no figure at tt and ss_cold | regulation at 100 µA | VOUT falls to 2.18 V while both comparators decide, then overshoots to 2.207 V and decays over about 2 µs |
 | the floor loops keep 35.8 to 58.6° and no settled point at tt | a floor loop testbench | the output devices' gain against the integrating capacitors, which a series resistor with each capacitor would cure without the capacitance that slows the start |
 | the 100 µA plateau drifts 4.5 to 27 mV on five samples at tt, and one sample goes linear in its 10 µA plateau | function on the samples | the fixed clamp's travel to the floor on a low copy, and the window's 3 % σ of position (design review F13, F15) |
+
+The second cut is kept in git at commit 1fa0587 on main and taken back by commit a6dbbf9,
+so the released circuit is that of the commit before it. Its changes against the released circuit:
+
+| Block | Change |
+|---|---|
+| V-I converter | mode path, its thresholds and the tracking floor removed, and the amplifier testbench's VOUT set by alter after its sweep, whose fresh operating point fell back on a transient one; I_SKIP cut from 6 to 4.5 u; REF_N fed by four 1.8/10.6 µm PMOS copies of the bank, one switched out in linear mode (0.54 and 0.405 of I_REF2); REF_P sunk by nine bank units, two switched out in linear mode; REF_N held at VIN and REF_P at VSS until the bank is up; IB_MODE, 0.1 µA for the comparator |
+| mode comparator | an NMOS pair (4/5.5 µm) on NDRV_F against REF_N and a PMOS pair on PDRV_F against REF_P, 0.3 µA tails, mirrors parked on while disabled, LINEAR_V while both rails pass their references |
+| power stage | XMRN and XMRP widened to 200 and 96 µm for 5 mV at 3σ against quarter-width reference replicas (50 and 24 µm); eight-segment 1 MΩ chains with the floor tap one segment below the top; 300 kΩ filters into 0.5 pF accumulation PMOS capacitors; a floor amplifier per rail with a series-RC integrator, an edge clamp and a preset until READY and in linear mode; the drawing grows to 573 by 852 µm |
+
+The wider replicas sit lower at the same current, by 22 to 28 mV (N) and 41 to 50 mV (P) in a DC
+run at the three corners, so the levels in drive terms lie that much above the mapping's, and the
+P chain is set about 20 mV further up than the N chain for it. Copies of 0.45/3 µm against the
+3.6/3 µm bank diode carried 1.26 times their share, which put the N levels 23 % high and left S3
+the weaker switch, so the 10 µA plateau skipped 31, 3 and 10 % of its cycles at tt, ss_cold and
+ff_hot (`signoff sim`, extracted). With copies of half the diode's width it skipped 70, 58 and
+57 %, function met both plateaus at tt and ff_hot, and at ss_cold the 100 µA plateau still drifted
+5.5 mV, because LINEAR rose 0.75 µs after the step while the amplifier crossed the 3 u between
+I_SKIP and the floor, and VOUT fell to 2.147 V first. Regulation at 100 µA gave 2.193 V, 11.18 mV
+and 52.5 % at tt, 2.193 V, 11.66 mV and 48.2 % at ff_hot, and 2.193 V, 10.34 mV and 59.9 % at
+ss_cold once the testbench's EAOUT hold was set to the linear-mode level of each corner, and the
+no-load current was 36.47 µA at tt (all `signoff sim`, extracted). The drawing passes the kit's
+KLayout deck and LVS (`signoff run signoff/power_stage.toml --only drc,lvs`).
+
+It is held back because main's rows would not all hold on it:
+
+| Fault | Seen in | Cause |
+|---|---|---|
+| mode_window stops on "timestep too small" at node vin at a mode edge at tt and ss_cold, with the phases held | mode_window, extracted and schematic | not traced; a 10 ns step ceiling moved the stop from the rising edge to the falling one at tt and ran ss_cold to its end |
+| the floors still move by 3 to 7 mV between 3 and 4 µs at ss_cold and ff_hot | mode_window | the preset and the floor integrators settle slowly after READY with the phases held |
+| 25 and 50 µA are unsteady at tt, ss_cold and ff_hot, and 10 µA at ss_cold has bursts 11.6 mV apart | regulation | the testbench's EAOUT holds follow the released circuit, and the band above the floor still runs on skip-mode bias (review_c3) |
+| the fresh review's J2 to J5 | design review | levels fixed in drive terms, their spread, the N preset switches at ss_cold and the P falling level at ff_hot |
+
+The loop, step, start-up, enable and model testbenches, the power stage's own rows and every
+mismatch sample were not run on the second cut, and the mapping was not measured again on it.
 
 **The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
 charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
@@ -337,6 +369,19 @@ select moves, so PH2 is glitch-free. The select follows the two XORs in a module
 keeps whole (`rtl/emrip_phase_select.sv`), because a select ahead of one XOR had both inputs high at
 a mode change and a dip of the mux would pulse PH2. A linear cycle in progress runs its whole
 period, so the first cycle of a new mode can come one to three edges late (review_k1).
+
+**A controller that keeps cycles through a mode change was taken back.** It turned the select at
+the edge after the last skip cycle, so the first linear PH2 came 25 ns after the last skip PH2
+instead of 125 ns, dropped the slot flop, and timed the linear cadence from the mode change. The
+logic testbench gained directed cases for each slot phase at both mode changes and a Yosys proof
+that one input of the XORs and their select moves at a time, and found no failure, and the flow
+met its slack. In function at tt VOUT stayed 12 mV higher after LINEAR rose, and step gave 51.8 mV
+at tt (`signoff sim`, extracted). In a clean-clone run of the whole sign-off, stopped before its
+end, the start-up at ss_cold ended with its last microsecond drifting 4.2 mV, so it gave no settle
+time, and regulation at 100 µA at tt drifted 4.3 mV in its window, so ripple and efficiency gave
+no figure there, while the same two testbenches with the released controller gave 7.97 µs and a
+steady 11.55 mV (`signoff sim`, extracted). It is kept in git at commits 96e6e2a to e3b72b4 on
+main and taken back by commit 0423ca1. Why the cadence moved those two windows is not traced.
 
 **The flops need an EN edge to reset.** With EN rising before the first clock edge (EN tied high
 while VLOGIC comes up) they stay unknown in Icarus and power up in any state. No power-on reset is
