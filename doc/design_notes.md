@@ -503,35 +503,6 @@ had flattened a drawing made before XTC1 to XTC6 (its extraction held 507 device
 committed drawing's 513, with no 2/1 µm lv capacitor): it was started by hand with `signoff sim`
 while build/gds still held the older drawing. `make soak` redraws the stage first.
 
-**A stop at the S4 buffer inside the range.** The function testbench at ff with VIN = 1.35 V and
-0 °C stopped on "timestep too small" at 2.788 µs (`signoff sim`, extracted, ff_hot with temp=0 and
-vdd=1.35). ngspice on a copy of its deck, with every node written from 2.72 µs, showed the cause.
-PH2 fell at 2.7858 µs, and one 0.35 ns step at 2.7879 µs took s4_hv, the output of the S4 shifter's
-buffer (XBN4 and XBP4), from 2.20 to 0.69 V and shift4 from 2.21 to 0.44 V. The next step was cut to
-2.5e-21 s without converging. s4_hv carries 5.3 fF of extracted capacitance, and it now carries a
-2/1 µm hv MOS capacitor as well (XTC7, about 10 fF above 1 V and 4 fF at 0 V), drawn after XBP4. At
-the same edge one step then takes at most 1.28 V of s4_hv, not 1.52 V, but over the whole run one
-step still takes up to 1.60 V, so the capacitor moves the trajectory rather than bounding every
-step. S4 turns off 0.2 ns later, 2.36 ns after PH2 falls and 3.4 ns before S1 turns on, and turns on
-within 0.07 ns of its earlier time. The same capacitor on shift4 also ran this point through, but it
-stopped ss at 1.35 V and 70 °C at 3.418 µs, where one step at the S4 turn-on took s4_hv from 0 to
-1.28 V. With XTC7 the function testbench reached its end at every cross point of the range
-(`signoff sim`, extracted, with the named corner's resistor, MIM and VLOGIC settings and the VIN and
-temperature given).
-
-| Corner | VIN | Temperature | VOUT at 10 µA | VOUT at 100 µA | plateaus_ok | Failed checks |
-|---|---|---|---|---|---|---|
-| ff_hot | 1.35 V | 0 °C | 2.2102 V | 2.1925 V | 2 | none |
-| ff_hot | 1.6 V | 0 °C | 2.2129 V | 2.1976 V | 1 | 100 µA mode (skip) |
-| ff_hot | 1.35 V | 70 °C | 2.2009 V | 2.1917 V | 1 | 10 µA bursts and burst_levels (every cycle pumped) |
-| tt | 1.6 V | 0 °C | 2.2131 V | 2.1964 V | 1 | 100 µA mode (skip) |
-| tt | 1.35 V | 70 °C | 2.2079 V | 2.1924 V | 0 | 10 µA mode and burst_levels, 100 µA drift (−4.9 mV) and quarters |
-| ss_cold | 1.6 V | 0 °C | 2.2110 V | 2.1930 V | 2 | none |
-| ss_cold | 1.35 V | 70 °C | 2.1956 V | 2.1929 V | 1 | 10 µA mode (linear) and burst_levels |
-
-The runs at ff with 1.6 V and 0 °C and at ss with 1.35 V and 70 °C are the points that review_z3
-names, and their misses stay open there. The other misses are not traced yet.
-
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
 two bursts: at no load the second burst in the window starts by 16.61, 16.16 and 15.51 µs at tt,
