@@ -379,8 +379,8 @@ met its slack. In function at tt VOUT stayed 12 mV higher after LINEAR rose, and
 at tt (`signoff sim`, extracted). In a clean-clone run of the whole sign-off, stopped before its
 end, the start-up at ss_cold ended with its last microsecond drifting 4.2 mV, so it gave no settle
 time, and regulation at 100 µA at tt drifted 4.3 mV in its window, so ripple and efficiency gave
-no figure there, while the same two testbenches with the released controller gave 7.97 µs and a
-steady 11.55 mV (`signoff sim`, extracted). It is kept in git at commits 96e6e2a to e3b72b4 on
+no figure there, while the same two testbenches with the released controller, and the capacitor XTC7 that
+Simulation settings describes, gave 7.97 µs and a steady 11.55 mV (`signoff sim`, extracted). It is kept in git at commits 96e6e2a to e3b72b4 on
 main and taken back by commit 0423ca1. Why the cadence moved those two windows is not traced.
 
 **The flops need an EN edge to reset.** With EN rising before the first clock edge (EN tied high
@@ -502,6 +502,43 @@ ss_cold. A stop at 49.66 µs at tt that the pending list carried before came fro
 had flattened a drawing made before XTC1 to XTC6 (its extraction held 507 devices against the
 committed drawing's 513, with no 2/1 µm lv capacitor): it was started by hand with `signoff sim`
 while build/gds still held the older drawing. `make soak` redraws the stage first.
+
+**A stop at the S4 buffer inside the range is not cured.** The function testbench at ff with VIN = 1.35 V and
+0 °C stopped on "timestep too small" at 2.788 µs (`signoff sim`, extracted, ff_hot with temp=0 and
+vdd=1.35). ngspice on a copy of its deck, with every node written from 2.72 µs, showed the cause.
+PH2 fell at 2.7858 µs, and one 0.35 ns step at 2.7879 µs took s4_hv, the output of the S4 shifter's
+buffer (XBN4 and XBP4), from 2.20 to 0.69 V and shift4 from 2.21 to 0.44 V. The next step was cut to
+2.5e-21 s without converging. s4_hv carries 5.3 fF of extracted capacitance. A 2/1 µm hv MOS capacitor on it (XTC7, about 10 fF
+above 1 V and 4 fF at 0 V), drawn after XBP4, ran the point through. At
+the same edge one step then takes at most 1.28 V of s4_hv, not 1.52 V, but over the whole run one
+step still takes up to 1.60 V, so the capacitor moves the trajectory rather than bounding every
+step. S4 turns off 0.2 ns later, 2.36 ns after PH2 falls and 3.4 ns before S1 turns on, and turns on
+within 0.07 ns of its earlier time. The same capacitor on shift4 also ran this point through, but it
+stopped ss at 1.35 V and 70 °C at 3.418 µs, where one step at the S4 turn-on took s4_hv from 0 to
+1.28 V. With XTC7 the function testbench reached its end at every cross point of the range
+(`signoff sim`, extracted, with the named corner's resistor, MIM and VLOGIC settings and the VIN and
+temperature given).
+
+| Corner | VIN | Temperature | VOUT at 10 µA | VOUT at 100 µA | plateaus_ok | Failed checks |
+|---|---|---|---|---|---|---|
+| ff_hot | 1.35 V | 0 °C | 2.2102 V | 2.1925 V | 2 | none |
+| ff_hot | 1.6 V | 0 °C | 2.2129 V | 2.1976 V | 1 | 100 µA mode (skip) |
+| ff_hot | 1.35 V | 70 °C | 2.2009 V | 2.1917 V | 1 | 10 µA bursts and burst_levels (every cycle pumped) |
+| tt | 1.6 V | 0 °C | 2.2131 V | 2.1964 V | 1 | 100 µA mode (skip) |
+| tt | 1.35 V | 70 °C | 2.2079 V | 2.1924 V | 0 | 10 µA mode and burst_levels, 100 µA drift (−4.9 mV) and quarters |
+| ss_cold | 1.6 V | 0 °C | 2.2110 V | 2.1930 V | 2 | none |
+| ss_cold | 1.35 V | 70 °C | 2.1956 V | 2.1929 V | 1 | 10 µA mode (linear) and burst_levels |
+
+The runs at ff with 1.6 V and 0 °C and at ss with 1.35 V and 70 °C are the points that review_z3
+names, and their misses stay open there. The other misses are not traced yet.
+
+
+XTC7 is kept in git at commit 5efc4f6 on main and taken back by commit 2b73b6d, because it moved
+a stop into the model testbench's transistor pump at ss_cold (a clean-clone run of the whole sign-off
+ended SIGNOFF FAIL, with model_match giving no figure there): at 0.5295 µs one 2 ns step took the
+skip comparator's REQUEST from −0.01 to 0.90 V and OUT_FULL from 0.72 to 0.13 V, and the next step
+never converged. The stop at ff with 1.35 V and 0 °C therefore stands on the released circuit, after
+one recorded attempt, and the cross-point runs above are of the circuit with XTC7.
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
