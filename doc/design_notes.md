@@ -534,8 +534,9 @@ names, and their misses stay open there. The other misses are not traced yet.
 
 
 XTC7 is kept in git at commit 5efc4f6 on main and taken back by commit 2b73b6d, because it moved
-a stop into the model testbench's transistor pump at ss_cold (a clean-clone run of the whole sign-off
-ended SIGNOFF FAIL, with model_match giving no figure there): at 0.5295 µs one 2 ns step took the
+a stop into the start of the model testbench's transistor pump and of regulation at 100 µA at
+ss_cold (a clean-clone run of the whole sign-off ended SIGNOFF FAIL, with model_match, ripple and
+efficiency giving no figure there): at 0.5295 µs one 2 ns step took the
 skip comparator's REQUEST from −0.01 to 0.90 V and OUT_FULL from 0.72 to 0.13 V, and the next step
 never converged. The stop at ff with 1.35 V and 0 °C therefore stands on the released circuit, after
 one recorded attempt, and the cross-point runs above are of the circuit with XTC7.
