@@ -144,8 +144,8 @@ ff_hot (`signoff sim`, extracted). With copies of half the diode's width it skip
 I_SKIP and the floor, and VOUT fell to 2.147 V first. Regulation at 100 µA gave 2.193 V, 11.18 mV
 and 52.5 % at tt, 2.193 V, 11.66 mV and 48.2 % at ff_hot, and 2.193 V, 10.34 mV and 59.9 % at
 ss_cold once the testbench's EAOUT hold was set to the linear-mode level of each corner, and the
-no-load current was 36.47 µA at tt (all `signoff sim`, extracted). The function runs and
-regulation at tt and ff_hot had the floor tap at 8/9 of a nine-segment chain, and the others the
+no-load current was 36.47 µA at tt (all `signoff sim`, extracted). The function runs, the no-load run and
+regulation at 100 µA at tt and ff_hot had the floor tap at 8/9 of a nine-segment chain, and the others the
 committed 7/8. Its drawing with nine-segment
 chains, before XTC7 and the 7/8 tap, passed the kit's KLayout deck and LVS (`signoff run
 signoff/power_stage.toml --only drc,lvs`), and the committed drawing was not checked again.
