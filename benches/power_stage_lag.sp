@@ -4,7 +4,7 @@ Emrip power stage: drive lag from the I_SUM copies to NDRV and PDRV
 * Both run in linear mode, then again in skip mode at I_SUM = 0.22 uA.
 .param isum_drive=0.31u
 .include circuit/emrip.spice
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
 
 * rails, enable and mode
 Vcell cell 0 {vdd}
@@ -13,15 +13,6 @@ Ccell vin 0 100n
 Vlogic vlogic 0 {vlogic}
 Vena ena 0 {vdd}
 Vlinear linear_v 0 {vdd}
-
-* Reference chain currents as the V-I converter sets them: the rising level in skip mode and the
-* falling level in linear mode, off while ena is low
-Bref_n vin ref_n i={(0.2625u - 0.0375u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-(v(vin) - v(ref_n))/0.05))}
-Bref_p ref_p 0 i={(0.244u - 0.035u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-v(ref_p)/0.05))}
-
-* mode comparator inputs on the filtered rails
-Cndrv_f ndrv_f 0 20f
-Cpdrv_f pdrv_f 0 20f
 
 * phases held through the controller's output cells
 Vph1 ph1_core 0 {vlogic}
@@ -44,11 +35,6 @@ Iinject_p 0 isum_p dc 0 ac 1n
 * VOUT held, so the comparator has chosen VOUT for VMAX
 Vhold hold 0 2.19
 Rhold hold vout 10
-
-* Shunt every node with 1 Gohm
-* With ENA high the operating point at ss_cold stops on a singular matrix at an internal node of
-* XRS's rppd model. The shunt is far above the impedance of every node on the measured paths.
-.options rshunt=1e9
 
 .control
 set wr_singlescale

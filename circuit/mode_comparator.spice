@@ -1,49 +1,30 @@
 * Emrip mode comparator
 
-.subckt mode_comparator VIN VSS VLOGIC ENA NDRV_F REF_N IB_MODE LINEAR LINEAR_V
+.subckt mode_comparator VIN VSS VLOGIC ENA ISUM_M IREF_M LINEAR LINEAR_V
 
-* Invert ENA
+* Mirror 4 I_SUM into the decision node
+* Each device is 2.2/5.2 um (11 um2) at about 0.18 V of overdrive, so the 1:4
+* ratio holds to about 1.4 % sigma. The V-I converter sinks the threshold from IREF_M.
+XMsum_diode ISUM_M ISUM_M VIN VIN sg13_hv_pmos w=2.2u l=5.2u
+XMsum_copy1 IREF_M ISUM_M VIN VIN sg13_hv_pmos w=2.2u l=5.2u
+XMsum_copy2 IREF_M ISUM_M VIN VIN sg13_hv_pmos w=2.2u l=5.2u
+XMsum_copy3 IREF_M ISUM_M VIN VIN sg13_hv_pmos w=2.2u l=5.2u
+XMsum_copy4 IREF_M ISUM_M VIN VIN sg13_hv_pmos w=2.2u l=5.2u
+
+* Hold skip mode while disabled
 XMena_p ena_b ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
 XMena_n ena_b ENA VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMreset IREF_M ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMreset_b decision_b ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
 
-* Mirror the bias
-XMbias IB_MODE IB_MODE VIN VIN sg13_hv_pmos w=1u l=4u ; 0.1 uA from the V-I converter
-XMbias_off IB_MODE ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMfeed_n bias_n IB_MODE VIN VIN sg13_hv_pmos w=1u l=4u
-XMbias_n bias_n bias_n VSS VSS sg13_hv_nmos w=1u l=4u
-XMtail_n tail_n bias_n VSS VSS sg13_hv_nmos w=3u l=4u ; 0.3 uA, sets the delay on a slow rail
-
-* Compare NDRV_F with REF_N
-* The pair and its mirror are 22 um2 each, about 1.5 mV sigma. The filtered rail leaves the
-* pair near 0.2 V of tail headroom at 1.35 V and ss, so the tail runs in weak inversion.
-XMna n_out NDRV_F tail_n VSS sg13_hv_nmos w=4u l=5.5u
-XMnb n_mirror REF_N tail_n VSS sg13_hv_nmos w=4u l=5.5u
-XMnpb n_mirror n_mirror VIN VIN sg13_hv_pmos w=4u l=5.5u
-XMnpa n_out n_mirror VIN VIN sg13_hv_pmos w=4u l=5.5u
-
-* Park the mirror fully on while disabled
-* The mirror gates take longer to charge than the pair's drains, and parked off the mirror let
-* n_out fall at enable, so LINEAR_V pulsed high for 70 ns. Parked on, the output starts at
-* skip mode.
-XMpark_n n_mirror ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* Square up the decision
-* n_out falls once NDRV_F passes REF_N. The first inverter is long because its input rests
-* between the rails.
-XMni_p n_above n_out VIN VIN sg13_hv_pmos w=0.3u l=1u
-XMni_n n_above n_out VSS VSS sg13_hv_nmos w=0.3u l=1u
-XMnb_p n_below n_above VIN VIN sg13_hv_pmos w=1u l=0.4u
-XMnb_n n_below n_above VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* Decide linear mode while NDRV_F passes its reference
-* S2 carries less than S3 at equal I_SUM, so its rail decides alone and the P rail keeps its floor. A decision
-* that waited for both rails followed the ratio of the two I_SUM copies.
-XMnor_p1 nor_mid n_below VIN VIN sg13_hv_pmos w=2u l=0.4u
-XMnor_p2 linear_int ena_b nor_mid VIN sg13_hv_pmos w=2u l=0.4u
-XMnor_n1 linear_int n_below VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMnor_n2 linear_int ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMdec_p decision_b linear_int VIN VIN sg13_hv_pmos w=1u l=0.4u
-XMdec_n decision_b linear_int VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* Decide with a resistive-feedback current comparator
+* The follower pair around the first inverter holds IREF_M within a V_GS of
+* decision_b, so the decision node no longer slews half the supply on the
+* overdrive alone. The inverter is long because its input rests between the rails.
+XMinv1_p decision_b IREF_M VIN VIN sg13_hv_pmos w=1.5u l=4u ; trips near 0.75 V, where both followers leave IREF_M at 1.5 V
+XMinv1_n decision_b IREF_M VSS VSS sg13_hv_nmos w=0.5u l=4u
+XMfollow_n ENA decision_b IREF_M VSS sg13_hv_nmos w=1u l=0.45u ; drain on ENA, so nothing flows while disabled
+XMfollow_p VSS decision_b IREF_M VIN sg13_hv_pmos w=1u l=0.4u
 
 * Drive LINEAR_V
 XMinv2_p LINEAR_V decision_b VIN VIN sg13_hv_pmos w=2u l=0.4u
