@@ -1022,3 +1022,66 @@ current at 1.00, 1.04 and 0.94 of the N drive at the rising level), the bank rel
 reference hold before READY with LINEAR_V low through enable, the chain ratios of the nine-segment
 chain that it read (floor over falling 1.184 with 1.1 % σ, rising over floor 1.125) and the floor amplifiers' range at ss_cold (about
 0.93 µA). It ran no whole-pump testbench, no layout, no noise and no cross-point need of its own.
+
+Faults found in the third cut of the drive-rail decision
+--------------------------------------------------------
+
+L1 to L6 were found in the runs of a third cut of the drive-rail decision, kept in git at commit
+e32a629 on main and taken back by commit a6de3cd. The released circuit has none of these changes,
+so each fix stands in that commit only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With LINEAR_V raised while both filtered rails stand above their references, the P rail set
+       both thresholds at tt, and samples 6 and 10 had −1.6 and 3.2 % of floor gap, because the P
+       rail ended linear mode while the N rail still stood above its floor (mode_window,
+       ``signoff sim --samples 10``, extracted).
+     - serious
+     - In the third cut only. The N rail decides alone, the mode_window gaps are the N rail's, and
+       the P rail's are printed. Four samples then gave 16.7 to 18.7 % and 13.8 to 15.4 %.
+     - mode_window on the samples (L2 leaves six without a figure).
+   * - L2
+     - mode_window stops on "timestep too small": with 50 ns steps at the rising edge at tt and
+       ff_hot, and with 10 ns steps on six of the ten samples at tt (two while the floors settle
+       before the ramp, four at a mode edge). Each mode change kicks PDRV_F by 19 mV through drawn
+       coupling and vbp from 0.76 to 0.57 V through the P buffer's source-switched tail.
+     - serious
+     - Open. Drain-switched tails, a 2.3 fF capacitor from the decision node to REF_N and a
+       Schmitt trigger as the comparator's first inverter did not end the stops.
+     - mode_window at every corner and on the samples.
+   * - L3
+     - The floor and chain rows between the buffers and R/4 lengthen the ISUM tracks (ISUM_P 28 to
+       43 fF against 9.4 fF), and the PDRV lag reaches 8.24 to 10.21° at ss_cold against 6°.
+     - serious
+     - In the third cut only. Those rows sit under the buffers, R/4 over the buffer pairs, and the
+       floor output devices beside the pairs, which gives 1.9 to 2.0° of node lag.
+     - row pdrv_lag of the drawn stage.
+   * - L4
+     - With short tracks the PDRV lag is still 6.83° at ss_cold, 4.85° of it in the buffer.
+     - moderate
+     - In the third cut only. 2.4 µA more tail in each buffer in linear mode, not 1.6 µA, gives
+       4.32, 5.37 and 3.78° at tt, ss_cold and ff_hot. Its cost in efficiency is not measured.
+     - row pdrv_lag, row efficiency.
+   * - L5
+     - The floors settle 1.19 to 2.77 µs after READY (floor_loop, extracted) against 1 µs, because
+       the buffers drop to skip-mode bias at READY while NDRV has not settled at ss_cold. Kept on
+       linear-mode bias the N floor settled in 0.86 µs, the P floor in 1.48 µs, whose amplifier
+       gives about 25 nA into its integrator.
+     - moderate
+     - Open.
+     - the floor_loop testbench's settling figure at every corner.
+   * - L6
+     - The power stage's lag testbench found no operating point at ss_cold without a 1 GΩ shunt on
+       every node, and with the second cut's floor loops its skip-mode point fell back on a
+       transient operating point that ran for more than 20 CPU minutes.
+     - moderate
+     - In the third cut only. rshunt=1e9 in that testbench, which the figures of L3 and L4 used.
+     - row pdrv_lag within the spec check's time.

@@ -108,10 +108,10 @@ leave about 10 % between them. ss_cold and ff_hot both need 5 to 7 % more drive 
 and 0 °C and at 1.6 V and 70 °C, so a level that follows the switches' k' alone would not move the
 right way at both.
 
-**Two cuts of the drive-rail decision are not released.** Both follow the plan's F1 to F11: a
+**Three cuts of the drive-rail decision are not released.** All follow the plan's F1 to F11: a
 reference chain of a replica and rppd beside each drive replica, RC filters on NDRV and PDRV, a
 slow floor amplifier on each rail that adds a one-sided current at the top of R/4, a mode
-comparator that raises LINEAR_V while both filtered rails are above their references, and no mode
+comparator on the filtered rails (both rails in the first two cuts, the N rail in the third), and no mode
 path or tracking floor. The first cut was built on a branch that did not land, so only its figures
 are kept here. In a `signoff run` on its extraction, stopped before its end, the function testbench
 met both plateaus at tt and ff_hot and one at ss_cold, both on two of the eight samples that
@@ -161,6 +161,57 @@ It is held back because main's rows would not all hold on it:
 
 The loop, step, start-up, enable and model testbenches, the power stage's own rows and every
 mismatch sample were not run on the second cut, and the mapping was not measured again on it.
+
+The third cut is kept in git at commit e32a629 on main and taken back by commit a6de3cd. It is the
+second cut with these changes:
+
+| Change | Reason and result |
+|---|---|
+| the N rail decides alone (LINEAR_V while NDRV_F stands above REF_N), and mode_window judges its gaps on the N rail and prints the P rail's | with both rails deciding, the P rail set both thresholds at tt, and on samples 6 and 10 the floor gap was −1.6 and 3.2 % because the P rail ended linear mode while the N rail still stood above its floor |
+| the floor loops of a floor-loop testbench (tone injection at the tops of R/4, row floor_loop_margin of 45°): 20 nA bleeds on both mirror sides, a 1 MΩ zero, a sensing clamp instead of the fixed edge clamp, preset diodes switched at the rails (J4) and the filters bypassed until READY | 64.2 to 76.1° at 0.26 to 0.32 MHz at the three corners (extracted, on the drawing before the ISUM tracks below were shortened); the floors settle 1.19 to 2.77 µs after READY against 1 µs, because the buffers drop to their skip-mode bias at READY while NDRV has not yet settled at ss_cold |
+| the ISUM tracks kept short: the floor and chain rows moved under the buffers, R_N/4 and R_P/4 drawn over the buffer pairs, and the floor output devices beside the pairs | with the new rows between the buffers and R/4 the ISUM_P track carried 28 fF against 9.4 fF on the released drawing, and the PDRV lag was 6.46, 8.24 and 5.45° at tt, ss_cold and ff_hot (8.15, 10.21 and 6.81° with the second cut's floor loops, 43 fF); short tracks gave 5.16, 6.83 and 4.27° |
+| 2.4 µA more tail in each buffer in linear mode, not 1.6 µA | the PDRV lag is then 4.32, 5.37 and 3.78° against 6° (`signoff sim` of power_stage_lag, extracted) |
+| mode_window holds its steps to 10 ns and reads the floors from 8 to 10 µs | with 50 ns steps it stopped at the rising edge at tt and ff_hot; read from 3 to 4 µs the floors still moved by up to 14 mV |
+| the model's no-load run lasts 60 µs, the enable testbench 13 µs, and the loop testbench reads I_SUM at the P copy | the floor tap's drive put the model's bursts about 15 µs apart at tt, and at ss_cold no cycle ran within 1.5 µs of the restart under load |
+
+Its whole-pump runs at the three corners (`signoff sim` of the tree of commit e32a629, extracted,
+not the loop testbench, whose seed was written before the floor loops were merged):
+
+| Testbench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| function, plateaus met | 2 (62 % skipped at 10 µA) | 1 (10 µA: one burst, drifting 19.1 mV) | 2 (55 %) |
+| regulation at 100 µA: VOUT, ripple, efficiency | 2.1933 V, 10.31 mV, 52.1 % | 2.1932 V, 10.46 mV, 59.2 % | 2.1926 V, 9.16 mV, 47.3 % |
+| no-load current | 36.58 µA | | |
+| loads of regulation without a steady window | none | 0, 10 and 50 µA | 50 µA |
+| step, rise and fall | 58.1 and 27.3 mV | no reference before the rise, fall 30.0 mV | 65.5 and 29.2 mV |
+| startup | 6.28 µs | 8.08 µs | 6.39 µs |
+| overload peak | 2.2258 V | no steady level before the overload | 2.2568 V |
+| enable: first cycle, drop | 1.26 µs, 3.02 mV | 1.36 µs, 2.97 mV | 1.26 µs, 3.32 mV |
+
+So besides mode_window the cut loses load_step at ss_cold, where the 10 µA reference before the
+step does not settle, and the 10 µA plateau at ss_cold, which the second cut without XTC7 met
+(`signoff sim`, extracted, 49 % of cycles skipped), and efficiency at
+ff_hot falls from 48.5 to 47.3 % with the larger buffer tails.
+
+It is held back because mode_window still stops on "timestep too small" on six of the ten
+samples at tt: samples 6 and 8 at 6.07 and 4.48 µs, while the floors settle with EAOUT held high,
+samples 7 and 9 at the rising edge (50.9 and 47.3 µs) and samples 4 and 5 at the falling edge
+(97.6 and 94.9 µs), so mode_window_floor_gap_mismatch and mode_window_linear_gap_mismatch give no
+figure (`signoff sim --samples 10` of commit e32a629, extracted), and the nominal run at ss_cold
+stops at 17.1 µs, so mode_window_floor_gap gives no figure there either. The nominal runs at tt and
+ff_hot and samples 1, 2, 3 and 10 gave 16.7 to 18.7 % of floor gap and 13.8 to 15.4 % of linear gap. On the cut before its
+ISUM tracks were shortened and its buffer tails raised, samples 2, 4, 6, 8 and 9 stopped, so a
+sample that stops on one drawing can run on the next. The stops are not traced. Copies of the tt deck with
+1 ns steps showed each mode change kick the bias lines: LINEAR_V rose in about 5 ns, PDRV_F rose
+19 mV through 5.5 fF of drawn coupling, vbp fell from 0.76 to 0.57 V as the P buffer's
+source-switched tail (XPT2) turned on, and the chain-switch nodes were undriven for a few
+nanoseconds. Switching XNT2 and XPT2 at their drains instead, a 2.3 fF capacitor from the comparator's
+decision node to REF_N, or a Schmitt trigger of 0.3/1 µm devices as the comparator's first
+inverter did not end the stops, and whether a run stops moved with changes that only shift the
+step grid. In both stops that were written out node by node, the last step held the
+comparator's first stage switching: at 1.37 µs on sample 8 the plain inverter's output rose from
+0.13 to 0.42 V, and at 49.5 µs on sample 3, with the Schmitt trigger, its output snapped from 0.06
+to 0.67 V, while the NOR gate's series node sat at −0.15 V.
 
 **The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
 charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
@@ -543,6 +594,11 @@ efficiency giving no figure there): at 0.5295 µs one 2 ns step took the
 skip comparator's REQUEST from −0.01 to 0.90 V and OUT_FULL from 0.72 to 0.13 V, and the next step
 never converged. The stop at ff with 1.35 V and 0 °C therefore stands on the released circuit, after
 one recorded attempt, and the cross-point runs above are of the circuit with XTC7.
+On the second cut of the drive-rail decision, without XTC7, the same point stopped at 7.738 µs at
+the same node (one 0.35 ns step took s4_hv from 2.21 to 0.67 V after a PH2 fall), and the other six
+cross points ran to their ends. With XTC7 on that cut it ran to its end with both plateaus, the
+model testbench and regulation at 100 µA at ss_cold ran to their ends, and function at ss_cold met
+one plateau, its 100 µA plateau drifting 4.8 mV (`signoff sim`, extracted, runs not kept).
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
