@@ -174,8 +174,10 @@ second cut with these changes:
 | mode_window holds its steps to 10 ns and reads the floors from 8 to 10 µs | with 50 ns steps it stopped at the rising edge at tt and ff_hot; read from 3 to 4 µs the floors still moved by up to 14 mV |
 | the model's no-load run lasts 60 µs, the enable testbench 13 µs, and the loop testbench reads I_SUM at the P copy | the floor tap's drive put the model's bursts about 15 µs apart at tt, and at ss_cold no cycle ran within 1.5 µs of the restart under load |
 
-Its whole-pump runs at the three corners (`signoff sim` of the tree of commit e32a629, extracted,
-not the loop testbench, whose seed was written before the floor loops were merged):
+Its whole-pump runs at the three corners (`signoff sim` of the tree of commit e32a629, extracted)
+are below. The loop testbench ran only before the floor loops were merged (54.7 to 56.0°), and
+startup_ramp was stopped after about 9 CPU minutes a run, before its end, where the released
+circuit's runs take 7.3 to 10.3 minutes (CI run of commit 74b3774).
 
 | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|
