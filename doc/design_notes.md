@@ -215,10 +215,10 @@ comparator's first stage switching: at 1.37 µs on sample 8 the plain inverter's
 0.13 to 0.42 V, and at 49.5 µs on sample 3, with the Schmitt trigger, its output snapped from 0.06
 to 0.67 V, while the NOR gate's series node sat at −0.15 V. On the schematic power stage
 (`-D power_stage_layout=`) every run stopped, the nominal runs at all three corners and all ten
-samples, eight of the thirteen within 4 µs of enable, so the extraction's parasitic capacitance
+samples, nine of the thirteen within 4 µs of enable, so the extraction's parasitic capacitance
 makes the stops rarer, not more frequent. A copy of sample 2's schematic deck that ran only to
 0.8 µs, and so took steps of at most 4 ns, passed the point at 0.763 µs where the whole run had
-stopped, with the P buffer's mirror node pdrv_b rising 0.38 V in three steps there. The stops
+stopped, and at its end the P buffer's mirror node pdrv_b rose 0.38 V in three steps. The stops
 therefore depend on the step that crosses a fast edge of a light node, and a cure must start from
 those nodes rather than from one block.
 
