@@ -1026,7 +1026,7 @@ chain that it read (floor over falling 1.184 with 1.1 % σ, rising over floor 1.
 Faults found in the third cut of the drive-rail decision
 --------------------------------------------------------
 
-L1 to L6 were found in the runs of a third cut of the drive-rail decision, kept in git at commit
+L1 to L7 were found in the runs of a third cut of the drive-rail decision, kept in git at commit
 e32a629 on main and taken back by commit a6de3cd. The released circuit has none of these changes,
 so each fix stands in that commit only.
 
@@ -1078,6 +1078,15 @@ so each fix stands in that commit only.
      - moderate
      - Open.
      - the floor_loop testbench's settling figure at every corner.
+   * - L7
+     - At ss_cold, with the phases at rest and EAOUT held high, the N floor loop runs in a limit
+       cycle: the N drive swings between about 80 and 360 mV with a period of 1.88 µs, and
+       LINEAR_V rises in each period (mode_window with 4 ns steps, extracted). The floor-loop
+       testbench's 64° came from small tones after 6 µs of pumping.
+     - serious
+     - Open.
+     - mode_window at ss_cold run to its end, and a floor-loop testbench with large steps of the
+       copy and the phases at rest.
    * - L6
      - The power stage's lag testbench found no operating point at ss_cold without a 1 GΩ shunt on
        every node, and with the second cut's floor loops its skip-mode point fell back on a
