@@ -226,7 +226,7 @@ With steps of at most 4 ns the extracted runs went further. At tt and ff_hot and
 samples they reached their ends, with 16.1 to 18.7 % of floor gap and 13.6 to 15.6 % of linear gap,
 and samples 6 and 8 still stopped, at 8.40 and 30.26 µs. At ss_cold the run reached its end but
 showed the N floor loop in a limit cycle with EAOUT held high: the N drive swung between about 80
-and 360 mV with a period of 1.88 µs from 4 µs on, and LINEAR_V rose for about 0.27 µs in each
+and 360 mV with a period of 1.88 µs from about 2 µs on, and LINEAR_V rose for about 0.27 µs in each
 period, so skip mode did not hold at ss_cold with the phases at rest. The floor-loop testbench's
 64° there was read after 6 µs of pumping and with small tones, and it did not show this cycle.
 At tt and ff_hot the floors stayed flat to 0.1 mV from 6 to 10 µs.
