@@ -172,3 +172,88 @@ def plateau_figures(table, start, stop):
         "skipped_pct": measure.skipped_percent(time, measure.column(table, "v(xemrip.ph2)"),
                                                level, period, start, stop),
     }
+
+
+# p-n junctions of the VMAX domain and of the switched wells, as (p side, n side), from the
+# power stage's devices: S4 and its well switch put CT, VOUT and VMAX in s4_well, the selector
+# and its holders put VIN and VOUT in the VMAX well, and S1 and its well switch put CT and VIN in
+# s1_well. CT is no junction of the VMAX well since S4 has a well of its own.
+STAGE_JUNCTIONS = [("ct", "s4_well"), ("vout", "s4_well"), ("vmax", "s4_well"),
+                   ("vin", "vmax"), ("vout", "vmax"), ("ct", "s1_well"), ("vin", "s1_well")]
+
+# Stage nets that the junction figures read, besides the bench's own VIN and VOUT
+JUNCTION_NETS = ["ct", "s1_well", "s4_well", "vmax"]
+
+
+def junction_vectors(stage):
+    """The saved vectors that junction_figures reads, for a stage instance path such as xemrip.xps."""
+    return ["v(vin)", "v(vout)"] + [f"v({stage}.{net})" for net in JUNCTION_NETS]
+
+
+# The cell is up once VIN is within this share of its level at the end of the run
+SUPPLY_UP = 0.99
+
+# Above this VIN every hv PMOS switch can conduct at every corner (|V_T| of 0.47 to 0.67 V)
+SWITCHES_UP = 0.8
+
+
+def supply_up(table, share=SUPPLY_UP):
+    """First time VIN is within a share of its level at the end of the run."""
+    vin = measure.column(table, "v(vin)")
+    rises = np.nonzero(vin >= share * vin[-1])[0]
+    if rises.size == 0:
+        raise measure.MeasureError(f"VIN never comes within {100 * (1 - share):.0f} % of its final level")
+    return float(table["scale"][rises[0]])
+
+
+def switches_up(table):
+    """First time VIN passes SWITCHES_UP."""
+    vin = measure.column(table, "v(vin)")
+    rises = np.nonzero(vin >= SWITCHES_UP)[0]
+    if rises.size == 0:
+        raise measure.MeasureError(f"VIN never reaches {SWITCHES_UP} V")
+    return float(table["scale"][rises[0]])
+
+
+def junction_figures(table, stage, start=None):
+    """Largest junction forward bias in the VMAX domain and the switched wells, from start on.
+
+    A stretch before start, while the cell comes up, is printed on its own as
+    ramp_junction_bias_v. Also prints VOUT - VMAX and max(CT, S1's well, VOUT) - VMAX, the
+    plan's figure, which counts CT against VMAX although S4 no longer sits in the VMAX well."""
+    time = table["scale"]
+    if start is None or start <= time[0]:
+        start = float(time[0])
+    else:
+        print(f"junctions judged from {start * 1e6:.3f} us")
+        junction_window(table, stage, time[0], start, "ramp_")
+        if start >= time[-1]:
+            raise measure.MeasureError("the cell comes up only at the end of the run")
+    junction_window(table, stage, start, time[-1], "")
+
+
+def junction_window(table, stage, start, stop, prefix):
+    """Junction figures over one window, each name with a prefix."""
+    time = table["scale"]
+
+    def net(name):
+        if name in ("vin", "vout"):
+            return measure.column(table, f"v({name})")
+        return measure.column(table, f"v({stage}.{name})")
+
+    worst = None
+    for anode, cathode in STAGE_JUNCTIONS:
+        bias = net(anode) - net(cathode)
+        value = measure.extreme(time, bias, start, stop, "max")
+        if worst is None or value > worst[0]:
+            inside = (time >= start) & (time <= stop)
+            at = float(time[inside][int(np.argmax(bias[inside]))])
+            worst = (value, f"{anode} to {cathode}", at)
+    print(f"{prefix.replace('_', ' ')}largest junction forward bias {worst[1]} at {worst[2] * 1e6:.4f} us")
+    measure.report(f"{prefix}junction_bias_v", worst[0])
+    if prefix:
+        return
+    measure.report("vout_over_vmax_v",
+                   measure.extreme(time, net("vout") - net("vmax"), start, stop, "max"))
+    plates = np.maximum(np.maximum(net("ct"), net("s1_well")), net("vout"))
+    measure.report("plate_over_vmax_v", measure.extreme(time, plates - net("vmax"), start, stop, "max"))
