@@ -15,7 +15,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 50u 3u 50u 3.01u 1m 4u 1m 4.01u 50u 7.6u 50u)
 .include benches/initial_state.spice
 
 * Save only the written vectors
-.save v(vout) v(xemrip.eaout) i(vmeter) v(xemrip.xea.comp) v(vin) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+.save v(vout) v(xemrip.eaout) i(vmeter) v(xemrip.xea.comp)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 7.6u 0 2n
@@ -25,6 +25,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata overload.txt v(vout) v(xemrip.eaout) i(vmeter) v(xemrip.xea.comp) v(vin) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+wrdata overload.txt v(vout) v(xemrip.eaout) i(vmeter) v(xemrip.xea.comp)
 .endc
 .end

@@ -29,6 +29,6 @@ Rhold hold vout 10
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power_stage_shifters.txt v(ena) v(ready) v(ph1) v(ph2) v(xps.shift1) v(xps.shift1_b) v(xps.shift3) v(xps.shift3_b) v(xps.shift4) v(xps.shift4_b) v(xps.ready_hv) v(xps.ready_hv_b) v(xps.ct) v(xps.s1_well) v(xps.vmax) v(vout) v(xps.cb) v(vin) v(xps.s4_well)
+wrdata power_stage_shifters.txt v(ena) v(ready) v(ph1) v(ph2) v(xps.shift1) v(xps.shift1_b) v(xps.shift3) v(xps.shift3_b) v(xps.shift4) v(xps.shift4_b) v(xps.ready_hv) v(xps.ready_hv_b) v(xps.ct) v(xps.s1_well) v(xps.vmax) v(vout) v(xps.cb) v(vin)
 .endc
 .end

@@ -30,6 +30,6 @@ Rload vout 0 100meg
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power_stage_startup.txt v(vout) v(vin) v(ena) v(ready) v(xps.vmax) i(vmeter) v(xps.ndrv) v(xps.pdrv) v(xps.ct) v(xps.s1_well) v(xps.s4_well)
+wrdata power_stage_startup.txt v(vout) v(vin) v(ena) v(ready) v(xps.vmax) i(vmeter) v(xps.ndrv) v(xps.pdrv)
 .endc
 .end

@@ -20,7 +20,7 @@ XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u ; 50.9 uA at 2.2 V
 * for several microseconds after the mode change while the tap loses its kick from enable.
 
 * Save only the written vectors
-.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n
@@ -30,6 +30,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata startup.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+wrdata startup.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 .endc
 .end

@@ -11,7 +11,7 @@ XMsink_ref sink_gate sink_gate 0 0 sg13_hv_nmos w=40u l=4u
 XMsink vload sink_gate 0 0 sg13_hv_nmos w=40u l=4u
 
 * Save only the written vectors
-.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 23u 0 2n
@@ -21,6 +21,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata startup.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+wrdata startup.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax)
 .endc
 .end

@@ -16,7 +16,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u
 .include benches/initial_state.spice
 
 * Save only the written vectors
-.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 13u 0 2n
@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata step.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) v(xemrip.xps.ct) v(xemrip.xps.s1_well) v(xemrip.xps.s4_well)
+wrdata step.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 .endc
 .end

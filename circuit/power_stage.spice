@@ -226,42 +226,11 @@ XDTN3 pdrv s3_hv s3_gate VSS sg13_hv_nmos w=4u l=0.45u ; VMAX gate passes every 
 XS1 ct s1_gate VIN s1_well sg13_hv_pmos w=48u l=0.4u ng=4 ; 270 ohm at 1.35 V, ss, 0 C
 XS2 cb s2_gate VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8 ; twice the first cut, 0.17 V saturation voltage at 250 uA, ss, 0 C
 XS3 cb s3_gate VIN VIN sg13_hv_pmos w=128u l=0.4u ng=16 ; twice the first cut, 0.19 V saturation voltage at 250 uA, ss, 0 C
-XS4 VOUT s4_gate ct s4_well sg13_hv_pmos w=28u l=0.4u ng=2 ; 260 ohm at VSG = 2.2 V, ss, 0 C
-
-* Switch S4's well
-* On VMAX the well took CT - VMAX as forward bias at full drive while VMAX sat on VIN (0.91 V
-* at ff_hot after the overload). It follows CT through S3's window, where CT stands above VOUT.
-* While the pump runs, a tie holds it on VOUT otherwise, where CT rests at VIN and VOUT stands
-* at most the flag's 0.13 V below it, so the selector's lag while VOUT rises past VIN + 0.1 V does
-* not reach the well. The tie's gate is static, and at full drive S4 can open before S3 lets go of
-* CB, which leaves CT up to 0.4 V above VMAX until S1 closes, while the tie returns the well in
-* about 10 ns. While the pump does not run, VOUT can lie far below VIN, and the well sits on VMAX.
-XW4C s4_well well_ct_b ct s4_well sg13_hv_pmos w=10u l=0.4u ; follows CT's rise at S3's turn-on, its gate charge paid from VMAX every cycle
-XW4O s4_well w4o_gate VOUT s4_well sg13_hv_pmos w=1u l=4u ; weak against XW4C, so the well stays within 2 % of CT - VOUT of CT
-XW4M s4_well w4m_gate vmax s4_well sg13_hv_pmos w=2u l=0.4u
-XCW4 VSS s4_well VSS VSS sg13_hv_nmos w=4u l=3u ; about 50 fF against CT's kicks while the well floats, small enough to follow CT
-
-* Time the CT side from S3's drive
-XW4BN well_ct_b s3_hv VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives both CT-side well switches, off S3's own buffer
-XW4BP well_ct_b s3_hv vmax vmax sg13_hv_pmos w=2u l=0.4u
-
-* Gate the VOUT and VMAX sides from the well itself
-* Gates that swing to the well keep XW4O and XW4M off however far CT lifts the well above VMAX.
-XW4QP w4o_gate pump_hv s4_well s4_well sg13_hv_pmos w=1u l=0.4u
-XW4QN w4o_gate pump_hv VSS VSS sg13_hv_nmos w=1u l=0.45u
-XW4P w4m_gate pump_hv_b s4_well s4_well sg13_hv_pmos w=1u l=0.4u
-XW4N w4m_gate pump_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+XS4 VOUT s4_gate ct vmax sg13_hv_pmos w=28u l=0.4u ng=2 ; 260 ohm at VSG = 2.2 V, ss, 0 C
 
 * Switch S1 well to max(VIN, CT)
-* The cross-coupled pair conducts only past |V_T|, so XMW4 ties the well to VIN while the stage is
-* disabled and XMW5 to CT through S3's window. Without them the well sat 0.3 to 0.55 V below VIN
-* before enable, and CT stood 0.31 to 0.45 V above it in the first cycles after the pre-charge. The
-* well is not tied to VIN in phase 1, because swinging its capacitance between VIN and CT every
-* cycle cost the skip floor about 4 uA at ss_cold.
-XMW1 s1_well ct VIN s1_well sg13_hv_pmos w=0.5u l=2u ; weak, so the well keeps most of its charge through phase 1
-XMW2 s1_well VIN ct s1_well sg13_hv_pmos w=4u l=0.4u ; the well follows CT's rise at PH2
-XMW4 s1_well ENA VIN s1_well sg13_hv_pmos w=1u l=4u ; ties the well while disabled, weaker than XMW2 off a high CT
-XMW5 s1_well well_ct_b ct s1_well sg13_hv_pmos w=4u l=0.4u ; on CT through S3's window, where CT - VIN can lie inside the pair's dead band
+XMW1 s1_well ct VIN s1_well sg13_hv_pmos w=2u l=0.4u
+XMW2 s1_well VIN ct s1_well sg13_hv_pmos w=2u l=0.4u
 
 * Add C_FLY
 XCFLY cb ct cap_cmim w=29.8u l=29.8u m=60 ; 80 pF, bottom plate on CT for the smaller swing, units under the 30 um TopMetal1 slot width
@@ -270,28 +239,23 @@ XCFLY cb ct cap_cmim w=29.8u l=29.8u m=60 ; 80 pF, bottom plate on CT for the sm
 XCOUT VOUT VSS cap_cmim w=29.8u l=29.8u m=45 ; 60 pF in the same units, count set by the IP's MIM share
 XCOUTM VSS VOUT VSS VSS sg13_hv_nmos w=50u l=20u m=170 ; about 780 pF in inversion, under and beside the MIM
 
-* Compare VOUT with VIN + 0.1 V
-* XMCC sees VOUT through XRS and must carry four times the reference current,
-* at the reference's density, before VMAX moves to VOUT. The offset comes from
-* XRS, so the comparator needs no headroom above VIN and runs from VMAX = VIN at
-* start-up. While VMAX sits on VIN, VOUT stands above it by at most the rising
-* threshold, which VOUT's p+ junctions in the VMAX well and S4's well take as forward
-* bias: VIN + 0.10 to 0.15 V rising and VIN + 0.04 to 0.08 V falling over the three
-* corners (VOUT swept at 0.1 V/us, schematic).
+* Compare VOUT with VIN + 0.25 V
+* XMCC sees VOUT through XRS and must carry about four times the reference
+* current before VMAX moves to VOUT. The offset comes from XRS, so the
+* comparator needs no headroom above VIN and runs from VMAX = VIN at start-up.
 XMCB vmax_ref vbn VSS VSS sg13_hv_nmos w=1u l=2u m=1 ; 0.1 uA reference
 XMCR vmax_ref vmax_ref VIN VIN sg13_hv_pmos w=1u l=2u
 XMCU vmax_ref ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
-XRS VOUT vmax_source VSS rppd w=0.5u l=413u ; 215 kohm shift, the falling threshold's 0.4 uA x R
-XMCC vmax_detect vmax_ref vmax_source vmax_source sg13_hv_pmos w=1u l=2u m=4 ; four references, so the pair adds no V_GS step
-XCSF VOUT vmax_source VOUT VOUT sg13_hv_pmos w=20u l=10u ; about 0.6 pF across XRS, trips early on a fast rise
+XRS VOUT vmax_source VSS rppd w=0.5u l=480u ; 250 kohm shift
+XMCC vmax_detect vmax_ref vmax_source vmax_source sg13_hv_pmos w=1u l=2u
 XMCS vmax_detect vbn VSS VSS sg13_hv_nmos w=1u l=2u m=4 ; 0.4 uA sets the falling threshold
-XMCH vmax_detect vbn vmax_hyst VSS sg13_hv_nmos w=1u l=16u ; more while VIN is selected
+XMCH vmax_detect vbn vmax_hyst VSS sg13_hv_nmos w=1u l=4u ; about 0.05 uA more while VIN is selected
 XMCHS vmax_hyst vmax_pick_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMCO vmax_detect ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; selects VIN when disabled
 
 * Square up the comparator output
-XMQN1 vmax_pick_vin vmax_detect VSS VSS sg13_hv_nmos w=0.5u l=1u ; long L limits crowbar current
-XMQP1 vmax_pick_vin vmax_detect vmax vmax sg13_hv_pmos w=0.5u l=1u
+XMQN1 vmax_pick_vin vmax_detect VSS VSS sg13_hv_nmos w=0.5u l=2u ; long L limits crowbar current
+XMQP1 vmax_pick_vin vmax_detect vmax vmax sg13_hv_pmos w=0.5u l=2u
 XMQN2 vmax_pick_vout vmax_pick_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMQP2 vmax_pick_vout vmax_pick_vin vmax vmax sg13_hv_pmos w=2u l=0.4u
 
@@ -306,69 +270,6 @@ XRI1 ready_vin ready_timer VSS VSS sg13_hv_nmos w=1u l=1u ; long L limits crowba
 XRI2 ready_vin ready_timer VIN VIN sg13_hv_pmos w=1u l=1u
 XRI3 ready_vin_b ready_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
 XRI4 ready_vin_b ready_vin VIN VIN sg13_hv_pmos w=2u l=0.4u
-
-* Flag VOUT below VIN - 0.12 V
-* XKD runs at a 16th of its reference's density, so it carries the sink's current 0.11 to 0.13 V
-* below VIN over the corners (0.12 to 0.14 V with the flag set, a DC sweep of these devices alone).
-* While the flag is set after the timer, the stage holds READY low and charges VOUT from VIN, so
-* pumping never starts with CT able to fall below VMAX inside PH2. The flag has a reference of its
-* own, and XKD's well sits on VMAX, which stays on VIN while the flag matters. On VOUT, a 64 um2
-* XKD's gate-to-well charge dragged the reference 0.4 V above VIN as VOUT rose. The node has no
-* disable pull-down, because XKD conducts from a charged VOUT while its gate sits on VIN.
-XKR charge_ref charge_ref VIN VIN sg13_hv_pmos w=1u l=4u
-XKRB charge_ref vbn VSS VSS sg13_hv_nmos w=1u l=2u ; 0.1 uA
-XKRU charge_ref ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKD charge_detect charge_ref VOUT vmax sg13_hv_pmos w=1u l=2u m=8
-XKS charge_detect vbn VSS VSS sg13_hv_nmos w=1u l=2u ; 0.1 uA
-XKH charge_detect vbn charge_hyst VSS sg13_hv_nmos w=1u l=8u ; more while the flag is set
-XKHS charge_hyst charge_low VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* Square up the flag
-XKN1 charge_low charge_detect VSS VSS sg13_hv_nmos w=0.5u l=2u ; long L limits crowbar current
-XKP1 charge_low charge_detect VIN VIN sg13_hv_pmos w=0.5u l=2u
-XKN2 charge_ok charge_low VSS VSS sg13_hv_nmos w=1u l=0.45u
-XKP2 charge_ok charge_low VIN VIN sg13_hv_pmos w=2u l=0.4u
-
-* Pre-charge while the timer has run, the flag is set and VMAX sits on VIN
-* The selector's side keeps the switch off if the flag misreads a charged VOUT.
-XKA1 precharge_b ready_vin precharge_mid VSS sg13_hv_nmos w=1u l=0.45u
-XKA2 precharge_mid charge_low precharge_low VSS sg13_hv_nmos w=1u l=0.45u
-XKA5 precharge_low vmax_pick_vin VSS VSS sg13_hv_nmos w=1u l=0.45u
-XKA3 precharge_b ready_vin VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKA4 precharge_b charge_low VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKA6 precharge_b vmax_pick_vin VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKB1 precharge precharge_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-XKB2 precharge precharge_b VIN VIN sg13_hv_pmos w=2u l=0.4u
-
-* Release READY once VOUT is charged
-XKC1 pump_b ready_vin pump_mid VSS sg13_hv_nmos w=1u l=0.45u
-XKC2 pump_mid charge_ok VSS VSS sg13_hv_nmos w=1u l=0.45u
-XKC3 pump_b ready_vin VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKC4 pump_b charge_ok VIN VIN sg13_hv_pmos w=1u l=0.4u
-XKE1 pump pump_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-XKE2 pump pump_b VIN VIN sg13_hv_pmos w=2u l=0.4u
-
-* Shift the run flag to VMAX
-XKV1 pump_hv_b pump VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the PMOS at VIN = 1.35 V
-XKV2 pump_hv pump_b VSS VSS sg13_hv_nmos w=2u l=0.45u
-XKV3 pump_hv_b pump_hv vmax vmax sg13_hv_pmos w=0.5u l=0.8u
-XKV4 pump_hv pump_hv_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
-XKV5 pump_hv pump_hv_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XKV6 pump_hv_b pump_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* Shift the pre-charge flag to VMAX
-XKU1 precharge_hv_b precharge VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the PMOS at VIN = 1.35 V
-XKU2 precharge_hv precharge_b VSS VSS sg13_hv_nmos w=2u l=0.45u
-XKU3 precharge_hv_b precharge_hv vmax vmax sg13_hv_pmos w=0.5u l=0.8u
-XKU4 precharge_hv precharge_hv_b vmax vmax sg13_hv_pmos w=0.5u l=0.8u
-XKU5 precharge_hv precharge_hv_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XKU6 precharge_hv_b precharge_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* Charge VOUT from VIN
-* The gate runs from VMAX, so the switch is off whenever VOUT stands above VIN.
-XKG1 precharge_gate precharge_hv VSS VSS sg13_hv_nmos w=1u l=4u ; slow turn-on against the inrush, where a fast one stopped the solver
-XKG2 precharge_gate precharge_hv vmax vmax sg13_hv_pmos w=2u l=0.4u
-XSPC VOUT precharge_gate VIN vmax sg13_hv_pmos w=40u l=0.4u ng=4 ; about 0.3 us into C_OUT from 0 V
 
 * Shift the start flag to VMAX
 XRU1 ready_hv_b ready_vin VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the PMOS at VIN = 1.35 V
@@ -399,8 +300,8 @@ XPVI vmax VOUT VIN vmax sg13_hv_pmos w=4u l=0.4u ; carries leakage only, the res
 XPVO vmax VIN VOUT vmax sg13_hv_pmos w=4u l=0.4u
 
 * Shift READY down to VLOGIC
-XRD1 ready_lv_b pump VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch at VLOGIC = 1.32 V
-XRD2 ready_lv pump_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XRD1 ready_lv_b ready_vin VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch at VLOGIC = 1.32 V
+XRD2 ready_lv ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XRL1 ready_lv ready_lv_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; weak latch
 XRL2 ready_lv ready_lv_b VLOGIC VLOGIC sg13_lv_pmos w=0.3u l=0.5u
 XRL3 ready_lv_b ready_lv VSS VSS sg13_lv_nmos w=0.3u l=0.5u

@@ -60,23 +60,19 @@ PIN_CLEARANCE = 0.8
 ROWS = [
     # enable, bias, VMAX comparator, start timer, READY shifters and selector gating
     ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
-     "XMCB", "XMCR", "XMCU", "XMCC", "XCSF", "XMCS", "XMCH", "XMCHS", "XMCO",
+     "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
      "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4", "XRU5", "XRU6",
-     "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4",
-     "XKR", "XKRB", "XKRU", "XKD", "XKS", "XKH", "XKHS", "XKN1", "XKP1", "XKN2", "XKP2",
-     "XKA1", "XKA2", "XKA5", "XKA3", "XKA4", "XKA6", "XKB1", "XKB2", "XKC1", "XKC2", "XKC3", "XKC4", "XKE1", "XKE2",
-     "XKV1", "XKV2", "XKV3", "XKV4", "XKV5", "XKV6", "XKU1", "XKU2", "XKU3", "XKU4", "XKU5", "XKU6", "XKG1", "XKG2"],
+     "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
     # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
     ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
      "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
      "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
      "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
     # bias and loop resistors, R_N/4 and R_P/4 over their pairs, the reservoirs,
-    # the VMAX selector, the pre-charge switch and the S1 and S4 well switches
+    # the VMAX selector and the S1 well switch
     ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
-     "XSVI", "XSVO", "XPVI", "XPVO", "XSPC", "XMW1", "XMW2", "XMW4", "XMW5", "XW4C", "XW4O", "XW4M", "XW4BN", "XW4BP", "XW4QP", "XW4QN", "XW4P", "XW4N",
-     "XCW4", "XCRN", "XCRP", "XCVM"],
+     "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XCRN", "XCRP", "XCVM"],
     # the switches, S2 and S3 common-centroid with their replicas
     ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN"), "@XDRP3", ("XS3", "XMRP")],
     # each shifter with its buffers and its driver, in the order of the switches below

@@ -26,8 +26,6 @@ def test_known_recovery(tmp_path, post_figures):
     assert found["overload_min_v"] == pytest.approx(1.9, abs=2e-3)
     assert found["eaout_min_v"] == pytest.approx(0.05)
     assert found["comp_min_v"] == pytest.approx(0.5)
-    # One PH2 at 4.5 us lifts CT 0.22 V over S4's well
-    assert found["junction_bias_v"] == pytest.approx(0.22, abs=3e-3)
 
 
 def test_later_higher_peak_is_read(tmp_path, post_figures):

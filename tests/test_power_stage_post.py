@@ -24,8 +24,6 @@ def run_body(body, folder, monkeypatch, capsys, vdd=1.5):
     body()
     figures = {}
     for line in capsys.readouterr().out.splitlines():
-        if " = " not in line:
-            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
@@ -207,11 +205,9 @@ def startup_run(folder, ready_rises=True, final=2.6):
     vin = np.full(time.shape, 1.5)
     vmax = np.maximum(vin, vout) - 0.05
     load = np.where(vout > 0.3, 50e-6, vout / 0.3 * 50e-6)
-    # CT at VIN, S1's well on it, and S4's well on VMAX
     write_table(os.path.join(folder, "power_stage_startup.txt"),
-                ["time", "v(vout)", "v(vin)", "v(ena)", "v(ready)", "v(xps.vmax)", "i(vmeter)",
-                 "v(xps.ct)", "v(xps.s1_well)", "v(xps.s4_well)"],
-                [time, vout, vin, ena, ready, vmax, load, vin, vin, vmax])
+                ["time", "v(vout)", "v(vin)", "v(ena)", "v(ready)", "v(xps.vmax)", "i(vmeter)"],
+                [time, vout, vin, ena, ready, vmax, load])
 
 
 def test_startup_times_from_enable(tmp_path, monkeypatch, capsys):
@@ -223,9 +219,6 @@ def test_startup_times_from_enable(tmp_path, monkeypatch, capsys):
     assert figures["vout_end_v"] == pytest.approx(2.6, abs=1e-6)
     assert figures["load_end_ua"] == pytest.approx(50.0, abs=1e-6)
     assert figures["vmax_margin_mv"] == pytest.approx(-50.0, abs=1e-3)
-    # VMAX 50 mV below max(VIN, VOUT) forward-biases VOUT and VIN into the VMAX well by as much
-    assert figures["junction_bias_v"] == pytest.approx(0.05, abs=1e-6)
-    assert figures["vout_over_vmax_v"] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_startup_with_falling_ready_fails(tmp_path, monkeypatch):

@@ -44,7 +44,6 @@ def shifter_run(folder, stop=3e-6, drop=None):
     columns["v(xps.ct)"] = np.full(time.shape, 1.5) - dip(time, 1.02e-6, 0.35)
     columns["v(xps.s1_well)"] = np.full(time.shape, 1.5)
     columns["v(xps.vmax)"] = np.full(time.shape, 2.19)
-    columns["v(xps.s4_well)"] = np.full(time.shape, 2.19)
     columns["v(vout)"] = np.full(time.shape, 2.19)
     columns["v(vin)"] = np.full(time.shape, 1.5)
     if drop:

@@ -28,11 +28,6 @@ def record(tmp_path, vout_of_time=rise, linear_of_time=None):
         "v(en)": en, "v(linear)": linear, "v(xemrip.ph2)": ph2,
         "v(xemrip.xps.vmax)": np.maximum(vout, 1.5) + 0.005,
     }
-    # CT rests at VIN but for one PH2 at 3 us, 0.25 V over S4's well, which follows VMAX
-    columns["v(xemrip.xps.s4_well)"] = columns["v(xemrip.xps.vmax)"]
-    columns["v(xemrip.xps.ct)"] = np.where(np.abs(time - 3e-6) < 5e-9,
-                                           np.interp(3e-6, time, columns["v(xemrip.xps.vmax)"]) + 0.25, 1.5)
-    columns["v(xemrip.xps.s1_well)"] = np.maximum(1.5, columns["v(xemrip.xps.ct)"])
     names = list(columns)
     np.savetxt(tmp_path / "startup.txt", np.column_stack([columns[name] for name in names]),
                header=" ".join(names), comments="")
@@ -46,26 +41,6 @@ def test_settle_time_of_a_known_rise(tmp_path, post_figures):
     # the 1 mV ripple of 50 ns period
     assert found["settle_us"] == pytest.approx(0.5 + np.log(50), abs=0.04)
     assert found["vmax_margin_mv"] == pytest.approx(5.0, abs=0.01)
-    # give or take the 1 mV ripple between the samples beside the phase
-    assert found["junction_bias_v"] == pytest.approx(0.25, abs=3e-3)
-    assert found["plate_over_vmax_v"] == pytest.approx(0.25, abs=3e-3)
-    # VMAX sits 5 mV over max(VIN, VOUT) throughout
-    assert found["vout_over_vmax_v"] == pytest.approx(-0.005, abs=1e-6)
-
-
-def test_vin_over_a_low_vmax_is_a_junction(tmp_path, post_figures):
-    # VMAX 0.32 V below VIN before VOUT rises, as a selector left on VOUT would leave it
-    record(tmp_path)
-    table = np.genfromtxt(tmp_path / "startup.txt", names=True, deletechars="")
-    names = list(table.dtype.names)
-    columns = {name: table[name] for name in names}
-    low = columns["time"] < 0.9e-6
-    for name in ("v(xemrip.xps.vmax)", "v(xemrip.xps.s4_well)"):
-        columns[name] = np.where(low, 1.5 - 0.32, columns[name])
-    np.savetxt(tmp_path / "startup.txt", np.column_stack([columns[name] for name in names]),
-               header=" ".join(names), comments="")
-    found = post_figures(startup.body, tmp_path)
-    assert found["junction_bias_v"] == pytest.approx(0.32, abs=1e-6)
 
 
 def test_final_window_that_still_rises_fails(tmp_path, post_figures):
@@ -91,25 +66,3 @@ def test_final_window_of_every_cycle_in_skip_mode_counts_as_steady(tmp_path, pos
     record(tmp_path, linear_of_time=lambda t: np.zeros_like(t))
     found = post_figures(startup.body, tmp_path)
     assert found["final_v"] == pytest.approx(2.19, abs=1e-4)
-
-
-def test_junctions_while_the_cell_ramps_are_printed_apart(tmp_path, post_figures):
-    # The cell ramps from 0 to 1.5 V over 0.2 us with VMAX 0.45 V behind it, as the wells
-    # follow through their junctions below |V_T|
-    record(tmp_path)
-    table = np.genfromtxt(tmp_path / "startup.txt", names=True, deletechars="")
-    names = list(table.dtype.names)
-    columns = {name: table[name] for name in names}
-    time = columns["time"]
-    ramp = np.clip(time / 0.2e-6, 0, 1) * 1.5
-    columns["v(vin)"] = ramp
-    lag = np.where(time < 0.19e-6, np.clip(ramp - 0.45, 0, None), columns["v(xemrip.xps.vmax)"])
-    for name in ("v(xemrip.xps.vmax)", "v(xemrip.xps.s4_well)"):
-        columns[name] = lag
-    columns["v(xemrip.xps.ct)"] = np.where(time < 0.2e-6, ramp, columns["v(xemrip.xps.ct)"])
-    columns["v(xemrip.xps.s1_well)"] = np.maximum(ramp, columns["v(xemrip.xps.ct)"])
-    np.savetxt(tmp_path / "startup.txt", np.column_stack([columns[name] for name in names]),
-               header=" ".join(names), comments="")
-    found = post_figures(startup.body, tmp_path)
-    assert found["ramp_junction_bias_v"] == pytest.approx(0.45, abs=0.01)
-    assert found["junction_bias_v"] == pytest.approx(0.25, abs=3e-3)

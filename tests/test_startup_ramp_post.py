@@ -26,8 +26,6 @@ def record(tmp_path, vout_of_time=rise, en_level=1.2, vin_top=1.5):
         "time": time, "v(vout)": vout, "v(clk)": clock, "v(vin)": vin,
         "v(en)": np.full_like(time, en_level), "v(linear)": np.full_like(time, 1.2),
         "v(xemrip.ph2)": ph2, "v(xemrip.xps.vmax)": np.maximum(vout, vin) + 0.005,
-        "v(xemrip.xps.ct)": vin, "v(xemrip.xps.s1_well)": vin,
-        "v(xemrip.xps.s4_well)": np.maximum(vout, vin) + 0.005,
     }
     names = list(columns)
     np.savetxt(tmp_path / "startup.txt", np.column_stack([columns[name] for name in names]),

@@ -50,8 +50,6 @@ def record(tmp_path, skip_vout=skip_sawtooth, skip_pumps=None, linear_vout=linea
         "time": time, "v(vout)": vout, "v(clk)": clock, "v(vin)": np.full_like(time, 1.5),
         "v(linear)": np.where(linear_mode, 1.2, 0.0), "v(xemrip.ph2)": ph2,
         "v(xemrip.xps.vmax)": vout + 0.01, "i(vmeter)": load,
-        "v(xemrip.xps.ct)": np.full_like(time, 1.5), "v(xemrip.xps.s1_well)": np.full_like(time, 1.5),
-        "v(xemrip.xps.s4_well)": vout + 0.01,
     }
     names = list(columns)
     np.savetxt(tmp_path / "step.txt", np.column_stack([columns[name] for name in names]),

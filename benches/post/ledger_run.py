@@ -13,11 +13,10 @@ DECK = os.path.join(ROOT, "benches", "ledger.sp")
 
 # VMAX groups, by the net that a device's other diffusion drives
 GROUPS = (
-    ("shifters", re.compile(r"^(shift\d(_b)?|ready_hv(_b)?|precharge_hv(_b)?|pump_hv(_b)?)$")),
-    ("buffers", re.compile(r"^(phase1_hv(_b)?|s[34]_hv(_b)?|well_ct_b)$")),
-    ("drivers", re.compile(r"^(s[14]_gate|precharge_gate)$")),
+    ("shifters", re.compile(r"^(shift\d(_b)?|ready_hv(_b)?)$")),
+    ("buffers", re.compile(r"^(phase1_hv(_b)?|s[34]_hv(_b)?)$")),
+    ("drivers", re.compile(r"^s[14]_gate$")),
     ("selector", re.compile(r"^(vmax_pick_vin|vmax_pick_vout|vmax_gate_vin|vmax_gate_vout|gvin_mid|gvout_mid)$")),
-    ("s4_well", re.compile(r"^s4_well$")),
 )
 
 # The selector switches and the passive pair feed VMAX, and S4's well hangs on it
@@ -30,7 +29,7 @@ def group_of(device_nets):
     if drain != "vmax" and source != "vmax":
         if gate.lower() == "s4_gate" and body == "vmax":
             return "s4_well"
-        return "bodies" if body == "vmax" else "other"
+        return "other"
     if not others:
         return "other"
     other = others[0]

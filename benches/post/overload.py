@@ -46,7 +46,6 @@ def body():
     eaout = measure.column(table, "v(xemrip.eaout)")
     compensation = measure.column(table, "v(xemrip.xea.comp)")
     load = measure.column(table, "i(vmeter)")
-    common.junction_figures(table, "xemrip.xps")
     before, overload, after = overload_stretches(time, load)
     print(f"load {before[2] * 1e6:.0f} uA, {overload[2] * 1e3:.2f} mA from {overload[0] * 1e6:.2f} "
           f"to {overload[1] * 1e6:.2f} us, then {after[2] * 1e6:.0f} uA to {after[1] * 1e6:.2f} us")

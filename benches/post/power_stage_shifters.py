@@ -10,15 +10,13 @@ SHIFTER_NODES = ["shift1", "shift1_b", "shift3", "shift3_b", "shift4", "shift4_b
 
 # Junctions as (p side, n side), from the stage's devices
 # Every shifter node is an hv NMOS drain on the substrate and a PMOS drain in the VMAX well.
-# S2's drain is cb, S3's drain is cb in its VIN well, S1 has ct and VIN in s1_well, S4 and its
-# well switch have ct, VOUT and VMAX in s4_well, and the VMAX selector and its holders sit in
-# the VMAX well with VIN and VOUT.
+# S2's drain is cb, S3's drain is cb in its VIN well, S1 has ct and VIN in s1_well, and S4,
+# the VMAX selector and its holders sit in the VMAX well with ct, VIN and VOUT.
 JUNCTIONS = ([("0", f"xps.{node}") for node in SHIFTER_NODES]
              + [(f"xps.{node}", "xps.vmax") for node in SHIFTER_NODES]
              + [("0", "xps.cb"), ("xps.cb", "vin"),
                 ("xps.ct", "xps.s1_well"), ("vin", "xps.s1_well"),
-                ("xps.ct", "xps.s4_well"), ("vout", "xps.s4_well"), ("xps.vmax", "xps.s4_well"),
-                ("vin", "xps.vmax"), ("vout", "xps.vmax")])
+                ("xps.ct", "xps.vmax"), ("vin", "xps.vmax"), ("vout", "xps.vmax")])
 
 # Judge from the third pump cycle after READY, once S1's well has charged
 SETTLED_CYCLE = 3

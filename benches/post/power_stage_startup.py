@@ -42,7 +42,6 @@ def body():
     measure.report("vout_end_v", measure.mean(time, vout, time[-1] - FINAL_SPAN, time[-1]))
     measure.report("load_end_ua", 1e6 * measure.mean(time, load, time[-1] - FINAL_SPAN, time[-1]))
     margin = measure.extreme(time, vmax - np.maximum(vin, vout), enable, time[-1], "min")
-    common.junction_figures(table, "xps")
     measure.report("vmax_margin_mv", 1e3 * margin)
     reach = first_rise(time, vout, VOUT_TARGET, enable, "VOUT")
     measure.report("vout_2v1_us", 1e6 * (reach - enable))

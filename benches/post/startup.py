@@ -1,4 +1,4 @@
-"""Start-up bench: enable to within 2 % of the final VOUT, and the junctions over the whole run."""
+"""Start-up bench: enable to within 2 % of the final VOUT."""
 
 import numpy as np
 
@@ -10,10 +10,9 @@ FINAL_SPAN = 1e-6
 TOLERANCE = 0.02
 
 
-def start_figures(table, start, junctions_from):
-    """Junctions from junctions_from, VMAX margin, final value and settling time from start."""
+def start_figures(table, start):
+    """VMAX margin, final value and settling time of a start-up from start."""
     time = table["scale"]
-    common.junction_figures(table, "xemrip.xps", junctions_from)
     vout = measure.column(table, "v(vout)")
     vin = measure.column(table, "v(vin)")
     vmax = measure.column(table, "v(xemrip.xps.vmax)")
@@ -45,9 +44,7 @@ def body():
                                 common.logic_level(), +1)
     if len(enables) != 1:
         raise measure.MeasureError(f"{len(enables)} rising edges of EN, expected one")
-    # The cell ramps in 0.2 us only so that the operating point is found with it at 0 V, so the
-    # junctions are judged once it is up
-    start_figures(table, enables[0], common.supply_up(table))
+    start_figures(table, enables[0])
 
 
 if __name__ == "__main__":

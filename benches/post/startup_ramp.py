@@ -19,7 +19,7 @@ def body():
     if len(ups) == 0:
         raise measure.MeasureError(f"VIN never reaches {VIN_UP * 100:.0f} % of {level:.3f} V")
     print(f"VIN reaches {VIN_UP * 100:.0f} % of {level:.3f} V at {ups[0] * 1e6:.2f} us")
-    startup.start_figures(table, ups[0], common.switches_up(table))
+    startup.start_figures(table, ups[0])
 
 
 if __name__ == "__main__":

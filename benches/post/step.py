@@ -19,7 +19,6 @@ def body():
     vin = measure.column(table, "v(vin)")
     vmax = measure.column(table, "v(xemrip.xps.vmax)")
     load = measure.column(table, "i(vmeter)")
-    common.junction_figures(table, "xemrip.xps")
     stretches = [stretch for stretch in measure.plateaus(time, load) if stretch[2] >= common.LEAST_LOAD]
     if len(stretches) < 3:
         raise measure.MeasureError(f"{len(stretches)} load plateaus found, expected three")

@@ -74,19 +74,12 @@ def ramp_rise(time, start, tau, final):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 
 
-JUNCTION_COLUMNS = ("v(vin)", "v(xemrip.xps.vmax)", "v(xemrip.xps.ct)", "v(xemrip.xps.s1_well)",
-                    "v(xemrip.xps.s4_well)")
-
-
 def overload_record(name, recovery, stop=7e-6, drift=0.0, columns=("time", "v(vout)", "v(xemrip.eaout)",
-                                                        "i(vmeter)", "v(xemrip.xea.comp)")
-                    + JUNCTION_COLUMNS):
+                                                        "i(vmeter)", "v(xemrip.xea.comp)")):
     """An overload run: 50 uA from 2.51 us, 1 mA from 4.01 to 5 us, then 50 uA again.
 
     VOUT holds 2.2 V with a 2 mV ripple at 20 MHz and a drift in V/s from 3 us, falls 0.3 V/us
-    during the overload and follows recovery(t) from the end of the overload at 5 us. VIN is
-    1.5 V, VMAX and S4's well follow max(VIN, VOUT), and CT rests at VIN but for one PH2 at
-    4.5 us, which lifts it 0.22 V over S4's well.
+    during the overload and follows recovery(t) from the end of the overload at 5 us.
     """
     time = np.arange(0.0, stop + 5e-9, 10e-9)
     load = np.interp(time, [0, 2.5e-6, 2.51e-6, 4e-6, 4.01e-6, 5e-6, 5.01e-6, 1.0],
@@ -96,13 +89,8 @@ def overload_record(name, recovery, stop=7e-6, drift=0.0, columns=("time", "v(vo
     vout = np.where(time > 5e-6, recovery(time - 5e-6), vout)
     eaout = np.where((time > 4e-6) & (time <= 5e-6), 0.05, 0.8)
     compensation = np.where((time > 4e-6) & (time <= 5e-6), 0.5, 0.8)
-    vin = np.full_like(time, 1.5)
-    vmax = np.maximum(vin, vout)
-    ct = np.where(np.abs(time - 4.5e-6) < 10e-9, np.interp(4.5e-6, time, vmax) + 0.22, vin)
     values = {"time": time, "v(vout)": vout, "v(xemrip.eaout)": eaout, "i(vmeter)": load,
-              "v(xemrip.xea.comp)": compensation, "v(vin)": vin, "v(xemrip.xps.vmax)": vmax,
-              "v(xemrip.xps.ct)": ct, "v(xemrip.xps.s1_well)": np.maximum(vin, ct),
-              "v(xemrip.xps.s4_well)": vmax}
+              "v(xemrip.xea.comp)": compensation}
     write(os.path.join(HERE, "overload", name), list(columns), [values[column] for column in columns])
 
 
@@ -128,8 +116,7 @@ def overload():
 
     # Records that must fail: no C_C node column, a run that stops during the overload, and a
     # level that climbs 40 mV/us before the overload
-    overload_record("no_comp.txt", overshoot(2.25),
-                    columns=("time", "v(vout)", "v(xemrip.eaout)", "i(vmeter)") + JUNCTION_COLUMNS)
+    overload_record("no_comp.txt", overshoot(2.25), columns=("time", "v(vout)", "v(xemrip.eaout)", "i(vmeter)"))
     overload_record("stopped.txt", overshoot(2.25), stop=4.6e-6)
     overload_record("drifting.txt", overshoot(2.25), drift=40e3)
 
