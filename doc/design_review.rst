@@ -1094,3 +1094,84 @@ so each fix stands in that commit only.
      - moderate
      - In the third cut only. rshunt=1e9 in that testbench, which the figures of L3 and L4 used.
      - row pdrv_lag within the spec check's time.
+
+Review of the pre-charge revision of the power stage
+----------------------------------------------------
+
+One fresh reviewer read the specification, the plan and a revision of its power stage part: S4 in
+a well of its own that follows CT while S4 conducts and VMAX otherwise, a pre-charge of VOUT from
+VIN that holds READY low while VOUT lies below VIN − delta, and the selector moved to about
+VIN + 0.1 V. It worked the cold start, the start on the cell's ramp, the restart, the overload, the
+load step and the supply step through by hand arithmetic and single-device decks of the kit, and
+ran no project testbench. A cut that takes P1 to P4 and P6 is kept in git at commit 138a742 on main
+and taken back by commit b163135, so each fix below stands in that commit only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - S1's cross-coupled well has the dead band of |V_T| that the revision rejects for S4, so in
+       the first cycles after the pre-charge CT stands 0.31 to 0.45 V above S1's well.
+     - serious
+     - In the cut only. A 4 µm switch ties S1's well to CT through S3's window and a weak one to VIN
+       while the stage is disabled. A tie to VIN in phase 1 was taken out again, because swinging
+       the well between VIN and CT every cycle cost the skip floor about 4 µA at ss_cold. Without it
+       the well falls 0.30 to 0.38 V below VIN while the pre-charge holds phase 1 (review_p1).
+     - the junction rows of startup and power_stage_startup at every corner.
+   * - P2
+     - A 20/0.4 µm pre-charge switch is about 650 Ω at ss_cold, so the pre-charge takes 3.55 µs and
+       start-up about 9 µs there, and under 100 µA it stalls 70 mV below VIN, above a delta of
+       0.06 V.
+     - serious
+     - In the cut only. 40/0.4 µm, and a delta of 0.11 to 0.13 V over the corners, above its 34 mV
+       stall under 100 µA and the flag's offset. Start-up took 6.27, 7.68 and 4.77 µs.
+     - row startup at every corner.
+   * - P3
+     - A flag that reads set while it is still unbiased at a restart would turn the pre-charge
+       switch on from a charged VOUT and drain it into VIN at about 1.4 mA.
+     - serious
+     - In the cut only. The pre-charge also needs VMAX on VIN, the flag's reference sits on VIN
+       while disabled, so a charged VOUT holds the flag clear, and the pre-charge waits for the
+       READY timer.
+     - the enable testbench's restart at every corner.
+   * - P4
+     - A 4/0.4 µm CT-side switch lets CT outrun S4's well by up to 0.41 V at S3's turn-on.
+     - minor
+     - In the cut only. 10/0.4 µm, timed by S3's window from a buffer of its own. Timed by S4's
+       window, the switch pulled the well down to CT before S4 lifted CT to VOUT. Its gate charge
+       and that of S1's CT-side switch, paid from VOUT in every cycle, left the skip floor short at
+       10 µA at ss_cold (review_p4).
+     - the junction rows of startup and power_stage_startup at every corner.
+   * - P5
+     - An overload that takes VOUT through VIN − delta while the pump runs stops it only 0.15 to
+       0.3 µs later, through READY's down-shifter and synchroniser, and CT can then stand more than
+       0.3 V below VMAX in S4's well. The overload testbench's 1 mA for 1 µs does not reach the
+       trip.
+     - minor
+     - Open (review_p5).
+     - an overload of 1 mA for 2 µs at ss_cold, not run.
+   * - P6
+     - While the cell ramps below |V_T| no switch can hold a well, so a row over the whole of the
+       cell-ramp run fails on any design.
+     - minor
+     - In the cut only. The cell-ramp testbench judges the junctions from VIN = 0.8 V and prints
+       the stretch before it, and the start-up testbench judges them once its 0.2 µs cell ramp is
+       over.
+     - rows startup_ramp_junction_bias and startup_junction_bias.
+   * - P7
+     - The change adds about 1.2 µA at no load and about a point of efficiency at ff_hot, of which
+       the plan prices only the flag's 0.1 µA.
+     - minor
+     - Open. The cut's no-load current and efficiency were not run (review_p7).
+     - rows noload_current and efficiency.
+
+It found sound: the VMAX well within 0.15 V in every case once VIN passes about 0.6 V, S4's well
+within delta wherever pumping starts from VOUT ≥ VIN − delta, no lock of a cold start under 50 µA,
+the start on the cell's ramp, the restart apart from P3, and the load and supply steps, which never
+reach the flag or the selector's threshold.

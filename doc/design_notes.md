@@ -656,7 +656,75 @@ tap-side gate switch removed the pause, and the C_C node's bound the overshoot t
 
 **CT rises above VMAX during start-up.** While VMAX still sits on VIN, the startup testbench printed
 a VMAX margin of −376 mV at tt and −400 mV at ff_hot on the second cut's schematic, with S4's drain
-junction about 0.32 V forward. No row judges it yet (review_x6, design review F3).
+junction about 0.32 V forward. No row judges it yet (review_x6, design review F3). A cut of the cure
+was built and taken back. It is described under "A cut of the VMAX junction cure is not released"
+below.
+
+### A cut of the VMAX junction cure is not released
+
+A cut of the cure that the plan gives in design review H2 is kept in git at commit 138a742 on main
+and taken back by commit b163135. It has these parts:
+
+- S4 sits in a well of its own. A 10 µm switch ties the well to CT through S3's window, a weak tie
+  with a static gate holds it on VOUT otherwise while the pump runs, and another on VMAX while it
+  does not. The ties take their gates from inverters that run from the well itself.
+- S1's well gets a 4 µm switch to CT through S3's window and a weak tie to VIN while the stage is
+  disabled.
+- VOUT is pre-charged from VIN through a 40/0.4 µm switch while a flag marks VOUT below VIN − 0.11
+  to 0.13 V (a DC sweep of the flag's devices alone), and the stage holds READY low meanwhile.
+  The pre-charge also needs VMAX on VIN.
+- The selector moves VMAX to VOUT at VIN + 0.09 to 0.13 V rising and VIN + 0.05 to 0.09 V falling
+  (VOUT swept at 0.1 V/µs, schematic), with 0.6 pF across its level-shift resistor.
+- The startup, startup_ramp, overload, step and power_stage_startup testbenches print the largest
+  forward bias of VIN and VOUT into the VMAX well, of CT, VOUT and VMAX into S4's well, and of CT and
+  VIN into S1's well, with a row of 0.3 V each. The start-up testbench judges it once its 0.2 µs cell
+  ramp is over and the cell-ramp testbench from VIN = 0.8 V, above every corner's |V_T|.
+
+The cut's drawing passed the kit's KLayout deck and LVS (`signoff run signoff/power_stage.toml
+--only drc,lvs`). Its largest junction forward bias at tt, ss_cold and ff_hot was as follows
+(`signoff sim`, extracted). The variants differ only in the well switches.
+
+| Variant | startup | power_stage_startup | overload | step | load_step at ss_cold |
+|---|---|---|---|---|---|
+| released circuit, S4 in the VMAX well (max(CT, S1's well, VOUT) − VMAX, design review F3) | 0.64 V at ss_cold, 0.91 V at ff_hot | | 0.91 V at ff_hot | | met, 63.3 mV |
+| CT-side switches of 12 µm in every mode, S4's well tied to VOUT and S1's to VIN in phase 1 | 0.22, 0.20, 0.24 V | 0.24, 0.21, 0.25 V | 0.22, 0.27, 0.19 V | 0.23 V, no figure, 0.19 V | no steady reference |
+| no CT-side switches, weak static ties | 0.79, 0.68, 0.76 V | 0.79, 0.70, 0.79 V | 0.49 V, stopped, 0.52 V | 0.34, 0.41, 0.34 V | met, 62.6 mV |
+| CT-side switches in linear mode and at full drive only | 0.21, 0.21, 0.24 V | 0.22, 0.22, 0.24 V | 0.34, 0.40, 0.32 V | 0.33 V, no figure, 0.38 V | no steady reference |
+| committed cut (10 and 4 µm CT-side switches in every mode, weak static ties) | 0.30, 0.23, 0.38 V | 0.23, 0.20, 0.37 V | 0.32, 0.40, 0.31 V | 0.33 V, not run, 0.32 V | not run |
+
+Start-up took 6.27, 7.68 and 4.77 µs in the committed cut, and the enable testbench's restart
+figures stayed as released in an earlier variant. startup_ramp was stopped before its end on every
+variant, so the cell-ramp row has no figure. It is taken back for two reasons:
+
+- **The skip floor at ss_cold has almost no margin.** On the released circuit the load step's first
+  plateau (10 µA) skips cycles in two bursts. Every CT-side switch, timed from the VMAX domain,
+  takes its gate charge from VOUT in every cycle, and with 12 µm switches (about 0.15 pC a cycle) or
+  even with the switches gated off in skip mode the plateau ran every cycle and drifted 3 to 18 mV,
+  so load_step at ss_cold lost its steady reference. A tie of S1's well to VIN in phase 1 cost about
+  4 µA more, because it swings the well's capacitance between VIN and CT in every cycle.
+- **S1's well stays behind CT** in skip mode at ss_cold while VOUT is held (0.40 V over 1.15 to
+  1.42 µs in the overload testbench), and it falls below VIN while the pre-charge holds phase 1
+  (0.30 to 0.38 V at tt and ff_hot), because its cross-coupled pair conducts only past |V_T|.
+
+These failures were seen on the way to the cut, each with its fix in the cut:
+
+- S4's well on CT while S4 conducts and on VMAX otherwise, with no pre-charge. From VOUT = 0, CT
+  swings inside each PH2 from about 2 VIN down to VOUT, across VMAX, and the VMAX-side switch's p+
+  took 0.71 V (stage alone, tt, schematic). Pumping now starts only once VOUT is within about
+  0.12 V of VIN.
+- A pre-charge flag whose 64 µm² PMOS sat in a VOUT well on the selector's reference. Its gate
+  charge dragged the reference 0.4 V above VIN as VOUT rose, which made both the flag and the
+  selector late. The flag got a reference of its own and a 16 µm² PMOS in the VMAX well.
+- The well returned to VMAX at the end of S4's window. At full drive S4 opened before S3 let go of
+  CB, and CT floated 0.43 V above the well until S1 closed (startup, ss_cold, extracted).
+- The well on CT through S4's whole window. At S4's turn-on the switch pulled the well down to CT
+  before S4 lifted CT to VOUT, and VOUT's junction took 0.50 to 0.55 V (stage alone, extracted).
+- A fast pre-charge turn-on stopped the startup run at tt on "timestep too small" at 1.40 µs. A
+  slow pull-down on the switch's gate cured it.
+
+A cure needs charge for the well switches that the skip floor can spare at ss_cold, for example CT
+timing taken from VLOGIC, whose charge does not come from VOUT, and an S1 well that holds VIN while
+the pump does not run without swinging in every cycle (review_f3, review_f9, review_h2, review_p1).
 
 **VREF still lifts the taps at enable.** The skip comparator's pair takes about 1.9 pC from VREF,
 which rises by about 38 mV behind the SoC's 10 kΩ for 0.5 µs, and the amplifier's pair lifts both
