@@ -660,6 +660,20 @@ junction about 0.32 V forward. No row judges it yet (review_x6, design review F3
 was built and taken back. It is described under "A cut of the VMAX junction cure is not released"
 below.
 
+**VREF still lifts the taps at enable.** The skip comparator's pair takes about 1.9 pC from VREF,
+which rises by about 38 mV behind the SoC's 10 kΩ for 0.5 µs, and the amplifier's pair lifts both
+taps by about 12 mV, which settle in about 2 µs. Without the tap hold the extracted function run at
+tt failed its 10 µA plateau (bursts 7.5 mV apart). A 2,000 µm² PMOS on VREF did not help, because at
+0.3 V its gate is not in accumulation, and a few mV would need about 50 pF against the 1,400 µm² of
+MIM left. This is open (review_u9).
+
+**The first cycle after a restart comes late.** After 0.5 µs of EN low under 50 µA it comes 1.06,
+1.16 and 1.16 µs after EN (CI run of commit e2f6309, extracted) against the project's 0.3 µs. At tt
+LINEAR rises 0.92 µs after EN while the skip comparator still holds its gate on VREF, and the bias
+core needs 0.57 to 0.73 µs, so a faster bias start, a shorter hold and a shorter READY timer are
+needed together. Meanwhile VOUT falls to 2.087 V at tt, below 2.134 V, and no row judges it. While
+EN is low, VOUT loses 2.97, 2.88 and 3.19 mV in 2 µs at no load (same run).
+
 ### A cut of the VMAX junction cure is not released
 
 A cut of the cure that the plan gives in design review H2 is kept in git at commit 138a742 on main
@@ -698,11 +712,13 @@ variant, so the cell-ramp row has no figure. It is taken back for two reasons:
 
 - **The skip floor at ss_cold has almost no margin.** On the released circuit the load step's first
   plateau (10 µA) skips cycles in two bursts. Every CT-side switch, timed from the VMAX domain,
-  takes its gate charge from VOUT in every cycle, and with 12 µm switches (about 0.15 pC a cycle) or
+  takes its gate charge from VOUT in every cycle, and with 12 µm switches (about 0.15 pC a cycle by hand
+  arithmetic) or
   even with the switches gated off in skip mode the plateau ran every cycle and drifted 3 to 18 mV,
   so load_step at ss_cold lost its steady reference. A tie of S1's well to VIN in phase 1 cost about
-  4 µA more, because it swings the well's capacitance between VIN and CT in every cycle.
-- **S1's well stays behind CT** in skip mode at ss_cold while VOUT is held (0.40 V over 1.15 to
+  4 µA more (hand arithmetic), because it swings the well's capacitance between VIN and CT in every
+  cycle.
+- **S1's well stays behind CT** in skip mode at ss_cold while VOUT is held (0.40 V between 0.03 and
   1.42 µs in the overload testbench), and it falls below VIN while the pre-charge holds phase 1
   (0.30 to 0.38 V at tt and ff_hot), because its cross-coupled pair conducts only past |V_T|.
 
@@ -725,20 +741,6 @@ These failures were seen on the way to the cut, each with its fix in the cut:
 A cure needs charge for the well switches that the skip floor can spare at ss_cold, for example CT
 timing taken from VLOGIC, whose charge does not come from VOUT, and an S1 well that holds VIN while
 the pump does not run without swinging in every cycle (review_f3, review_f9, review_h2, review_p1).
-
-**VREF still lifts the taps at enable.** The skip comparator's pair takes about 1.9 pC from VREF,
-which rises by about 38 mV behind the SoC's 10 kΩ for 0.5 µs, and the amplifier's pair lifts both
-taps by about 12 mV, which settle in about 2 µs. Without the tap hold the extracted function run at
-tt failed its 10 µA plateau (bursts 7.5 mV apart). A 2,000 µm² PMOS on VREF did not help, because at
-0.3 V its gate is not in accumulation, and a few mV would need about 50 pF against the 1,400 µm² of
-MIM left. This is open (review_u9).
-
-**The first cycle after a restart comes late.** After 0.5 µs of EN low under 50 µA it comes 1.06,
-1.16 and 1.16 µs after EN (CI run of commit e2f6309, extracted) against the project's 0.3 µs. At tt
-LINEAR rises 0.92 µs after EN while the skip comparator still holds its gate on VREF, and the bias
-core needs 0.57 to 0.73 µs, so a faster bias start, a shorter hold and a shorter READY timer are
-needed together. Meanwhile VOUT falls to 2.087 V at tt, below 2.134 V, and no row judges it. While
-EN is low, VOUT loses 2.97, 2.88 and 3.19 mV in 2 µs at no load (same run).
 
 ### Load step
 
