@@ -738,9 +738,11 @@ These failures were seen on the way to the cut, each with its fix in the cut:
 - A fast pre-charge turn-on stopped the startup run at tt on "timestep too small" at 1.40 µs. A
   slow pull-down on the switch's gate cured it.
 
-A cure needs charge for the well switches that the skip floor can spare at ss_cold, for example CT
-timing taken from VLOGIC, whose charge does not come from VOUT, and an S1 well that holds VIN while
-the pump does not run without swinging in every cycle (review_f3, review_f9, review_h2, review_p1).
+A cure needs either well switches whose gate charge the skip floor can spare at ss_cold, or more
+floor capacity there. A gate that holds a PMOS off against CT must swing up to the high side, so
+timing the switches from VLOGIC would not save that charge. S1's well also needs a tie to VIN while
+the pump does not run that does not swing in every cycle, for example one with a static gate like
+S4's ties (review_f3, review_f9, review_h2, review_p1).
 
 ### Load step
 
