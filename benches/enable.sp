@@ -15,7 +15,7 @@ Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 .include benches/initial_state.spice
 
 * Save only the written vectors
-.save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
+.save v(vref) v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
 .tran 1n 12u 0 2n
@@ -25,6 +25,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata enable.txt v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
+wrdata enable.txt v(vref) v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 .endc
 .end

@@ -35,9 +35,14 @@ def record(tmp_path, enable_level=None, vmax_sag=0.0, lead_in=None, pumped=None,
     vin = np.full_like(time, 1.5)
     vmax = vout + 0.002 - vmax_sag * ((time > OFF) & (time < ON))
     meter = np.where(time > LOADED, load, 2e-12)
-    names = ["time", "v(vout)", "v(clk)", "v(vin)", "v(en)", "v(linear)", "v(xemrip.ph2)",
+    # VREF dips 30 mV for 20 ns as EN rises, then stands 20 mV up for 0.2 us from 0.1 us after
+    vref = np.full_like(time, 0.3)
+    for start in (ON, ON_LOADED):
+        vref = np.where((time > start) & (time <= start + 20e-9), 0.27, vref)
+        vref = np.where((time > start + 0.1e-6) & (time <= start + 0.3e-6), 0.32, vref)
+    names = ["time", "v(vref)", "v(vout)", "v(clk)", "v(vin)", "v(en)", "v(linear)", "v(xemrip.ph2)",
              "v(xemrip.xps.vmax)", "i(vmeter)"]
-    data = np.column_stack([time, vout, clock, vin, en, np.zeros_like(time), ph2, vmax, meter])
+    data = np.column_stack([time, vref, vout, clock, vin, en, np.zeros_like(time), ph2, vmax, meter])
     np.savetxt(tmp_path / "enable.txt", data, header=" ".join(names), comments="")
 
 
@@ -48,6 +53,11 @@ def test_drop_and_margin_of_a_known_record(tmp_path, post_figures):
     assert found["vmax_margin_mv"] == pytest.approx(-48.0, abs=0.01)
     assert found["final_v"] == pytest.approx(2.2, abs=1e-6)
     assert found["vout_before_v"] == pytest.approx(2.2, abs=1e-6)
+    # 2 uA for 0.2 us in and 3 uA for 20 ns out through 10 kohm, to the record's 0.5 ns steps
+    assert found["vref_charge_in_pc"] == pytest.approx(0.4, abs=0.005)
+    assert found["vref_charge_out_pc"] == pytest.approx(0.06, abs=0.005)
+    assert found["vref_rise_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert found["vref_dip_mv"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_slow_rest_decay_counts_as_steady(tmp_path, post_figures):

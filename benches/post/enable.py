@@ -1,4 +1,4 @@
-"""Enable bench: VOUT while disabled, VMAX margin and the restart."""
+"""Enable bench: VOUT while disabled, VMAX margin, the restart and the charge it moves on VREF."""
 
 import numpy as np
 
@@ -14,6 +14,13 @@ TOLERANCE = 0.02
 
 # The bench holds VOUT and VMAX until then
 RELEASE = common.HOLD_RELEASE
+
+# The SoC's reference in the bench fixture: 0.300 V through 10 kohm
+REFERENCE_LEVEL = 0.3
+REFERENCE_SOURCE = 10e3
+
+# Charge on VREF is counted over this long after each restart
+VREF_SPAN = 1.5e-6
 
 
 def edges(time, enable):
@@ -44,6 +51,20 @@ def first_cycle(time, phase, start):
     if len(rising) == 0:
         raise measure.MeasureError(f"no cycle runs after EN rises at {start * 1e6:.2f} us")
     return float(rising[0] - start)
+
+
+def vref_figures(time, vref, start):
+    """Charge into and out of VREF through the SoC's source after start, and its largest moves."""
+    inside = (time >= start) & (time <= start + VREF_SPAN)
+    if not inside.any() or start + VREF_SPAN > time[-1]:
+        raise measure.MeasureError(f"the run ends within {VREF_SPAN * 1e6:.1f} us of EN rising")
+    clipped_time, level = time[inside], vref[inside]
+    current = (level - REFERENCE_LEVEL) / REFERENCE_SOURCE
+    middle = 0.5 * (current[1:] + current[:-1])
+    steps = np.diff(clipped_time)
+    return {"in": float(np.sum(np.clip(middle, 0, None) * steps)),
+            "out": float(np.sum(np.clip(-middle, 0, None) * steps)),
+            "rise": float(level.max() - REFERENCE_LEVEL), "dip": float(REFERENCE_LEVEL - level.min())}
 
 
 def rest_failures(table, start, stop):
@@ -97,6 +118,17 @@ def body():
     print(f"EN rises under load at {on_loaded * 1e6:.2f} us, first cycle {answer * 1e9:.0f} ns later")
     measure.report("first_cycle_us", 1e6 * answer)
     measure.report("first_cycle_noload_us", 1e6 * first_cycle(time, phase, on))
+
+    # Count the charge that each restart moves on VREF
+    vref = measure.column(table, "v(vref)")
+    moves = [vref_figures(time, vref, start) for start in (on, on_loaded)]
+    for start, move in zip((on, on_loaded), moves):
+        print(f"EN rises at {start * 1e6:.2f} us: {move['in'] * 1e12:.2f} pC into VREF and "
+              f"{move['out'] * 1e12:.2f} pC out, VREF {1e3 * move['rise']:+.1f} and {-1e3 * move['dip']:+.1f} mV")
+    measure.report("vref_charge_in_pc", 1e12 * max(move["in"] for move in moves))
+    measure.report("vref_charge_out_pc", 1e12 * max(move["out"] for move in moves))
+    measure.report("vref_rise_mv", 1e3 * max(move["rise"] for move in moves))
+    measure.report("vref_dip_mv", 1e3 * max(move["dip"] for move in moves))
     if failed:
         raise measure.MeasureError("VOUT before EN falls is not in steady state, so the drop and "
                                    "the restart have no reference")
