@@ -20,7 +20,7 @@ REFERENCE_LEVEL = 0.3
 REFERENCE_SOURCE = 10e3
 
 # Charge on VREF is counted over this long after each restart
-VREF_SPAN = 1.5e-6
+VREF_SPAN = 1.0e-6
 
 
 def edges(time, enable):

@@ -16,10 +16,23 @@ the mode from I_SUM, the summed drive current, against K3·I_REF2, and the pin L
 | VSS | ground | |
 | VOUT | output | 2.2 V, 0 to 100 µA |
 | VLOGIC | supply | 1.2 V ±10 % logic rail from the SoC |
-| VREF | input | 0.300 V reference from the SoC, which only gates load |
+| VREF | input | 0.300 V reference from the SoC, loaded by gates, which move charge on it at each enable (below) |
 | CLK | input, VLOGIC | 20 MHz, 50 % duty |
 | EN | input, VLOGIC | high runs the pump; low opens every switch and powers every block down |
 | LINEAR | output, VLOGIC | high in linear mode |
+
+At each enable the input pairs of the amplifier and the skip comparator come up and move charge
+on VREF. Behind the SoC's 10 kΩ with 1 pF, the enable testbench gives the following within 1 µs of
+each restart (the worse of two restarts, `signoff sim` of commit c4c7532 with the post's 1 µs
+window of commit 2a1e0c9, extracted power stage). VREF stands more than 10 mV up for about 0.15 µs.
+A source of lower impedance, or more capacitance on VREF, shrinks the step that both loops see.
+
+| VREF at a restart | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge into VREF | 0.49 pC | 0.45 pC | 0.52 pC |
+| charge out of VREF | 0.12 pC | 0.10 pC | 0.20 pC |
+| largest rise | 24.8 mV | 34.6 mV | 36.1 mV |
+| largest dip | 34.0 mV | 17.8 mV | 50.1 mV |
 
 ## Operating conditions
 

@@ -665,7 +665,11 @@ which rises by about 38 mV behind the SoC's 10 kΩ for 0.5 µs, and the amplifie
 taps by about 12 mV, which settle in about 2 µs. Without the tap hold the extracted function run at
 tt failed its 10 µA plateau (bursts 7.5 mV apart). A 2,000 µm² PMOS on VREF did not help, because at
 0.3 V its gate is not in accumulation, and a few mV would need about 50 pF against the 1,400 µm² of
-MIM left. This is open (review_u9).
+MIM left. This is open (review_u9). The enable testbench now counts the charge at each restart:
+0.45 to 0.52 pC flows into VREF and 0.10 to 0.20 pC out within 1 µs, VREF rises by up to 24.8 to
+36.1 mV and dips by up to 17.8 to 50.1 mV, and it stands more than 10 mV up for only 0.11 to
+0.16 µs (`signoff sim` of commit c4c7532, extracted). The 1.9 pC and 0.5 µs above were estimated
+on an earlier circuit, and this run does not reproduce them.
 
 **The first cycle after a restart comes late.** After 0.5 µs of EN low under 50 µA it comes 1.06,
 1.16 and 1.16 µs after EN (CI run of commit e2f6309, extracted) against the project's 0.3 µs. At tt
