@@ -23,8 +23,8 @@ the mode from I_SUM, the summed drive current, against K3·I_REF2, and the pin L
 
 At each enable the input pairs of the amplifier and the skip comparator come up and move charge
 on VREF. Behind the SoC's 10 kΩ with 1 pF, the enable testbench gives the following within 1 µs of
-each restart (the worse of two restarts, `signoff sim` of commit c4c7532 with the post's 1 µs
-window of commit 2a1e0c9, extracted power stage). VREF stands more than 10 mV up for about 0.15 µs.
+each restart (the worse of two restarts, from the runs of `signoff sim` of commit c4c7532 read
+with the enable post's 1 µs window, extracted power stage). VREF stands more than 10 mV up for about 0.15 µs.
 A source of lower impedance, or more capacitance on VREF, shrinks the step that both loops see.
 
 | VREF at a restart | tt | ss_cold | ff_hot |

@@ -668,7 +668,7 @@ tt failed its 10 µA plateau (bursts 7.5 mV apart). A 2,000 µm² PMOS on VREF d
 MIM left. This is open (review_u9). The enable testbench now counts the charge at each restart:
 0.45 to 0.52 pC flows into VREF and 0.10 to 0.20 pC out within 1 µs, VREF rises by up to 24.8 to
 36.1 mV and dips by up to 17.8 to 50.1 mV, and it stands more than 10 mV up for only 0.11 to
-0.16 µs (`signoff sim` of commit c4c7532, extracted). The 1.9 pC and 0.5 µs above were estimated
+0.16 µs (runs of `signoff sim` of commit c4c7532 read with the post's 1 µs window, extracted). The 1.9 pC and 0.5 µs above were estimated
 on an earlier circuit, and this run does not reproduce them.
 
 **The first cycle after a restart comes late.** After 0.5 µs of EN low under 50 µA it comes 1.06,
