@@ -751,8 +751,10 @@ Neither plan is built yet.
    * - F5
      - The datasheet says that only gates load VREF, while about 1.9 pC enters it at every enable.
      - minor
-     - Open. The port table does not yet give that charge.
-     - ``enable``, once no testbench holds the taps (U9).
+     - Fixed. The enable testbench counts the charge through the SoC's source at each restart,
+       0.45 to 0.52 pC in and 0.10 to 0.20 pC out, and the datasheet gives it below its port
+       table.
+     - ``enable`` figures vref_charge_in_pc and vref_charge_out_pc at every corner.
    * - F6
      - The mode_window testbench loads the V-I converter with an old power stage and amplifier.
      - minor
