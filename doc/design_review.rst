@@ -752,8 +752,8 @@ Neither plan is built yet.
      - The datasheet says that only gates load VREF, while about 1.9 pC enters it at every enable.
      - minor
      - Fixed. The enable testbench counts the charge through the SoC's source at each restart,
-       0.45 to 0.52 pC in and 0.10 to 0.20 pC out, and the datasheet gives it below its port
-       table.
+       0.45 to 0.52 pC in and 0.10 to 0.20 pC out (CI run of commit 35c3716), and the datasheet
+       gives it below its port table.
      - ``enable`` figures vref_charge_in_pc and vref_charge_out_pc at every corner.
    * - F6
      - The mode_window testbench loads the V-I converter with an old power stage and amplifier.
