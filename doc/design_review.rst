@@ -1118,7 +1118,7 @@ and taken back by commit b163135, so each fix below stands in that commit only.
      - Fix
      - Covered by
    * - P1
-     - S1's cross-coupled well has the dead band of |V_T| that the revision rejects for S4, so in
+     - S1's cross-coupled well has the dead band of \|V_T\| that the revision rejects for S4, so in
        the first cycles after the pre-charge CT stands 0.31 to 0.45 V above S1's well.
      - serious
      - In the cut only. A 4 µm switch ties S1's well to CT through S3's window and a weak one to VIN
@@ -1159,7 +1159,7 @@ and taken back by commit b163135, so each fix below stands in that commit only.
      - Open (review_p5).
      - an overload of 1 mA for 2 µs at ss_cold, not run.
    * - P6
-     - While the cell ramps below |V_T| no switch can hold a well, so a row over the whole of the
+     - While the cell ramps below \|V_T\| no switch can hold a well, so a row over the whole of the
        cell-ramp run fails on any design.
      - minor
      - In the cut only. The cell-ramp testbench judges the junctions from VIN = 0.8 V and prints
