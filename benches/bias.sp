@@ -18,20 +18,21 @@ Ven en_source 0 dc {vlogic} pwl(0 {vlogic*ramp} {ten} {vlogic*ramp} {ten + 1n} {
 Ren en_source en 50
 
 * block under test, with LINEAR_V held low (skip mode) and EAOUT at its floor level
-XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n isum_m iref_m vref vi_converter
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n ref_n ref_p vref ib_mode vi_converter
 Vlinear linear_v 0 0
 Vea ea_source 0 1.05
 Rea ea_source eaout 100k
 
-* loads as in the pump: bias diodes, replica branches, the mode comparator's input diode
+* loads as in the pump: bias diodes, replica branches, the P reference chain's top
 XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=1u
 XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=8u l=1u ng=2
 XMRP pdrv_rep pdrv_rep vin vin sg13_hv_pmos w=4u l=0.4u
 XRP pdrv_rep isum_p 0 rppd w=0.5u l=480u
 XRN isum_n ndrv_rep 0 rppd w=0.5u l=480u
 XMRN ndrv_rep ndrv_rep 0 0 sg13_hv_nmos w=2u l=0.45u
-XMSD isum_m isum_m vin vin sg13_hv_pmos w=2.2u l=5.2u
-Vthreshold threshold_load iref_m 0
+XMBMC ib_mode ib_mode vin vin sg13_hv_pmos w=1u l=4u
+Rref_n ref_n 0 1meg
+Vthreshold threshold_load ref_p 0
 Vmid threshold_load 0 0.7
 
 * R1 twin: the same rppd at the same corner, to turn V(vr1) into I_REF2

@@ -2,10 +2,10 @@
 
 * blocks wired as in the top level, the divider fed through the injection source
 XEA vin 0 ena linear_v divider_top vref ib_ea eaout vfb_skip error_amp
-XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p_vi isum_n isum_m_vi iref_m vref vi_converter
-XMC vin 0 vlogic ena isum_m iref_m linear linear_v mode_comparator
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p_vi isum_n ref_n ref_p vref ib_mode vi_converter
+XMC vin 0 vlogic ena ndrv_f pdrv_f ref_n ref_p ib_mode linear linear_v mode_comparator
 XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 
 * Wire loads between the blocks
 * The same estimates as the top level's, on the nets between the blocks. The power stage's inner
@@ -14,9 +14,12 @@ Cw_isum_n isum_n 0 5f
 Cw_isum_p isum_p 0 5f
 Cw_vout vout 0 200f
 Cw_ready ready 0 10f
+Cw_ref_n ref_n 0 5f
+Cw_ref_p ref_p 0 5f
+Cw_ndrv_f ndrv_f 0 5f
+Cw_pdrv_f pdrv_f 0 5f
 
-* I_SUM probes between the V-I converter and the mode comparator, and into R_P/4
-Vsense isum_m isum_m_vi 0
+* I_SUM probe into R_P/4
 Vsense_p isum_p isum_p_vi 0
 
 * phases held through the output cells: PH2 high, PH1 low

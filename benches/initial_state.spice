@@ -23,7 +23,10 @@ Svfb_initial xemrip.xea.vfb vfb_initial hold_output 0 initial_hold
 * the other corners, so from 1.5 us, once the bias is up, the hold follows the skip-mode clamp
 * reference by its offset from that reference at tt (0.865 V). Held at its tt level, EAOUT asked
 * for heavy drive at ss_cold, and the pump ran linear until the loop had pulled it back after release.
-Vclamp_track clamp_track 0 pwl(0 0 1.4u 0 1.6u 1)
+* A deck whose load runs in linear mode holds EAOUT at its own level instead (eaout_track=0),
+* because there the clamp does not set EAOUT.
+.param eaout_track=1
+Vclamp_track clamp_track 0 pwl(0 0 1.4u 0 1.6u {eaout_track})
 Beaout_initial eaout_initial 0 v={eaout_initial} + v(clamp_track) * (v(xemrip.xvi.clamp_ref) - 0.865)
 Seaout_initial xemrip.eaout eaout_initial hold_output 0 initial_hold
 Sct_initial xemrip.xps.ct vin hold 0 initial_hold

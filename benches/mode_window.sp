@@ -1,4 +1,4 @@
-Emrip mode window: the V-I converter and the mode comparator with EAOUT ramped slowly
+Emrip mode window: the V-I converter, power stage and mode comparator with EAOUT ramped slowly
 .param vhigh=1.05 vlow=0.6 tfloor=4u tramp=60u
 
 * Tighten reltol, because two mismatch samples stopped on "timestep too small" at the
@@ -20,10 +20,17 @@ Cref vref 0 1p
 Ven en_source 0 pwl(0 0 10n 0 11n {vlogic})
 Ren en_source en 50
 
-* blocks under test, I_SUM read through Vsense
-XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n isum_m_vi iref_m vref vi_converter
-XMC vin 0 vlogic ena isum_m iref_m linear linear_v mode_comparator
-Vsense isum_m isum_m_vi 0
+* blocks under test
+* The phases rest in PH1, so S2's gate sits on NDRV and the rails carry no switching charge.
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n ref_n ref_p vref ib_mode vi_converter
+XMC vin 0 vlogic ena ndrv_f pdrv_f ref_n ref_p ib_mode linear linear_v mode_comparator
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
+Vph1 ph1 0 pwl(0 0 10n 0 11n {vlogic})
+Vph2 ph2 0 0
+
+* VOUT held at 2.2 V through 10 ohm
+Vhold hold 0 2.2
+Rhold hold vout 10
 
 * EAOUT: slow ramp down through the rising threshold, then back up through the falling one
 * The source is held high first, so the skip-mode clamp holds EAOUT and the floor is read.
@@ -33,23 +40,23 @@ Rea ea_source eaout 100k
 XRC eaout ea_comp 0 rppd w=0.5u l=885u
 XCC ea_comp 0 cap_cmim w=25.8u l=25.8u
 
-* power stage replica branches behind ISUM_P and ISUM_N
-XMRP pdrv_rep pdrv_rep vin vin sg13_hv_pmos w=4u l=0.4u
-XRP pdrv_rep isum_p 0 rppd w=0.5u l=480u
-XRN isum_n ndrv_rep 0 rppd w=0.5u l=480u
-XMRN ndrv_rep ndrv_rep 0 0 sg13_hv_nmos w=2u l=0.45u
-
 * bias diodes of the error amplifier and the skip comparator
 XMBEA ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=1u
 XMBSK ib_skip ib_skip vin vin sg13_hv_pmos w=8u l=1u ng=2
 
-* controller input load on LINEAR
+* wire loads between the blocks, and the controller's input on LINEAR
+Cw_isum_n isum_n 0 5f
+Cw_isum_p isum_p 0 5f
+Cw_ref_n ref_n 0 5f
+Cw_ref_p ref_p 0 5f
+Cw_ndrv_f ndrv_f 0 5f
+Cw_pdrv_f pdrv_f 0 5f
 Cload linear 0 5f
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20n 124u 0 50n
-wrdata window.txt i(vsense) v(linear_v) v(eaout) v(linear)
+wrdata window.txt v(ndrv_f) v(xps.ndrv_rep) v(pdrv_f) v(xps.pdrv_rep) v(vin) v(linear_v) v(eaout) v(linear)
 .endc
 .end

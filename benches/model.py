@@ -20,6 +20,9 @@ R_TOP = 3.45e6
 R_MIDDLE = 4.0e3
 R_BOTTOM = 543e3
 
+# Floor tap of the reference chains in the power stage, as a share of the chain's drop
+FLOOR_TAP = 7.0 / 8.0
+
 # Amplifier's input step for gm, as model_ota.sp applies it
 VFB_STEP = 2e-3
 
@@ -93,29 +96,27 @@ def characterise_ota():
     ota = model_fit.ota_figures(eaout, measure.column(linear, "i(veaout)"),
                                 measure.column(raised, "i(veaout)"), VFB_STEP)
 
-    # Take I_SUM from the four-fold copy into ISUM_P, drive path and mode path
+    # Take I_SUM from the four-fold copy into ISUM_P
     drive = -measure.column(linear, "i(visum_p)") / 4.0
-    mode_linear = -measure.column(linear, "i(visum_m)")
-    mode_skip = -measure.column(skip, "i(visum_m)")
     vi = model_fit.fit_vi(eaout, drive)
 
-    # Refer both thresholds to the drive path through the mode path's EAOUT
-    falling = -float(np.median(measure.column(linear, "i(viref_m)"))) / 4.0
-    rising = -float(np.median(measure.column(skip, "i(viref_m)"))) / 4.0
-    eaout_fall = model_fit.crossing(eaout[::-1], mode_linear[::-1], falling)
-    eaout_rise = model_fit.crossing(eaout[::-1], mode_skip[::-1], rising)
-    isum_fall = float(np.interp(eaout_fall, eaout, drive))
-    isum_rise = float(np.interp(eaout_rise, eaout, drive))
+    # Take both thresholds from the N chain's current, which stands for I_SUM at its level
+    falling = float(np.median(measure.column(linear, "i(vref_n)")))
+    rising = float(np.median(measure.column(skip, "i(vref_n)")))
+    if not 0 < falling < rising:
+        raise measure.MeasureError(f"chain currents out of order: {falling:.3e} and {rising:.3e} A")
 
-    # Take the floor where EAOUT asks for least, and the clamp from the extra EAOUT current
-    floor = float(np.min(-measure.column(skip, "i(visum_p)") / 4.0))
+    # Take the floor at the chain's tap, or the copy's own floor where that is higher
+    floor = max(FLOOR_TAP * rising, float(np.min(-measure.column(skip, "i(visum_p)") / 4.0)))
+
+    # Take the clamp from the extra EAOUT current
     shunt = measure.column(linear, "i(veaout)") - measure.column(skip, "i(veaout)")
     clamp = model_fit.clamp_figures(eaout, shunt)
     return {
         "ota_gm": ota["gm"], "ota_ro": ota["ro"], "ota_eaout": ota["eaout"],
         "vi_eaout": vi["eaout"], "vi_isum": vi["isum"], "vi_slope": vi["slope"],
         "vi_curve": vi["curve"], "isum_full": float(np.max(drive)), "isum_floor": floor,
-        "isum_fall": isum_fall, "isum_rise": isum_rise, "clamp_current": clamp["current"],
+        "isum_fall": falling, "isum_rise": rising, "clamp_current": clamp["current"],
         "eaout_clamp": clamp["eaout"], "clamp_width": clamp["width"],
     }
 

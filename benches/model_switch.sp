@@ -27,7 +27,16 @@ Voffset offset 0 0
 Bcb xps.cb 0 v=(1 - v(phase)) * v(sweep) + v(phase) * ({vdd} - v(sweep))
 Bct xps.ct 0 v=(1 - v(phase)) * ({vdd} - v(offset)) + v(phase) * (2.2 + v(offset))
 
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
+
+* Reference chain currents as the V-I converter sets them: the rising level in skip mode and the
+* falling level in linear mode, off while ena is low
+Bref_n vin ref_n i={(0.2625u - 0.0375u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-(v(vin) - v(ref_n))/0.05))}
+Bref_p ref_p 0 i={(0.244u - 0.035u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-v(ref_p)/0.05))}
+
+* mode comparator inputs on the filtered rails
+Cndrv_f ndrv_f 0 20f
+Cpdrv_f pdrv_f 0 20f
 
 .control
 set wr_singlescale

@@ -32,14 +32,15 @@ Vac vout vout_dc dc 0 ac 1
 
 * blocks
 XEA vin 0 ena linear_v vout vref ib_ea eaout vfb_skip error_amp
-XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n isum_m iref_m vref vi_converter
+XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n ref_n ref_p vref ib_mode vi_converter
 XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
 
 * V-I converter outputs into their next stages' resistances
 Risum_n isum_n 0 250k
 Risum_p isum_p vin 250k
-Risum_m isum_m vin 1meg
-Riref_m iref_m vin 1meg
+Rref_n ref_n 0 1meg
+Rref_p ref_p vin 1meg
+Rib_mode ib_mode vin 1meg
 Cpump_req pump_req 0 5f
 
 * EAOUT pin for the short-circuit current
@@ -58,9 +59,13 @@ wrdata ota_swing.txt v(eaout) v(xea.vfb) v(vref)
 meas dc balance_at when v(eaout)=0.8 cross=1
 set balance = $&balance_at
 alterparam voffset = $balance
-reset
 
 * operating point and AC in linear mode
+* Move VOUT by alter, without a reset, so Newton starts from the sweep's last point. A fresh
+* operating point after a reset failed gmin and source stepping at tt, and the transient
+* fallback left the skip comparator's timer unsettled and VFB 0.6 mV high.
+let vout_balanced = 2.19 + balance_at
+alter vvout dc = $&vout_balanced
 op
 wrdata ota_op_linear.txt v(xea.vfb) v(vref) v(eaout) v(vout) i(vcell)
 ac dec 40 1k 20meg

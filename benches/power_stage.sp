@@ -4,7 +4,7 @@ Emrip power stage: output current against I_SUM with VOUT held
 .param ten=20n
 .include circuit/emrip.spice
 .include benches/stage_fixture.spice
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 
 * I_SUM levels
 .param t0=1.5u tl=0.7u

@@ -4,7 +4,7 @@ Emrip power stage: drive lag from the I_SUM copies to NDRV and PDRV
 * Both run in linear mode, then again in skip mode at I_SUM = 0.22 uA.
 .param isum_drive=0.31u
 .include circuit/emrip.spice
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 
 * rails, enable and mode
 Vcell cell 0 {vdd}
@@ -13,6 +13,15 @@ Ccell vin 0 100n
 Vlogic vlogic 0 {vlogic}
 Vena ena 0 {vdd}
 Vlinear linear_v 0 {vdd}
+
+* Reference chain currents as the V-I converter sets them: the rising level in skip mode and the
+* falling level in linear mode, off while ena is low
+Bref_n vin ref_n i={(0.2625u - 0.0375u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-(v(vin) - v(ref_n))/0.05))}
+Bref_p ref_p 0 i={(0.244u - 0.035u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-v(ref_p)/0.05))}
+
+* mode comparator inputs on the filtered rails
+Cndrv_f ndrv_f 0 20f
+Cpdrv_f pdrv_f 0 20f
 
 * phases held through the controller's output cells
 Vph1 ph1_core 0 {vlogic}

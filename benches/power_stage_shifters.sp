@@ -5,7 +5,7 @@ Emrip power stage: VMAX level-shifter nodes and junction bias in linear mode
 .param isum_drive=0.31u
 .include circuit/emrip.spice
 .include benches/stage_fixture.spice
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 
 * I_SUM copies with their output resistance
 Iisum_n vin isum_n {4*isum_drive}

@@ -4,7 +4,7 @@ Emrip power stage: start from VOUT = 0 V with a 50 uA transistor load
 .param ten=200n
 .include circuit/emrip.spice
 .include benches/stage_fixture.spice
-XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready power_stage
+XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 
 * four-fold copies at full drive, each leaving saturation within 50 mV of its rail
 Bisum_n vin isum_n i={4u*(1 - exp(-(v(vin) - v(isum_n))/0.05))}

@@ -18,11 +18,17 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 * comparator's start-up burst, and the first burst comes soon after the window opens. The loads
 * keep 2.195 V, near where the pump settles in linear mode and at ss_cold, where it runs every
 * cycle at 2.199 V from 10 uA on.
-.param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
+* At 100 uA the pump runs in linear mode, where EAOUT settles at 0.790, 0.754 and 0.675 V at
+* ss_cold, tt and ff_hot (signoff sim, extracted), which the hold takes by the corner's VIN.
+.param linear_load={iload > 75e-6 ? 1 : 0}
+.param eaout_linear={vdd < 1.4 ? 0.790 : (vdd > 1.55 ? 0.675 : 0.754)}
+.param vout_initial={iload < 5e-6 ? 2.211 : 2.195}
+.param eaout_initial={linear_load ? eaout_linear : 0.845 - 650*iload}
 .include benches/initial_state.spice
+.param eaout_track={1 - linear_load}
 
 * Save only the written vectors
-.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic)
+.save v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic) v(xemrip.eaout)
 + v(xemrip.xps.ct) v(xemrip.xps.cb)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
@@ -33,6 +39,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time traniter tranpoints accept rejected
-wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic) v(xemrip.xps.ct) v(xemrip.xps.cb)
+wrdata regulation.txt v(vout) v(clk) v(vin) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter) i(vcell) i(vlogic) v(xemrip.xps.ct) v(xemrip.xps.cb) v(xemrip.eaout)
 .endc
 .end

@@ -6,10 +6,10 @@
 .subckt emrip_open VIN_EA VIN_VI VIN_MC VIN_SC VIN_PS VLOGIC_VI VLOGIC_MC VLOGIC_SC VLOGIC_PS
 + VLOGIC_CTL VSS VOUT VREF CLK EN LINEAR DIVIDER_TOP
 XEA VIN_EA VSS ENA LINEAR_V DIVIDER_TOP VREF IB_EA EAOUT VFB_SKIP error_amp
-XVI VIN_VI VSS VLOGIC_VI EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M VREF vi_converter
-XMC VIN_MC VSS VLOGIC_MC ENA ISUM_M IREF_M LINEAR LINEAR_V mode_comparator
+XVI VIN_VI VSS VLOGIC_VI EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N REF_N REF_P VREF IB_MODE vi_converter
+XMC VIN_MC VSS VLOGIC_MC ENA NDRV_F PDRV_F REF_N REF_P IB_MODE LINEAR LINEAR_V mode_comparator
 XSC VIN_SC VSS VLOGIC_SC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
-XPS VIN_PS VSS VOUT VLOGIC_PS ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY power_stage
+XPS VIN_PS VSS VOUT VLOGIC_PS ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY REF_N REF_P NDRV_F PDRV_F power_stage
 
 * Power stage wire loads
 * Estimates on the power stage's inner nets, placed at this level because the drawn block's LVS

@@ -22,6 +22,15 @@ Rena ena_source ena 50
 Vlinear linear_source 0 {vdd}
 Rlinear linear_source linear_v 50
 
+* Reference chain currents as the V-I converter sets them: the rising level in skip mode and the
+* falling level in linear mode, off while ena is low
+Bref_n vin ref_n i={(0.2625u - 0.0375u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-(v(vin) - v(ref_n))/0.05))}
+Bref_p ref_p 0 i={(0.244u - 0.035u*tanh((v(linear_v) - vdd/2)/0.05))*0.5*(1 + tanh((v(ena) - vdd/2)/0.05))*(1 - exp(-v(ref_p)/0.05))}
+
+* mode comparator inputs on the filtered rails
+Cndrv_f ndrv_f 0 20f
+Cpdrv_f pdrv_f 0 20f
+
 * phases as the controller makes them: PH2 in the clock-high half once READY is
 * synchronised, PH1 = EN and not PH2
 Abridge_in [clk en ready] [d_clk d_en d_ready] stage_logic_in

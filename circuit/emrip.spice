@@ -4,10 +4,10 @@
 
 * analog blocks
 XEA VIN VSS ENA LINEAR_V VOUT VREF IB_EA EAOUT VFB_SKIP error_amp
-XVI VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M VREF vi_converter
-XMC VIN VSS VLOGIC ENA ISUM_M IREF_M LINEAR LINEAR_V mode_comparator
+XVI VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N REF_N REF_P VREF IB_MODE vi_converter
+XMC VIN VSS VLOGIC ENA NDRV_F PDRV_F REF_N REF_P IB_MODE LINEAR LINEAR_V mode_comparator
 XSC VIN VSS VLOGIC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
-XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY power_stage
+XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY REF_N REF_P NDRV_F PDRV_F power_stage
 
 * Power stage pin wire loads
 * The drawn stage's extraction holds its inner nets, so only the wiring to its pins is estimated here.
@@ -15,6 +15,10 @@ Cw_isum_n ISUM_N VSS 5f
 Cw_isum_p ISUM_P VSS 5f
 Cw_vout VOUT VSS 200f
 Cw_ready READY VSS 10f
+Cw_ref_n REF_N VSS 5f
+Cw_ref_p REF_P VSS 5f
+Cw_ndrv_f NDRV_F VSS 5f
+Cw_pdrv_f PDRV_F VSS 5f
 
 * controller
 XCTL VLOGIC VSS CLK EN PUMP_REQ LINEAR READY PH1 PH2 emrip_control

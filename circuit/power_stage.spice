@@ -1,6 +1,6 @@
 * Emrip power stage
 
-.subckt power_stage VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY
+.subckt power_stage VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY REF_N REF_P NDRV_F PDRV_F
 
 * Invert ENA and LINEAR_V
 XMEN ena_b ENA VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -18,18 +18,21 @@ XMBO vbn ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Mirror the bias to a PMOS line
 XMBN vbp vbn VSS VSS sg13_hv_nmos w=1u l=2u m=2
+XMBN2 vbp vbn vbp_boost VSS sg13_hv_nmos w=1u l=2u m=4
+XMBN3 vbp_boost ready_vin_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMBP vbp vbp VIN VIN sg13_hv_pmos w=1u l=2u m=2 ; 0.1 uA per unit
 
 * Refer NDRV to the S2 replica
 * R_N/4 lies in its own n-well tied to NDRV, which follows the node and cancels
 * most of the resistor's own capacitance (2.3 deg at 1 MHz on a grounded well).
 XRN ISUM_N ndrv_rep ndrv rppd w=0.5u l=480u ; R_N/4, 250 kohm
-XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; 45 um2 for 5 mV at 3 sigma against S2, L of S2
+XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 ; four times XMRNR, L of S2
 
 * Compare NDRV with its reference
 XNT1 ndrv_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u m=4 ; 0.4 uA in skip mode
 XNT2 ndrv_tail vbn ndrv_tail_switch VSS sg13_hv_nmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
 XNT3 ndrv_tail_switch LINEAR_V VSS VSS sg13_hv_nmos w=2u l=0.45u ; a few mV at 1.6 uA
+XNT4 ndrv_tail_switch ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XNA ndrv_a ISUM_N ndrv_tail VSS sg13_hv_nmos w=16u l=0.45u ; low V_GS leaves the tail 0.1 V at I_SUM = 0.15 uA
 XNB ndrv_b ndrv ndrv_tail VSS sg13_hv_nmos w=16u l=0.45u
 XNPB ndrv_b ndrv_b VIN VIN sg13_hv_pmos w=2u l=1u ; small mirror node, pole near 60 MHz
@@ -46,6 +49,8 @@ XRNI1 ndrv_a ndrv_pi VSS rppd w=0.5u l=480u ; 250 kohm
 XRNI2 ndrv_pi ndrv_int VSS rppd w=0.5u l=1440u ; 750 kohm more in skip mode
 XRNS1 ndrv_pi LINEAR_V ndrv_int VSS sg13_hv_nmos w=2u l=0.45u ; well below 750 kohm at 1.35 V
 XRNS2 ndrv_pi linear_b ndrv_int VIN sg13_hv_pmos w=2u l=0.4u
+XRNS3 ndrv_pi ready_vin_b ndrv_int VSS sg13_hv_nmos w=2u l=0.45u
+XRNS4 ndrv_pi ready_vin ndrv_int VIN sg13_hv_pmos w=2u l=0.4u
 XCNI VSS ndrv_int VSS VSS sg13_hv_pmos w=10u l=5u ; about 0.15 pF, n-well on VSS for a flatter C over 0.5 to 1.2 V
 
 * Drive NDRV push-pull
@@ -59,11 +64,12 @@ XNOD ndrv ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Refer PDRV to the S3 replica
 * R_P/4 sits in an n-well on PDRV, as R_N/4 does on NDRV.
-XMRP pdrv_rep pdrv_rep VIN VIN sg13_hv_pmos w=32u l=0.4u ng=4 ; 12.8 um2 for 5 mV at 3 sigma against S3, L of S3
+XMRP pdrv_rep pdrv_rep VIN VIN sg13_hv_pmos w=96u l=0.4u ng=12 ; four times XMRPR, L of S3
 XRP pdrv_rep ISUM_P pdrv rppd w=0.5u l=480u ; R_P/4, 250 kohm
 
 * Compare PDRV with its reference
 XPT3 pdrv_tail_switch linear_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; a few mV at 1.6 uA
+XPT4 pdrv_tail_switch ready_vin VIN VIN sg13_hv_pmos w=2u l=0.4u
 XPT1 pdrv_tail vbp VIN VIN sg13_hv_pmos w=1u l=2u m=4 ; 0.4 uA in skip mode
 XPT2 pdrv_tail vbp pdrv_tail_switch VIN sg13_hv_pmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
 XPA pdrv_a ISUM_P pdrv_tail VIN sg13_hv_pmos w=16u l=0.4u ; low V_SG for tail headroom
@@ -78,6 +84,8 @@ XRPI1 pdrv_a pdrv_pi VSS rppd w=0.5u l=480u ; 250 kohm
 XRPI2 pdrv_pi pdrv_int VSS rppd w=0.5u l=1440u ; 750 kohm more in skip mode
 XRPS1 pdrv_pi LINEAR_V pdrv_int VSS sg13_hv_nmos w=2u l=0.45u ; well below 750 kohm at 1.35 V
 XRPS2 pdrv_pi linear_b pdrv_int VIN sg13_hv_pmos w=2u l=0.4u
+XRPS3 pdrv_pi ready_vin_b pdrv_int VSS sg13_hv_nmos w=2u l=0.45u
+XRPS4 pdrv_pi ready_vin pdrv_int VIN sg13_hv_pmos w=2u l=0.4u
 XCPI VSS pdrv_int VSS VSS sg13_hv_nmos w=10u l=5u ; about 0.17 pF in inversion
 
 * Drive PDRV push-pull
@@ -89,6 +97,102 @@ XCRP VIN pdrv VIN VIN sg13_hv_pmos w=20u l=10u m=7 ; about 6 pF, 50 mV rise from
 * Park PDRV when disabled
 XPOA pdrv_a ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XPOD pdrv ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+
+* Filter the drive rails
+XRFN ndrv NDRV_F VSS rppd w=0.5u l=576u ; 300 kohm
+XCFN VSS NDRV_F VSS VSS sg13_hv_pmos w=10u l=11u ; about 0.5 pF in accumulation, well on VSS
+XRFP pdrv PDRV_F VSS rppd w=0.5u l=576u
+XCFP PDRV_F VIN PDRV_F PDRV_F sg13_hv_pmos w=10u l=11u ; about 0.5 pF to VIN in accumulation, well on PDRV_F
+
+* Build the NDRV reference chain
+* Eight equal segments, the floor tap one segment below the top, so the floor sits at 7/8 of the
+* rising level's drop and the falling level at 3/4 leaves both gaps near 14 %.
+XRCN1 REF_N floor_tap_n REF_N rppd w=0.5u l=240u
+XRCN2 floor_tap_n chain_n2 REF_N rppd w=0.5u l=240u
+XRCN3 chain_n2 chain_n3 REF_N rppd w=0.5u l=240u
+XRCN4 chain_n3 chain_n4 REF_N rppd w=0.5u l=240u
+XRCN5 chain_n4 chain_n5 REF_N rppd w=0.5u l=240u
+XRCN6 chain_n5 chain_n6 REF_N rppd w=0.5u l=240u
+XRCN7 chain_n6 chain_n7 REF_N rppd w=0.5u l=240u
+XRCN8 chain_n7 ref_rep_n REF_N rppd w=0.5u l=240u
+XMRNR ref_rep_n ref_rep_n VSS VSS sg13_hv_nmos w=50u l=0.45u ng=5
+
+* Build the PDRV reference chain
+XMRPR ref_rep_p ref_rep_p VIN VIN sg13_hv_pmos w=24u l=0.4u ng=3
+XRCP8 ref_rep_p chain_p7 REF_P rppd w=0.5u l=240u
+XRCP7 chain_p7 chain_p6 REF_P rppd w=0.5u l=240u
+XRCP6 chain_p6 chain_p5 REF_P rppd w=0.5u l=240u
+XRCP5 chain_p5 chain_p4 REF_P rppd w=0.5u l=240u
+XRCP4 chain_p4 chain_p3 REF_P rppd w=0.5u l=240u
+XRCP3 chain_p3 chain_p2 REF_P rppd w=0.5u l=240u
+XRCP2 chain_p2 floor_tap_p REF_P rppd w=0.5u l=240u
+XRCP1 floor_tap_p REF_P REF_P rppd w=0.5u l=240u
+
+* Compare NDRV_F with its floor
+XFNT fn_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u
+XFNA fn_mirror NDRV_F fn_tail VSS sg13_hv_nmos w=25u l=4u
+XFNB fn_gate floor_tap_n fn_tail VSS sg13_hv_nmos w=25u l=4u
+XFNLA fn_mirror fn_mirror VIN VIN sg13_hv_pmos w=5u l=10u
+XFNLB fn_gate fn_mirror VIN VIN sg13_hv_pmos w=5u l=10u
+XFNK1 fn_mirror vbn VSS VSS sg13_hv_nmos w=1u l=20u
+XFNK2 fn_gate vbn VSS VSS sg13_hv_nmos w=1u l=20u
+XFNMOFF fn_mirror ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+XRFNZ fn_gate fn_zero VSS rppd w=0.5u l=1920u
+XCFNI fn_zero VIN fn_zero fn_zero sg13_hv_pmos w=3u l=10u
+
+* Add the floor current at the top of R_N/4
+XRFNS VIN fn_source VSS rppd w=0.5u l=480u
+XFNS fn_source ena_b fn_switch VIN sg13_hv_pmos w=2u l=0.4u
+XFNO ISUM_N fn_gate fn_switch VIN sg13_hv_pmos w=4u l=0.5u
+XFNOFF fn_gate ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Clamp the NDRV floor at the edge of conduction
+XFND fn_edge fn_edge VIN VIN sg13_hv_pmos w=4u l=0.5u
+XFNCD fn_clamp fn_clamp fn_edge VIN sg13_hv_pmos w=1u l=1u
+XFNE fn_clamp vbn VSS VSS sg13_hv_nmos w=0.5u l=5u
+XFNC VSS fn_clamp fn_gate VIN sg13_hv_pmos w=1u l=2u
+XFNCOFF fn_clamp ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Preset the NDRV floor at the edge until READY and in linear mode
+XFNP fn_preset fn_preset VIN VIN sg13_hv_pmos w=20u l=0.5u
+XFNPS1 fn_gate ready_vin fn_preset VIN sg13_hv_pmos w=2u l=0.4u
+XFNPS2 fn_gate linear_b fn_preset VIN sg13_hv_pmos w=2u l=0.4u
+XFNPD fn_preset vbn fn_preset_sink VSS sg13_hv_nmos w=1u l=2u
+XFNPE1 fn_preset_sink ready_vin_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+XFNPE2 fn_preset_sink LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Compare PDRV_F with its floor
+XFPT fp_tail vbp VIN VIN sg13_hv_pmos w=1u l=2u
+XFPA fp_mirror PDRV_F fp_tail VIN sg13_hv_pmos w=20u l=4u
+XFPB fp_gate floor_tap_p fp_tail VIN sg13_hv_pmos w=20u l=4u
+XFPLA fp_mirror fp_mirror VSS VSS sg13_hv_nmos w=4u l=20u
+XFPLB fp_gate fp_mirror VSS VSS sg13_hv_nmos w=4u l=20u
+XFPK1 fp_mirror vbp VIN VIN sg13_hv_pmos w=1u l=20u
+XFPK2 fp_gate vbp VIN VIN sg13_hv_pmos w=1u l=20u
+XFPMOFF fp_mirror ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+XRFPZ fp_gate fp_zero VSS rppd w=0.5u l=1920u
+XCFPI VSS fp_zero VSS VSS sg13_hv_pmos w=3u l=10u
+
+* Take the floor current from the top of R_P/4
+XRFPS fp_source VSS VSS rppd w=0.5u l=480u
+XFPS fp_switch ENA fp_source VSS sg13_hv_nmos w=2u l=0.45u
+XFPO ISUM_P fp_gate fp_switch VSS sg13_hv_nmos w=2u l=1u
+XFPOFF fp_gate ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+
+* Clamp the PDRV floor at the edge of conduction
+XFPD fp_edge fp_edge VSS VSS sg13_hv_nmos w=2u l=1u
+XFPCD fp_clamp fp_clamp fp_edge VSS sg13_hv_nmos w=1u l=1u
+XFPE fp_clamp vbp VIN VIN sg13_hv_pmos w=0.5u l=5u
+XFPC VIN fp_clamp fp_gate VSS sg13_hv_nmos w=1u l=2u
+XFPCOFF fp_clamp ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+
+* Preset the PDRV floor at the edge until READY and in linear mode
+XFPP fp_preset fp_preset VSS VSS sg13_hv_nmos w=10u l=1u
+XFPPS1 fp_gate ready_vin_b fp_preset VSS sg13_hv_nmos w=2u l=0.45u
+XFPPS2 fp_gate LINEAR_V fp_preset VSS sg13_hv_nmos w=2u l=0.45u
+XFPPD fp_preset vbp fp_preset_source VIN sg13_hv_pmos w=1u l=2u
+XFPPE1 fp_preset_source ready_vin VIN VIN sg13_hv_pmos w=1u l=0.4u
+XFPPE2 fp_preset_source linear_b VIN VIN sg13_hv_pmos w=1u l=0.4u
 
 * Force full drive while VMAX sits on VIN
 * While the VMAX comparator selects VIN, NDRV goes to VIN and PDRV to VSS, so a

@@ -1,6 +1,6 @@
 * Emrip V-I converter
 
-.subckt vi_converter VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N ISUM_M IREF_M VREF
+.subckt vi_converter VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N REF_N REF_P VREF IB_MODE
 
 * Up-shift EN to VIN
 XMen_p en_b EN VLOGIC VLOGIC sg13_lv_pmos w=0.6u l=0.13u
@@ -47,8 +47,10 @@ XMsu_reset start_sense ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMbank bank_gate bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
 XMib_ea IB_EA bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
 XMib_skip IB_SKIP bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=10
+XMib_mode IB_MODE bank_gate VSS VSS sg13_hv_nmos w=1u l=2u m=2 ; 0.1 uA for the mode comparator
 Cw_ib_ea IB_EA VSS 20f ; wire load estimate
 Cw_ib_skip IB_SKIP VSS 20f ; wire load estimate
+Cw_ib_mode IB_MODE VSS 10f ; wire load estimate
 
 * Disable the bias
 XMoff_gate mirror_gate ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
@@ -82,8 +84,9 @@ XMbank_n_off bank_n ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * Start the NMOS bank
 * I_REF2 alone took 2.1 to 2.6 us to charge the bank's 1.7 pF after enable. A boost of about
-* 4 I_REF2 adds to it until a sense device carries half its share, and until then IREF_M is held
-* low, so the mode comparator reads skip mode rather than comparing against empty thresholds.
+* 4 I_REF2 adds to it until a sense device carries half its share, and until then REF_N is held
+* at VIN and REF_P at VSS, so the mode comparator reads skip mode rather than comparing the rails
+* against empty references.
 XMstart_sense bank_low bank_n VSS VSS sg13_hv_nmos w=2u l=8u ; about 14 units, fast enough to stop the boost
 XMstart_ref bank_low bank_p VIN VIN sg13_hv_pmos w=1.4u l=3u ; about 7 units, twice the margin either way
 XMstart_arm bank_low ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
@@ -91,12 +94,13 @@ XMstart_inv_p bank_up bank_low VIN VIN sg13_hv_pmos w=0.5u l=1u
 XMstart_inv_n bank_up bank_low VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMboost bank_boost bank_p VIN VIN sg13_hv_pmos w=2.4u l=0.5u ; small gate, so bank_p is not slowed
 XMboost_on bank_n bank_up bank_boost VIN sg13_hv_pmos w=1u l=0.4u
-XMhold_skip IREF_M bank_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMhold_ref_n REF_N bank_up VIN VIN sg13_hv_pmos w=0.5u l=0.4u
+XMhold_ref_p REF_P bank_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * Convert EAOUT on the drive path
-XMvi_d vi_drain_d EAOUT vi_source_d VSS sg13_hv_nmos w=20u l=1u ; weak inversion for a low VGS, the mode path's geometry
+XMvi_d vi_drain_d EAOUT vi_source_d VSS sg13_hv_nmos w=20u l=1u ; weak inversion for a low VGS
 XR2_d vi_source_d vi_bottom VSS rppd w=0.5u l=33u b=19 ; 343 kohm, 2 uA/V with I_SUM at zero near 0.94 V
-XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I stages and the replica, 20 mV at 2 uA
+XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by the V-I stage and the clamp replica
 
 * Sum the drive path, I_SUM = I_SKIP + max(0, I_REST - I_EA) in skip mode
 * In skip mode the V-I stage draws only on I_REST, and the surplus reaches the
@@ -105,14 +109,7 @@ XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I sta
 * passes XMpass_d too. A switch that shorted vi_drain_d to sum_d instead dropped
 * vi_drain_d by 0.23 V at every rising mode change, and that charge kicked VOUT up by 25 mV.
 XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
-XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
-
-* Raise the drive floor where the switches are slow
-* A copy of the bias core's VGS/R current less a fixed share of I_REF2 adds about 0.9 u at
-* ss_cold, 0.5 u at tt and nothing at ff_hot, because the floor's charge falls with k' while
-* its overdrive is fixed. A plain 7 u floor held 100 uA in skip mode at ff_hot.
-XMtrack_p skip_d mirror_gate VIN VIN sg13_hv_pmos w=0.72u l=2u ; 0.36 of the bias core current
-XMtrack_n skip_d bank_n VSS VSS sg13_hv_nmos w=1.32u l=17u ; about 5 u
+XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=0.953u l=3u ; I_SKIP = 4.5 u, 0.6 of the floor, so a copy 3 sigma high stays near the floor
 
 * Steer the floor by mode and pass the surplus
 XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
@@ -129,75 +126,43 @@ XMsum_off sum_d ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 Cw_isum_p ISUM_P VSS 20f ; wire load estimate
 Cw_isum_n ISUM_N VSS 20f ; wire load estimate
 
-* Convert EAOUT on the mode path, a copy of the drive path
-XMvi_m vi_drain_m EAOUT vi_source_m VSS sg13_hv_nmos w=20u l=1u ; 1.6 mV sigma, about 2 % of the floor
-XR2_m vi_source_m vi_bottom VSS rppd w=0.5u l=33u b=19
-* I_SUM is about a quarter of I_REST + I_SKIP - I_EA, so every percent of error in
-* I_EA or I_REST moves the mode path's I_SUM by about 4 %. This mirror and I_REST
-* are therefore sized for about 0.5 % sigma, at the cost of a pole near 1 MHz.
-XMea_m vi_drain_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
-XMea_copy rest_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
+* Feed the N reference chain
+* The chain in the power stage stands for 4 I_SUM at a quarter of the current, so a rail equals
+* its chain top where I_SUM equals the chain current. Rising 0.54 I_REF2, falling 0.405 I_REF2.
+* Each unit is as wide as half the bank diode, because 0.45 um units carried 26 % more than
+* their W/L ratio.
+XMref_n1 REF_N bank_p VIN VIN sg13_hv_pmos w=1.8u l=10.6u ; 0.135 I_REF2
+XMref_n2 REF_N bank_p VIN VIN sg13_hv_pmos w=1.8u l=10.6u
+XMref_n3 REF_N bank_p VIN VIN sg13_hv_pmos w=1.8u l=10.6u
+XMref_n4 ref_n_skip bank_p VIN VIN sg13_hv_pmos w=1.8u l=10.6u
+XMref_n_on REF_N LINEAR_V ref_n_skip VIN sg13_hv_pmos w=1u l=0.4u ; the fourth unit in skip mode only
+XMref_n_dump VSS linear_b ref_n_skip VIN sg13_hv_pmos w=1u l=0.4u
+Cw_ref_n REF_N VSS 10f ; wire load estimate
 
-* Sum the mode path into ISUM_M with the same floor
-XMrest_m rest_m bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=17 ; I_REST = 17 u
-XMpass_m ISUM_M bank_n rest_m VSS sg13_hv_nmos w=20u l=1u ; common gate in weak inversion, rest_m sits about 0.25 V up
-* Bypass the floor with a transmission gate. ISUM_M rises to about VIN - 0.5 V
-* as I_SUM falls to zero, where an NMOS alone opens and strands the floor units.
-XMbypass_m ISUM_M LINEAR_V rest_m VSS sg13_hv_nmos w=1u l=0.45u
-XMbypass_mp ISUM_M linear_b rest_m VIN sg13_hv_pmos w=1u l=0.4u
-XMfloor1 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfloor2 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfloor3 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfloor4 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfloor5 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfloor6 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-Cw_isum_m ISUM_M VSS 10f ; wire load estimate
-
-* Set the mode thresholds against 4 I_SUM
-* Falling threshold 20 units (5 u of I_SUM), rising 28 units (7 u) with the
-* eight switched units, which conduct in skip mode only.
-XMfall1 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall2 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall3 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall4 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall5 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall6 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall7 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall8 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall9 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall10 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall11 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall12 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall13 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall14 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall15 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall16 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall17 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall18 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall19 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMfall20 threshold bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise1 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise2 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise3 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise4 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise5 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise6 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise7 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise8 threshold_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
-XMrise_on threshold_skip linear_b threshold VSS sg13_hv_nmos w=1u l=0.45u
-* Cascode the units so that their drains stay off the decision node
-XMcascode IREF_M cascode_gate threshold VSS sg13_hv_nmos w=20u l=1u ; weak inversion
-XMcascode_feed cascode_gate bank_p VIN VIN sg13_hv_pmos w=0.85u l=3u ; 4 u
-XMcascode_bias cascode_gate cascode_gate VSS VSS sg13_hv_nmos w=0.3u l=17u ; a unit at 4 u, so threshold sits about 0.35 V up
-Cw_iref_m IREF_M VSS 5f ; wire load estimate, the mode comparator sits beside
+* Sink the P reference chain
+* S3's replica is three times as wide as its old size against twice for S2's, so at equal
+* switch current the P levels sit about 20 mV further above their replica. Rising 9 u,
+* falling 7 u.
+XMref_p1 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p2 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p3 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p4 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p5 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p6 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p7 REF_P bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p8 ref_p_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p9 ref_p_skip bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
+XMref_p_on REF_P linear_b ref_p_skip VSS sg13_hv_nmos w=1u l=0.45u ; the last two units in skip mode only
+XMref_p_dump VIN LINEAR_V ref_p_skip VSS sg13_hv_nmos w=1u l=0.45u
+Cw_ref_p REF_P VSS 10f ; wire load estimate
 
 * Clamp EAOUT in skip mode
 * XMrep is the V-I stage at a quarter scale carrying I_REST + 1 u, so clamp_ref
-* lies where I_SUM would fall to 5 u without the floor. The pair then shunts EAOUT
-* there, 1 u of I_SUM beyond the point where the floor takes over. A deeper clamp
+* lies where the linear-mode I_SUM would be I_SKIP less 1 u. The pair then shunts EAOUT
+* there, 1 u of I_SUM beyond the point where I_SKIP takes over. A deeper clamp
 * left EAOUT that much further to travel after a step to full load.
 XMrep_feed clamp_ref bank_p VIN VIN sg13_hv_pmos w=0.954u l=3u ; 4.5 u
-XMrep clamp_ref clamp_ref rep_source VSS sg13_hv_nmos w=5u l=1u ; a quarter of XMvi_m at its density
+XMrep clamp_ref clamp_ref rep_source VSS sg13_hv_nmos w=5u l=1u ; a quarter of XMvi_d at its density
 XR_rep rep_source vi_bottom VSS rppd w=0.5u l=132u b=19 ; 4 x R2
 XMclamp_a VIN clamp_ref clamp_tail VSS sg13_hv_nmos w=4u l=1u ; weak inversion, the tail moves over about 0.15 V
 XMclamp_b EAOUT EAOUT clamp_tail VSS sg13_hv_nmos w=4u l=1u

@@ -28,7 +28,7 @@ LAYERS = {
 }
 
 PORTS = ["VIN", "VSS", "VOUT", "VLOGIC", "ENA", "LINEAR_V", "PH1", "PH2",
-         "ISUM_P", "ISUM_N", "READY"]
+         "ISUM_P", "ISUM_N", "READY", "REF_N", "REF_P", "NDRV_F", "PDRV_F"]
 
 # Wide nets of the power path, in um of track and trunk
 POWER = {"VIN": (1.5, 4.0), "VSS": (1.5, 4.0), "VOUT": (1.5, 4.0), "vmax": (1.0, 3.0),
@@ -59,22 +59,34 @@ PIN_CLEARANCE = 0.8
 # above the switches they drive, each path over its switch.
 ROWS = [
     # enable, bias, VMAX comparator, start timer, READY shifters and selector gating
-    ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP",
+    ["XMEN", "XMEP", "XMLN", "XMLP", "XMBS", "XMBD", "XMBO", "XMBN", "XMBP", "XMBN2", "XMBN3",
      "XMCB", "XMCR", "XMCU", "XMCC", "XMCS", "XMCH", "XMCHS", "XMCO",
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
      "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4", "XRU5", "XRU6",
      "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
     # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
-    ["XNT1", "XNT2", "XNT3", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
-     "XRNS1", "XRNS2", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
-     "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
-     "XRPS1", "XRPS2", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
-    # bias and loop resistors, R_N/4 and R_P/4 over their pairs, the reservoirs,
-    # the VMAX selector and the S1 well switch
+    ["XNT1", "XNT2", "XNT3", "XNT4", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
+     "XRNS1", "XRNS2", "XRNS3", "XRNS4", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
+     "XPT4", "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
+     "XRPS1", "XRPS2", "XRPS3", "XRPS4", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
+    # floor amplifiers of both rails with their pairs, and the rail filters' capacitors
+    ["XFNT", ("XFNA", "XFNB"), "XFNLA", "XFNLB", "XFNK1", "XFNK2", "XFNMOFF", "XCFNI",
+     "XFNS", "XFNO", "XFNOFF", "XFND", "XFNCD", "XFNE", "XFNC", "XFNCOFF",
+     "XFNP", "XFNPS1", "XFNPS2", "XFNPD", "XFNPE1", "XFNPE2", "XCFN",
+     "XFPT", ("XFPA", "XFPB"), "XFPLA", "XFPLB", "XFPK1", "XFPK2", "XFPMOFF", "XCFPI",
+     "XFPS", "XFPO", "XFPOFF", "XFPD", "XFPCD", "XFPE", "XFPC", "XFPCOFF",
+     "XFPP", "XFPPS1", "XFPPS2", "XFPPD", "XFPPE1", "XFPPE2", "XCFP"],
+    # filter, zero and chain resistors over the floor amplifiers
+    ["XRFN", "XRFNZ", "XRFNS", "XRCN1", "XRCN2", "XRCN3", "XRCN4", "XRCN5", "XRCN6", "XRCN7",
+     "XRCN8", "XRFP", "XRFPZ", "XRFPS", "XRCP1", "XRCP2", "XRCP3", "XRCP4", "XRCP5",
+     "XRCP6", "XRCP7", "XRCP8"],
+    # bias and loop resistors, R_N/4 and R_P/4, the reservoirs, the VMAX selector and the S1
+    # well switch
     ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XCRN", "XCRP", "XCVM"],
-    # the switches, S2 and S3 common-centroid with their replicas
-    ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN"), "@XDRP3", ("XS3", "XMRP")],
+    # the switches, S2 and S3 common-centroid with their replicas and the reference replicas
+    ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN", "XMRNR"), "@XDRP3",
+     ("XS3", "XMRP", "XMRPR")],
     # each shifter with its buffers and its driver, in the order of the switches below
     ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XLK3", "XLK4", "XBN3", "XBP3", "XBN4", "XBP4",
      "XDRN4", "XDRP4",
@@ -305,8 +317,7 @@ def build_row(drawer, devices, entry):
             placed.append(Align(item[1:]))
             continue
         if isinstance(item, tuple):
-            outer, inner = item
-            pieces = [outer, inner, inner, outer]
+            pieces = list(item) + list(reversed(item))
             for piece in pieces:
                 device = devices[piece]
                 w, fingers = split(device, 2)

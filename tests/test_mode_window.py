@@ -28,22 +28,31 @@ def test_figures_of_a_known_window():
     # edges start 10 % into the 10 ns step, and I_SUM is read 50 ns before them
     rise = 6.5e-6 - 10e-9 + 1e-9 - 50e-9
     fall = 22e-6 - 10e-9 + 1e-9 - 50e-9
-    assert figures["floor_ua"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["rising_ua"] == pytest.approx(0.2 + 0.02e6 * (rise - 4e-6), abs=1e-4)
-    assert figures["falling_ua"] == pytest.approx(0.4 - 0.03e6 * (fall - 14e-6), abs=1e-4)
-    assert figures["linear_gap_pct"] == pytest.approx(100 * (figures["rising_ua"] - 0.2) / 0.2, rel=1e-9)
-    assert figures["floor_gap_pct"] == pytest.approx(100 * (0.2 - figures["falling_ua"]) / 0.2, rel=1e-9)
+    assert figures["floor"] == pytest.approx(0.2e-6, abs=1e-12)
+    assert figures["rising"] == pytest.approx(0.2e-6 + 0.02 * (rise - 4e-6), abs=1e-10)
+    assert figures["falling"] == pytest.approx(0.4e-6 - 0.03 * (fall - 14e-6), abs=1e-10)
+    assert figures["linear_gap_pct"] == pytest.approx(100 * (figures["rising"] - 0.2e-6) / 0.2e-6, rel=1e-9)
+    assert figures["floor_gap_pct"] == pytest.approx(100 * (0.2e-6 - figures["falling"]) / 0.2e-6, rel=1e-9)
 
 
 def test_gaps_follow_the_floor():
     time, isum, flag = window(floor=0.1e-6)
     figures = mode_window.window_figures(time, isum, flag, 1.5)
-    assert figures["floor_ua"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["floor"] == pytest.approx(0.1e-6, abs=1e-12)
     # the same edges against half the floor: the rising edge sits far above it,
     # and the falling edge above it too, so the floor gap turns negative
-    assert figures["linear_gap_pct"] == pytest.approx(100 * (figures["rising_ua"] - 0.1) / 0.1, rel=1e-9)
+    assert figures["linear_gap_pct"] == pytest.approx(100 * (figures["rising"] - 0.1e-6) / 0.1e-6, rel=1e-9)
     assert figures["linear_gap_pct"] > 100
     assert figures["floor_gap_pct"] < -50
+
+
+def test_worst_gap_is_taken_in_either_order():
+    tight = {"floor_gap_pct": 11.0, "linear_gap_pct": 30.0}
+    loose = {"floor_gap_pct": 25.0, "linear_gap_pct": 12.0}
+    for sides in ({"n": tight, "p": loose}, {"p": loose, "n": tight}):
+        worst = mode_window.worst_gaps(sides)
+        assert worst["floor_gap_pct"] == (11.0, "n")
+        assert worst["linear_gap_pct"] == (12.0, "p")
 
 
 def test_a_flag_that_never_falls_fails():
@@ -85,9 +94,14 @@ def test_case_file_gives_its_known_figures(monkeypatch, capsys):
     assert code == 0
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     # rising: 10 % into the 6.0 to 6.5 us step, less 50 ns; falling: the same at 21.5 us
-    assert float(figures["floor_ua"]) == pytest.approx(0.2, abs=1e-6)
-    assert float(figures["rising_ua"]) == pytest.approx(0.2 + 0.02 * 2.0, abs=1e-6)
-    assert float(figures["falling_ua"]) == pytest.approx(0.4 - 0.03 * 7.5, abs=1e-6)
+    assert float(figures["floor_n_mv"]) == pytest.approx(200, abs=1e-3)
+    assert float(figures["rising_n_mv"]) == pytest.approx(200 + 20 * 2.0, abs=1e-3)
+    assert float(figures["falling_n_mv"]) == pytest.approx(400 - 30 * 7.5, abs=1e-3)
+    assert float(figures["rising_p_mv"]) == pytest.approx(200 + 15 * 2.0, abs=1e-3)
+    assert float(figures["falling_p_mv"]) == pytest.approx(350 - 40 * 7.5, abs=1e-3)
+    # the P rail sets the linear gap and the N rail the floor gap
+    assert float(figures["linear_gap_pct"]) == pytest.approx(100 * 30 / 200, abs=1e-3)
+    assert float(figures["floor_gap_pct"]) == pytest.approx(100 * (200 - 175) / 200, abs=1e-3)
 
 
 def test_missing_data_fails(tmp_path, monkeypatch, capsys):

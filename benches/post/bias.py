@@ -68,7 +68,7 @@ def body():
     measure.report("bias_startup_us", 1e6 * settle)
     measure.report("iref2_ua", 1e6 * iref2)
     measure.report("bank_startup_us", 1e6 * threshold_settle)
-    measure.report("iref_m_ua", 1e6 * threshold_final)
+    measure.report("ref_p_ua", 1e6 * threshold_final)
 
     print("reading the power-on with EN high")
     ramp = common.data("bias_ramp.txt")

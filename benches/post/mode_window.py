@@ -1,4 +1,4 @@
-"""Mode-window bench: the skip floor and the two mode thresholds in I_SUM."""
+"""Mode-window bench: the skip floor and both mode thresholds in drive terms at each rail."""
 
 import numpy as np
 
@@ -15,27 +15,27 @@ FLOOR_DRIFT = 0.005
 # Share of the supply swing at which LINEAR_V is taken to start its edge
 EDGE_SHARE = 0.1
 
-# I_SUM is read this long before the edge, because the floor and the clamp switch
-# with LINEAR_V and kick I_SUM within a few nanoseconds of the crossing
+# The drive is read this long before the edge, because the references and the clamp switch
+# with LINEAR_V and move the rails within a few nanoseconds of the crossing
 LEAD = 50e-9
 
 
-def floor_current(time, isum, flag, supply):
-    """Average I_SUM over the floor window, which must be settled and in skip mode."""
+def floor_level(time, drive, flag, supply):
+    """Average drive over the floor window, which must be settled and in skip mode."""
     if measure.extreme(time, flag, FLOOR_START, FLOOR_STOP, "max") > EDGE_SHARE * supply:
         raise measure.MeasureError("LINEAR_V is not low in the floor window")
     middle = 0.5 * (FLOOR_START + FLOOR_STOP)
-    first = measure.mean(time, isum, FLOOR_START, middle)
-    second = measure.mean(time, isum, middle, FLOOR_STOP)
+    first = measure.mean(time, drive, FLOOR_START, middle)
+    second = measure.mean(time, drive, middle, FLOOR_STOP)
     if first <= 0 or second <= 0:
-        raise measure.MeasureError("I_SUM is not positive in the floor window")
+        raise measure.MeasureError("the drive is not positive in the floor window")
     if abs(second - first) > FLOOR_DRIFT * abs(second):
-        raise measure.MeasureError(f"floor still moves: {first * 1e6:.4f} then {second * 1e6:.4f} uA")
-    return measure.mean(time, isum, FLOOR_START, FLOOR_STOP)
+        raise measure.MeasureError(f"floor still moves: {first * 1e3:.2f} then {second * 1e3:.2f} mV")
+    return measure.mean(time, drive, FLOOR_START, FLOOR_STOP)
 
 
-def thresholds(time, isum, flag, supply):
-    """I_SUM where LINEAR_V starts to rise after the floor, and where it next starts to fall."""
+def thresholds(time, drive, flag, supply):
+    """Drive where LINEAR_V starts to rise after the floor, and where it next starts to fall."""
     after = time >= FLOOR_STOP
     rises = measure.crossings(time[after], flag[after], EDGE_SHARE * supply, +1)
     if len(rises) == 0:
@@ -46,31 +46,53 @@ def thresholds(time, isum, flag, supply):
         raise measure.MeasureError("LINEAR_V never falls on the rising ramp of EAOUT")
     if rises[0] - LEAD < time[0]:
         raise measure.MeasureError("LINEAR_V rises before the data begins")
-    rising = float(np.interp(rises[0] - LEAD, time, isum))
-    falling = float(np.interp(falls[0] - LEAD, time, isum))
+    rising = float(np.interp(rises[0] - LEAD, time, drive))
+    falling = float(np.interp(falls[0] - LEAD, time, drive))
     return rising, falling
 
 
-def window_figures(time, isum, flag, supply):
-    floor = floor_current(time, isum, flag, supply)
-    rising, falling = thresholds(time, isum, flag, supply)
+def window_figures(time, drive, flag, supply):
+    """Floor and both thresholds of one rail's drive, and the gaps as shares of the floor."""
+    floor = floor_level(time, drive, flag, supply)
+    rising, falling = thresholds(time, drive, flag, supply)
     return {
-        "falling_ua": 1e6 * falling,
-        "rising_ua": 1e6 * rising,
-        "floor_ua": 1e6 * floor,
+        "falling": falling,
+        "rising": rising,
+        "floor": floor,
         "floor_gap_pct": 100 * (floor - falling) / floor,
         "linear_gap_pct": 100 * (rising - floor) / floor,
     }
 
 
+def worst_gaps(sides):
+    """The smaller of each gap over the rails, with the rail that set it."""
+    worst = {}
+    for gap in ("floor_gap_pct", "linear_gap_pct"):
+        side = min(sides, key=lambda name: sides[name][gap])
+        worst[gap] = (sides[side][gap], side)
+    return worst
+
+
 def body():
     table = common.data("window.txt")
     supply = measure.env_float("SIGNOFF_VDD")
-    print("reading I_SUM at the floor and at both edges of LINEAR_V")
-    figures = window_figures(table["scale"], measure.column(table, "i(vsense)"),
-                             measure.column(table, "v(linear_v)"), supply)
-    for name, value in figures.items():
-        measure.report(name, value)
+    time = table["scale"]
+    flag = measure.column(table, "v(linear_v)")
+    print("reading each rail's drive at the floor and at both edges of LINEAR_V")
+    sides = {
+        "n": window_figures(time, measure.column(table, "v(ndrv_f)")
+                            - measure.column(table, "v(xps.ndrv_rep)"), flag, supply),
+        "p": window_figures(time, measure.column(table, "v(xps.pdrv_rep)")
+                            - measure.column(table, "v(pdrv_f)"), flag, supply),
+    }
+    for side, figures in sides.items():
+        for level in ("falling", "floor", "rising"):
+            measure.report(f"{level}_{side}_mv", 1e3 * figures[level])
+        for gap in ("floor_gap_pct", "linear_gap_pct"):
+            measure.report(f"{gap[:-4]}_{side}_pct", figures[gap])
+    for gap, (value, side) in worst_gaps(sides).items():
+        print(f"{gap} set by the {side.upper()} rail")
+        measure.report(gap, value)
 
 
 if __name__ == "__main__":

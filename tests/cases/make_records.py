@@ -21,14 +21,21 @@ def write(path, names, columns):
 
 
 def mode_window():
-    # Floor to 4 us, I_SUM up 0.02 uA/us to 14 us, then down 0.03 uA/us; LINEAR from 6.5 to 22 us
+    # N drive: floor 0.2 V to 4 us, up 0.02 V/us to 14 us, then down 0.03 V/us
+    # P drive: the same floor, up 0.015 V/us, then down 0.04 V/us; LINEAR from 6.5 to 22 us
     time = np.arange(49) * 0.5e-6
-    isum = np.where(time <= 4e-6, 0.2e-6,
-                    np.where(time <= 14e-6, 0.2e-6 + 0.02 * (time - 4e-6), 0.4e-6 - 0.03 * (time - 14e-6)))
+    drive_n = np.where(time <= 4e-6, 0.2,
+                       np.where(time <= 14e-6, 0.2 + 0.02e6 * (time - 4e-6), 0.4 - 0.03e6 * (time - 14e-6)))
+    drive_p = np.where(time <= 4e-6, 0.2,
+                       np.where(time <= 14e-6, 0.2 + 0.015e6 * (time - 4e-6), 0.35 - 0.04e6 * (time - 14e-6)))
     linear = (time >= 6.5e-6 - 1e-12) & (time < 22e-6 - 1e-12)
+    ndrv_rep = np.full_like(time, 0.55)
+    pdrv_rep = np.full_like(time, 0.9)
     write(os.path.join(HERE, "mode_window", "window.txt"),
-          ["time", "i(vsense)", "v(linear_v)", "v(eaout)", "v(linear)"],
-          [time, isum, np.where(linear, 1.5, 0.0), np.full_like(time, 0.9), np.where(linear, 1.2, 0.0)])
+          ["time", "v(ndrv_f)", "v(xps.ndrv_rep)", "v(pdrv_f)", "v(xps.pdrv_rep)", "v(vin)", "v(linear_v)",
+           "v(eaout)", "v(linear)"],
+          [time, ndrv_rep + drive_n, ndrv_rep, pdrv_rep - drive_p, pdrv_rep, np.full_like(time, 1.5),
+           np.where(linear, 1.5, 0.0), np.full_like(time, 0.9), np.where(linear, 1.2, 0.0)])
 
 
 def bias():
