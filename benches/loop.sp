@@ -29,7 +29,7 @@ set wr_vecnames
 * operating point, so the post script rejects any point that does not regulate.
 optran 1 1 1 1n 2n 0
 op
-wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)
+wrdata loop_op.txt v(eaout) v(vout) v(linear_v) i(vsense_p) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)
 ac dec 40 10k 100meg
 let loop_gain = -v(vout)/v(divider_top)
 let tap_fb = v(xea.vfb)/v(divider_top)

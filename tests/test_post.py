@@ -113,7 +113,7 @@ def loop_record(folder, vout, vfb):
     names = ["frequency"] + [f"{stage}_{part}" for stage in loop.STAGES for part in ("re", "im")]
     np.savetxt(folder / "loop_stages.txt", np.column_stack([frequency] + [flat, zero] * len(loop.STAGES)),
                header=" ".join(names), comments="")
-    point = "cell v(eaout) v(vout) v(linear_v) i(vsense) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)"
+    point = "cell v(eaout) v(vout) v(linear_v) i(vsense_p) v(xps.vmax) v(xps.pdrv) v(xea.vfb) v(vref) i(vmeter)"
     np.savetxt(folder / "loop_op.txt", [[1.5, 0.82, vout, 1.5, 0.23e-6, vout, 0.72, vfb, 0.3, 200e-6]],
                header=point, comments="")
 

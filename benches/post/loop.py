@@ -56,7 +56,7 @@ def body():
     vout = float(measure.column(point, "v(vout)")[0])
     error_mv = 1e3 * float(measure.column(point, "v(xea.vfb)")[0] - measure.column(point, "v(vref)")[0])
     measure.report("eaout_v", float(measure.column(point, "v(eaout)")[0]))
-    measure.report("isum_ua", 1e6 * float(measure.column(point, "i(vsense)")[0]))
+    measure.report("isum_ua", 1e6 * float(measure.column(point, "i(vsense_p)")[0]) / 4.0)
     measure.report("linear_v", float(measure.column(point, "v(linear_v)")[0]))
     measure.report("vout_v", vout)
     measure.report("pdrv_v", float(measure.column(point, "v(xps.pdrv)")[0]))
