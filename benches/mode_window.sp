@@ -1,5 +1,5 @@
 Emrip mode window: the V-I converter, power stage and mode comparator with EAOUT ramped slowly
-.param vhigh=1.05 vlow=0.6 tfloor=4u tramp=60u
+.param vhigh=1.05 vlow=0.6 tfloor=10u tramp=60u
 
 * Tighten reltol, because two mismatch samples stopped on "timestep too small" at the
 * rising mode edge with the project's 1e-3
@@ -34,6 +34,8 @@ Rhold hold vout 10
 
 * EAOUT: slow ramp down through the rising threshold, then back up through the falling one
 * The source is held high first, so the skip-mode clamp holds EAOUT and the floor is read.
+* Hold it for 10 us, because the P floor loop was still moving 3 to 7 mV between 3 and 4 us
+* at ss_cold and ff_hot and settles about 7 us after enable.
 Vea ea_source 0 pwl(0 {vhigh} {tfloor} {vhigh} {tfloor + tramp} {vlow} {tfloor + 2*tramp} {vhigh})
 Rea ea_source eaout 100k
 * the amplifier's compensation branch, as in the error amplifier
@@ -56,7 +58,7 @@ Cload linear 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 124u 0 50n
+tran 20n 130u 0 50n
 wrdata window.txt v(ndrv_f) v(xps.ndrv_rep) v(pdrv_f) v(xps.pdrv_rep) v(vin) v(linear_v) v(eaout) v(linear)
 .endc
 .end

@@ -12,12 +12,12 @@ import mode_window
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def window(floor=0.2e-6, rise_at=6.5e-6, fall_at=22e-6):
-    """Floor to 4 us, I_SUM up 0.02 uA/us to 14 us, then down 0.03 uA/us, on a 10 ns grid."""
-    time = np.arange(0, 24e-6, 10e-9)
-    isum = np.where(time <= 4e-6, floor,
-                    np.where(time <= 14e-6, 0.2e-6 + 0.02 * (time - 4e-6),
-                             0.4e-6 - 0.03 * (time - 14e-6)))
+def window(floor=0.2e-6, rise_at=12.5e-6, fall_at=28e-6):
+    """Floor to 10 us, I_SUM up 0.02 uA/us to 20 us, then down 0.03 uA/us, on a 10 ns grid."""
+    time = np.arange(0, 30e-6, 10e-9)
+    isum = np.where(time <= 10e-6, floor,
+                    np.where(time <= 20e-6, 0.2e-6 + 0.02 * (time - 10e-6),
+                             0.4e-6 - 0.03 * (time - 20e-6)))
     flag = np.where((time >= rise_at) & (time < fall_at), 1.5, 0.0)
     return time, isum, flag
 
@@ -26,11 +26,11 @@ def test_figures_of_a_known_window():
     time, isum, flag = window()
     figures = mode_window.window_figures(time, isum, flag, 1.5)
     # edges start 10 % into the 10 ns step, and I_SUM is read 50 ns before them
-    rise = 6.5e-6 - 10e-9 + 1e-9 - 50e-9
-    fall = 22e-6 - 10e-9 + 1e-9 - 50e-9
+    rise = 12.5e-6 - 10e-9 + 1e-9 - 50e-9
+    fall = 28e-6 - 10e-9 + 1e-9 - 50e-9
     assert figures["floor"] == pytest.approx(0.2e-6, abs=1e-12)
-    assert figures["rising"] == pytest.approx(0.2e-6 + 0.02 * (rise - 4e-6), abs=1e-10)
-    assert figures["falling"] == pytest.approx(0.4e-6 - 0.03 * (fall - 14e-6), abs=1e-10)
+    assert figures["rising"] == pytest.approx(0.2e-6 + 0.02 * (rise - 10e-6), abs=1e-10)
+    assert figures["falling"] == pytest.approx(0.4e-6 - 0.03 * (fall - 20e-6), abs=1e-10)
     assert figures["linear_gap_pct"] == pytest.approx(100 * (figures["rising"] - 0.2e-6) / 0.2e-6, rel=1e-9)
     assert figures["floor_gap_pct"] == pytest.approx(100 * (0.2e-6 - figures["falling"]) / 0.2e-6, rel=1e-9)
 
@@ -56,7 +56,7 @@ def test_worst_gap_is_taken_in_either_order():
 
 
 def test_a_flag_that_never_falls_fails():
-    time, isum, flag = window(fall_at=30e-6)
+    time, isum, flag = window(fall_at=31e-6)
     with pytest.raises(measure.MeasureError, match="never falls"):
         mode_window.window_figures(time, isum, flag, 1.5)
 
@@ -68,14 +68,14 @@ def test_a_flag_that_never_rises_fails():
 
 
 def test_linear_mode_in_the_floor_window_fails():
-    time, isum, flag = window(rise_at=3.5e-6)
+    time, isum, flag = window(rise_at=9.5e-6)
     with pytest.raises(measure.MeasureError, match="not low"):
         mode_window.window_figures(time, isum, flag, 1.5)
 
 
 def test_a_floor_still_settling_fails():
     time, isum, flag = window()
-    isum = np.where(time <= 4e-6, 0.2e-6 * (1 - np.exp(-time / 2e-6)), isum)
+    isum = np.where(time <= 10e-6, 0.2e-6 * (1 - np.exp(-time / 5e-6)), isum)
     with pytest.raises(measure.MeasureError, match="still moves"):
         mode_window.window_figures(time, isum, flag, 1.5)
 
@@ -93,7 +93,7 @@ def test_case_file_gives_its_known_figures(monkeypatch, capsys):
     code, out = run_post(os.path.join(CASES, "mode_window"), monkeypatch, capsys)
     assert code == 0
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    # rising: 10 % into the 6.0 to 6.5 us step, less 50 ns; falling: the same at 21.5 us
+    # rising: 10 % into the 12.0 to 12.5 us step, less 50 ns; falling: the same at 27.5 us
     assert float(figures["floor_n_mv"]) == pytest.approx(200, abs=1e-3)
     assert float(figures["rising_n_mv"]) == pytest.approx(200 + 20 * 2.0, abs=1e-3)
     assert float(figures["falling_n_mv"]) == pytest.approx(400 - 30 * 7.5, abs=1e-3)

@@ -5,9 +5,9 @@ import numpy as np
 import common
 import measure
 
-# Floor window: the last microsecond before the ramp starts (the deck's tfloor)
-FLOOR_START = 3e-6
-FLOOR_STOP = 4e-6
+# Floor window: the last 2 us before the ramp starts (the deck's tfloor)
+FLOOR_START = 8e-6
+FLOOR_STOP = 10e-6
 
 # A floor that moves more than this between the halves of its window is not settled
 FLOOR_DRIFT = 0.005

@@ -21,14 +21,14 @@ def write(path, names, columns):
 
 
 def mode_window():
-    # N drive: floor 0.2 V to 4 us, up 0.02 V/us to 14 us, then down 0.03 V/us
-    # P drive: the same floor, up 0.015 V/us, then down 0.04 V/us; LINEAR from 6.5 to 22 us
-    time = np.arange(49) * 0.5e-6
-    drive_n = np.where(time <= 4e-6, 0.2,
-                       np.where(time <= 14e-6, 0.2 + 0.02e6 * (time - 4e-6), 0.4 - 0.03e6 * (time - 14e-6)))
-    drive_p = np.where(time <= 4e-6, 0.2,
-                       np.where(time <= 14e-6, 0.2 + 0.015e6 * (time - 4e-6), 0.35 - 0.04e6 * (time - 14e-6)))
-    linear = (time >= 6.5e-6 - 1e-12) & (time < 22e-6 - 1e-12)
+    # N drive: floor 0.2 V to 10 us, up 0.02 V/us to 20 us, then down 0.03 V/us
+    # P drive: the same floor, up 0.015 V/us, then down 0.04 V/us; LINEAR from 12.5 to 28 us
+    time = np.arange(61) * 0.5e-6
+    drive_n = np.where(time <= 10e-6, 0.2,
+                       np.where(time <= 20e-6, 0.2 + 0.02e6 * (time - 10e-6), 0.4 - 0.03e6 * (time - 20e-6)))
+    drive_p = np.where(time <= 10e-6, 0.2,
+                       np.where(time <= 20e-6, 0.2 + 0.015e6 * (time - 10e-6), 0.35 - 0.04e6 * (time - 20e-6)))
+    linear = (time >= 12.5e-6 - 1e-12) & (time < 28e-6 - 1e-12)
     ndrv_rep = np.full_like(time, 0.55)
     pdrv_rep = np.full_like(time, 0.9)
     write(os.path.join(HERE, "mode_window", "window.txt"),
