@@ -6,7 +6,8 @@ Emrip enable: EN low for 2 us at no load, then a restart under 50 uA
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
 
 * 50 uA from 9 us, so the second restart starts under load
-Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
+* The run ends 2.5 us after the restart, because at ss_cold no cycle ran within 1.5 us of it.
+Iload vload 0 pwl(0 0 9u 0 9.01u 50u 13u 50u)
 
 * Start VOUT inside the no-load skip band, about the 2.218 V average of the regulation run at
 * tt, so the hold ends in the rest of a skip cycle. A hold below the skip threshold ends in a
@@ -18,7 +19,7 @@ Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 .save v(vout) v(clk) v(vin) v(en) v(linear) v(xemrip.ph2) v(xemrip.xps.vmax) i(vmeter)
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns
-.tran 1n 12u 0 2n
+.tran 1n 13u 0 2n
 
 .control
 set wr_singlescale
