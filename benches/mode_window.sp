@@ -23,7 +23,7 @@ Ren en_source en 50
 * blocks under test
 * The phases rest in PH1, so S2's gate sits on NDRV and the rails carry no switching charge.
 XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n ref_n ref_p vref ib_mode vi_converter
-XMC vin 0 vlogic ena ndrv_f pdrv_f ref_n ref_p ib_mode linear linear_v mode_comparator
+XMC vin 0 vlogic ena ndrv_f ref_n ib_mode linear linear_v mode_comparator
 XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 Vph1 ph1 0 pwl(0 0 10n 0 11n {vlogic})
 Vph2 ph2 0 0
@@ -58,7 +58,10 @@ Cload linear 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 130u 0 50n
+* Hold steps to 10 ns. With 50 ns steps one step took in the whole mode edge, as LINEAR_V, the
+* chain currents, the buffer tails and the floor presets all switch, and Newton never converged
+* again at tt and ff_hot.
+tran 10n 130u 0 10n
 wrdata window.txt v(ndrv_f) v(xps.ndrv_rep) v(pdrv_f) v(xps.pdrv_rep) v(vin) v(linear_v) v(eaout) v(linear)
 .endc
 .end

@@ -16,7 +16,7 @@ Vph2 ph2 0 0
 * blocks as the top level wires them, with the controller left out
 XEA vin 0 ena linear_v vout vref ib_ea eaout vfb_skip error_amp
 XVI vin 0 vlogic en linear_v eaout ena ib_ea ib_skip isum_p isum_n ref_n ref_p vref ib_mode vi_converter
-XMC vin 0 vlogic ena ndrv_f pdrv_f ref_n ref_p ib_mode linear linear_v mode_comparator
+XMC vin 0 vlogic ena ndrv_f ref_n ib_mode linear linear_v mode_comparator
 XSC vin 0 vlogic ena linear_v vref vfb_skip ib_skip pump_req skip_comparator
 XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
 

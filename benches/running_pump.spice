@@ -7,7 +7,7 @@
 + VLOGIC_CTL VSS VOUT VREF CLK EN LINEAR DIVIDER_TOP
 XEA VIN_EA VSS ENA LINEAR_V DIVIDER_TOP VREF IB_EA EAOUT VFB_SKIP error_amp
 XVI VIN_VI VSS VLOGIC_VI EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N REF_N REF_P VREF IB_MODE vi_converter
-XMC VIN_MC VSS VLOGIC_MC ENA NDRV_F PDRV_F REF_N REF_P IB_MODE LINEAR LINEAR_V mode_comparator
+XMC VIN_MC VSS VLOGIC_MC ENA NDRV_F REF_N IB_MODE LINEAR LINEAR_V mode_comparator
 XSC VIN_SC VSS VLOGIC_SC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
 XPS VIN_PS VSS VOUT VLOGIC_PS ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY REF_N REF_P NDRV_F PDRV_F power_stage
 

@@ -5,7 +5,7 @@
 * analog blocks
 XEA VIN VSS ENA LINEAR_V VOUT VREF IB_EA EAOUT VFB_SKIP error_amp
 XVI VIN VSS VLOGIC EN LINEAR_V EAOUT ENA IB_EA IB_SKIP ISUM_P ISUM_N REF_N REF_P VREF IB_MODE vi_converter
-XMC VIN VSS VLOGIC ENA NDRV_F PDRV_F REF_N REF_P IB_MODE LINEAR LINEAR_V mode_comparator
+XMC VIN VSS VLOGIC ENA NDRV_F REF_N IB_MODE LINEAR LINEAR_V mode_comparator
 XSC VIN VSS VLOGIC ENA LINEAR_V VREF VFB_SKIP IB_SKIP PUMP_REQ skip_comparator
 XPS VIN VSS VOUT VLOGIC ENA LINEAR_V PH1 PH2 ISUM_P ISUM_N READY REF_N REF_P NDRV_F PDRV_F power_stage
 

@@ -1,6 +1,6 @@
 * Emrip mode comparator
 
-.subckt mode_comparator VIN VSS VLOGIC ENA NDRV_F PDRV_F REF_N REF_P IB_MODE LINEAR LINEAR_V
+.subckt mode_comparator VIN VSS VLOGIC ENA NDRV_F REF_N IB_MODE LINEAR LINEAR_V
 
 * Invert ENA
 XMena_p ena_b ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
@@ -9,10 +9,9 @@ XMena_n ena_b ENA VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 * Mirror the bias
 XMbias IB_MODE IB_MODE VIN VIN sg13_hv_pmos w=1u l=4u ; 0.1 uA from the V-I converter
 XMbias_off IB_MODE ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMtail_p tail_p IB_MODE VIN VIN sg13_hv_pmos w=3u l=4u ; 0.3 uA, sets the delay on a slow rail
 XMfeed_n bias_n IB_MODE VIN VIN sg13_hv_pmos w=1u l=4u
 XMbias_n bias_n bias_n VSS VSS sg13_hv_nmos w=1u l=4u
-XMtail_n tail_n bias_n VSS VSS sg13_hv_nmos w=3u l=4u ; 0.3 uA
+XMtail_n tail_n bias_n VSS VSS sg13_hv_nmos w=3u l=4u ; 0.3 uA, sets the delay on a slow rail
 
 * Compare NDRV_F with REF_N
 * The pair and its mirror are 22 um2 each, about 1.5 mV sigma. The filtered rail leaves the
@@ -22,36 +21,27 @@ XMnb n_mirror REF_N tail_n VSS sg13_hv_nmos w=4u l=5.5u
 XMnpb n_mirror n_mirror VIN VIN sg13_hv_pmos w=4u l=5.5u
 XMnpa n_out n_mirror VIN VIN sg13_hv_pmos w=4u l=5.5u
 
-* Compare PDRV_F with REF_P
-XMpa p_out PDRV_F tail_p VIN sg13_hv_pmos w=4u l=5.5u
-XMpb p_mirror REF_P tail_p VIN sg13_hv_pmos w=4u l=5.5u
-XMpnb p_mirror p_mirror VSS VSS sg13_hv_nmos w=4u l=5.5u
-XMpna p_out p_mirror VSS VSS sg13_hv_nmos w=4u l=5.5u
-
-* Park both mirrors fully on while disabled
-* The mirror gates take longer to charge than the pair's drains, and parked off the mirrors let
-* n_out fall at enable, so LINEAR_V pulsed high for 70 ns. Parked on, both outputs start at
+* Park the mirror fully on while disabled
+* The mirror gates take longer to charge than the pair's drains, and parked off the mirror let
+* n_out fall at enable, so LINEAR_V pulsed high for 70 ns. Parked on, the output starts at
 * skip mode.
 XMpark_n n_mirror ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMpark_p p_mirror ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
 
-* Square up both decisions
-* n_out falls once NDRV_F passes REF_N, and p_out rises once PDRV_F falls below REF_P.
-* The first inverters are long because their inputs rest between the rails.
+* Square up the decision
+* n_out falls once NDRV_F passes REF_N. The first inverter is long because its input rests
+* between the rails.
 XMni_p n_above n_out VIN VIN sg13_hv_pmos w=0.3u l=1u
 XMni_n n_above n_out VSS VSS sg13_hv_nmos w=0.3u l=1u
 XMnb_p n_below n_above VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMnb_n n_below n_above VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMpi_p p_below p_out VIN VIN sg13_hv_pmos w=0.3u l=1u
-XMpi_n p_below p_out VSS VSS sg13_hv_nmos w=0.3u l=1u
 
-* Decide linear mode while both rails pass their references
-XMnor_p1 nor_mid p_below VIN VIN sg13_hv_pmos w=2u l=0.4u
-XMnor_p2 nor_low n_below nor_mid VIN sg13_hv_pmos w=2u l=0.4u
-XMnor_p3 linear_int ena_b nor_low VIN sg13_hv_pmos w=2u l=0.4u
-XMnor_n1 linear_int p_below VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMnor_n2 linear_int n_below VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMnor_n3 linear_int ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* Decide linear mode while NDRV_F passes its reference
+* S2 carries less than S3 at equal I_SUM, so its rail decides alone and the P rail keeps its floor. A decision
+* that waited for both rails followed the ratio of the two I_SUM copies.
+XMnor_p1 nor_mid n_below VIN VIN sg13_hv_pmos w=2u l=0.4u
+XMnor_p2 linear_int ena_b nor_mid VIN sg13_hv_pmos w=2u l=0.4u
+XMnor_n1 linear_int n_below VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMnor_n2 linear_int ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMdec_p decision_b linear_int VIN VIN sg13_hv_pmos w=1u l=0.4u
 XMdec_n decision_b linear_int VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 

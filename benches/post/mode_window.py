@@ -64,15 +64,6 @@ def window_figures(time, drive, flag, supply):
     }
 
 
-def worst_gaps(sides):
-    """The smaller of each gap over the rails, with the rail that set it."""
-    worst = {}
-    for gap in ("floor_gap_pct", "linear_gap_pct"):
-        side = min(sides, key=lambda name: sides[name][gap])
-        worst[gap] = (sides[side][gap], side)
-    return worst
-
-
 def body():
     table = common.data("window.txt")
     supply = measure.env_float("SIGNOFF_VDD")
@@ -90,9 +81,11 @@ def body():
             measure.report(f"{level}_{side}_mv", 1e3 * figures[level])
         for gap in ("floor_gap_pct", "linear_gap_pct"):
             measure.report(f"{gap[:-4]}_{side}_pct", figures[gap])
-    for gap, (value, side) in worst_gaps(sides).items():
-        print(f"{gap} set by the {side.upper()} rail")
-        measure.report(gap, value)
+
+    # Judge the window on the N rail, which alone decides the mode
+    # The P rail's figures show where S3's drive stands at the same edges.
+    for gap in ("floor_gap_pct", "linear_gap_pct"):
+        measure.report(gap, sides["n"][gap])
 
 
 if __name__ == "__main__":
