@@ -104,6 +104,14 @@ XCFN VSS NDRV_F VSS VSS sg13_hv_pmos w=10u l=11u ; about 0.5 pF in accumulation,
 XRFP pdrv PDRV_F VSS rppd w=0.5u l=576u
 XCFP PDRV_F VIN PDRV_F PDRV_F sg13_hv_pmos w=10u l=11u ; about 0.5 pF to VIN in accumulation, well on PDRV_F
 
+* Bypass the filters until READY
+* The rails settle only a few tenths of a microsecond before READY, and the filtered rails would
+* otherwise still lag them when the first cycles and the floor loops start.
+XFBN1 ndrv ready_vin_b NDRV_F VSS sg13_hv_nmos w=1u l=0.45u
+XFBN2 ndrv ready_vin NDRV_F VIN sg13_hv_pmos w=1u l=0.4u
+XFBP1 pdrv ready_vin_b PDRV_F VSS sg13_hv_nmos w=1u l=0.45u
+XFBP2 pdrv ready_vin PDRV_F VIN sg13_hv_pmos w=1u l=0.4u
+
 * Build the NDRV reference chain
 * Eight equal segments, the floor tap one segment below the top, so the floor sits at 7/8 of the
 * rising level's drop and the falling level at 3/4 leaves both gaps near 14 %.
@@ -129,70 +137,91 @@ XRCP2 chain_p2 floor_tap_p REF_P rppd w=0.5u l=240u
 XRCP1 floor_tap_p REF_P REF_P rppd w=0.5u l=240u
 
 * Compare NDRV_F with its floor
-XFNT fn_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u
+XFNT fn_tail vbn VSS VSS sg13_hv_nmos w=2u l=2u ; 0.2 uA
 XFNA fn_mirror NDRV_F fn_tail VSS sg13_hv_nmos w=25u l=4u
 XFNB fn_gate floor_tap_n fn_tail VSS sg13_hv_nmos w=25u l=4u
 XFNLA fn_mirror fn_mirror VIN VIN sg13_hv_pmos w=5u l=10u
 XFNLB fn_gate fn_mirror VIN VIN sg13_hv_pmos w=5u l=10u
-XFNK1 fn_mirror vbn VSS VSS sg13_hv_nmos w=1u l=20u
-XFNK2 fn_gate vbn VSS VSS sg13_hv_nmos w=1u l=20u
 XFNMOFF fn_mirror ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
-XRFNZ fn_gate fn_zero VSS rppd w=0.5u l=1920u
-XCFNI fn_zero VIN fn_zero fn_zero sg13_hv_pmos w=3u l=10u
+
+* Keep both mirror sides conducting
+* With the pair steered fully to one side the mirror gate floats to VIN and takes microseconds to
+* come back. The two 20 nA bleeds cancel at the output.
+XFNK1 fn_mirror vbn VSS VSS sg13_hv_nmos w=1u l=10u
+XFNK2 fn_gate vbn VSS VSS sg13_hv_nmos w=1u l=10u
+
+* Integrate with a zero
+XRFNZ fn_gate fn_zero VSS rppd w=0.5u l=1920u ; 1 Mohm
+XCFNI fn_zero VIN fn_zero fn_zero sg13_hv_pmos w=8u l=10u ; accumulation, on VIN like the output's source
 
 * Add the floor current at the top of R_N/4
-XRFNS VIN fn_source VSS rppd w=0.5u l=480u
+XRFNS VIN fn_source VSS rppd w=0.5u l=480u ; 250 kohm, flattens the loop gain over the floor current
 XFNS fn_source ena_b fn_switch VIN sg13_hv_pmos w=2u l=0.4u
 XFNO ISUM_N fn_gate fn_switch VIN sg13_hv_pmos w=4u l=0.5u
 XFNOFF fn_gate ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * Clamp the NDRV floor at the edge of conduction
-XFND fn_edge fn_edge VIN VIN sg13_hv_pmos w=4u l=0.5u
-XFNCD fn_clamp fn_clamp fn_edge VIN sg13_hv_pmos w=1u l=1u
-XFNE fn_clamp vbn VSS VSS sg13_hv_nmos w=0.5u l=5u
-XFNC VSS fn_clamp fn_gate VIN sg13_hv_pmos w=1u l=2u
-XFNCOFF fn_clamp ena_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+* XFNQ, half of XFNO, senses the floor current against 20 nA. Below 40 nA in XFNO the sense node
+* falls and XFNC holds the gate there, so the integrator never winds up with the copy above the floor.
+XFNQ fn_sense fn_gate VIN VIN sg13_hv_pmos w=2u l=0.5u
+XFNE fn_sense vbn VSS VSS sg13_hv_nmos w=0.5u l=5u
+XFNC VSS fn_sense fn_gate VIN sg13_hv_pmos w=1u l=0.4u
 
 * Preset the NDRV floor at the edge until READY and in linear mode
-XFNP fn_preset fn_preset VIN VIN sg13_hv_pmos w=20u l=0.5u
-XFNPS1 fn_gate ready_vin fn_preset VIN sg13_hv_pmos w=2u l=0.4u
-XFNPS2 fn_gate linear_b fn_preset VIN sg13_hv_pmos w=2u l=0.4u
-XFNPD fn_preset vbn fn_preset_sink VSS sg13_hv_nmos w=1u l=2u
+* XFNP, five times XFNO, is a diode on fn_gate itself with its switches at VIN. A switch between
+* the two gates would sit about 0.57 V below VIN and pass nothing at 1.35 V and ss_cold.
+XFNPS1 fn_preset ready_vin VIN VIN sg13_hv_pmos w=2u l=0.4u
+XFNPS2 fn_preset linear_b VIN VIN sg13_hv_pmos w=2u l=0.4u
+XFNP fn_gate fn_gate fn_preset VIN sg13_hv_pmos w=20u l=0.5u
+XFNPD fn_gate vbn fn_preset_sink VSS sg13_hv_nmos w=2u l=2u ; 0.2 uA
 XFNPE1 fn_preset_sink ready_vin_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XFNPE2 fn_preset_sink LINEAR_V VSS VSS sg13_hv_nmos w=1u l=0.45u
 
+* Park the preset diode's source at VSS while the floor runs
+* Left floating, the node decays onto fn_gate in subthreshold and stopped the solver at READY.
+XFNPK1 fn_preset ready_vin fn_preset_off VSS sg13_hv_nmos w=1u l=0.45u
+XFNPK2 fn_preset_off linear_b VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 * Compare PDRV_F with its floor
-XFPT fp_tail vbp VIN VIN sg13_hv_pmos w=1u l=2u
-XFPA fp_mirror PDRV_F fp_tail VIN sg13_hv_pmos w=20u l=4u
-XFPB fp_gate floor_tap_p fp_tail VIN sg13_hv_pmos w=20u l=4u
+* The pair is short for a low V_SG, because PDRV_F sits only about 0.55 V below VIN at ff_hot.
+XFPT fp_tail vbp VIN VIN sg13_hv_pmos w=2u l=2u ; 0.2 uA
+XFPA fp_mirror PDRV_F fp_tail VIN sg13_hv_pmos w=24u l=2u
+XFPB fp_gate floor_tap_p fp_tail VIN sg13_hv_pmos w=24u l=2u
 XFPLA fp_mirror fp_mirror VSS VSS sg13_hv_nmos w=4u l=20u
 XFPLB fp_gate fp_mirror VSS VSS sg13_hv_nmos w=4u l=20u
-XFPK1 fp_mirror vbp VIN VIN sg13_hv_pmos w=1u l=20u
-XFPK2 fp_gate vbp VIN VIN sg13_hv_pmos w=1u l=20u
 XFPMOFF fp_mirror ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
-XRFPZ fp_gate fp_zero VSS rppd w=0.5u l=1920u
-XCFPI VSS fp_zero VSS VSS sg13_hv_pmos w=3u l=10u
+
+* Keep both mirror sides conducting
+XFPK1 fp_mirror vbp VIN VIN sg13_hv_pmos w=1u l=10u
+XFPK2 fp_gate vbp VIN VIN sg13_hv_pmos w=1u l=10u
+
+* Integrate with a zero
+XRFPZ fp_gate fp_zero VSS rppd w=0.5u l=1920u ; 1 Mohm
+XCFPI VSS fp_zero VSS VSS sg13_hv_pmos w=6u l=10u ; accumulation
 
 * Take the floor current from the top of R_P/4
-XRFPS fp_source VSS VSS rppd w=0.5u l=480u
+XRFPS fp_source VSS VSS rppd w=0.5u l=480u ; 250 kohm
 XFPS fp_switch ENA fp_source VSS sg13_hv_nmos w=2u l=0.45u
 XFPO ISUM_P fp_gate fp_switch VSS sg13_hv_nmos w=2u l=1u
 XFPOFF fp_gate ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
 
 * Clamp the PDRV floor at the edge of conduction
-XFPD fp_edge fp_edge VSS VSS sg13_hv_nmos w=2u l=1u
-XFPCD fp_clamp fp_clamp fp_edge VSS sg13_hv_nmos w=1u l=1u
-XFPE fp_clamp vbp VIN VIN sg13_hv_pmos w=0.5u l=5u
-XFPC VIN fp_clamp fp_gate VSS sg13_hv_nmos w=1u l=2u
-XFPCOFF fp_clamp ENA VIN VIN sg13_hv_pmos w=1u l=0.4u
+XFPQ fp_sense fp_gate VSS VSS sg13_hv_nmos w=1u l=1u
+XFPE fp_sense vbp VIN VIN sg13_hv_pmos w=0.5u l=5u
+XFPC VIN fp_sense fp_gate VSS sg13_hv_nmos w=1u l=0.45u
 
 * Preset the PDRV floor at the edge until READY and in linear mode
-XFPP fp_preset fp_preset VSS VSS sg13_hv_nmos w=10u l=1u
-XFPPS1 fp_gate ready_vin_b fp_preset VSS sg13_hv_nmos w=2u l=0.45u
-XFPPS2 fp_gate LINEAR_V fp_preset VSS sg13_hv_nmos w=2u l=0.45u
-XFPPD fp_preset vbp fp_preset_source VIN sg13_hv_pmos w=1u l=2u
+* XFPP is a diode on fp_gate with its switches at VSS, as on the N side.
+XFPPS1 fp_preset ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XFPPS2 fp_preset LINEAR_V VSS VSS sg13_hv_nmos w=2u l=0.45u
+XFPP fp_gate fp_gate fp_preset VSS sg13_hv_nmos w=10u l=1u
+XFPPD fp_gate vbp fp_preset_source VIN sg13_hv_pmos w=2u l=2u ; 0.2 uA
 XFPPE1 fp_preset_source ready_vin VIN VIN sg13_hv_pmos w=1u l=0.4u
 XFPPE2 fp_preset_source linear_b VIN VIN sg13_hv_pmos w=1u l=0.4u
+
+* Park the preset diode's source at VIN while the floor runs
+XFPPK1 fp_preset ready_vin_b fp_preset_off VIN sg13_hv_pmos w=1u l=0.4u
+XFPPK2 fp_preset_off LINEAR_V VIN VIN sg13_hv_pmos w=1u l=0.4u
 
 * Force full drive while VMAX sits on VIN
 * While the VMAX comparator selects VIN, NDRV goes to VIN and PDRV to VSS, so a
