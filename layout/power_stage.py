@@ -71,11 +71,13 @@ ROWS = [
      "XRPS1", "XRPS2", "XRPS3", "XRPS4", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
     # floor amplifiers of both rails with their pairs, and the rail filters' capacitors
     ["XFNT", ("XFNA", "XFNB"), "XFNLA", "XFNLB", "XFNK1", "XFNK2", "XFNMOFF", "XCFNI",
-     "XFNS", "XFNO", "XFNOFF", "XFND", "XFNCD", "XFNE", "XFNC", "XFNCOFF",
-     "XFNP", "XFNPS1", "XFNPS2", "XFNPD", "XFNPE1", "XFNPE2", "XCFN",
+     "XFNS", "XFNO", "XFNOFF", "XFNQ", "XFNE", "XFNC",
+     "XFNPS1", "XFNPS2", "XFNP", "XFNPK1", "XFNPK2", "XFNPD", "XFNPE1", "XFNPE2",
+     "XCFN", "XFBN1", "XFBN2",
      "XFPT", ("XFPA", "XFPB"), "XFPLA", "XFPLB", "XFPK1", "XFPK2", "XFPMOFF", "XCFPI",
-     "XFPS", "XFPO", "XFPOFF", "XFPD", "XFPCD", "XFPE", "XFPC", "XFPCOFF",
-     "XFPP", "XFPPS1", "XFPPS2", "XFPPD", "XFPPE1", "XFPPE2", "XCFP"],
+     "XFPS", "XFPO", "XFPOFF", "XFPQ", "XFPE", "XFPC",
+     "XFPPS1", "XFPPS2", "XFPP", "XFPPK1", "XFPPK2", "XFPPD", "XFPPE1", "XFPPE2",
+     "XCFP", "XFBP1", "XFBP2"],
     # filter, zero and chain resistors over the floor amplifiers
     ["XRFN", "XRFNZ", "XRFNS", "XRCN1", "XRCN2", "XRCN3", "XRCN4", "XRCN5", "XRCN6", "XRCN7",
      "XRCN8", "XRFP", "XRFPZ", "XRFPS", "XRCP1", "XRCP2", "XRCP3", "XRCP4", "XRCP5",
