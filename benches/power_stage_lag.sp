@@ -45,6 +45,11 @@ Iinject_p 0 isum_p dc 0 ac 1n
 Vhold hold 0 2.19
 Rhold hold vout 10
 
+* Shunt every node with 1 Gohm
+* With ENA high the operating point at ss_cold stops on a singular matrix at an internal node of
+* XRS's rppd model. The shunt is far above the impedance of every node on the measured paths.
+.options rshunt=1e9
+
 .control
 set wr_singlescale
 set wr_vecnames
