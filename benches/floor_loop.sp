@@ -7,7 +7,7 @@ Emrip power stage: floor loops of NDRV and PDRV in skip mode
 * amplifier's source resistor, and one 20 us period of both gives the loop gain.
 * An .ac run needs an operating point with ENA high, which Newton and its transient fallback
 * failed to find at one corner or another on small changes of the stage.
-.param ten=200n thold=4.5u
+.param ten=200n thold=6u
 .param tones=4 tone_start={thold + 1u} window={thold + 4u}
 .include circuit/emrip.spice
 XPS vin 0 vout vlogic ena linear_v ph1 ph2 isum_p isum_n ready ref_n ref_p ndrv_f pdrv_f power_stage
