@@ -92,6 +92,22 @@ def test_phasors_of_tones_on_a_drift():
     assert found == pytest.approx(expected, abs=2e-6)
 
 
+def test_period_mean_removes_a_clock_kick_and_lags_a_ramp():
+    time = np.arange(0.0, 2e-6, 1e-9)
+    kick = 0.5 + 0.04 * ((time % PERIOD) < PERIOD / 2)
+    averaged = floor_loop.period_mean(time, kick, PERIOD)
+    assert averaged[time > 0.2e-6] == pytest.approx(0.52, abs=1e-3)
+    ramp = 0.3 + 1e4 * time
+    averaged = floor_loop.period_mean(time, ramp, PERIOD)
+    assert averaged[-1] == pytest.approx(ramp[-1] - 1e4 * PERIOD / 2, abs=1e-6)
+    assert averaged[0] == ramp[0]
+
+
+def test_period_mean_of_a_time_axis_that_steps_back_fails():
+    with pytest.raises(measure.MeasureError):
+        floor_loop.period_mean(np.array([0.0, 2e-9, 1e-9]), np.zeros(3), PERIOD)
+
+
 def test_margin_and_settling_of_a_known_run(tmp_path, post_figures):
     floor_run(tmp_path)
     figures = post_figures(floor_loop.body, tmp_path)

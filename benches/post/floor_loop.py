@@ -32,6 +32,9 @@ RETURN_SIGN = {"n": -1.0, "p": 1.0}
 # Samples per period of the highest tone on the resampled grid
 SAMPLES_PER_PERIOD = 100
 
+# Clock period over which each replica voltage is averaged
+CLOCK_PERIOD = 50e-9
+
 
 def loop_gain(source, tone, resistance, sign):
     """Loop gain from phasors of the voltage across R_s and of the tone node.
@@ -84,11 +87,33 @@ def settle_after(time, drive, start, stop):
     return measure.settle_time(time[inside], drive[inside], start, final, SETTLE_SHARE), final
 
 
+def period_mean(time, values, period):
+    """Average of values over the period that ends at each sample, shorter at the start."""
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise measure.MeasureError("the time axis does not increase")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * steps)))
+    start = np.maximum(time - period, time[0])
+    span = time - start
+    earlier = np.interp(start, time, integral)
+    result = values.astype(float).copy()
+    inside = span > 0
+    result[inside] = (integral[inside] - earlier[inside]) / span[inside]
+    return result
+
+
 def drives(table, side):
     """Drive of the filtered rail, of the floor tap and of the chain top, each above its
-    replica, and the filtered rail's distance from its tap."""
+    replica, and the filtered rail's distance from its tap.
+
+    The replicas sit beside the switches and carry their clock-rate kick on the extracted
+    stage, so each replica voltage is averaged over one clock period before it is subtracted.
+    """
+    time = table["scale"] if "scale" in table else table["time"]
+
     def column(name):
-        return measure.column(table, name)
+        values = measure.column(table, name)
+        return period_mean(time, values, CLOCK_PERIOD) if "_rep" in name else values
 
     if side == "n":
         rail = column("v(ndrv_f)") - column("v(xps.ndrv_rep)")
