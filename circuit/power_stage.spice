@@ -30,7 +30,7 @@ XMRN ndrv_rep ndrv_rep VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20 ; four times XM
 
 * Compare NDRV with its reference
 XNT1 ndrv_tail vbn VSS VSS sg13_hv_nmos w=1u l=2u m=4 ; 0.4 uA in skip mode
-XNT2 ndrv_tail vbn ndrv_tail_switch VSS sg13_hv_nmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
+XNT2 ndrv_tail vbn ndrv_tail_switch VSS sg13_hv_nmos w=1u l=2u m=24 ; 2.4 uA more in linear mode, for the lag at ss_cold
 XNT3 ndrv_tail_switch LINEAR_V VSS VSS sg13_hv_nmos w=2u l=0.45u ; a few mV at 1.6 uA
 XNT4 ndrv_tail_switch ready_vin_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XNA ndrv_a ISUM_N ndrv_tail VSS sg13_hv_nmos w=16u l=0.45u ; low V_GS leaves the tail 0.1 V at I_SUM = 0.15 uA
@@ -71,7 +71,7 @@ XRP pdrv_rep ISUM_P pdrv rppd w=0.5u l=480u ; R_P/4, 250 kohm
 XPT3 pdrv_tail_switch linear_b VIN VIN sg13_hv_pmos w=2u l=0.4u ; a few mV at 1.6 uA
 XPT4 pdrv_tail_switch ready_vin VIN VIN sg13_hv_pmos w=2u l=0.4u
 XPT1 pdrv_tail vbp VIN VIN sg13_hv_pmos w=1u l=2u m=4 ; 0.4 uA in skip mode
-XPT2 pdrv_tail vbp pdrv_tail_switch VIN sg13_hv_pmos w=1u l=2u m=16 ; 1.6 uA more in linear mode
+XPT2 pdrv_tail vbp pdrv_tail_switch VIN sg13_hv_pmos w=1u l=2u m=24 ; 2.4 uA more in linear mode, for the lag at ss_cold
 XPA pdrv_a ISUM_P pdrv_tail VIN sg13_hv_pmos w=16u l=0.4u ; low V_SG for tail headroom
 XPB pdrv_b pdrv pdrv_tail VIN sg13_hv_pmos w=16u l=0.4u
 XPNB pdrv_b pdrv_b VSS VSS sg13_hv_nmos w=2u l=1u ; small mirror node, pole near 60 MHz

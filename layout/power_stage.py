@@ -64,27 +64,31 @@ ROWS = [
      "XMQN1", "XMQP1", "XMQN2", "XMQP2", "XRT1", "XRT2", "XRT3", "XRTC",
      "XRI1", "XRI2", "XRI3", "XRI4", "XRU1", "XRU2", "XRU3", "XRU4", "XRU5", "XRU6",
      "XGVIN1", "XGVIN2", "XGVIN3", "XGVIN4", "XGVO1", "XGVO2", "XGVO3", "XGVO4"],
-    # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs
-    ["XNT1", "XNT2", "XNT3", "XNT4", ("XNA", "XNB"), "XNPB", "XNPA", "XNPC", "XNNC",
-     "XRNS1", "XRNS2", "XRNS3", "XRNS4", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1", "XFN2",
-     "XPT4", "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XPNB", "XPNA", "XPNC", "XPPC",
-     "XRPS1", "XRPS2", "XRPS3", "XRPS4", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1", "XFP2"],
-    # floor amplifiers of both rails with their pairs, and the rail filters' capacitors
+    # floor amplifiers of both rails with their pairs, and the rail filters' capacitors, kept
+    # off the path from the buffers to R_N/4 and R_P/4
     ["XFNT", ("XFNA", "XFNB"), "XFNLA", "XFNLB", "XFNK1", "XFNK2", "XFNMOFF", "XCFNI",
-     "XFNS", "XFNO", "XFNOFF", "XFNQ", "XFNE", "XFNC",
+     "XFNOFF", "XFNQ", "XFNE", "XFNC",
      "XFNPS1", "XFNPS2", "XFNP", "XFNPK1", "XFNPK2", "XFNPD", "XFNPE1", "XFNPE2",
      "XCFN", "XFBN1", "XFBN2",
      "XFPT", ("XFPA", "XFPB"), "XFPLA", "XFPLB", "XFPK1", "XFPK2", "XFPMOFF", "XCFPI",
-     "XFPS", "XFPO", "XFPOFF", "XFPQ", "XFPE", "XFPC",
+     "XFPOFF", "XFPQ", "XFPE", "XFPC",
      "XFPPS1", "XFPPS2", "XFPP", "XFPPK1", "XFPPK2", "XFPPD", "XFPPE1", "XFPPE2",
      "XCFP", "XFBP1", "XFBP2"],
-    # filter, zero and chain resistors over the floor amplifiers
+    # filter, zero and chain resistors over the floor amplifiers, under the buffers
     ["XRFN", "XRFNZ", "XRFNS", "XRCN1", "XRCN2", "XRCN3", "XRCN4", "XRCN5", "XRCN6", "XRCN7",
      "XRCN8", "XRFP", "XRFPZ", "XRFPS", "XRCP1", "XRCP2", "XRCP3", "XRCP4", "XRCP5",
      "XRCP6", "XRCP7", "XRCP8"],
+    # NDRV and PDRV buffers with their XNA/XNB and XPA/XPB pairs, and the floor amplifiers'
+    # output devices on ISUM_N and ISUM_P, right under R_N/4 and R_P/4
+    ["XNT1", "XNT2", "XNT3", "XNT4", ("XNA", "XNB"), "XFNO", "XFNS", "XNPB", "XNPA", "XNPC",
+     "XNNC", "XRNS1", "XRNS2", "XRNS3", "XRNS4", "XCNI", "XNUP", "XNDN", "XNOA", "XNOD", "XFN1",
+     "XFN2",
+     "XPT4", "XPT3", "XPT1", "XPT2", ("XPA", "XPB"), "XFPO", "XFPS", "XPNB", "XPNA", "XPNC",
+     "XPPC", "XRPS1", "XRPS2", "XRPS3", "XRPS4", "XCPI", "XPDN", "XPUP", "XPOA", "XPOD", "XFP1",
+     "XFP2"],
     # bias and loop resistors, R_N/4 and R_P/4, the reservoirs, the VMAX selector and the S1
     # well switch
-    ["XRN", "XRB", "XRNI1", "XRNI2", "XRP", "XRPI1", "XRS", "XRPI2",
+    ["@XNA", "XRN", "XRB", "XRNI1", "XRNI2", "@XPA", "XRP", "XRPI1", "XRS", "XRPI2",
      "XSVI", "XSVO", "XPVI", "XPVO", "XMW1", "XMW2", "XCRN", "XCRP", "XCVM"],
     # the switches, S2 and S3 common-centroid with their replicas and the reference replicas
     ["@XDRN4", "XS4", "@XDRN1", "XS1", "@XDRN2", ("XS2", "XMRN", "XMRNR"), "@XDRP3",
