@@ -291,6 +291,11 @@ XBN3 s4_hv_b shift4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XBP3 s4_hv_b shift4 vmax vmax sg13_hv_pmos w=1u l=0.4u
 XBN4 s4_hv s4_hv_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 XBP4 s4_hv s4_hv_b vmax vmax sg13_hv_pmos w=2u l=0.4u
+* Load the S4 buffer output
+* Give s4_hv its own MOS capacitor, because with about 5 fF of wiring and driver gate one 0.35 ns
+* step at the end of PH2 took it from 2.21 to 0.67 V at ff, 1.35 V and 0 C, and the next step
+* never converged.
+XTC7 VSS s4_hv VSS VSS sg13_hv_nmos w=2u l=1u ; about 10 fF above 1 V, 4 fF at 0 V
 
 * Shift S3 timing to VMAX
 XLN5 shift3_b s3_on enable3 VSS sg13_hv_nmos w=4u l=0.45u

@@ -89,7 +89,7 @@ ROWS = [
      ("XS3", "XMRP", "XMRPR")],
     # each shifter with its buffers and its driver, in the order of the switches below
     ["XLN3", "XLE4", "XLN4", "XLF4", "XLP3", "XLP4", "XLK3", "XLK4", "XBN3", "XBP3", "XBN4", "XBP4",
-     "XDRN4", "XDRP4",
+     "XTC7", "XDRN4", "XDRP4",
      "XLN1", "XLE1", "XLN2", "XLF1", "XLP1", "XLP2", "XLK1", "XLK2", "XBN1", "XBP1", "XBN2", "XBP2",
      "XDRN1", "XDRP1", "XDRN2", "XDTN2", "XDTP2",
      "XLN5", "XLE3", "XLN6", "XLF3", "XLP5", "XLP6", "XLK5", "XLK6", "XBN5", "XBP5", "XBN6", "XBP6",

@@ -506,43 +506,48 @@ had flattened a drawing made before XTC1 to XTC6 (its extraction held 507 device
 committed drawing's 513, with no 2/1 µm lv capacitor): it was started by hand with `signoff sim`
 while build/gds still held the older drawing. `make soak` redraws the stage first.
 
-**A stop at the S4 buffer inside the range is not cured.** The function testbench at ff with VIN = 1.35 V and
-0 °C stopped on "timestep too small" at 2.788 µs (`signoff sim`, extracted, ff_hot with temp=0 and
-vdd=1.35). ngspice on a copy of its deck, with every node written from 2.72 µs, showed the cause.
-PH2 fell at 2.7858 µs, and one 0.35 ns step at 2.7879 µs took s4_hv, the output of the S4 shifter's
-buffer (XBN4 and XBP4), from 2.20 to 0.69 V and shift4 from 2.21 to 0.44 V. The next step was cut to
-2.5e-21 s without converging. s4_hv carries 5.3 fF of extracted capacitance. A 2/1 µm hv MOS capacitor on it (XTC7, about 10 fF
-above 1 V and 4 fF at 0 V), drawn after XBP4, ran the point through. At
-the same edge one step then takes at most 1.28 V of s4_hv, not 1.52 V, but over the whole run one
-step still takes up to 1.60 V, so the capacitor moves the trajectory rather than bounding every
-step. S4 turns off 0.2 ns later, 2.36 ns after PH2 falls and 3.4 ns before S1 turns on, and turns on
-within 0.07 ns of its earlier time. The same capacitor on shift4 also ran this point through, but it
-stopped ss at 1.35 V and 70 °C at 3.418 µs, where one step at the S4 turn-on took s4_hv from 0 to
-1.28 V. With XTC7 the function testbench reached its end at every cross point of the range
-(`signoff sim`, extracted, with the named corner's resistor, MIM and VLOGIC settings and the VIN and
-temperature given).
+**The S4 buffer output carries its own capacitor.** On the circuit without it, the function
+testbench at ff with VIN = 1.35 V and 0 °C stopped on "timestep too small" at 7.738 µs, and on an
+earlier cut at 2.788 µs at the same edge (`signoff sim`, extracted, ff_hot with temp=0 and
+vdd=1.35). ngspice on a copy of the deck with every node written showed the cause. PH2 fell at
+7.7358 µs, and one 0.35 ns step at 7.7376 µs took s4_off from 0.33 to 1.08 V, shift4 from 2.22 to
+0.45 V, s4_hv_b from 0 to 1.42 V and s4_hv from 2.21 to 0.67 V, which left the S4 gate at 0.59 V.
+The next step was cut to 2.5e-21 s without converging. At ff and 0 °C XLN4, the 4 µm pull-down, flips
+the latch well inside one step, and the two buffer nodes behind it (s4_hv carries 5.3 fF of extracted
+capacitance) follow in the same step. XTC7, a 2/1 µm hv MOS capacitor on s4_hv (about 10 fF above
+1 V and 4 fF at 0 V), is drawn after XBP4. With it the solver takes the same edge in two steps
+(s4_hv 2.21, 1.05 and 0.12 V) and the point runs to its end. On the earlier cut, one step elsewhere
+in the run still took up to 1.60 V of s4_hv, so the capacitor moves the trajectory rather than
+bounding every step. S4 turned off 0.2 ns later there, 2.36 ns after PH2 fell and 3.4 ns before S1
+turned on. A capacitor on shift4 instead ran the point through on that cut but stopped ss at
+1.35 V and 70 °C at the S4 turn-on.
+
+On the earlier cut XTC7 moved a stop to 0.5295 µs at ss_cold in the model testbench's transistor
+pump and in regulation at 100 µA, where one 2 ns step took the skip comparator's REQUEST from −0.01
+to 0.90 V and OUT_FULL from 0.72 to 0.13 V, so it was taken back (commit 2b73b6d). On the
+present cut, with XTC7, the model testbench at ss_cold (transistor pump to 7.5 µs, model_match
+0.40 mV), regulation at 100 µA at ss_cold (2.1932 V, 10.34 mV, 59.9 %) and the function testbench
+at tt, ss_cold and ff_hot run to their ends (`signoff sim`, extracted). At ss_cold the function
+testbench still meets one plateau, because its 100 µA plateau drifts 4.8 mV, against 5.5 mV
+without XTC7 (see V-I converter and mode window). The drawing with XTC7 passes the kit's KLayout
+deck and LVS (`signoff run signoff/power_stage.toml --only drc,lvs`).
+
+The table gives the function testbench at the cross points of the range (`signoff sim`, extracted,
+with the named corner's resistor, MIM and VLOGIC settings and the VIN and temperature given). The
+row at ff with 1.35 V and 0 °C is the run with XTC7, and the other rows were run without it.
 
 | Corner | VIN | Temperature | VOUT at 10 µA | VOUT at 100 µA | plateaus_ok | Failed checks |
 |---|---|---|---|---|---|---|
-| ff_hot | 1.35 V | 0 °C | 2.2102 V | 2.1925 V | 2 | none |
-| ff_hot | 1.6 V | 0 °C | 2.2129 V | 2.1976 V | 1 | 100 µA mode (skip) |
-| ff_hot | 1.35 V | 70 °C | 2.2009 V | 2.1917 V | 1 | 10 µA bursts and burst_levels (every cycle pumped) |
-| tt | 1.6 V | 0 °C | 2.2131 V | 2.1964 V | 1 | 100 µA mode (skip) |
-| tt | 1.35 V | 70 °C | 2.2079 V | 2.1924 V | 0 | 10 µA mode and burst_levels, 100 µA drift (−4.9 mV) and quarters |
-| ss_cold | 1.6 V | 0 °C | 2.2110 V | 2.1930 V | 2 | none |
-| ss_cold | 1.35 V | 70 °C | 2.1956 V | 2.1929 V | 1 | 10 µA mode (linear) and burst_levels |
+| ff_hot | 1.35 V | 0 °C | 2.2111 V | 2.1925 V | 2 | none |
+| ff_hot | 1.6 V | 0 °C | 2.2123 V | 2.1923 V | 2 | none |
+| ff_hot | 1.35 V | 70 °C | 2.2071 V | 2.1935 V | 1 | 100 µA halves, drift (−9.8 mV) and quarters |
+| tt | 1.6 V | 0 °C | 2.2119 V | 2.1920 V | 2 | none |
+| tt | 1.35 V | 70 °C | 2.1972 V | 2.1926 V | 0 | 10 µA bursts and burst_levels (every cycle pumped), 100 µA drift (−6.0 mV) and quarters |
+| ss_cold | 1.6 V | 0 °C | 2.2089 V | 2.1910 V | 2 | none |
+| ss_cold | 1.35 V | 70 °C | 2.1884 V | 2.1916 V | 1 | 10 µA bursts and burst_levels (every cycle pumped) |
 
-The runs at ff with 1.6 V and 0 °C and at ss with 1.35 V and 70 °C are the points that review_z3
-names, and their misses stay open there. The other misses are not traced yet.
-
-
-XTC7 is kept in git at commit 5efc4f6 on main and taken back by commit 2b73b6d, because it moved
-a stop into the start of the model testbench's transistor pump and of regulation at 100 µA at
-ss_cold (a clean-clone run of the whole sign-off ended SIGNOFF FAIL, with model_match, ripple and
-efficiency giving no figure there): at 0.5295 µs one 2 ns step took the
-skip comparator's REQUEST from −0.01 to 0.90 V and OUT_FULL from 0.72 to 0.13 V, and the next step
-never converged. The stop at ff with 1.35 V and 0 °C therefore stands on the released circuit, after
-one recorded attempt, and the cross-point runs above are of the circuit with XTC7.
+The point at ss with 1.35 V and 70 °C is one that review_z3 names, and its miss stays open there.
+The misses at ff and tt with 1.35 V and 70 °C are not traced yet.
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
