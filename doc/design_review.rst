@@ -751,9 +751,10 @@ Neither plan is built yet.
    * - F5
      - The datasheet says that only gates load VREF, while about 1.9 pC enters it at every enable.
      - minor
-     - Fixed. The enable testbench counts the charge through the SoC's source at each restart,
-       0.45 to 0.52 pC in and 0.10 to 0.20 pC out (CI run of commit 35c3716), and the datasheet
-       gives it below its port table.
+     - Fixed in the datasheet, which gives the charge below its port table. The enable testbench
+       prints it for the two restarts, 0.45 to 0.52 pC in and 0.10 to 0.20 pC out (CI run of
+       commit 35c3716). The first enable's 1.24 to 2.24 pC was read from the same waveforms by a
+       script outside the project and is not printed.
      - ``enable`` figures vref_charge_in_pc and vref_charge_out_pc at every corner.
    * - F6
      - The mode_window testbench loads the V-I converter with an old power stage and amplifier.

@@ -22,16 +22,21 @@ the mode from I_SUM, the summed drive current, against K3·I_REF2, and the pin L
 | LINEAR | output, VLOGIC | high in linear mode |
 
 At each enable the input pairs of the amplifier and the skip comparator come up and move charge
-on VREF. Behind the SoC's 10 kΩ with 1 pF, the enable testbench gives the following within 1 µs of
-each restart (the worse of two restarts, CI run of commit 35c3716, extracted power stage). VREF stands more than 10 mV up for about 0.15 µs.
-A source of lower impedance, or more capacitance on VREF, shrinks the step that both loops see.
+on VREF. Behind the SoC's 10 kΩ with 1 pF, the enable testbench gives the following (CI run of
+commit 35c3716, extracted power stage). The testbench prints the figures of the two restarts, after
+2 and 0.5 µs of EN low, within 1 µs of each, and gives the worse. The first enable, from the
+operating point with every block off, and the disable were read from the same waveforms by a
+script outside the project.
 
-| VREF at a restart | tt | ss_cold | ff_hot |
+| VREF | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge into VREF | 0.49 pC | 0.45 pC | 0.52 pC |
-| charge out of VREF | 0.12 pC | 0.10 pC | 0.20 pC |
-| largest rise | 24.8 mV | 34.6 mV | 36.1 mV |
-| largest dip | 34.0 mV | 17.8 mV | 50.1 mV |
+| into VREF at the first enable, within 1.5 µs | 2.02 pC | 2.24 pC | 1.24 pC |
+| largest rise at the first enable | 40.7 mV | 40.2 mV | 38.7 mV |
+| into VREF at a restart | 0.49 pC | 0.45 pC | 0.52 pC |
+| out of VREF at a restart | 0.12 pC | 0.10 pC | 0.20 pC |
+| largest rise at a restart | 24.8 mV | 34.6 mV | 36.1 mV |
+| largest dip at a restart | 34.0 mV | 17.8 mV | 50.1 mV |
+| out of VREF when EN falls, within 1 µs | 0.33 pC | 0.32 pC | 0.37 pC |
 
 ## Operating conditions
 

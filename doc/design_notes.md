@@ -666,10 +666,11 @@ taps by about 12 mV, which settle in about 2 µs. Without the tap hold the extra
 tt failed its 10 µA plateau (bursts 7.5 mV apart). A 2,000 µm² PMOS on VREF did not help, because at
 0.3 V its gate is not in accumulation, and a few mV would need about 50 pF against the 1,400 µm² of
 MIM left. This is open (review_u9). The enable testbench now counts the charge at each restart:
-0.45 to 0.52 pC flows into VREF and 0.10 to 0.20 pC out within 1 µs, VREF rises by up to 24.8 to
-36.1 mV and dips by up to 17.8 to 50.1 mV, and it stands more than 10 mV up for only 0.11 to
-0.16 µs (CI run of commit 35c3716, extracted). The 1.9 pC and 0.5 µs above were estimated
-on an earlier circuit, and this run does not reproduce them.
+0.45 to 0.52 pC flows into VREF and 0.10 to 0.20 pC out within 1 µs, and VREF rises by up to 24.8 to
+36.1 mV and dips by up to 17.8 to 50.1 mV (CI run of commit 35c3716, extracted). A restart after 2 or
+0.5 µs of EN low takes less than the first enable from the operating point, which took 1.24 to
+2.24 pC with VREF up to 40.7 mV for about 0.6 µs, read from the same waveforms by a script outside
+the project, close to the 1.9 pC above.
 
 **The first cycle after a restart comes late.** After 0.5 µs of EN low under 50 µA it comes 1.06,
 1.16 and 1.16 µs after EN (CI run of commit e2f6309, extracted) against the project's 0.3 µs. At tt
@@ -698,13 +699,14 @@ and taken back by commit b163135. It has these parts:
   VIN into S1's well, with a row of 0.3 V each. The start-up testbench judges it once its 0.2 µs cell
   ramp is over and the cell-ramp testbench from VIN = 0.8 V, above every corner's |V_T|.
 
-The cut's drawing passed the kit's KLayout deck and LVS (`signoff run signoff/power_stage.toml
---only drc,lvs`). Its largest junction forward bias at tt, ss_cold and ff_hot was as follows
+The drawings of the variants up to the one with CT-side switches in linear mode only passed the
+kit's KLayout deck and LVS (`signoff run signoff/power_stage.toml --only drc,lvs`). The committed
+cut's drawing was not checked again. Its largest junction forward bias at tt, ss_cold and ff_hot was as follows
 (`signoff sim`, extracted). The variants differ only in the well switches.
 
 | Variant | startup | power_stage_startup | overload | step | load_step at ss_cold |
 |---|---|---|---|---|---|
-| released circuit, S4 in the VMAX well (max(CT, S1's well, VOUT) − VMAX, design review F3) | 0.64 V at ss_cold, 0.91 V at ff_hot | | 0.91 V at ff_hot | | met, 63.3 mV |
+| released circuit, S4 in the VMAX well (max(CT, S1's well, VOUT) − VMAX, `signoff sim` of commit c6f7dc0, design review F3) | 0.64 V at ss_cold, 0.91 V at ff_hot | | 0.91 V at ff_hot | | met, 63.3 mV |
 | CT-side switches of 12 µm in every mode, S4's well tied to VOUT and S1's to VIN in phase 1 | 0.22, 0.20, 0.24 V | 0.24, 0.21, 0.25 V | 0.22, 0.27, 0.19 V | 0.23 V, no figure, 0.19 V | no steady reference |
 | no CT-side switches, weak static ties | 0.79, 0.68, 0.76 V | 0.79, 0.70, 0.79 V | 0.49 V, stopped, 0.52 V | 0.34, 0.41, 0.34 V | met, 62.6 mV |
 | CT-side switches in linear mode and at full drive only | 0.21, 0.21, 0.24 V | 0.22, 0.22, 0.24 V | 0.34, 0.40, 0.32 V | 0.33 V, no figure, 0.38 V | no steady reference |
