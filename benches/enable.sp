@@ -11,7 +11,7 @@ Iload vload 0 pwl(0 0 9u 0 9.01u 50u 12u 50u)
 * Start VOUT inside the no-load skip band, about the 2.218 V average of the regulation run at
 * tt, so the hold ends in the rest of a skip cycle. A hold below the skip threshold ends in a
 * burst that the lagging divider tap carries past its usual top.
-.param vout_initial=2.218
+.param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
 * Save only the written vectors

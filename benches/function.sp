@@ -11,7 +11,7 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 * loop takes about 2 us to leave the floor's drive.
 Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 8.5u 10u 8.51u 100u 13u 100u)
 
-.param vout_initial=2.195
+.param vout_initial=2.195 eaout_initial=0.845
 .include benches/initial_state.spice
 
 * Save only the written vectors

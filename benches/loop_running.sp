@@ -12,7 +12,7 @@ Vinj divider_top vout dc 0 sin(0 {vinj} {finj} {tinj})
 
 Iload vload 0 pwl(0 0 2.5u 0 2.51u 100u)
 
-.param vout_initial=2.195
+.param vout_initial=2.195 eaout_initial=0.78
 .include benches/initial_state.spice
 .tran 1n {tinj + 1u + 4/finj}
 

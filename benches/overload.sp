@@ -11,7 +11,7 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 Iload vload 0 pwl(0 0 2.5u 0 2.51u 50u 3u 50u 3.01u 1m 4u 1m 4.01u 50u 7.6u 50u)
 
 * Start from the regulation testbench's held state at 50 uA
-.param vout_initial=2.195
+.param vout_initial=2.195 eaout_initial={0.845 - 650*50u}
 .include benches/initial_state.spice
 
 * Save only the written vectors

@@ -1,14 +1,12 @@
 Emrip regulation: steady state at one load
 .param iload=1e-4
 .param en_initial=0 ten=20n
-* The skip window opens at 4 us and must hold two burst starts. At no load a burst of the static
-* floor lifts VOUT by about 22 mV, and the divider takes it back in about 17 us at tt, so the run
-* ends at 30 us. At 10 and 25 uA a period lasts 1.1 to 1.5 us and the first burst in the window
-* follows the one at the hold's release, so 7.5 us holds two of them. The sweep's 5 uA keeps
-* 10 us. From 40 uA on the load starts in skip mode after the hold and changes mode, and after
-* the dip at ss_cold VOUT still creeps 4 mV a microsecond at 6 us, so the window opens at 7 us and
-* the run ends at 10 us.
-.param tstop={iload < 5e-6 ? 30u : (iload < 8e-6 ? 10u : (iload < 40e-6 ? 7.5u : 10u))}
+* The skip window opens at 4 us and must hold two burst starts. At no load, from the hold below,
+* the second burst starts by about 16.6 us at the three corners (periods of 6.8 to 10.8 us), so
+* the run ends at 18 us. At 10 and 25 uA a period lasts 1.1 to 1.5 us and the first burst in the
+* window follows the one at the hold's release, so 7.5 us holds two of them. The sweep's 5 uA
+* keeps 10 us.
+.param tstop={iload < 5e-6 ? 18u : (iload < 8e-6 ? 10u : (iload < 40e-6 ? 7.5u : 6u))}
 .include circuit/emrip.spice
 .include benches/fixture.spice
 XEMRIP vin 0 vout vlogic vref clk en linear emrip
@@ -20,7 +18,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 * comparator's start-up burst, and the first burst comes soon after the window opens. The loads
 * keep 2.195 V, near where the pump settles in linear mode and at ss_cold, where it runs every
 * cycle at 2.199 V from 10 uA on.
-.param vout_initial={iload < 5e-6 ? 2.211 : 2.195}
+.param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
 
 * Save only the written vectors

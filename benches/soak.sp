@@ -9,7 +9,7 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 * its range and every mode change with the S1, S3 and S4 shifters flipping at each PH2 edge.
 Iload vload 0 pwl(0 0 2.5u 0 27.5u 100u 32.5u 100u 57.5u 0 62.5u 0)
 
-.param vout_initial=2.195
+.param vout_initial=2.195 eaout_initial=0.845
 .include benches/initial_state.spice
 
 * Let steps grow to 2 ns, because tstep alone caps them at 1 ns

@@ -12,7 +12,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u 10u 6.5u 10u 6.51u 100u 11.3u 100u 11.31u 10u
 
 * Start VOUT near the top of a burst, so the hold ends in the rest of a skip cycle and costs
 * no pumping.
-.param vout_initial=2.218
+.param vout_initial=2.218 eaout_initial=0.845
 .include benches/initial_state.spice
 
 * Save only the written vectors

@@ -16,7 +16,7 @@ SOURCE = {
     "function": "extracted", "regulation": "extracted", "step": "extracted",
     "startup": "extracted", "startup_ramp": "extracted", "enable": "extracted",
     "overload": "extracted", "loop": "extracted",
-    "mode_window": "extracted", "bias": "schematic", "skip_comparator": "schematic",
+    "mode_window": "schematic", "bias": "schematic", "skip_comparator": "schematic",
     "ota": "schematic", "model": "model", "logic": "RTL", "flow": "routed netlist",
 }
 

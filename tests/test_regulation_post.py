@@ -7,7 +7,7 @@ import regulation
 
 PERIOD = 50e-9
 STEP = 1e-9
-STOP = 10e-6
+STOP = 6e-6
 
 
 def record(tmp_path, vout_of_time, linear_level=1.2):
@@ -42,20 +42,6 @@ def test_steady_linear_record(tmp_path, post_figures):
     assert found["fly_v"] == pytest.approx(1.31, abs=1e-6)
 
 
-def test_transient_before_the_mode_change_window_is_ignored(tmp_path, post_figures):
-    # A 100 uA load waits 4.5 us after its edge, so a dip that is over by 6.9 us is not judged
-    record(tmp_path, lambda t: 2.19 - 0.03 * ((t > 2.5e-6) & (t < 6.9e-6)) + 0.002 * np.sin(2 * np.pi * t / PERIOD))
-    found = post_figures(regulation.body, tmp_path)
-    assert found["vout_v"] == pytest.approx(2.19, abs=1e-4)
-
-
-def test_transient_inside_the_window_fails(tmp_path, post_figures):
-    # The same dip lasting to 7.2 us reaches into the window
-    record(tmp_path, lambda t: 2.19 - 0.03 * ((t > 2.5e-6) & (t < 7.2e-6)) + 0.002 * np.sin(2 * np.pi * t / PERIOD))
-    with pytest.raises(regulation.measure.MeasureError, match="steady state"):
-        post_figures(regulation.body, tmp_path)
-
-
 def test_ramping_record_fails(tmp_path, post_figures):
     record(tmp_path, lambda t: 2.17 + 0.004e6 * t)
     with pytest.raises(regulation.measure.MeasureError, match="steady state"):
@@ -72,7 +58,7 @@ def test_steady_window_of_every_cycle_in_skip_mode_passes(tmp_path, post_figures
 
 
 def test_drifting_window_of_every_cycle_in_skip_mode_fails(tmp_path, post_figures):
-    # -8.4 mV across the window, which opens 4.5 us after the edge of a load from 40 uA on
-    record(tmp_path, lambda t: 2.205 - 8.4e-3 * np.clip((t - 7e-6) / 3e-6, 0, 1), linear_level=0.0)
+    # The band above the floor at tt: -8.4 mV across the window
+    record(tmp_path, lambda t: 2.205 - 8.4e-3 * np.clip((t - 4e-6) / 2e-6, 0, 1), linear_level=0.0)
     with pytest.raises(regulation.measure.MeasureError, match="steady state: halves, drift"):
         post_figures(regulation.body, tmp_path)

@@ -8,20 +8,13 @@ import measure
 # The loop takes the new load within this long
 SETTLE = 1.5e-6
 
-# A load from this level on leaves the hold in skip mode and changes mode first, after a dip of up
-# to 90 mV at ss_cold whose R_C C_C tail lasts about 4 us
-MODE_CHANGE_LOAD = 40e-6
-MODE_CHANGE_SETTLE = 4.5e-6
-
 
 def body():
     table = common.data("regulation.txt")
     time = table["scale"]
     # Judge the window that starts a settling time after the load reaches its level
-    plateau = measure.plateaus(time, measure.column(table, "i(vmeter)"))[-1]
-    load_edge = max(plateau[0], common.HOLD_RELEASE)
-    settle = MODE_CHANGE_SETTLE if plateau[2] >= MODE_CHANGE_LOAD else SETTLE
-    start, stop = load_edge + settle, time[-1]
+    load_edge = max(measure.plateaus(time, measure.column(table, "i(vmeter)"))[-1][0], common.HOLD_RELEASE)
+    start, stop = load_edge + SETTLE, time[-1]
     if stop - start < SETTLE:
         raise measure.MeasureError(f"the run ends {(stop - load_edge) * 1e6:.2f} us after the load edge")
     figures = common.plateau_figures(table, start, stop)

@@ -21,20 +21,14 @@ def write(path, names, columns):
 
 
 def mode_window():
-    # 10 uA from 2.5 us, up 30 uA/us from 3 to 6 us, held to 6.5 us, down 30 uA/us to 5 uA at
-    # 9.667 us; bursts of three cycles in five until 4.5 us (55 uA), every cycle to LINEAR's rise
-    # at 5.5 us (85 uA), and LINEAR falls at 8.5 us (40 uA)
-    time = np.arange(801) * 12.5e-9
-    load = np.interp(time, [0, 2.5e-6, 2.51e-6, 3e-6, 6e-6, 6.5e-6, 9.5e-6 + 1e-6 / 6, 10e-6],
-                     [0, 0, 10e-6, 10e-6, 100e-6, 100e-6, 5e-6, 5e-6])
-    cycle = np.floor(time / 50e-9 + 1e-9).astype(int)
-    clock = np.where(time - cycle * 50e-9 < 25e-9 - 1e-12, 1.2, 0.0)
-    linear = (time >= 5.5e-6 - 1e-12) & (time < 8.5e-6 - 1e-12)
-    pumped = np.where(linear, cycle % 2 == 0, (time >= 4.5e-6 - 1e-12) | (cycle % 5 < 3))
+    # Floor to 4 us, I_SUM up 0.02 uA/us to 14 us, then down 0.03 uA/us; LINEAR from 6.5 to 22 us
+    time = np.arange(49) * 0.5e-6
+    isum = np.where(time <= 4e-6, 0.2e-6,
+                    np.where(time <= 14e-6, 0.2e-6 + 0.02 * (time - 4e-6), 0.4e-6 - 0.03 * (time - 14e-6)))
+    linear = (time >= 6.5e-6 - 1e-12) & (time < 22e-6 - 1e-12)
     write(os.path.join(HERE, "mode_window", "window.txt"),
-          ["time", "v(vout)", "v(clk)", "v(linear)", "v(xemrip.ph2)", "i(vmeter)"],
-          [time, np.full_like(time, 2.2), clock, np.where(linear, 1.2, 0.0),
-           np.where(pumped, clock, 0.0), load])
+          ["time", "i(vsense)", "v(linear_v)", "v(eaout)", "v(linear)"],
+          [time, isum, np.where(linear, 1.5, 0.0), np.full_like(time, 0.9), np.where(linear, 1.2, 0.0)])
 
 
 def bias():

@@ -49,93 +49,42 @@ loop at ss_cold, so overload_recovery is open after three attempts.
 ## V-I converter and mode window
 
 I_REF2 is VREF forced by a small OTA across R1, two rppd segments of w=0.5u and l=480u, each of the
-R_N/4 geometry, so I_REF2 is about 0.6 µA and I_REF2·R_N/4 is 0.15 V at every resistor corner. It
-feeds a PMOS bank and, through one PMOS copy, an NMOS bank of unit u = I_REF2/17 (0.3/17 µm). The
-bank's diode, the mode path's I_REST and the drive path's I_REST feed are seventeen separate unit
-instances each, because written with m=17 each shared one mismatch draw, and the bank's unit then
-varied by about 5 % from sample to sample.
+R_N/4 geometry, so I_REF2 is about 0.6 µA and tracks the replica resistors. It feeds a PMOS bank
+and, through one PMOS copy, an NMOS bank of unit u = I_REF2/17, whose units are separate 0.3/17 µm
+instances (about 1.4 % σ per ratio). I_SUM is formed twice: a small fast drive path feeds ISUM_N and
+ISUM_P, and a matched mode path gives the 4·I_SUM that the mode comparator reads. The V-I devices of
+both paths are 20/1 µm, because one W/L at two lengths made the paths differ by 10 %. I_REST is 17
+bank units and the mode path's I_EA mirror 9.5/8 µm, each near 0.5 % σ, because the mode path's
+I_SUM is about a quarter of I_REST + I_SKIP − I_EA and moves four times as much.
 
-In skip mode the switches' drive is a static floor, and in linear mode it never falls below a
-static minimum. Both are bank units that cascoded sources put at the tops of R_N/4 and R_P/4, so
-the drive at each mode boundary is a static current above the drive replica, and the fast copies
-of the V-I stage add only the amplifier's part beyond a start:
-
-| Quantity | Instances | Value |
+| Quantity | Instances | In units u |
 |---|---|---|
-| I_MIN, N rail (through a 1:1 PMOS mirror) | `XMmin_p1` to `XMmin_p27` | 27 u, 0.220 V of dN at tt |
-| I_MIN, P rail | `XMmin_n1` to `XMmin_n25` | 25 u |
-| floor surplus, each rail, skip mode only | `XMsurplus_n1` to `8`, `XMsurplus_p1` to `8` | 8 u, floor 0.286 V of dN at tt |
-| copies' start, linear mode | `XMcopy_start1` to `4` and `XMstart_trim_sink` | 3.5 u and the trim (about 0.4 u) |
-| copies' start, skip mode | and `XMcopy_skip1`, `2` | 2 u more |
-| clamp, skip mode | the clamp section | A = K_C = 6 u on the mode path |
-| rising threshold K3, against 4·A | `XMfall1` to `10`, `XMrise1` to `16` | 26 units, read at 6.63 u |
-| falling threshold K_F | `XMfall1` to `10` | 10 units, read at 2.56 u |
+| skip floor I_SKIP (mode path) | `XMfloor1` to `XMfloor6` | 6 |
+| falling threshold, against 4·I_SUM | `XMfall1` to `XMfall20` | 5 |
+| rising threshold, against 4·I_SUM | `XMfall*` and `XMrise1` to `XMrise8` | 7 |
+| drive-path floor | `XMskip_d` plus `XMtrack_p` less `XMtrack_n` | 6.8, 7.2 and 6.3 at tt, ss_cold and ff_hot |
 
-Here A = I_REST − I_EA is the mode path's I_SUM, which the mode comparator reads through ISUM_M. The
-P rail has two units fewer, because S3 needs 2 to 7 % less drive than S2 at equal load (the
-mapping below), and with equal floors the band's top carried 100 µA in skip mode at tt. The
-figures are DC sweeps of EAOUT on the V-I converter and the mode comparator with the power stage's
-replica branches (schematic, a development deck that was not committed).
+The floor is a current limit, not a loop. In skip mode I_SUM = I_SKIP + max(0, I_REST − I_EA), and
+in linear mode I_SUM = I_REST + I_SKIP − I_EA. In skip mode a shunt clamp on EAOUT holds EAOUT where
+the linear-mode I_SUM would be 5 u, 1 u beyond the floor, so the amplifier cannot wind up and has
+little to travel after a step to full load. The mode_window testbench gives this window (schematic).
+The gaps are shares of I_SKIP and are those of the CI run of commit e2f6309.
 
-The drive is then I_MIN + surplus + 4·max(0, A − start), so at the rising change the surplus
-(8 u on each rail) and the skip part of the start (2 u, four-fold in the copies) are exchanged by
-one ramp, ramp_n, which steers each of them into a dump through a pair of equal density. The
-falling change returns ramp_n to its park level at once. The clamp holds A at K_C in skip mode, so
-the band from the start to K3 (about 0.5 to 0.7 u, 18 to 25 mV of dN) gives a load step drive at
-once, and LINEAR follows when A passes K3.
+| Corner | Falling (µA) | Floor (µA) | Rising (µA) | Floor gap | Linear gap |
+|---|---|---|---|---|---|
+| tt | 0.171 | 0.215 | 0.251 | 20.6 % | 17.0 % |
+| ss_cold | 0.151 | 0.194 | 0.230 | 22.0 % | 18.8 % |
+| ff_hot | 0.191 | 0.238 | 0.277 | 19.7 % | 16.3 % |
+| tt, 10 samples | 0.162 to 0.186 | 0.193 to 0.230 | 0.238 to 0.273 | 15.7 to 22.5 % | 14.5 to 23.3 % |
 
-WHOLEPUMP_FIGURES
+The falling threshold reads 5 % below its ratio, because the decision node takes about 0.6 µs to
+leave its linear-mode level on the testbench's ramp.
 
-**The failures on the way to the static floor.** Each was seen on the whole pump with `signoff sim`
-on the extracted power stage, or in DC sweeps of the V-I converter with the mode comparator, and
-each note gives its cause and fix.
-
-- *A band with no width.* With I_REST on the drive path copied from bank_p, the copies' start sat
-  0.5 u above the mode path's clamp, because the PMOS copy ran 3 % above the mode path's 17 NMOS
-  units, and bank_n settles about 3 µs more slowly than bank_p after enable, which moved the two
-  paths another 0.7 u apart meanwhile. The drive path's I_REST now comes from seventeen bank units
-  through a PMOS mirror, so both paths follow bank_n alike.
-- *A start placed by design moved 0.4 u between corners* (6.15, 6.39 and 5.95 u at tt, ss_cold and
-  ff_hot for a clamp at 6 u). A trim now sets it while the amplifier rests on the clamp. Its first
-  form held its capacitor to VSS and was captured near 0 V when the preset let go, so the copies
-  carried 0.5 to 0.9 u at the clamp and the band's top carried 100 µA in skip mode at tt (design
-  review N1). Its capacitor now floats on the preset, the preset lies about 0.3 u above the clamp,
-  and the fast side waits for the clamp's A read, because with EAOUT parked high after enable it
-  had wound the start to nothing.
-- *The start node fell to VSS* whenever the amplifier's part stood below the start, and the band's
-  first microampere then took about 1.5 µs to recharge it. A follower holds it about 0.1 V below the
-  pass device's onset.
-- *A 2 µs exchange ramp let the loop wind up.* With the floor's surplus still in place after
-  LINEAR rose, VOUT overshot by about 30 mV and the amplifier pulled A below the linear start, into
-  the copies' dead zone, so the 100 µA plateau at tt still moved 10 to 16 mV after 2.5 µs. With the
-  ramp's capacitor at 0.12 pF the hand-over takes about 0.45 µs and the plateau settles within
-  2 mV (design review N3 records what this costs on the samples).
-- *The P rail carried the band's top.* With equal floors on both rails (0.286 and 0.293 V), the
-  band at tt carried 100 µA in skip mode at about 2.19 V, because S3 needs 2 to 7 % less drive than
-  S2. The P rail's minimum has two units fewer.
-- *The rising threshold had 28 units,* two more than intended, so K3 stood 0.65 u high, the band
-  carried the step for 2 µs and LINEAR came late at every corner.
-- *Narrow PMOS units and short NMOS units do not copy the bank.* 0.3/4.25 µm PMOS units on bank_p
-  carried about 1.25 times their ratio, and 0.3/4.25 µm NMOS units on bank_n 1.3 to 1.7 times, with
-  the ratio moving with process, so the N rail's floor is NMOS bank units into a 1:1 PMOS mirror.
-- *EAOUT released from the start followed VREF down.* VREF rises by about 40 mV while the input
-  pairs come up, the amplifier pulled EAOUT to about 0.27 V, the pump read linear mode, and with
-  the tap held only 0.4 mV above VREF EAOUT came back at about 4 mV/µs. The testbenches now hold
-  EAOUT at VIN, its disabled level, until 1.5 µs and let the clamp set it.
-- *The bank's diode shared one mismatch draw.* Written with m=17, XMbank_n, XMrest_m and the drive
-  path's I_REST feed each varied like one 5.1 µm² unit, about 5 % from sample to sample, which moved
-  the floor by about 16 mV σ. They are seventeen instances each.
-- *The stronger floor spaces the bursts further apart.* At no load a burst lifts VOUT by about
-  22 mV and the divider takes about 17 µs to bring it back, so the regulation testbench runs 30 µs
-  at no load, and from 40 µA on it waits 2.5 µs after the load edge, because those loads leave the
-  hold in skip mode and change mode first.
-- *Two parts were built and not taken in.* A floor line with a Widlar term and the bias core's
-  V_GS/R current met the plan's temperature law and process term within 5 mV at the three corners
-  and both cross points (block testbench, schematic), but took 3.8 to 6.3 µs to settle and left
-  the whole pump's operating point with EN low unsolved at tt (floor_law). A second cut of the
-  clamp, with a wide weak-inversion pair, 40 sink copies and a dominant pole at its gate, gave 125
-  to 317 µA/V and 49.7 to 75° in its block testbench, but stopped the function testbench at tt on
-  "timestep too small" at 2.24 µs (skip_clamp).
+**The window holds in I_SUM but not in load terms on mismatch.** The drive path's copies into ISUM_P
+and ISUM_N are 0.5 µm² devices in weak inversion, about 23 and 30 % σ, and the mode comparator reads
+the other path. On the extraction no mismatch sample meets both plateaus, and in the CI run of
+commit 4d86a12, where every sample ran to its end, nine met one plateau and sample 8 none. The plan's cure, the floor and both thresholds applied at the drive rails, is not
+built (design review U1, F1, F7), so function_mismatch, review_x2 and review_z1 are open.
 
 **The drive's mapping to load** places the window for the drive rails. Forced-mode copies of the
 regulation testbench (LINEAR_V tied high for linear mode, or PUMP_REQ tied high with LINEAR_V low
@@ -158,80 +107,6 @@ ss_cold (about 0.27 V) and a rising level below the skip-mode drive at 70 µA at
 leave about 10 % between them. ss_cold and ff_hot both need 5 to 7 % more drive than tt, at 1.35 V
 and 0 °C and at 1.6 V and 70 °C, so a level that follows the switches' k' alone would not move the
 right way at both.
-
-**The mapping of commit 9818602** was measured again for the static floor, on the circuit that the static floor replaced (its power stage is unchanged) with the mapping
-testbench (`make mapping`, `signoff sim` on the extracted power stage). It is the regulation
-testbench with the mode forced through 100 Ω testbench switches on the IP's nodes from 1 µs:
-LINEAR_V and LINEAR tied high for linear mode, or both tied low with PUMP_REQ tied high for skip
-mode with every cycle pumped. The post averages dN and dP = V(pdrv_rep) − PDRV over whole clock
-cycles in the last 2 µs of 8.5 µs, and a run whose halves differ by more than 2 mV is left out.
-doc/drive_mapping.csv holds each row with the command that made it. The drives in V, dN / dP:
-
-| Mode, point | 10 µA | 20 µA | 45 µA | 75 µA | 100 µA |
-|---|---|---|---|---|---|
-| linear, tt | 0.197 / 0.194 | 0.216 / 0.211 | 0.249 / 0.242 | | |
-| linear, ss_cold | 0.201 / 0.198 | 0.218 / 0.213 | 0.252 / 0.243 | | |
-| linear, ff_hot | not settled | 0.226 / 0.222 | 0.263 / 0.257 | | |
-| linear, ss at 1.35 V and 70 °C | 0.239 / 0.233 | 0.259 / 0.252 | 0.297 / 0.287 | | |
-| linear, ff at 1.6 V and 0 °C | not settled | 0.190 / 0.188 | 0.221 / 0.216 | | |
-| skip, tt | | floor | 0.279 / 0.270 | 0.309 / 0.297 | 0.333 / 0.318 |
-| skip, ss_cold | | 0.261 / 0.253 | 0.292 / 0.280 | 0.332 / 0.314 | 0.375 / 0.349 |
-| skip, ff_hot | | floor | 0.291 / 0.283 | 0.321 / 0.310 | 0.344 / 0.331 |
-| skip, ss at 1.35 V and 70 °C | | 0.312 / 0.301 | 0.351 / 0.335 | | |
-| skip, ff at 1.6 V and 0 °C | | | | floor | stopped |
-
-"floor" marks a skip-mode run whose VOUT stood more than 15 mV above the point's lowest level
-(2.221 to 2.244 V), so the built floor carried the load and the drive is no need. At 10 µA in linear
-mode at ff_hot and at ff with 1.6 V and 0 °C the loop still rang at 8.5 µs (dN halves 11 mV apart at
-ff_hot). Skip mode at 100 µA at ff with 1.6 V and 0 °C stopped on "timestep too small" at 2.89 µs.
-The points tt with 1.6 V and 0 °C and tt with 1.35 V and 70 °C were not run. The skip-mode need at
-20 µA with 1.35 V rises from 0.261 V at 0 °C to 0.312 V at 70 °C, as on commit f75cd59.
-
-**Placing the window.** doc/place_window.py (`make place-window`) reads the mapping and takes I_FLOOR
-and I_MIN as laws in dN, a level at 27 °C for each process and a slope, with the band K3 − K_C in
-units u of I_REF2/17 (35 mV of dN per u). At each point it interpolates each rail's need linearly in
-load, extends the end segment beyond the measured loads (and says so), and prints L_F, L_B and L_T
-with their margins. The static sources put the same drop on both rails while the mapped dP runs 2 to
-7 % below dN, so a point's capacity lies between the two rails' figures, and the worse one is
-judged. An offset in dN moves every level on a rail together, so the 3σ margin is the worse of +3σ
-and −3σ. For the default laws (a floor of 0.300, 0.290 and 0.272 V at ss, tt and ff rising
-0.74 mV/K, a minimum of 0.8 of the floor rising 0.59 mV/K, a band of 0.5 u, 4 mV σ) it gives, in µA:
-
-| Point | L_F (N / P) | L_B (N / P) | L_T (N / P) |
-|---|---|---|---|
-| tt | 32.3 / 36.7 | 56.3 / 67.6 | 73.8 / 88.0 |
-| ss_cold | 24.3 / 29.1 | 35.2 / 45.2 | 49.1 / 60.6 |
-| ff_hot | 31.4 / 35.1 | 58.1 / 67.8 | 75.4 / 88.8 |
-| ss at 1.35 V and 70 °C | 24.1 / 29.5 | 32.7 / 42.6 | 44.3 / 55.8 |
-| ff at 1.6 V and 0 °C | 29.2 / 32.1 | no need mapped | no need mapped |
-
-The worst margins are 11.6 µA for L_F (ss at 1.35 V and 70 °C, N rail), 2.5 µA for L_B (the same)
-and −5.8 µA for L_T (ff_hot, P rail), and at 3σ of 4 mV they are 3.8, 0.6 and −20.7 µA. On the N
-rail alone every rule holds at the nominal laws, and L_T keeps 7.6 µA at ff_hot. So the band's top
-on the P rail, and the 3σ offset on L_T, still need the floor lower at fast process or a narrower
-band.
-
-**The mode_window testbench** reads the window on the running pump. After the usual start the load
-is 10 µA, ramps to 100 µA, holds 0.3 µs and ramps down to 5 µA, at 9 µA/µs except for 10 to 20 µA
-and 100 to 60 µA, which run at 30 µA/µs. L_T is the load at LINEAR's last rising edge before the
-load falls, L_F the load at its first falling edge after that, and L_B the load at the last PH2
-pulse in skip mode that follows a skipped cycle before LINEAR rises. The post also prints the load
-that moved in the last burst period before L_B (l_b_step_ua) and the count of LINEAR's edges. On
-the circuit of commit 9818602 (`signoff sim`, extracted power stage) it gave:
-
-| Run | L_F (µA) | L_B (µA) | L_T (µA) | l_b_step_ua | CPU (s) |
-|---|---|---|---|---|---|
-| tt, 9 µA/µs (the testbench) | 19.9 | 37.8 | 71.9 | 11.7 | 431 |
-| tt, 4.5 µA/µs (`make mode-window-lag`) | 21.4 | 34.8 | 70.6 | 6.5 | 720 |
-| ff_hot, 9 µA/µs | 14.7 | 35.6 | 72.5 | 9.9 | 404 |
-
-At ss_cold the testbench gave no figure on that circuit. LINEAR rose at 1.33 µs, during the start's
-hold, and stayed high until the load had fallen to 5.4 µA, so the pump never skipped at 10 µA.
-
-Halving the rate moves L_F by 1.5 µA and L_T by 1.3 µA, so at 9 µA/µs the loop lags by about 3 µA
-on each edge. L_B reads low by up to one burst period of the ramp (l_b_step_ua), because near the
-floor's capacity the pump skips only about once a microsecond. The CPU times are ngspice's analysis
-time on a loaded host, and a slightly longer ramp took 381 s on the same host earlier.
 
 **Three cuts of the drive-rail decision are not released.** All follow the plan's F1 to F11: a
 reference chain of a replica and rppd beside each drive replica, RC filters on NDRV and PDRV, a
@@ -356,7 +231,26 @@ period, so skip mode did not hold at ss_cold with the phases at rest. The floor-
 64° there was read after 6 µs of pumping and with small tones, and it did not show this cycle.
 At tt and ff_hot the floors stayed flat to 0.1 mV from 6 to 10 µs.
 
-**The NMOS bank took 2.1 to 2.6 µs to settle** with its first loads, and the mode comparator read the empty thresholds as
+**The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
+charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
+drive-path floor adds 0.36 of the bias core's V_GS/R current less about 5 u of I_REF2, while the
+mode path keeps 6 u. A plain 7 u floor skipped at ss_cold but held 100 µA in skip mode at ff_hot.
+The crossed corners (review_z3) and the 1 u gap to the falling threshold on mismatch (review_z4) are
+not run.
+
+**A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
+summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
+mode and into the V-I node in linear mode. An NMOS switch lost the floor at ss_cold.
+
+**The drive-path floor takes over late after a step to full load,** about 0.3 µs at ss_cold and
+0.4 µs at tt, while the V-I node charges to the common-gate device's V_SG. A follower that held it
+there would need its gate above VIN. This is open.
+
+**The floor and threshold units left their region.** An NMOS bypass of the floor lost its gate drive
+as ISUM_M rose, so the bypass is a transmission gate. The threshold units sat in triode at 0.12 V
+and read 15 % low, so their cascode gate comes from a unit diode at 4 u (about 0.35 V).
+
+**The NMOS bank took 2.1 to 2.6 µs to settle,** and the mode comparator read the empty thresholds as
 linear mode. A copy of about 4·I_REF2 (`XMboost`) charges the bank until a 14-unit sense device
 outruns a 7-unit PMOS copy, a factor of two of margin each way, and IREF_M is held low meanwhile, so
 the comparator reads skip mode. Once the bank is up the boost carries nothing.
@@ -370,8 +264,11 @@ of 0), with 86.9 to 87.3° in its own loop (CI run of commit e2f6309, schematic)
 of 1.063 to 1.235 V, and the start-up draws 9.4 to 37.9 nA once the core runs (`signoff sim` of the
 bias testbench and an uncommitted meter in the same deck).
 
-**The threshold units left their region** at 0.12 V and read 15 % low, so their cascode gate comes
-from a unit diode at 4 u (about 0.35 V).
+**The clamp's tail kicked the tap at a mode change** by 4.9 mV while it was switched at its source,
+so its switch sits on the drain side of a 10 µm² tail. Floating in linear mode, the tail tipped the
+loop testbench's operating point at ff_hot, so a 0.5/4 µm PMOS parks it at VIN (a 0.5/0.4 µm park
+stopped a mode_window sample). The ota testbench's tap kick is 1.15 to 1.56 mV with the park, and
+the effect at a falling mode change is not measured (review_z6).
 
 ## Mode comparator
 
@@ -462,11 +359,11 @@ rose 0.351 V above VIN at ss_cold (CI run of commit 35c9c88).
 leaves them about 197 mV together at 100 µA (hand arithmetic), against the plan's 0.25 V, and no
 testbench prints it (review_x7, review_q1).
 
-**The copies' floor missed 10 µA at ss_cold on the extraction.** With the floor carried by the
-copies, the plateau ran every cycle at 2.1993 V, where the schematic skipped 61 % of cycles, so the
-floor's capacity fell from about 26 to about 10 µA. CT has 391 fF to VOUT and 336 fF to VSS and CB
-169 fF to VSS, against estimates of 300 and 150 fF. The static floor of the V-I converter carries
-10 µA in skip mode at ss_cold with bursts, and review_k2 is open.
+**The floor misses 10 µA at ss_cold on the extraction.** The plateau runs every cycle at 2.1993 V,
+where the schematic skips 61 % of cycles, so the floor's capacity falls from about 26 to about
+10 µA. CT has 391 fF to VOUT and 336 fF to VSS and CB 169 fF to VSS, against estimates of 300 and
+150 fF, but an uncommitted run without the CT-to-VOUT coupling still ran every cycle at 2.2047 V.
+function at ss_cold and review_k2 are open.
 
 The power stage testbench's I_SUM levels last 0.7 µs and are judged on their halves, because C_FLY
 finds its voltage only through the switches' output conductance. Its transient decks run at
@@ -723,27 +620,25 @@ one plateau, its 100 µA plateau drifting 4.8 mV (`signoff sim`, extracted, runs
 
 **Testbench lengths.** Each deck saves only the vectors that it writes, which took 21 to 30 % off
 the analysis time at tt with the same iterations. The regulation runs end once their windows hold
-two bursts: at no load a burst of the static floor lifts VOUT by about 22 mV and the next comes
-about 17 µs later at tt, so the run ends at 30 µs, and at 10 and 25 µA a period lasts 1.1 to 1.5 µs,
-so 7.5 µs holds two. From 40 µA on the run ends at 7.5 µs and its window opens 2.5 µs after the load
-edge, because those loads leave the hold in skip mode and change mode first. The function testbench keeps 13 µs, because with its 10 µA plateau ended at 8 µs
+two bursts: at no load the second burst in the window starts by 16.61, 16.16 and 15.51 µs at tt,
+ss_cold and ff_hot, so the run ends at 18 µs, and at 10 and 25 µA a period lasts 1.1 to 1.5 µs, so
+7.5 µs holds two. The function testbench keeps 13 µs, because with its 10 µA plateau ended at 8 µs
 mismatch sample 10 (first burst at 5.81 µs, period about 2.3 µs) lost its second burst, and with its
-100 µA plateau cut to 4 µs the drift at ff_hot grew from −0.3 to −1.7 mV (both on the circuit with
-the copies' floor). The startup testbenches
+100 µA plateau cut to 4 µs the drift at ff_hot grew from −0.3 to −1.7 mV. The startup testbenches
 keep their length because at ss_cold VOUT still rises 3.2 and 0.5 mV over their last microsecond,
 and the enable testbench because its reference window at ss_cold needs the pump to have stopped
 running, which it does at about 2.7 µs.
 
 The operating point is found with EN low, and 100 Ω bench switches hold VOUT, VMAX, EAOUT, the
 divider tap and both plates of C_FLY in place of `.ic`, which left ngspice without an operating
-point. The plates are let go at 2 ns, EAOUT, held at VIN, at 1.5 µs, once the bias is up, so the
-skip-mode clamp sets it before the loads start, and the rest at 2.5 µs, once the VMAX comparator is
-up. The tap hold
+point. The plates are let go at 2 ns and the rest at 2.5 µs, once the bias and the VMAX comparator
+are up, and from 1.5 µs the EAOUT hold follows the clamp's reference by its tt offset. The tap hold
 stays until VREF no longer lifts the taps at enable (review_u9). The no-load run holds VOUT at
 2.211 V, inside the skip band, and its plateau finder judges load changes against at least 1 nA. The startup testbench
 brings the cell up from 0 V in 0.2 µs before EN rises at 0.5 µs, because KLU failed the operating
 point at ss_cold with the cell up. The mode_window testbench runs at reltol=1e-4, because two
-samples stopped at the rising mode edge.
+samples stopped at the rising mode edge. The drive path's instance order is kept, because listing
+`XMpass_d` after the steering switches moved a stop at an S3 shifter flip.
 
 ### Start and restart
 
