@@ -5,7 +5,7 @@ PYTHON  ?= python3
 COSIM   := build/cosim/emrip_controller_cosim.so
 RTL     := rtl/emrip_controller.sv rtl/emrip_phase_select.sv rtl/emrip_controller_cosim.sv
 
-.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch function-mismatch sweep-load logic flow model sim test pytest signoff pending plots clean
+.PHONY: all build gds layout typ loop loop-running noise soak held-guess ledger step-mismatch function-mismatch sweep-load mapping place-window logic flow model sim test pytest signoff pending plots clean
 
 all: build
 
@@ -91,6 +91,28 @@ sweep-load: build $(GDS)
 	-signoff sim $(CONFIG) regulation --corner ss_cold,ff_hot --samples 0 --at iload=$(SWEEP_CORNERS) \
 		--out build/sweep/corners
 	$(PYTHON) doc/sweep_load.py build/sweep/tt build/sweep/corners --out doc/sweep_load.csv
+
+# Record the drive that each load needs with the mode forced, and place the window from it
+# Each group is one signoff sim, two runs at a time; a run that fails to settle is left out of the table.
+MAP_LOADS := 1e-5,2e-5,4.5e-5,7.5e-5,1e-4
+MAP_CROSS := ss_cold:temp=70 ff_hot:temp=0 tt:vdd=1.6:temp=0 tt:vdd=1.35:temp=70
+mapping: build $(GDS)
+	-signoff sim $(CONFIG) mapping --corner tt,ss_cold,ff_hot --samples 0 --at linear_forced=1 \
+		--at iload=$(MAP_LOADS) -j 2 --out build/mapping/linear
+	-signoff sim $(CONFIG) mapping --corner tt,ss_cold,ff_hot --samples 0 --at linear_forced=0 \
+		--at iload=$(MAP_LOADS) -j 2 --out build/mapping/skip
+	-for point in $(MAP_CROSS); do \
+		corner=$${point%%:*}; settings=$$(echo $${point#*:} | sed 's/:/ --at /g; s/^/--at /'); \
+		for forced in 1 0; do \
+			signoff sim $(CONFIG) mapping --corner $$corner --samples 0 $$settings --at linear_forced=$$forced \
+				--at iload=$(MAP_LOADS) -j 2 --out build/mapping/$$(echo $$point | tr ':=.' '___')_$$forced; \
+		done; \
+	done
+	$(PYTHON) doc/drive_mapping.py build/mapping/* --out doc/drive_mapping.csv
+	$(PYTHON) doc/place_window.py doc/drive_mapping.csv
+
+place-window:
+	$(PYTHON) doc/place_window.py doc/drive_mapping.csv
 
 # Run the controller's testbenches and reset test in Icarus
 logic:

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Targets that simulate the whole pump, whose power stage is the extraction of its drawing
 WHOLE_PUMP = ["typ", "loop", "loop-running", "noise", "held-guess", "ledger", "step-mismatch", "function-mismatch",
-              "sweep-load", "soak", "model", "sim", "layout", "signoff", "test"]
+              "sweep-load", "mapping", "soak", "model", "sim", "layout", "signoff", "test"]
 
 
 @pytest.fixture(scope="module")

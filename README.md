@@ -130,7 +130,7 @@ logic` runs the controller's testbenches and its reset test in Icarus, `make flo
 controller through the stock OpenROAD flow and prints its routing violations, its worst slacks at
 the slow and fast corners and its power at 20 MHz at each Liberty corner, `make model` characterises the blocks at tt, runs the real-number model
 on those figures and compares its VOUT at 100 µA with the transistors', and `make sim BENCH=step
-CORNER=tt` runs any one testbench at one corner. `make sweep-load` runs the regulation testbench
+CORNER=tt` runs any one testbench at one corner. `make mapping` runs the regulation testbench with the mode forced at five loads at the three corners and four cross points and writes the drive that each load needs to `doc/drive_mapping.csv`, and `make place-window` places the static floor and minimum from that table with `doc/place_window.py`. `make sweep-load` runs the regulation testbench
 at 13 loads from 1 to 100 µA at tt and at three loads at ss_cold and ff_hot on the extracted power
 stage, and `doc/sweep_load.py` writes the efficiency, ripple, VOUT and mode of every point, failures
 included, to `doc/sweep_load.csv`. `make plots` draws the datasheet's curves from the last sign-off
