@@ -6,9 +6,10 @@ who had no part in them and who worked concrete cases through, mostly by hand ar
 and M entries were found in the runs themselves. Each entry gives the failing case, its severity,
 the fix or the reason for none, and the run or test that covers it. Most open entries stand in
 ``signoff/pending``, under their own key (``review_x2`` for X2) or under the row that they miss.
-In an entry marked "not built yet" the fix or its covering run does not exist yet, and F1 to
-F11, T2 and U8 are not on that list yet. F12 to F19 are under their own keys. Figures name their run, and "extracted" means the drawn power stage's
-extraction. The design notes give the reasons behind each fix.
+In an entry marked "not built yet" the fix or its covering run does not exist yet. The entries
+that judged the drive-rail decision are superseded by the static floor's plan, as the section on
+commit 9818602 lists, and are off that list. Figures name their run, and "extracted" means the
+drawn power stage's extraction. The design notes give the reasons behind each fix.
 
 Review of the plan
 ------------------
@@ -1178,3 +1179,161 @@ It found sound: the VMAX well within 0.15 V in every case once VIN passes about 
 within delta wherever pumping starts from VOUT ≥ VIN − delta, no lock of a cold start under 50 µA,
 the start on the cell's ramp, the restart apart from P3, and the load and supply steps, which never
 reach the flag or the selector's threshold.
+
+Review of the pump at commit 9818602 and of a static skip floor
+---------------------------------------------------------------
+
+S1 to S7 came from copies of commit 9818602 with ideal sources in the place of a static floor and
+minimum, run on the extraction, and R1 to R4 from one fresh reviewer who read the plan revised from
+them. A first cut of the static floor is kept at commit 07a2859 and taken back by commit 1f9057d
+(the design notes give its runs), so every entry stays open on main. The Fix column gives what the
+cut did and the run of the cut that showed it, all on the extracted power stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band that the copies carry above the floor holds 100 µA in skip mode on samples 1, 3,
+       4 and 10 at tt, whatever the floor.
+     - serious
+     - In the cut. The floor and the minimum are static bank units at the tops of R/4, and the copies
+       carry only the amplifier's part beyond a start.
+     - function_mismatch, the mode_window rows.
+   * - S2
+     - A floor pinned with no band leaves the rising change 0.8 to 1.1 µs late.
+     - serious
+     - In the cut. The copies' start sits at the clamp, so the band from there to K3 gives a step drive
+       at once.
+     - load_step at every corner.
+   * - S3
+     - A voltage replica of the V-I stage cannot hold a short step below K3.
+     - serious
+     - In the cut, in part. A clamp amplifier on EAOUT, whose reference a trim sets from the mode path's
+       own A read at ISUM_M, holds A at K_C. It gives about 48 µA/V against about 80 (skip_clamp).
+     - function on the samples, mode_window.
+   * - S4
+     - At ff_hot the band's top carried 100 µA with a floor that follows temperature alone.
+     - moderate
+     - Open. In the cut The floor follows I_REF2 alone, 0.278 V of dN at ff_hot, and the P rail has
+       two units fewer than the N rail. There is no process term (floor_law).
+     - function at ff_hot, mode_window's L_T.
+   * - S5
+     - The three recorded attempts belong to the rail decision, not to the rows.
+     - moderate
+     - In the cut. function, function_mismatch and vout count their attempts afresh on the static floor.
+     - ``signoff/pending``.
+   * - S6
+     - The step testbench loses its steady reference at ss_cold when bursts come further apart.
+     - minor
+     - In the cut the step testbench kept a steady reference at every edge, with the floor lifting VOUT by about 25 mV a burst (load_step 37 to 50 mV).
+     - load_step at every corner.
+   * - S7
+     - A clamp reference that starts far from its level chatters and starves its own trim.
+     - serious
+     - In the cut, in part. The reference is a quarter-scale V-I replica fed from the same NMOS bank as
+       A and K3, preset at enable. The trim settles in 3.4 to 4.2 µs (skip_clamp).
+     - function at the corners and on the samples.
+   * - R1
+     - The copies' start and the clamp sit on two paths, 0.2 to 0.45 u apart at 1σ.
+     - serious
+     - In the cut. A trim sets the start so that a spare copy of the drive carries about 0.1 u while
+       the amplifier rests on the clamp, lowering it fast and raising it slowly, and holds in
+       linear mode. The drive path's I_REST also comes from the NMOS bank now.
+     - function_mismatch, mode_window's L_T on the samples.
+   * - R2
+     - The rising change swaps a static step for one that the copies carry with 23 % σ of gain.
+     - serious
+     - In the cut, in part. One ramp exchanges the floor's surplus and the skip part of the start, but
+       over about 0.45 µs rather than 2 µs (N3).
+     - function_mismatch's 100 µA plateau, load_step.
+   * - R3
+     - The testbenches hold EAOUT by the built clamp's reference.
+     - serious
+     - In the cut. EAOUT is held at VIN, its level while disabled, until 1.5 µs and then released to
+       the clamp, and benches/held_guess.spice is made again from the new circuit. The other holds
+       stay (review_u9, N6).
+     - function, step and regulation at every corner.
+   * - R4
+     - A clamp closed through the mode node alone cannot be both tight and stable.
+     - serious
+     - In the cut, in part. The clamp is local to EAOUT and the mode node only trims its reference, but
+       its gain and margin fall short of the plan's (skip_clamp).
+     - function on the samples.
+
+The rail decision's open entries (F1, F7, F8, F10 to F14, F16 to F19, G1, H1, J1 to J5, L2, L5,
+L7 and T2) judged parts that the plan no longer has: reference chains, filters, floor amplifiers,
+rail comparators and their levels, and a matched chain on the drive nodes. They are superseded and
+off ``signoff/pending``. Z1, Z3, Z4, Z6, U1, X2, F6 and H4 judge the released circuit and stay
+open.
+
+Review of the static floor as built
+-----------------------------------
+
+One fresh reviewer read the specification, the plan and the cut's circuits before its corner runs,
+worked cases by hand and with block-level decks of its own on copies of the V-I converter and the
+mode comparator, and ran no project testbench. The entries concern the cut only, and the open ones
+stand under static_floor on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The start trim's capacitor was returned to VSS and its preset let go while the preset's own
+       feed was still rising, so the trim was captured near 0 V and the copies carried 0.30 to
+       0.71 u at the clamp, 7 to 21 mV of dN on the floor.
+     - serious
+     - Fixed in the cut. The capacitor floats on the preset node.
+     - function at every corner, the 10 µA plateau's bursts.
+   * - N2
+     - The trim could only raise the start above a minimum of 6 u, which left 0.2 u of range at
+       ss_cold against a 0.45 u σ between the paths.
+     - moderate
+     - Fixed in the cut. The fixed start is 3.5 u plus 2 u in skip mode, the trim's preset about 1.25 u, so
+       it reaches about 1.25 u below the clamp, and it starts about 0.3 u above the clamp on its
+       fast side. The fast side waits for the clamp's A read to rise, because with EAOUT parked
+       high it wound the start down to nothing.
+     - function_mismatch.
+   * - N3
+     - The rising exchange runs in about 0.45 µs, not 2 µs, so the copies' gain error lands inside
+       the loop's tail.
+     - moderate
+     - Open. A 2 µs ramp let the amplifier wind into the copies' dead zone at tt.
+     - function_mismatch's 100 µA plateau.
+   * - N4
+     - With the trim active the clamp holds A at 6.07 to 6.13 u, so K3 − K_C is about 0.51 u,
+       3.6 to 4.3σ of the node's offsets.
+     - moderate
+     - Open.
+     - function on the samples, no LINEAR edge inside the 10 µA plateau.
+   * - N5
+     - The new parts take most of the no-load margin.
+     - moderate
+     - Open.
+     - noload_current.
+   * - N6
+     - The whole-pump testbenches still prepare inner-node state.
+     - moderate
+     - Open (review_u9).
+     - function and step without holds.
+   * - N7
+     - After a falling change with about 1 µA of push the clamp's trim takes about 3 µs to return.
+     - minor
+     - Open.
+     - none yet.
+
+It found sound: the rails' headroom at ss and 0 °C with 1.35 V, the floor's height at tt, the clamp
+loop with no ringing in its push steps, the trim holding A at 6.07 to 6.13 u at every push and
+corner tried, the falling change without a return across K3, the nominal balance of the rising
+exchange to about 3 mV, the block's start from EN with EAOUT parked, and every disabled state.
