@@ -270,6 +270,129 @@ loop testbench's operating point at ff_hot, so a 0.5/4 µm PMOS parks it at VIN 
 stopped a mode_window sample). The ota testbench's tap kick is 1.15 to 1.56 mV with the park, and
 the effect at a falling mode change is not measured (review_z6).
 
+### A cut of the static skip floor is not released
+
+A cut of the plan's static floor (the plan's section "The mode decision and the skip floor") is
+kept in git at commit 07a2859 on main and taken back by commit 1f9057d, because the held-phase loop
+testbench gives 38.6° at tt against the specification's 50° and the model testbench fails, two
+rows that the released circuit meets. Its design notes, in that commit, describe the circuit in
+full. It has these parts:
+
+- The floor and the minimum are static bank units at the tops of R/4: 27 u of I_MIN into ISUM_N
+  through a 1:1 PMOS mirror and 25 u out of ISUM_P, and 8 u more on each rail in skip mode, cascoded.
+  That is 0.286 and 0.293 V of floor on the N and P rails at tt (0.289 / 0.293 at ss_cold, 0.278 /
+  0.289 at ff_hot) and 0.220 V of minimum, a law in I_REF2 alone (DC sweeps of EAOUT on the V-I
+  converter and the mode comparator with the power stage's replica branches, schematic).
+- The drive path's copies carry only the amplifier's part beyond a start of 3.5 u plus a trim in
+  linear mode and 2 u more in skip mode. The trim keeps a spare copy at about 0.1 u while the
+  amplifier rests on the clamp, fast down and slow up, and holds in linear mode. The drive path's
+  I_REST comes from the NMOS bank through a PMOS mirror, and a follower catches the start node
+  just below the pass device's onset.
+- One ramp, ramp_n, steers the floor's surplus and the skip part of the start into dumps at the
+  rising change, 10 to 90 % in about 0.45 µs, and returns at once at the falling change.
+- The mode path has no floor. K_F is 10 units and K3 26 units against 4·A, read at 2.56 and 6.63 u.
+- A clamp amplifier on EAOUT holds A at K_C = 6 u in skip mode, its reference a quarter-scale V-I
+  replica fed from the same bank, preset at enable and trimmed from a copy of the mode path's A.
+- The bank's diode, the mode path's I_REST and the drive path's I_REST feed are seventeen separate
+  units each.
+- The testbenches hold EAOUT at VIN until 1.5 µs instead of at the built clamp's reference, the
+  regulation testbench runs 30 µs at no load and waits 4.5 µs after the load edge from 40 µA on,
+  and mode_window is a whole-pump testbench of slow load ramps with rows on L_F, L_B and L_T.
+
+A whole `signoff run signoff/emrip.toml` of the cut, in a work tree outside the project on the
+extracted power stage, was stopped before its end and gave these figures. It ran the regulation
+testbench with a wait of 2.5 µs after the load edge from 40 µA on, not the committed 4.5 µs:
+
+| Testbench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| function, plateaus met | 2 | 2 | 2 |
+| function on the ten samples at tt | 7 of 10 met both plateaus; in the 100 µA plateau samples 6, 9 and 10 drifted −8.9, +4.5 and +7.0 mV against 4 mV | | |
+| regulation, VOUT at 0, 10, 25, 50 and 100 µA | 2.2161, 2.2152, 2.2101, 2.2040 and 2.1915 V | 2.2148 and 2.2116 V at 0 and 10 µA, 25 to 100 µA not steady in their windows | 2.2148, 2.2130 and 2.2102 V at 0 to 25 µA, 100 µA not steady, 50 µA not read |
+| no-load current | 39.06 µA | | |
+| ripple and efficiency at 100 µA | 11.75 mV, 52.7 % | no steady window | no steady window |
+| step, rising and falling edge | 36.95 and 49.90 mV | 48.65 and 49.51 mV | 46.60 and 43.71 mV |
+| loop, phase margin (raw, duty-scaled) | 38.6°, 45.4° | not read | not read |
+| startup | 6.37 µs | 8.37 µs | not read |
+| overload, recovery peak | 2.2150 V | no steady level before the overload | 2.2542 V |
+| model | rests in linear mode at no load | rests in linear mode at no load | its OTA characterisation fell back on a transient operating point |
+
+At 100 µA at ss_cold the load, which leaves the hold in skip mode, dips VOUT to 2.10 V before LINEAR
+rises at 3.2 µs, and VOUT then still creeps about 3 mV a microsecond at 6 µs, so the window that opens
+2.5 µs after the edge was not steady. With the committed wait of 4.5 µs, regulation at 100 µA gave
+2.1895 V, 11.98 mV and 58.6 % at ss_cold and 2.1903 V, 9.11 mV and 47.6 % at ff_hot, and at 50 µA
+2.1913 V at ss_cold (`signoff sim` of the cut's tree, extracted). The whole run was stopped before mode_window, enable, startup_ramp,
+the block testbenches and the planted faults had given their figures. The run's folder is not kept.
+
+So the static floor meets the main function where the released circuit does not: both plateaus at
+ss_cold, and 7 of the 10 samples at tt against none. It is taken back for these reasons:
+
+- *The held-phase loop sits at the copies' start.* With PH2 held and S3 at 200 µA, the drive that
+  regulates is about the minimum alone, so the amplifier rests near the linear start (A at 4.2 u),
+  where the pass device and the summing diode carry almost nothing, so their poles, which scale
+  with that current, fall toward the crossover. The loop testbench's stages show it: from EAOUT to
+  4·I_SUM the gain is the design's 7.9 µA/V, but the lag is 19° at 1 MHz and 26° at 2 MHz, against
+  29 and 37° for the amplifier's stage, with the crossover near 1.4 MHz. The running pump at 100 µA keeps about 2 u in the copies, about a quarter of the
+  released circuit's 8.6 u, so by the same scaling its copies' poles are about four times lower too
+  (not run on the running pump). Either the copies
+  need a standing current that their mirrors do not copy, or the held testbench must sit where the
+  running pump does, and neither is built.
+- *The model has no static floor.* The model testbench fits a V-I curve to the drive in linear mode
+  and judges the mode against the drive. With a static minimum the drive never falls below
+  I_MIN/4, so the model never leaves linear mode at no load ("the pump rests in linear mode at no
+  load" at tt and ss_cold, and the characterisation's operating point fell back on a transient one at
+  ff_hot). The model needs the new drive law and a mode decision on A.
+
+The failures on the way, each seen with `signoff sim` on the extracted power stage or in the DC
+sweeps, with their cause and fix in the cut:
+
+- *A band with no width.* With I_REST on the drive path copied from bank_p, the copies' start sat
+  0.5 u above the mode path's clamp, because the PMOS copy ran 3 % above the mode path's 17 NMOS
+  units, and bank_n settles about 3 µs more slowly than bank_p after enable, which moved the two
+  paths another 0.7 u apart meanwhile. The drive path's I_REST came from seventeen bank units
+  through a PMOS mirror, so both paths follow bank_n alike.
+- *A start placed by design moved 0.4 u between corners* (6.15, 6.39 and 5.95 u at tt, ss_cold and
+  ff_hot for a clamp at 6 u). A trim set it while the amplifier rests on the clamp. Its first
+  form held its capacitor to VSS and was captured near 0 V when the preset let go, so the copies
+  carried 0.5 to 0.9 u at the clamp and the band's top carried 100 µA in skip mode at tt (design
+  review N1). Its capacitor then floated on the preset, the preset lay about 0.3 u above the clamp,
+  and the fast side waited for the clamp's A read, because with EAOUT parked high after enable it
+  had wound the start to nothing.
+- *The start node fell to VSS* whenever the amplifier's part stood below the start, and the band's
+  first microampere then took about 1.5 µs to recharge it. A follower held it about 0.1 V below the
+  pass device's onset.
+- *A 2 µs exchange ramp let the loop wind up.* With the floor's surplus still in place after
+  LINEAR rose, VOUT overshot by about 30 mV and the amplifier pulled A below the linear start, into
+  the copies' dead zone, so the 100 µA plateau at tt still moved 10 to 16 mV after 2.5 µs. With the
+  ramp's capacitor at 0.12 pF the hand-over took about 0.45 µs and the plateau settled within
+  the function testbench's 4 mV (design review N3 records what this costs on the samples).
+- *The P rail carried the band's top.* With equal floors on both rails (0.286 and 0.293 V), the
+  band at tt carried 100 µA in skip mode at about 2.19 V, because S3 needs 2 to 7 % less drive than
+  S2. The P rail's minimum got two units fewer.
+- *The rising threshold had 28 units,* two more than intended, so K3 stood 0.65 u high, the band
+  carried the step for 2 µs and LINEAR came late at every corner.
+- *Narrow PMOS units and short NMOS units do not copy the bank.* 0.3/4.25 µm PMOS units on bank_p
+  carried about 1.25 times their ratio, and 0.3/4.25 µm NMOS units on bank_n 1.3 to 1.7 times, with
+  the ratio moving with process, so the N rail's floor was NMOS bank units into a 1:1 PMOS mirror.
+- *EAOUT released from the start followed VREF down.* VREF rises by about 40 mV while the input
+  pairs come up, the amplifier pulled EAOUT to about 0.27 V, the pump read linear mode, and with
+  the tap held only 0.4 mV above VREF EAOUT came back at about 4 mV/µs. The testbenches held
+  EAOUT at VIN, its disabled level, until 1.5 µs and let the clamp set it.
+- *The bank's diode shared one mismatch draw.* Written with m=17, XMbank_n, XMrest_m and the drive
+  path's I_REST feed each varied like one 5.1 µm² unit, about 5 % from sample to sample, which moved
+  the floor by about 16 mV σ. They became seventeen instances each.
+- *The stronger floor spaces the bursts further apart.* At no load a burst lifts VOUT by about
+  22 mV and the divider takes about 17 µs to bring it back, so the regulation testbench ran 30 µs
+  at no load, and from 40 µA on it waited 2.5 µs, and after the 0 to 100 µA dip of about 90 mV at
+  ss_cold 4.5 µs, after the load edge, because those loads leave the
+  hold in skip mode and change mode first.
+- *Two parts were built and not taken into the cut.* A floor line with a Widlar term and the bias core's
+  V_GS/R current met the plan's temperature law and process term within 5 mV at the three corners
+  and both cross points (block testbench, schematic), but took 3.8 to 6.3 µs to settle and left
+  the whole pump's operating point with EN low unsolved at tt (floor_law). A second cut of the
+  clamp, with a wide weak-inversion pair, 40 sink copies and a dominant pole at its gate, gave 125
+  to 317 µA/V and 49.7 to 75° in its block testbench, but stopped the function testbench at tt on
+  "timestep too small" at 2.24 µs (skip_clamp).
+
 ## Mode comparator
 
 The comparator reads the mode path's 4·I_SUM against the falling threshold in linear mode and the
