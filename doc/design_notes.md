@@ -331,7 +331,14 @@ ss_cold, and 7 of the 10 samples at tt against none. It is taken back for these 
   where the pass device and the summing diode carry almost nothing, so their poles, which scale
   with that current, fall toward the crossover. The loop testbench's stages show it: from EAOUT to
   4·I_SUM the gain is the design's 7.9 µA/V, but the lag is 19° at 1 MHz and 26° at 2 MHz, against
-  29 and 37° for the amplifier's stage, with the crossover near 1.4 MHz. The running pump at 100 µA keeps about 2 u in the copies, about a quarter of the
+  29 and 37° for the amplifier's stage, with the crossover near 1.4 MHz. The released circuit's
+  V-I stage lags 2.8 and 5.2° there and stays flat in gain (CI run of commit 37cd66e). Copies of the
+  cut with the linear start lowered by 2 u and by 3.5 u, and I_MIN lowered by 8 and 14 units on each
+  rail so that the drive stays put, gave 46.3 and 47.9°, with the V-I stage still lagging 13.6 and
+  12.7° at 1 MHz and its gain about 20 % high near 300 kHz (`signoff sim` of the loop testbench at tt
+  on the cut's tree, extracted, not committed). Taking out the start node's follower changed
+  nothing. So the copies' current explains part of the lag, and the rest, with the gain peak, is
+  not traced. The running pump at 100 µA keeps about 2 u in the copies, about a quarter of the
   released circuit's 8.6 u, so by the same scaling its copies' poles are about four times lower too
   (not run on the running pump). Either the copies
   need a standing current that their mirrors do not copy, or the held testbench must sit where the
