@@ -18,7 +18,7 @@ the mode from I_SUM, the summed drive current, against K3·I_REF2, and the pin L
 | VLOGIC | supply | 1.2 V ±10 % logic rail from the SoC |
 | VREF | input | 0.300 V reference from the SoC, loaded by gates, which move charge on it at each enable (below) |
 | CLK | input, VLOGIC | 20 MHz, 50 % duty |
-| EN | input, VLOGIC | high runs the pump; low opens every switch and powers every block down |
+| EN | input, VLOGIC | high runs the pump; low opens every switch, but the error amplifier still draws current from VIN, so the disabled supply current is not specified |
 | LINEAR | output, VLOGIC | high in linear mode |
 
 At each enable the input pairs of the amplifier and the skip comparator come up and move charge
@@ -47,6 +47,11 @@ script outside the project.
 | temperature | 0 to 70 °C |
 | load | 0 to 100 µA |
 | corners signed off | tt (1.5 V, 27 °C), ss_cold (ss, 1.35 V, 0 °C, high resistance and MIM), ff_hot (ff, 1.6 V, 70 °C, low resistance and MIM) |
+
+Inside these conditions the mode fails at two crossings that those corners leave out: at ff with
+1.6 V and 0 °C a 100 µA load stays in skip mode, where the efficiency falls below the
+specification's 45 %, and at ss with 1.35 V and 70 °C a 10 µA load runs in linear mode (row
+function, pending).
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
 pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the
@@ -198,7 +203,8 @@ The load stepped from 10 to 100 µA and back with 10 ns edges, crossing the mode
 ![Loop gain](plots/loop_gain.png)
 
 Loop gain and phase of the linear loop at 100 µA, measured by injection on the transistors with
-the pump held in its discharge phase.
+the pump held in its discharge phase. The held testbench leaves out the running pump's sampling
+delay, so the switching pump has less margin than this figure, below 50° at ff_hot.
 
 ![Start-up](plots/startup.png)
 

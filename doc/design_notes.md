@@ -16,6 +16,13 @@ at tt. The tail does not follow the mode, because switched between 4 and 24 µA 
 tap by 38 and 15 mV at the mode changes. While EN is low EAOUT parks at VIN, because parked at VSS,
 which the V-I converter reads as full drive, a restart from 2.2 V overshot to 2.49 V.
 
+**EN low is no power-down.** With the tail off, the park's current flows from EAOUT through XM2,
+whose gate sits on VREF, and XM1 into the mirror diode XM3, and through XM4 to VSS. An operating
+point of the top level with EN low and VOUT at 0 V (the circuit of commit 5c23633 with the
+extracted power stage, run outside the testbenches) drew 24.7 µA from VIN at tt and 37.8 µA at
+ff_hot, of the order of the running pump's no-load current. The datasheet's port table once said
+that EN low powered every block down, and it now leaves the disabled supply current unspecified.
+
 **EAOUT lags more than its budget.** The ota testbench gives 24.9, 23.3 and 27.5° at 1 MHz at tt,
 ss_cold and ff_hot (CI run of commit e2f6309, schematic) against the lag budget's 12°. One zero and
 one pole cannot lag less than about 2·sqrt(C_EAOUT/C_C) radians whatever R_C is, about 20° with
@@ -235,8 +242,13 @@ At tt and ff_hot the floors stayed flat to 0.1 mV from 6 to 10 µs.
 charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
 drive-path floor adds 0.36 of the bias core's V_GS/R current less about 5 u of I_REF2, while the
 mode path keeps 6 u. A plain 7 u floor skipped at ss_cold but held 100 µA in skip mode at ff_hot.
-The crossed corners (review_z3) and the 1 u gap to the falling threshold on mismatch (review_z4) are
-not run.
+The 1 u gap to the falling threshold on mismatch (review_z4) is not run.
+
+**The mode fails at the crossed corners** (review_z3). The function testbench at ff with 1.6 V
+and 0 °C held the 100 µA plateau in skip mode, and at ss with 1.35 V and 70 °C ran the 10 µA
+plateau in linear mode for 96 % of its window, so each met one plateau (`signoff sim` of commit
+5c23633, extracted). The three sign-off corners pair 1.6 V with 70 °C and 1.35 V with 0 °C, and
+leave both crossings out.
 
 **A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
 summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
@@ -904,11 +916,21 @@ against its 12°, while EAOUT to 4·I_SUM (2.7 to 3.3°), 4·I_SUM to PDRV (2.9 
 S3's gate (0.1°) stayed inside their lines and S3's gate to VOUT led an integrator by 2.1 to 2.8°.
 
 C_FLY is held at 1.31 V, above the running pump's 1.169 V (fly_v at tt, schematic), and a lower hold
-raises the margin, so the testbench reads lower than the running pump at tt and ff_hot. The held
+raises the margin, but the held testbench leaves out the running pump's 50 ns sampling delay, so it
+reads higher than the running pump, whose margin falls below 50° at ff_hot. The held
 bench carries the full gm of S3, so its crossover is about twice the running pump's. `make
 loop-running` agreed with the duty-scaled held loop within 0.5 dB and 4.7° at tt before C_C was cut
-to 5.0 pF, a running crossover near 0.6 MHz with about 60°. It has not been rerun, nor at 10 MHz,
-and the budget has no line for the 50 ns sampling delay (review_k4).
+to 5.0 pF, a running crossover near 0.6 MHz with about 60°. The project's `make loop-running` has
+not been rerun since, nor at 10 MHz, and the budget has no line for the 50 ns sampling delay
+(review_k4).
+
+**The held testbench was said to read low.** An earlier version of these notes said that the
+testbench reads lower than the running pump at tt and ff_hot. An injection in series between VOUT
+and the divider input of the switching pump at 100 µA, 0.35 to 2 MHz on the extracted power stage,
+reported with the correction and not repeated here, crossed at 0.51 MHz with about 44° at ff_hot
+and at 0.6 MHz with about 52° at tt, while the held testbench gives 55.4° and 55.9°. The held
+testbench has none of the running pump's sampling delay, about 9° at 0.5 MHz for 50 ns. The
+phase_margin row is the held discharge phase's, as `make loop` defines it, and it is met.
 
 **The held operating point does not converge unseeded,** and ngspice took the end of its transient
 fallback as the point. `make held-guess` settles the held pump from EN low for 25 µs at each corner
