@@ -248,7 +248,10 @@ The 1 u gap to the falling threshold on mismatch (review_z4) is not run.
 and 0 °C held the 100 µA plateau in skip mode, and at ss with 1.35 V and 70 °C ran the 10 µA
 plateau in linear mode for 96 % of its window, so each met one plateau (`signoff sim` of commit
 5c23633, extracted). The three sign-off corners pair 1.6 V with 70 °C and 1.35 V with 0 °C, and
-leave both crossings out.
+leave both crossings out, so the rows function_ff_cold, function_ss_hot, efficiency_ff_cold and
+efficiency_ss_hot run them. The regulation testbench steps from no load to 100 µA with EAOUT
+preset near its linear-mode level, so at ff with 1.6 V and 0 °C it ends in linear mode and gives
+48.75 %, while a 100 µA load held from before enable stays in skip mode there.
 
 **A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
 summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
