@@ -18,7 +18,7 @@ Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 * comparator's start-up burst, and the first burst comes soon after the window opens. The loads
 * keep 2.195 V, near where the pump settles in linear mode and at ss_cold, where it runs every
 * cycle at 2.199 V from 10 uA on.
-.param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 450*iload}
+.param vout_initial={iload < 5e-6 ? 2.211 : 2.195} eaout_initial={0.845 - 650*iload}
 .include benches/initial_state.spice
 
 * Save only the written vectors

@@ -105,45 +105,16 @@ XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I sta
 * passes XMpass_d too. A switch that shorted vi_drain_d to sum_d instead dropped
 * vi_drain_d by 0.23 V at every rising mode change, and that charge kicked VOUT up by 25 mV.
 XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
+XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
 
-* Set the drive floor, I_SKIP = I_PTAT + I_TRACK - I_VIN
-* The drive that a load needs in skip mode rises about 0.74 mV/K and is higher where the switches
-* are slow, but it barely moves with VIN, while the copies into ISUM_P and ISUM_N gain about 13 %
-* from 1.35 to 1.6 V through their drains. A PTAT current therefore sets the temperature term, a
-* share of the bias core's VGS/R current the process term, and a sink of (VIN - VGS)/R takes back
-* the copies' gain. Longer copies would remove that gain, but 3/1.5 um copies cost 9 deg of loop
-* phase at tt.
-XMpt_n1 pt_g pt_g VSS VSS sg13_hv_nmos w=10u l=1u ; weak inversion at 0.16 uA
-XMpt_n2 pt_pg pt_g pt_s VSS sg13_hv_nmos w=80u l=1u ; eight times XMpt_n1
-XR_pt pt_s VSS VSS rppd w=0.5u l=60u b=19 ; 624 kohm, the R_N/4 kind, so I_PTAT R_N/4 holds over the corners
-XMpt_p1 pt_g pt_pg VIN VIN sg13_hv_pmos w=1u l=2u
-XMpt_p2 pt_pg pt_pg VIN VIN sg13_hv_pmos w=1u l=2u
-XMpt_out skip_d pt_pg VIN VIN sg13_hv_pmos w=5.5u l=4u ; 2.75 times the cell current, long against VIN
-XMtrack_p skip_d mirror_gate VIN VIN sg13_hv_pmos w=1.75u l=4u ; 0.44 of the bias core current
-XMvin_on vin_top ena_b VIN VIN sg13_hv_pmos w=1u l=0.4u
-XR_vin vin_top vin_sense VSS rppd w=0.5u l=192u b=19 ; 2 Mohm
-XMvin_d vin_sense vin_sense VSS VSS sg13_hv_nmos w=4u l=4u
-XMvin_s skip_d vin_sense VSS VSS sg13_hv_nmos w=1.85u l=4u ; 0.46 of (VIN - VGS)/R, about -0.2 uA/V
-
-* Start the PTAT cell
-* A bank copy keeps feeding XMpt_n1, so the cell has no zero-current state to rest in. From
-* that trickle alone XMpt_n2, held to the cell current by XR_pt, took about 2.5 us to pull its
-* mirror gate down from VIN at ss_cold. A copy of the cell current races a one-unit sink, and
-* while the sink wins a pull-down brings pt_pg to its level.
-XMpt_kick pt_g bank_p VIN VIN sg13_hv_pmos w=0.3u l=3u ; about 2 u
-XMpt_sense pt_sense pt_pg VIN VIN sg13_hv_pmos w=1u l=2u ; the cell current once it runs
-XMpt_sink pt_sense bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u ; one unit, a third of the sense
-XMpt_sense_off pt_sense ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMpt_start_p pt_start pt_sense VIN VIN sg13_hv_pmos w=0.5u l=4u
-XMpt_start_n pt_start pt_sense VSS VSS sg13_hv_nmos w=0.5u l=4u
-XMpt_pull pt_pg pt_start VSS VSS sg13_hv_nmos w=0.5u l=12u ; about 0.3 uA while it runs
-XMpt_off pt_pg ENA VIN VIN sg13_hv_pmos w=0.5u l=0.4u
-XMpt_off_n pt_g ena_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* Raise the drive floor where the switches are slow
+* A copy of the bias core's VGS/R current less a fixed share of I_REF2 adds about 0.9 u at
+* ss_cold, 0.5 u at tt and nothing at ff_hot, because the floor's charge falls with k' while
+* its overdrive is fixed. A plain 7 u floor held 100 uA in skip mode at ff_hot.
+XMtrack_p skip_d mirror_gate VIN VIN sg13_hv_pmos w=0.72u l=2u ; 0.36 of the bias core current
+XMtrack_n skip_d bank_n VSS VSS sg13_hv_nmos w=1.32u l=17u ; about 5 u
 
 * Steer the floor by mode and pass the surplus
-* Both steering switches are off for a few nanoseconds at a rising mode change, and skip_d then
-* rose about 0.3 V and stopped a mode_window sample on "timestep too small", so a capacitor holds it.
-XMskip_cap VSS skip_d VSS VSS sg13_hv_nmos w=4u l=4u ; about 40 fF
 XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
 XMsteer_rest vi_drain_d linear_b skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the V-I node in linear mode
 XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V
