@@ -425,8 +425,11 @@ Review of the tracking floor and the cascoded skip comparator
      - The tracking has no VIN term, so ff at 1.6 V and 0 °C and ss at 1.35 V and 70 °C are not
        covered by the three corners.
      - moderate
-     - Open. The crossed corners are not run.
-     - ``function`` and ``regulation`` at the crossed corners, not built yet (review_z3).
+     - Open. At ff with 1.6 V and 0 °C 100 µA stays in skip mode, and at ss with 1.35 V and 70 °C
+       10 µA runs in linear mode. The floor is flat with temperature while the need rises about
+       0.74 mV/K, and the copies raise it about 125 mV/V with VIN. A cut of a floor that follows
+       temperature met function_ff_cold and was taken back (commit 7ccdd8f, E1 to E4).
+     - rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot.
    * - Z4
      - The drive floor's 1 u gap over the falling threshold has about 0.6 u σ, so about one sample
        in twenty would chatter between modes.
@@ -1337,3 +1340,63 @@ It found sound: the rails' headroom at ss and 0 °C with 1.35 V, the floor's hei
 loop with no ringing in its push steps, the trim holding A at 6.07 to 6.13 u at every push and
 corner tried, the falling change without a return across K3, the nominal balance of the rising
 exchange to about 3 mV, the block's start from EN with EAOUT parked, and every disabled state.
+
+Review of a drive floor that follows temperature
+------------------------------------------------
+
+One fresh reviewer read the specification, the changed part of the plan and the V-I converter
+before and after the cut of commit 7ccdd8f, worked cases by hand on the drive mapping and with
+block-level decks of its own (the converter and the mode comparator with replica loads, 40 to 60
+Monte Carlo samples), and ran no project testbench. The cut is taken back, so the entries concern
+the cut only, and the rows they bear on (function_ff_cold, function_ss_hot, function_mismatch)
+stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ff with 1.6 V and 0 °C the reviewer's bench put the floor at 220 mV and the falling
+       decision at 176.8 mV, against a linear-mode need of about 174 mV at 10 µA and a skip-mode
+       need of 286 to 292 mV at 100 µA (hand, from the mapping). Mismatch of the new devices alone
+       gave 18.7 mV σ there (PTAT core 11.8, I_VIN 10.3, the track 4.1, the PTAT copy 3.3 mV), and
+       at ff_hot the 10 µA side kept 10.5 mV against 15.2 mV σ.
+     - serious
+     - Open with the cut. About four times the area for the PTAT pair and the I_VIN mirror, and the
+       floor centred again at ff with 1.6 V and 0 °C, with the two missing mapping rows there.
+     - function_ff_cold, function_mismatch, and mapping rows at that point, not run yet.
+   * - E2
+     - The drive path's copies (XMsum_d, XMsum_feed, XMsum_pd, XMisum_n, XMisum_p), unchanged by the
+       cut, gave 75 mV σ of floor at tt (27 %, 138 to 522 mV over the samples), wider than the
+       20 to 90 mV between the needs at 10 and 100 µA.
+     - serious
+     - Open (review_u1, review_z1). Degenerated copies or a floor set on the power stage's side,
+       with the loop's margin run again.
+     - function_mismatch.
+   * - E3
+     - From 1.35 to 1.6 V the cut's floor fell 49 mV/V at ss and 0 °C and up to 94 mV/V at ff and
+       70 °C against the need's 25 mV/V, and from 0 to 70 °C it rose 0.57 to 0.66 mV/K against the
+       mapping's 0.73 to 0.83 mV/K at ss.
+     - moderate
+     - Open with the cut. About half the I_VIN sink and a larger PTAT share.
+     - function_ff_cold and function_ss_hot.
+   * - E4
+     - The 40 fF capacitor on skip_d stretched its settling at a mode change from about 5 to 80 ns,
+       and the charge into ISUM_N from about 0.2 fC to 13 and 14 fC at tt (10 fC at ss_cold), with
+       dN peaks of +67 and −59 mV.
+     - minor
+     - Open with the cut. A 1 µm wide capacitor gives about 8 fC and +46/−52 mV (reviewer's deck).
+     - load_step across the mode boundary.
+
+It found sound: the new sources' headroom at 1.35 V and ss in both modes (at least 0.40 V across
+them), the cell's operating point without its pull-down, no wrong state with the pull-down, the
+start after enable (floor within 2 % 2.2 µs after EN at ss_cold), the start while VIN ramps with EN
+high, every branch off with EN low, the no-load cost (about 0.8 µA), and the V-I path's phase (0.9
+to 1.5° more lag at 1 MHz). It did not run the whole pump, the extracted power stage or the mode
+path's mismatch, and the two needs at ff with 1.6 V and 0 °C are its hand estimates.
+

@@ -415,6 +415,101 @@ sweeps, with their cause and fix in the cut:
   to 317 µA/V and 49.7 to 75° in its block testbench, but stopped the function testbench at tt on
   "timestep too small" at 2.24 µs (skip_clamp).
 
+### A cut of a floor that follows temperature is not released
+
+The drive floor of the released circuit is nearly flat over 0 to 70 °C, while the drive that a
+load needs in skip mode with every cycle pumped rises about 0.74 mV/K (the plan's mapping table and
+`doc/drive_mapping.csv`), because the low-density replica falls with temperature while the switch
+near its working density barely moves. The need is also about 20 mV higher at ss and 15 mV lower at
+ff than at tt, and falls only about 25 mV/V with VIN. The floor itself rises about 125 mV/V with
+VIN, because the drains of the 1/0.5 µm copies into ISUM_P and ISUM_N follow VIN (about 12 % from
+1.35 to 1.6 V). These figures come from DC operating points of the V-I converter alone with ISUM_N
+held at 0.85 V and ISUM_P at VIN − 0.85 V (schematic, decks outside the project). At the sign-off
+corners the two drifts cancel, because ss_cold pairs 0 °C with 1.35 V and ff_hot 70 °C with 1.6 V.
+At the crossings they add, which is the failure of review_z3.
+
+The cut (commit 7ccdd8f, taken back by d8261e6) sets I_SKIP = I_PTAT + I_TRACK − I_VIN in place
+of the 6 u bank copy and the tracking pair. A ΔV_GS/R cell (10/1 and 80/1 µm over 624 kΩ of rppd,
+about 0.11 µA a branch) gives the temperature term through a 2.75 times copy, 0.44 of the bias
+core's V_GS/R current the process term, and 0.46 of (VIN − V_GS)/2 MΩ is sunk against the copies'
+supply gain. Every term is a voltage over rppd, so the floor's dN does not follow the resistor
+corner. A one-unit bank copy keeps the cell out of its zero state, and a copy of its current racing
+a one-unit sink drives a weak pull-down on its mirror gate until it runs. The same DC operating
+points give the floor in dN:
+
+| Point | Released floor (mV) | Cut (mV) |
+|---|---|---|
+| tt | 262 | 265 |
+| ss_cold | 240 | 266 |
+| ff_hot | 268 | 265 |
+| ff, 1.6 V, 0 °C | 276 | 226 |
+| ss, 1.35 V, 70 °C | 244 | 309 |
+
+With the regulation, model, mapping and ledger testbenches' EAOUT preset moved from
+0.845 − 650·I_LOAD to 0.845 − 450·I_LOAD (the cut's linear-mode level at 100 µA lies about 20 mV
+higher) and the model's no-load window lengthened from 30 to 60 µs (the stronger floor spaces its
+bursts about 15 µs apart at tt), a whole `signoff run` of the cut's tree outside the project gave
+these figures (extracted power stage), beside the CI run of commit 35c3716 and, for the crossings,
+`signoff sim` of commit 5c23633 on the released circuit:
+
+| Row | Cut | Released circuit |
+|---|---|---|
+| function, plateaus at tt / ss_cold / ff_hot | 2 / 1 / 2 | 2 / 1 / 2 |
+| function_ff_cold | 2 | 1 |
+| function_ss_hot | 1 | 1 |
+| function_mismatch, samples meeting both | 0 of 10 | 0 of 10 |
+| efficiency, tt / ss_cold / ff_hot | 52.82 / 60.10 / 49.21 % | 53.37 / 60.32 / 48.53 % |
+| efficiency_ff_cold / efficiency_ss_hot | 48.27 / 59.23 % | 48.75 / 58.57 % |
+| noload_current | 38.14 µA | 37.36 µA |
+| load_step, worst | 57.5 mV at ss_cold | 63.3 mV at ss_cold |
+| phase_margin, worst | 54.2° at ff_hot | 55.4° at ff_hot |
+| fb_tap_flat and skip_tap_flat at ss_cold | no figure | met |
+
+At ss_cold and at ss with 1.35 V and 70 °C the 10 µA plateau now skips with bursts, and the 100 µA
+plateau then drifts 5.2 and 14.3 mV against 4 mV. The step from the 10 µA plateau leaves the
+amplifier at its clamp, the mode path follows the drive path about 0.3 µs late and the comparator
+takes about 0.2 µs more, so the band carries the load in skip mode at about 2.16 V for 0.4 µs and
+winds the C_C node toward the skip-mode drive, which at ss lies about 60 mV above the linear
+mode's. The first linear cycle then starts 175 ns after the last skip-mode PH2 (review_k1), and
+the C_C node's return sets the drift. The released circuit at ss_cold never bursts at 10 µA, so
+its step starts inside the band and changes mode after 0.44 µs.
+
+It is taken back because the ota testbench at ss_cold loses its operating point: gmin and source
+stepping fail, the transient fallback runs 17 times, and the servo leaves EAOUT at 1.05 V against
+0.8 V, so fb_tap_flat_db, fb_tap_flat_deg, skip_tap_flat_db and skip_tap_flat_deg give no figure
+there. Copies of the deck with the new sources replaced by ideal currents still needed the fallback
+twice, and none with the released 0.72/2 µm share of the bias core's current, so the larger share
+and the self-biased cell both take part. A fresh review of the cut (design review, E1 to E4) found
+that the new terms alone have about 19 mV σ at ff with 1.6 V and 0 °C and that I_VIN over-corrects
+at ff.
+
+Failures on the way, each fixed or dropped in the cut:
+
+- *Longer copies cost the loop.* 3/1.5 µm copies in place of 1/0.5 µm took the floor's supply term
+  from about 125 to 40 mV/V, but moved the summing node's pole down and gave 47.1° at tt and
+  50.5° at ff_hot in the loop testbench (`signoff sim`, extracted), so the supply term is taken
+  back by I_VIN instead.
+- *The PTAT cell started on its trickle in about 5 µs,* because 20/2 and 160/2 µm devices held
+  0.9 pF at the gate node. Smaller devices and a boost into that node left about 2.6 µs at ss_cold,
+  while XMpt_n2, held to the cell current by its resistor, pulled the mirror gate down from VIN.
+  The race and pull-down brought it to about 2 µs.
+- *An RC filter on the PTAT copy's gate* ended the mode_window stops below but left the regulation
+  testbench's 100 µA window at ss_cold drifting 7.4 mV, with 16.3 mV of ripple.
+- *A floor placed 13 mV higher at tt and ff_hot* (275 and 281 mV) spaced the 10 µA bursts so far
+  apart at ff_hot that the step testbench's reference had two bursts starting 4.4 mV apart.
+- *A clamp 0.5 u nearer the floor* took the drift at ss_cold from 5.7 to 4.2 mV, left the one at
+  1.35 V and 70 °C at 8.2 mV, and raised the load step at ss_cold from 55 to 64 mV.
+- *Mode_window samples stopped on "timestep too small" at the rising mode edge,* where both
+  steering switches are off for a few nanoseconds and skip_d rose about 0.3 V. A 4/4 µm gate
+  capacitor on skip_d ran all ten samples and cost 1.2 to 1.5° of phase margin.
+- *The regulation testbench's 100 µA window at ss_cold drifted 6.2 mV* with the old EAOUT preset,
+  and 2.4 mV with the new one.
+
+The next attempt needs a floor whose operating point is unique without a start-up, such as a
+Widlar pair fed from the bank with its large device at the switches' working density, which
+gives the temperature and the process term together, the new terms' devices sized for about 5 mV
+of σ, and a mode change at ss that does not wind the C_C node.
+
 ## Mode comparator
 
 The comparator reads the mode path's 4·I_SUM against the falling threshold in linear mode and the
