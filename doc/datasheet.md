@@ -50,8 +50,10 @@ script outside the project.
 
 Inside these conditions the mode fails at two crossings that those corners leave out: at ff with
 1.6 V and 0 °C a 100 µA load stays in skip mode, where the efficiency falls below the
-specification's 45 %, and at ss with 1.35 V and 70 °C a 10 µA load runs in linear mode (row
-function, pending).
+specification's 45 %, and at ss with 1.35 V and 70 °C a 10 µA load runs in linear mode (rows
+function_ff_cold and function_ss_hot, pending). A load stepped from no load, as in the regulation
+testbench, still takes the pump into linear mode at ff with 1.6 V and 0 °C, and that row
+(efficiency_ff_cold) is met.
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
 pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the
