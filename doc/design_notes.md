@@ -20,7 +20,8 @@ which the V-I converter reads as full drive, a restart from 2.2 V overshot to 2.
 whose gate sits on VREF, and XM1 into the mirror diode XM3, and through XM4 to VSS. An operating
 point of the top level with EN low and VOUT at 0 V (the circuit of commit 5c23633 with the
 extracted power stage, run outside the testbenches) drew 24.7 µA from VIN at tt and 37.8 µA at
-ff_hot, of the order of the running pump's no-load current. The datasheet's port table once said
+ff_hot, of the order of the running pump's no-load current, and with XMOFF removed the same point at tt
+drew 1.7 nA. The datasheet's port table once said
 that EN low powered every block down, and it now leaves the disabled supply current unspecified.
 
 **EAOUT lags more than its budget.** The ota testbench gives 24.9, 23.3 and 27.5° at 1 MHz at tt,
@@ -252,6 +253,10 @@ leave both crossings out, so the rows function_ff_cold, function_ss_hot, efficie
 efficiency_ss_hot run them. The regulation testbench steps from no load to 100 µA with EAOUT
 preset near its linear-mode level, so at ff with 1.6 V and 0 °C it ends in linear mode and gives
 48.75 %, while a 100 µA load held from before enable stays in skip mode there.
+At ss with 1.35 V and 70 °C the 100 µA window of efficiency_ss_hot (58.57 %, 14.16 mV of ripple)
+still rises 3.85 mV over its 2 µs, inside the testbench's 4 mV rule but visibly ramping in its
+waveform (clean-clone CI run of commit c293c53, extracted), so that figure is read on a window that
+is not fully settled.
 
 **A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
 summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
@@ -446,8 +451,8 @@ points give the floor in dN:
 | ss, 1.35 V, 70 °C | 244 | 309 |
 
 With the regulation, model, mapping and ledger testbenches' EAOUT preset moved from
-0.845 − 650·I_LOAD to 0.845 − 450·I_LOAD (the cut's linear-mode level at 100 µA lies about 20 mV
-higher) and the model's no-load window lengthened from 30 to 60 µs (the stronger floor spaces its
+0.845 − 650·I_LOAD to 0.845 − 450·I_LOAD (with the old preset the 100 µA window at ss_cold drifted 6.2 mV, and
+presets 10 to 30 mV higher brought it to 4.8 and 4.1 mV) and the model's no-load window lengthened from 30 to 60 µs (the stronger floor spaces its
 bursts about 15 µs apart at tt), a whole `signoff run` of the cut's tree outside the project gave
 these figures (extracted power stage), beside the CI run of commit 35c3716 and, for the crossings,
 `signoff sim` of commit 5c23633 on the released circuit:
