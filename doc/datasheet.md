@@ -206,7 +206,9 @@ The load stepped from 10 to 100 µA and back with 10 ns edges, crossing the mode
 
 Loop gain and phase of the linear loop at 100 µA, measured by injection on the transistors with
 the pump held in its discharge phase. The held testbench leaves out the running pump's sampling
-delay, so the switching pump has less margin than this figure, below 50° at ff_hot.
+delay, so the switching pump has less margin than this figure, below 50° at ff_hot (about 44° at
+0.51 MHz from an injection on the switching pump at 100 µA, extracted power stage, a run outside
+the project's testbenches that the design notes' Loop section describes).
 
 ![Start-up](plots/startup.png)
 
