@@ -23,6 +23,12 @@ $(COSIM): $(RTL)
 
 GDS := build/gds/power_stage.gds
 
+# Each corner's own temperature
+# A row with at = {temp = ...}, such as function_ss_hot, adds its temperature to every corner that
+# signoff sim is given, so the targets below pin the corner's own one.
+corner_temp = $(if $(filter ss_cold,$(1)),0,$(if $(filter ff_hot,$(1)),70,27))
+corner_temp_sh = case $$corner in ss_cold) echo 0;; ff_hot) echo 70;; *) echo 27;; esac
+
 gds: $(GDS)
 
 # Draw the power stage
@@ -39,11 +45,11 @@ layout: build $(GDS)
 	echo "== extraction"; \
 	signoff extract signoff/power_stage.toml power_stage || status=1; \
 	echo "== function testbench at tt on the extracted power stage"; \
-	signoff sim $(CONFIG) function --corner tt --samples 0 || status=1; \
+	signoff sim $(CONFIG) function --corner tt --at temp=27 --samples 0 || status=1; \
 	exit $$status
 
 typ: build $(GDS)
-	signoff sim $(CONFIG) function --corner tt --samples 0
+	signoff sim $(CONFIG) function --corner tt --at temp=27 --samples 0
 
 loop: build $(GDS)
 	signoff sim $(CONFIG) loop --corner tt --samples 0
@@ -79,7 +85,9 @@ step-mismatch: build $(GDS)
 # Run the function testbench on the mismatch samples at both extreme corners
 function-mismatch: build $(GDS)
 	@status=0; for corner in ss_cold ff_hot; do \
-		signoff sim $(CONFIG) function --corner $$corner --samples 10 --out build/function-mismatch/$$corner \
+		temp=$$($(corner_temp_sh)); \
+		signoff sim $(CONFIG) function --corner $$corner --at temp=$$temp --samples 10 \
+			--out build/function-mismatch/$$corner \
 			|| status=$$?; \
 	done; exit $$status
 
@@ -87,10 +95,14 @@ function-mismatch: build $(GDS)
 SWEEP_TT      := 1e-6,2e-6,5e-6,1e-5,2e-5,3e-5,4e-5,5e-5,6e-5,7e-5,8e-5,9e-5,1e-4
 SWEEP_CORNERS := 1e-5,5e-5,1e-4
 sweep-load: build $(GDS)
-	-signoff sim $(CONFIG) regulation --corner tt --samples 0 --at iload=$(SWEEP_TT) --out build/sweep/tt
-	-signoff sim $(CONFIG) regulation --corner ss_cold,ff_hot --samples 0 --at iload=$(SWEEP_CORNERS) \
-		--out build/sweep/corners
-	$(PYTHON) doc/sweep_load.py build/sweep/tt build/sweep/corners --out doc/sweep_load.csv
+	-signoff sim $(CONFIG) regulation --corner tt --at temp=27 --samples 0 --at iload=$(SWEEP_TT) \
+		--out build/sweep/tt
+	-for corner in ss_cold ff_hot; do \
+		temp=$$($(corner_temp_sh)); \
+		signoff sim $(CONFIG) regulation --corner $$corner --at temp=$$temp --samples 0 \
+			--at iload=$(SWEEP_CORNERS) --out build/sweep/$$corner; \
+	done
+	$(PYTHON) doc/sweep_load.py build/sweep/tt build/sweep/ss_cold build/sweep/ff_hot --out doc/sweep_load.csv
 
 # Record the drive that each load needs with the mode forced, and place the window from it
 # Each group is one signoff sim, two runs at a time; a run that fails to settle is left out of the table.
@@ -131,7 +143,7 @@ model: build $(GDS)
 BENCH  ?= function
 CORNER ?= tt
 sim: build $(GDS)
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at temp=$(call corner_temp,$(CORNER)) --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -9,7 +9,8 @@ import subprocess
 import sys
 
 FIGURES = ["vout_v", "ripple_mv", "eff_pct", "iin_ua", "linear", "skipped_pct"]
-FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_iload_(?P<load>[0-9.e+-]+)$")
+# make sweep-load pins each corner's own temperature, which signoff adds to the folder's name
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_iload_(?P<load>[0-9.e+-]+?)(_temp_[0-9.e+-]+)?$")
 
 
 def read_post(path):

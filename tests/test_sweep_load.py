@@ -62,3 +62,17 @@ def test_folder_without_runs_fails(tmp_path):
     result = run(tmp_path, tmp_path / "sweep.csv")
     assert result.returncode != 0
     assert "no regulation runs" in result.stderr
+
+
+def test_pinned_temperature_in_the_folder_name_is_read(tmp_path):
+    write_run(tmp_path, "ss_cold_iload_2.5e-05_temp_0.0", STEADY)
+    write_run(tmp_path, "tt_iload_1e-06_temp_27.0", STEADY)
+    out = tmp_path / "sweep.csv"
+    assert run(tmp_path, out).returncode == 0
+    rows = {row["corner"]: row for row in table(out)}
+    assert rows["ss_cold"]["load_ua"] == "25" and rows["tt"]["load_ua"] == "1"
+
+
+def test_unknown_folder_name_fails(tmp_path):
+    write_run(tmp_path, "tt_iload_1e-05_vdd_1.6", STEADY)
+    assert run(tmp_path, tmp_path / "sweep.csv").returncode != 0
