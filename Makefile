@@ -66,7 +66,7 @@ noise: build $(GDS)
 soak: build $(GDS)
 	signoff sim $(CONFIG) soak --corner tt --samples 0
 
-# Settle the held pump at each corner and write the loop testbench's seed from it
+# Settle the held pump at each corner and write the loop and ota testbenches' seeds from it
 held-guess: build $(GDS)
 	signoff sim $(CONFIG) held_settle --samples 0 -j 3
 	$(PYTHON) benches/make_held_guess.py

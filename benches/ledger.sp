@@ -27,7 +27,7 @@ Vml_ctl vlogic vlogic_ctl 0
 * no load while the pump starts
 Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
-.param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
+.param vout_initial=2.195 eaout_initial={0.845 - 550*iload}
 .include benches/initial_state.spice
 .tran 1n {tstop}
 

@@ -10,7 +10,7 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 * no load while the pump starts
 Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
-.param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
+.param vout_initial=2.195 eaout_initial={0.845 - 550*iload}
 .include benches/initial_state.spice
 
 * Force the mode from 1 us

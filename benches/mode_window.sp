@@ -49,7 +49,9 @@ Cload linear 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 124u 0 50n
+* Hold steps to 10 ns, because with 50 ns a mismatch sample stopped on "timestep too small" at a
+* mode change, while both steering switches were off
+tran 10n 124u 0 10n
 wrdata window.txt i(vsense) v(linear_v) v(eaout) v(linear)
 .endc
 .end

@@ -29,7 +29,7 @@ SETTLE = 1.5e-6
 WINDOW = 1.49e-6
 
 # Model runs: settling and window at each load
-MODEL_RUNS = {"100ua": (100e-6, 12e-6, 8e-6), "0ua": (0.0, 15e-6, 30e-6)}
+MODEL_RUNS = {"100ua": (100e-6, 12e-6, 8e-6), "0ua": (0.0, 15e-6, 60e-6)}
 
 # Lines of an ngspice log that void a run
 FATAL = re.compile(r"(^|\s)error( on line|:)|timestep too small|transient op|aborted|unable to find|"

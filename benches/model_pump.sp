@@ -13,7 +13,7 @@ XEMRIP vin 0 vout vlogic vref clk en linear emrip
 Iload vload 0 pwl(0 0 2.5u 0 2.51u {iload})
 
 * Start near the linear-mode level, as the regulation testbench does
-.param vout_initial=2.195 eaout_initial={0.845 - 650*iload}
+.param vout_initial=2.195 eaout_initial={0.845 - 550*iload}
 .include $ROOT/benches/initial_state.spice
 
 * Run 1.5 us of settling after the load edge and a 1.5 us window, and 2 us more if the

@@ -4,6 +4,9 @@ Emrip error amplifier: transconductance, EAOUT phase and divider taps
 * transconductance, and linear selects the mode.
 .param rpin=1e15 linear=1 voffset=0 toggle=0
 
+* Seed the blocks' operating point from the held pump (make held-guess)
+.include benches/ota_guess.spice
+
 * cell through 1 ohm with its decoupling
 Vcell cell 0 {vdd}
 Rcell cell vin 1
@@ -55,6 +58,14 @@ set wr_vecnames
 * without an operating point on some samples, and ngspice then fell back on a transient one.
 dc Vac 0.06 -0.06 -0.5m
 wrdata ota_swing.txt v(eaout) v(xea.vfb) v(vref)
+meas dc balance_at when v(eaout)=0.8 cross=1
+
+* refine the balance over 2 mV in 20 uV steps
+* Near the balance EAOUT moves up to 50 mV per 0.5 mV step, so the coarse crossing alone left
+* EAOUT 8 mV from its target on a mismatch sample at ss_cold.
+let fine_top = balance_at + 1m
+let fine_bottom = balance_at - 1m
+dc Vac $&fine_top $&fine_bottom -20u
 meas dc balance_at when v(eaout)=0.8 cross=1
 set balance = $&balance_at
 alterparam voffset = $balance

@@ -114,6 +114,8 @@ XMDA LATCH_A REQUEST VSS VSS sg13_hv_nmos w=2u l=0.45u ; overpowers the lv latch
 XMDB LATCH_B REQUEST_B VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMLA LATCH_A LATCH_B VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
 XMLB LATCH_B LATCH_A VLOGIC VLOGIC sg13_lv_pmos w=0.5u l=0.13u
+Cw_latch_a LATCH_A VSS 2f ; wire load estimate
+Cw_latch_b LATCH_B VSS 2f ; wire load estimate
 
 * Hold the released latch node
 * A falling REQUEST couples the released node below VSS until the latch flips, so the

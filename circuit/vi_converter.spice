@@ -105,16 +105,35 @@ XMvi_on vi_bottom ENA VSS VSS sg13_hv_nmos w=2u l=0.45u ; shared by both V-I sta
 * passes XMpass_d too. A switch that shorted vi_drain_d to sum_d instead dropped
 * vi_drain_d by 0.23 V at every rising mode change, and that charge kicked VOUT up by 25 mV.
 XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
-XMskip_d skip_d bank_p VIN VIN sg13_hv_pmos w=1.27u l=3u ; I_SKIP = 6 u
 
-* Raise the drive floor where the switches are slow
-* A copy of the bias core's VGS/R current less a fixed share of I_REF2 adds about 0.9 u at
-* ss_cold, 0.5 u at tt and nothing at ff_hot, because the floor's charge falls with k' while
-* its overdrive is fixed. A plain 7 u floor held 100 uA in skip mode at ff_hot.
-XMtrack_p skip_d mirror_gate VIN VIN sg13_hv_pmos w=0.72u l=2u ; 0.36 of the bias core current
-XMtrack_n skip_d bank_n VSS VSS sg13_hv_nmos w=1.32u l=17u ; about 5 u
+* Set the drive floor, I_SKIP = I_NARROW + I_PTAT - I_VIN
+* The drive that a load needs in skip mode rises with temperature and is about 30 mV higher at ss
+* than at ff, while the copies into ISUM_P and ISUM_N gain about 12 % from 1.35 to 1.6 V through
+* their drains. The V_SG of a 0.3 um wide PMOS at L = 0.4 um less that of a wide one at low
+* density rises with temperature and spreads about 40 mV over process with the bank's currents,
+* where a wide pair barely spreads, a PTAT pair adds to the slope, and a share of (VIN - V_GS)/R
+* takes back the copies' gain. Each pair is a Widlar stage fed from the bank, so it has one
+* operating point and needs no start-up. Cascoded copies would hold the gain instead, but at
+* 1.35 V the ISUM_P cascode left its region at full drive and the held loop oscillated at ss_cold.
+XMnarrow_feed1 narrow_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
+XMnarrow_feed2 narrow_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
+XMnarrow_a1 narrow_gate narrow_gate VIN VIN sg13_hv_pmos w=0.3u l=0.4u ; two instances, so two mismatch draws
+XMnarrow_a2 narrow_gate narrow_gate VIN VIN sg13_hv_pmos w=0.3u l=0.4u
+XMnarrow_b skip_d narrow_gate narrow_top VIN sg13_hv_pmos w=9.6u l=0.4u ; weak inversion, small drain on skip_d
+XR_narrow VIN narrow_top VSS rppd w=0.5u l=28.3u b=19 ; 290 kohm, the R_N/4 kind
+XMptat_feed ptat_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
+XMptat_a ptat_gate ptat_gate VIN VIN sg13_hv_pmos w=1u l=2u
+XMptat_b skip_d ptat_gate ptat_top VIN sg13_hv_pmos w=8u l=2u ; eight times the density of XMptat_a
+XR_ptat VIN ptat_top VSS rppd w=0.5u l=80u b=19 ; 820 kohm
+XMvin_on vin_top ena_b VIN VIN sg13_hv_pmos w=1u l=0.4u
+XR_vin vin_top vin_sense VSS rppd w=0.5u l=192u b=19 ; 2 Mohm
+XMvin_diode vin_sense vin_sense VSS VSS sg13_hv_nmos w=4u l=4u
+XMvin_sink skip_d vin_sense VSS VSS sg13_hv_nmos w=1.2u l=4u ; 0.3 of (VIN - V_GS)/2 Mohm, about -0.15 uA/V
 
 * Steer the floor by mode and pass the surplus
+* Both steering switches are off for a few nanoseconds at a mode change, and skip_d then moved
+* enough to stop a mode_window sample on "timestep too small", so a small capacitor holds it.
+XMskip_cap VSS skip_d VSS VSS sg13_hv_nmos w=4u l=4u ; about 40 fF
 XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
 XMsteer_rest vi_drain_d linear_b skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the V-I node in linear mode
 XMpass_d sum_d VSS vi_drain_d VIN sg13_hv_pmos w=4u l=0.5u ; wide for a low VSG at 1.35 V

@@ -425,10 +425,11 @@ Review of the tracking floor and the cascoded skip comparator
      - The tracking has no VIN term, so ff at 1.6 V and 0 °C and ss at 1.35 V and 70 °C are not
        covered by the three corners.
      - moderate
-     - Open. At ff with 1.6 V and 0 °C 100 µA stays in skip mode, and at ss with 1.35 V and 70 °C
-       10 µA runs in linear mode. The floor is flat with temperature while the need rises about
-       0.74 mV/K, and the copies raise it about 125 mV/V with VIN. A cut of a floor that follows
-       temperature met function_ff_cold and was taken back (commit 7ccdd8f, E1 to E4).
+     - Fixed. The drive-path floor is I_NARROW + I_PTAT − I_VIN, two Widlar stages fed from the
+       bank and a share of (VIN − V_GS)/R that takes back the copies' supply gain. At ff with 1.6 V
+       and 0 °C 100 µA runs in linear mode, and at ss with 1.35 V and 70 °C 10 µA skips. The 100 µA
+       plateau after that skip-mode plateau still drifts, at ss only (row function_ss_hot). A first
+       cut of a floor that follows temperature was taken back (commit 7ccdd8f, E1 to E4).
      - rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot.
    * - Z4
      - The drive floor's 1 u gap over the falling threshold has about 0.6 u σ, so about one sample
@@ -1399,4 +1400,11 @@ start after enable (floor within 2 % 2.2 µs after EN at ss_cold), the start whi
 high, every branch off with EN low, the no-load cost (about 0.8 µA), and the V-I path's phase (0.9
 to 1.5° more lag at 1 MHz). It did not run the whole pump, the extracted power stage or the mode
 path's mismatch, and the two needs at ff with 1.6 V and 0 °C are its hand estimates.
+
+The released floor is a second attempt built on these findings (the project's design notes, A
+floor that follows temperature). It was not given to a reviewer. Against E3, its DC operating
+points move −21 mV/V at ff and 70 °C and +16 mV/V at ss and 70 °C with VIN. Against E1, thirty
+samples of the V-I converter alone give 6.2 % σ of the floor's I_SUM at tt (about 15 mV of dN),
+where the released tracking floor gave 4.0 %. E2 stands. E4 stands too, because the 4/4 µm
+capacitor on skip_d is back, with the mode_window testbench's steps held to 10 ns.
 

@@ -57,3 +57,33 @@ def test_seed_names_no_drawn_coordinates():
         seeds = [line for line in handle if line.startswith(".nodeset")]
     assert seeds
     assert not [line for line in seeds if "xps.net_" in line]
+
+
+def generator():
+    """The seed generator, which lives beside the testbenches."""
+    import os
+    import sys
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import make_held_guess
+    return make_held_guess
+
+
+def test_ota_seed_names_only_its_own_nodes():
+    # A seed on a net that the ota testbench lacks stops ngspice before the first analysis
+    import os
+    make_held_guess = generator()
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "ota_guess.spice")
+    with open(path) as handle:
+        names = [line.split("v(", 1)[1].split(")", 1)[0] for line in handle if line.startswith(".nodeset")]
+    assert names
+    for name in names:
+        if "." in name:
+            assert name.startswith(make_held_guess.OTA_BLOCKS) and name.count(".") == 1
+        else:
+            assert name in make_held_guess.OTA_NETS
+
+
+def test_ota_names_keep_block_nodes_and_shared_nets():
+    make_held_guess = generator()
+    names = ["eaout", "vout", "xea.comp", "xea.xcc.1", "xps.ndrv", "xvi.sum_d", "clk"]
+    assert make_held_guess.ota_names(names) == ["xea.comp", "xvi.sum_d", "eaout"]

@@ -48,12 +48,11 @@ script outside the project.
 | load | 0 to 100 µA |
 | corners signed off | tt (1.5 V, 27 °C), ss_cold (ss, 1.35 V, 0 °C, high resistance and MIM), ff_hot (ff, 1.6 V, 70 °C, low resistance and MIM) |
 
-Inside these conditions the mode fails at two crossings that those corners leave out: at ff with
-1.6 V and 0 °C a 100 µA load stays in skip mode, where the efficiency falls below the
-specification's 45 %, and at ss with 1.35 V and 70 °C a 10 µA load runs in linear mode (rows
-function_ff_cold and function_ss_hot, pending). A load stepped from no load, as in the regulation
-testbench, still takes the pump into linear mode at ff with 1.6 V and 0 °C, and that row
-(efficiency_ff_cold) is met.
+The crossings that those corners leave out, ff with 1.6 V and 0 °C and ss with 1.35 V and 70 °C,
+are run as rows of their own, and the mode is right at both: 100 µA runs in linear mode and 10 µA
+in skip mode. At ss, at both temperatures, a step from 10 µA in skip mode to 100 µA still leaves
+VOUT drifting after the change to linear mode, by up to 15 mV over the plateau's window against
+4 mV (rows function and function_ss_hot, pending).
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
 pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the

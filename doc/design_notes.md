@@ -70,7 +70,7 @@ I_SUM is about a quarter of I_REST + I_SKIP − I_EA and moves four times as muc
 | skip floor I_SKIP (mode path) | `XMfloor1` to `XMfloor6` | 6 |
 | falling threshold, against 4·I_SUM | `XMfall1` to `XMfall20` | 5 |
 | rising threshold, against 4·I_SUM | `XMfall*` and `XMrise1` to `XMrise8` | 7 |
-| drive-path floor | `XMskip_d` plus `XMtrack_p` less `XMtrack_n` | 6.8, 7.2 and 6.3 at tt, ss_cold and ff_hot |
+| drive-path floor | `XMnarrow_b` plus `XMptat_b` less `XMvin_sink` | 6.6, 7.7 and 5.9 at tt, ss_cold and ff_hot, 4.8 at ff with 1.6 V and 0 °C, 8.7 at ss with 1.35 V and 70 °C |
 
 The floor is a current limit, not a loop. In skip mode I_SUM = I_SKIP + max(0, I_REST − I_EA), and
 in linear mode I_SUM = I_REST + I_SKIP − I_EA. In skip mode a shunt clamp on EAOUT holds EAOUT where
@@ -239,24 +239,37 @@ period, so skip mode did not hold at ss_cold with the phases at rest. The floor-
 64° there was read after 6 µs of pumping and with small tones, and it did not show this cycle.
 At tt and ff_hot the floors stayed flat to 0.1 mV from 6 to 10 µs.
 
-**The floor tracks the corner.** The mode path's floor overdrive is fixed by the ratios, so its
-charge per cycle falls with the switches' k', and at ss_cold the floor carried only about 10 µA. The
-drive-path floor adds 0.36 of the bias core's V_GS/R current less about 5 u of I_REF2, while the
-mode path keeps 6 u. A plain 7 u floor skipped at ss_cold but held 100 µA in skip mode at ff_hot.
-The 1 u gap to the falling threshold on mismatch (review_z4) is not run.
+**The floor follows the need over corner, supply and temperature.** The drive that a load needs in
+skip mode rises with temperature and is about 30 mV higher at ss than at ff at equal supply and
+temperature (`doc/drive_mapping.csv`), and it barely moves with VIN. The drive-path floor is
+I_SKIP = I_NARROW + I_PTAT − I_VIN. I_NARROW is a Widlar stage whose diode is two 0.3/0.4 µm
+PMOS fed with 8 u and whose output device is 9.6/0.4 µm over 290 kΩ of rppd. With the bank's
+currents the narrow device's V_SG less the wide one's rises with temperature and spreads about
+40 mV over process, where a pair of wide devices barely spreads. I_PTAT is a second Widlar stage
+of 1/2 and 8/2 µm over 820 kΩ fed with 4 u, and I_VIN, 0.3 of (VIN − V_GS)/2 MΩ, takes back the
+12 % that the 1/0.5 µm copies into ISUM_P and ISUM_N gain from 1.35 to 1.6 V through their drains.
+Both stages are fed from the bank, so each has one operating point and needs no start-up, and
+their outputs are currents over rppd, so the floor's dN does not follow the resistor corner. DC
+operating points of the V-I converter alone (ISUM_N held at 0.85 V, schematic, decks outside the
+project) give these floors in dN, beside the released floor of commit 7022708:
 
-**The mode fails at the crossed corners** (review_z3). The function testbench at ff with 1.6 V
-and 0 °C held the 100 µA plateau in skip mode, and at ss with 1.35 V and 70 °C ran the 10 µA
-plateau in linear mode for 96 % of its window, so each met one plateau (`signoff sim` of commit
-5c23633, extracted). The three sign-off corners pair 1.6 V with 70 °C and 1.35 V with 0 °C, and
-leave both crossings out, so the rows function_ff_cold, function_ss_hot, efficiency_ff_cold and
-efficiency_ss_hot run them. The regulation testbench steps from no load to 100 µA with EAOUT
-preset near its linear-mode level, so at ff with 1.6 V and 0 °C it ends in linear mode and gives
-48.75 %, while a 100 µA load held from before enable stays in skip mode there.
-At ss with 1.35 V and 70 °C the 100 µA window of efficiency_ss_hot (58.57 %, 14.16 mV of ripple)
-still rises 3.85 mV over its 2 µs, inside the testbench's 4 mV rule but visibly ramping in its
-waveform (clean-clone CI run of commit c293c53, extracted), so that figure is read on a window that
-is not fully settled.
+| Point | Floor (mV) | Released floor (mV) | Floor (u) |
+|---|---|---|---|
+| tt | 266 | 262 | 6.6 |
+| ss_cold | 267 | 240 | 7.7 |
+| ff_hot | 263 | 268 | 5.9 |
+| ff, 1.6 V, 0 °C | 222 | 276 | 4.8 |
+| ss, 1.35 V, 70 °C | 312 | 244 | 8.7 |
+
+From 1.35 to 1.6 V the floor moves −21 mV/V at ff and 70 °C and +16 mV/V at ss and 70 °C. Thirty
+Monte Carlo samples of the same deck at tt give 6.2 % σ of the floor's I_SUM, against 4.0 % for
+the released floor, while the copies into ISUM_N alone give 31 %. The mode path keeps its 6 u floor,
+so in drive terms the window stays 1 u either side of the drive-path floor at every corner. The
+1 u gap to the falling threshold on mismatch (review_z4) is not run.
+
+**The crossings run as rows.** The three sign-off corners pair 1.6 V with 70 °C and 1.35 V with
+0 °C, so the rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot run
+ff with 1.6 V and 0 °C and ss with 1.35 V and 70 °C. At ff with 1.6 V and 0 °C the 100 µA plateau now runs in linear mode, and at ss with 1.35 V and 70 °C the 10 µA plateau skips, while the 100 µA plateau after it still drifts (row function_ss_hot).
 
 **A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
 summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
@@ -514,6 +527,46 @@ The next attempt needs a floor whose operating point is unique without a start-u
 Widlar pair fed from the bank with its large device at the switches' working density, which
 gives the temperature and the process term together, the new terms' devices sized for about 5 mV
 of σ, and a mode change at ss that does not wind the C_C node.
+
+### A floor that follows temperature
+
+The floor above replaces the tracking floor of commit 7022708 (6 u of I_REF2 plus 0.36 of the bias
+core's V_GS/R current less 5 u), which stayed within about 5 mV over 0 to 70 °C and rose about
+125 mV/V with VIN through the copies, so that at ff with 1.6 V and 0 °C a 100 µA load stayed in
+skip mode and at ss with 1.35 V and 70 °C a 10 µA load ran in linear mode. It is the second
+recorded attempt at a floor that follows temperature, after the cut of commit 7ccdd8f above, whose
+self-biased PTAT cell it replaces with stages fed from the bank. Its whole-pump figures are those of the datasheet's results table.
+
+Failures on the way, each fixed or dropped:
+
+- *Cascoded copies held the floor within 3 mV over VIN but made the held loop oscillate.* With
+  wide-swing cascodes on every copy and on their references the copies' gain no longer moved with
+  VIN, but at 1.35 V the ISUM_P cascode left its region at full drive, and the held discharge phase
+  at ss_cold ran a relaxation cycle of about 1.35 µs between 2.09 and 2.30 V (a transient of the
+  held_settle testbench outside the project). A cascode bias 0.18 V lower settled the loop but let
+  the copies follow VIN again, so the copies stay plain and I_VIN takes back their gain.
+- *The ota testbench lost its operating point.* From scratch, Newton failed at some corners and
+  samples, and the transient fallback ended while the C_C node still slewed, so EAOUT read 1.06 V
+  against 0.8 V. The skip comparator's hysteresis loop is what Newton trips on: on a copy of the
+  block deck with an earlier version of the floor, removing it let all 13 points (three corners
+  and ten samples at tt) converge, and the released circuit itself fell back on 3 of the 13 in the
+  same decks, though with EAOUT at its target. The testbench now starts Newton from the held pump's node voltages
+  (`benches/ota_guess.spice`, written by `make held-guess`), which converged on 13 of 13 points
+  with no fallback, and a second sweep of 2 mV in 20 µV steps places the balance, because the
+  0.5 mV sweep alone left EAOUT 8 mV from its target on one sample at ss_cold.
+- *The function testbench at tt stopped on "timestep too small" at 3.014 µs,* where the skip
+  comparator's latch released PUMP_REQ at the instant the S4 and S1 shifters switched. Wire-load
+  estimates of 2 fF on the latch's nodes ran it to its end.
+- *The regulation testbench's windows no longer held.* With the EAOUT preset of 0.845 − 650·I_LOAD
+  the 100 µA window at ss_cold drifted 4.2 mV, and with 0.845 − 450·I_LOAD the one at ff_hot drifted
+  4.1 mV, so the preset is 0.845 − 550·I_LOAD. The stronger floor at ss_cold spaces the no-load
+  bursts about 10.6 µs apart, so the no-load runs last 24 µs.
+- *The model testbench showed two bursts at no load* in its 30 µs window at tt, so the window is
+  60 µs.
+- *Mode_window samples stopped on "timestep too small" at a mode change,* where skip_d moves while
+  both steering switches are off. Without a capacitor on skip_d sample 3 stopped at 34.2 µs, with
+  a 1/4 µm one samples 4 and 7 near 98 µs, and with the first cut's 4/4 µm one sample 5 at 37.2 µs.
+  The 4/4 µm capacitor with steps held to 10 ns in that testbench ran all ten.
 
 ## Mode comparator
 
