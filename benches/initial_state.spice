@@ -21,10 +21,10 @@ Svfb_initial xemrip.xea.vfb vfb_initial hold_output 0 initial_hold
 * Move the EAOUT hold with the corner
 * eaout_initial is the level at tt. The V-I converter's threshold moves EAOUT by 70 mV or more at
 * the other corners, so from 1.5 us, once the bias is up, the hold follows the skip-mode clamp
-* reference by its offset from that reference at tt (0.8575 V). Held at its tt level, EAOUT asked
+* reference by its offset from that reference at tt (0.865 V). Held at its tt level, EAOUT asked
 * for heavy drive at ss_cold, and the pump ran linear until the loop had pulled it back after release.
 Vclamp_track clamp_track 0 pwl(0 0 1.4u 0 1.6u 1)
-Beaout_initial eaout_initial 0 v={eaout_initial} + v(clamp_track) * (v(xemrip.xvi.clamp_ref) - 0.8575)
+Beaout_initial eaout_initial 0 v={eaout_initial} + v(clamp_track) * (v(xemrip.xvi.clamp_ref) - 0.865)
 Seaout_initial xemrip.eaout eaout_initial hold_output 0 initial_hold
 Sct_initial xemrip.xps.ct vin hold 0 initial_hold
 Scb_initial xemrip.xps.cb 0 hold 0 initial_hold

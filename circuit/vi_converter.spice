@@ -152,11 +152,10 @@ Cw_isum_n ISUM_N VSS 20f ; wire load estimate
 XMvi_m vi_drain_m EAOUT vi_source_m VSS sg13_hv_nmos w=20u l=1u ; 1.6 mV sigma, about 2 % of the floor
 XR2_m vi_source_m vi_bottom VSS rppd w=0.5u l=33u b=19
 * I_SUM is about a quarter of I_REST + I_SKIP - I_EA, so every percent of error in
-* I_EA or I_REST moves the mode path's I_SUM by about 4 %. I_REST is therefore sized
-* for about 0.5 % sigma. The mirror has a quarter of that area, about 1 % sigma, because
-* at 9.5/8 um its pole near 1 MHz held LINEAR back by about 80 ns after a step from the clamp.
-XMea_m vi_drain_m vi_drain_m VIN VIN sg13_hv_pmos w=4.75u l=4u ; the 9.5/8 um W/L at a quarter of the area
-XMea_copy rest_m vi_drain_m VIN VIN sg13_hv_pmos w=4.75u l=4u
+* I_EA or I_REST moves the mode path's I_SUM by about 4 %. This mirror and I_REST
+* are therefore sized for about 0.5 % sigma, at the cost of a pole near 1 MHz.
+XMea_m vi_drain_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
+XMea_copy rest_m vi_drain_m VIN VIN sg13_hv_pmos w=9.5u l=8u
 
 * Sum the mode path into ISUM_M with the same floor
 XMrest_m rest_m bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=17 ; I_REST = 17 u
@@ -172,13 +171,6 @@ XMfloor4 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
 XMfloor5 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
 XMfloor6 ISUM_M bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u
 Cw_isum_m ISUM_M VSS 10f ; wire load estimate
-
-* Catch rest_m in skip mode
-* On the clamp the copy of I_EA exceeds I_REST, and rest_m rose to about VIN. After a step to
-* full load the surplus then took about 0.45 us to bring it down to XMpass_m's source before
-* ISUM_M moved. The diode sinks the excess 0.15 to 0.35 V above that level instead.
-XMcatch_m rest_m rest_m catch_source VSS sg13_hv_nmos w=2u l=1u ; 0.4 to 0.58 V at the clamp's 0.5 u excess, under 0.4 nA at 0.25 V
-XMcatch_on catch_source linear_b VSS VSS sg13_hv_nmos w=1u l=0.45u ; open in linear mode, where rest_m sits on ISUM_M
 
 * Set the mode thresholds against 4 I_SUM
 * Falling threshold 20 units (5 u of I_SUM), rising 28 units (7 u) with the
@@ -219,12 +211,11 @@ XMcascode_bias cascode_gate cascode_gate VSS VSS sg13_hv_nmos w=0.3u l=17u ; a u
 Cw_iref_m IREF_M VSS 5f ; wire load estimate, the mode comparator sits beside
 
 * Clamp EAOUT in skip mode
-* XMrep is the V-I stage at a quarter scale carrying I_REST + 0.5 u, so clamp_ref
-* lies where I_SUM would fall to 5.5 u without the floor. The pair then shunts EAOUT
-* there, 0.5 u of I_SUM beyond the point where the floor takes over. A clamp 1 u beyond
-* left the amplifier that much further to travel after a step to full load, and the
-* 100 uA plateau after it drifted 1.4 mV more at ss, 1.35 V and 70 C.
-XMrep_feed clamp_ref bank_p VIN VIN sg13_hv_pmos w=0.93u l=3u ; 4.4 u
+* XMrep is the V-I stage at a quarter scale carrying I_REST + 1 u, so clamp_ref
+* lies where I_SUM would fall to 5 u without the floor. The pair then shunts EAOUT
+* there, 1 u of I_SUM beyond the point where the floor takes over. A deeper clamp
+* left EAOUT that much further to travel after a step to full load.
+XMrep_feed clamp_ref bank_p VIN VIN sg13_hv_pmos w=0.954u l=3u ; 4.5 u
 XMrep clamp_ref clamp_ref rep_source VSS sg13_hv_nmos w=5u l=1u ; a quarter of XMvi_m at its density
 XR_rep rep_source vi_bottom VSS rppd w=0.5u l=132u b=19 ; 4 x R2
 XMclamp_a VIN clamp_ref clamp_tail VSS sg13_hv_nmos w=4u l=1u ; weak inversion, the tail moves over about 0.15 V

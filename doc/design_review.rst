@@ -284,7 +284,7 @@ Review of the second transistor cut
      - The load step pays for a clamp 3 u beyond the floor, the comparator's and synchroniser's
        latency, and a 16 mV set-point gap that the amplifier's offset needs to be about 20 mV.
      - serious
-     - Open. The clamp sits 0.5 u beyond the floor. The latency and the gap are not changed.
+     - Open. The clamp sits 1 u beyond the floor. The latency and the gap are not changed.
      - row load_step, ``make step-mismatch`` (review_x3).
    * - X4
      - The R_C·C_C zero and EAOUT's pole cannot fit their lag line with the C_C that the MIM
@@ -428,7 +428,7 @@ Review of the tracking floor and the cascoded skip comparator
      - Fixed. The drive-path floor is I_NARROW + I_PTAT − I_VIN, two Widlar stages fed from the
        bank and a share of (VIN − V_GS)/R that takes back the copies' supply gain. At ff with 1.6 V
        and 0 °C 100 µA runs in linear mode, and at ss with 1.35 V and 70 °C 10 µA skips. The 100 µA
-       plateau after that skip-mode plateau still drifts 4.7 mV there (row function_ss_hot). A first
+       plateau after that skip-mode plateau still drifts, at ss only (row function_ss_hot). A first
        cut of a floor that follows temperature was taken back (commit 7ccdd8f, E1 to E4).
      - rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot.
    * - Z4

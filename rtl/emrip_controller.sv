@@ -18,7 +18,6 @@ module emrip_controller (
   logic       slot;
   logic       slow;
   logic       idle;
-  logic       to_linear;
   logic       start;
   logic       phase_pos;
   logic       phase_neg;
@@ -46,20 +45,15 @@ module emrip_controller (
   end
 
   // Alternate the linear-mode slots
-  // A change to linear mode while PUMP_REQ is high opens a slot, so the first linear cycle
-  // follows the last skip cycle by one edge. Without a request nothing waits for charge, so
-  // the slots keep the cadence that they took at release.
   always_ff @(posedge clk or negedge en) begin
-    if (!en)                             slot <= 1'b0;
-    else if (to_linear && pump_req_sync) slot <= 1'b1;
-    else if (running)                    slot <= ~slot;
+    if (!en)          slot <= 1'b0;
+    else if (running) slot <= ~slot;
   end
 
   // Change mode only between cycles
   // SLOW moves only while the toggle and both its copies agree, and no cycle starts at a mode
-  // change, so the PH2 mux never sees its select move with an input.
+  // change, so the PH2 mux never sees two of its inputs move at one edge.
   assign idle = (phase_pos == phase_late) && (phase_pos == phase_neg);
-  assign to_linear = running && idle && !slow && linear_sync;
 
   always_ff @(posedge clk or negedge en) begin
     if (!en)
@@ -87,13 +81,10 @@ module emrip_controller (
   end
 
   // Copy on the next rising edge, which ends a linear cycle after a whole period
-  // In linear mode the copy holds at every edge that starts a cycle. In skip mode it takes the
-  // toggle's next value at every edge, so a change to linear mode never waits an edge for it
-  // after an odd run of skip cycles. Both inputs of close_linear then move at a skip start,
-  // while the select holds close_skip.
+  // The copy holds at every edge that starts a cycle, so it never moves with the toggle in
+  // back-to-back skip cycles.
   always_ff @(posedge clk or negedge en) begin
     if (!en)         phase_late <= 1'b0;
-    else if (!slow)  phase_late <= phase_pos ^ start;
     else if (!start) phase_late <= phase_pos;
   end
 

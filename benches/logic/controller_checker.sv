@@ -102,12 +102,11 @@ module emrip_controller_checker #(
   // The slot is high from the fourth edge on and every second edge after it, and only those
   // edges start a linear cycle. The mode follows LINEAR at an edge with no cycle in progress,
   // where the controller's toggle and its rising-edge copy agree, and that edge starts nothing.
-  // A change to linear mode while PUMP_REQ is high opens the slot at the next edge. In linear
-  // mode the copy follows the toggle at every edge that starts no cycle, and in skip mode at
-  // every edge.
+  // The copy follows the toggle at every edge that starts no cycle, so after an odd run of
+  // back-to-back skip cycles a mode change waits one edge more.
   always @(posedge clk) begin
     if (armed && en === 1'b1) begin
-      logic runs, slot_high, idle, was_slow;
+      logic runs, slot_high, idle;
       runs = 1'b0;
       if (sample_ambiguous) ambiguous_edges++;
 
@@ -115,17 +114,12 @@ module emrip_controller_checker #(
         slot_high = slot;
         slot = ~slot;
         idle = toggle == toggle_copy;
-        was_slow = slow;
 
         if (slow != sample_lin && !idle) mode_changes_delayed++;
         if (idle && slow != sample_lin) begin
           slow = sample_lin;
-          if (slow) begin
-            mode_to_linear++;
-            if (sample_req) slot = 1'b1;
-          end else begin
-            mode_to_skip++;
-          end
+          if (slow) mode_to_linear++;
+          else      mode_to_skip++;
         end else if (slow) begin
           runs = sample_rdy && sample_lin && slot_high;
           if (runs) begin
@@ -152,7 +146,7 @@ module emrip_controller_checker #(
         end
 
         if (runs) toggle = ~toggle;
-        if (!was_slow || !runs) toggle_copy = toggle;
+        else      toggle_copy = toggle;
       end
 
       cycle_open = edges_enabled >= 2;

@@ -50,9 +50,9 @@ script outside the project.
 
 The crossings that those corners leave out, ff with 1.6 V and 0 °C and ss with 1.35 V and 70 °C,
 are run as rows of their own, and the mode is right at both: 100 µA runs in linear mode and 10 µA
-in skip mode. At ss with 1.35 V and 70 °C a step from 10 µA in skip mode to 100 µA still leaves
-VOUT drifting after the change to linear mode, by 4.7 mV over the plateau's window against 4 mV
-(row function_ss_hot, pending).
+in skip mode. At ss, at both temperatures, a step from 10 µA in skip mode to 100 µA still leaves
+VOUT drifting after the change to linear mode, by up to 15 mV over the plateau's window against
+4 mV (rows function and function_ss_hot, pending).
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
 pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the

@@ -62,9 +62,8 @@ and, through one PMOS copy, an NMOS bank of unit u = I_REF2/17, whose units are 
 instances (about 1.4 % σ per ratio). I_SUM is formed twice: a small fast drive path feeds ISUM_N and
 ISUM_P, and a matched mode path gives the 4·I_SUM that the mode comparator reads. The V-I devices of
 both paths are 20/1 µm, because one W/L at two lengths made the paths differ by 10 %. I_REST is 17
-bank units near 0.5 % σ, because the mode path's I_SUM is about a quarter of I_REST + I_SKIP − I_EA
-and moves four times as much. The mode path's I_EA mirror is 4.75/4 µm, near 1 % σ, because at
-9.5/8 µm its pole near 1 MHz held the mode change back after a step to full load.
+bank units and the mode path's I_EA mirror 9.5/8 µm, each near 0.5 % σ, because the mode path's
+I_SUM is about a quarter of I_REST + I_SKIP − I_EA and moves four times as much.
 
 | Quantity | Instances | In units u |
 |---|---|---|
@@ -75,7 +74,7 @@ and moves four times as much. The mode path's I_EA mirror is 4.75/4 µm, near 1 
 
 The floor is a current limit, not a loop. In skip mode I_SUM = I_SKIP + max(0, I_REST − I_EA), and
 in linear mode I_SUM = I_REST + I_SKIP − I_EA. In skip mode a shunt clamp on EAOUT holds EAOUT where
-the linear-mode I_SUM would be 5.5 u, 0.5 u beyond the floor, so the amplifier cannot wind up and has
+the linear-mode I_SUM would be 5 u, 1 u beyond the floor, so the amplifier cannot wind up and has
 little to travel after a step to full load. The mode_window testbench gives this window (schematic).
 The gaps are shares of I_SKIP and are those of the CI run of commit e2f6309.
 
@@ -279,29 +278,6 @@ mode and into the V-I node in linear mode. An NMOS switch lost the floor at ss_c
 **The drive-path floor takes over late after a step to full load,** about 0.3 µs at ss_cold and
 0.4 µs at tt, while the V-I node charges to the common-gate device's V_SG. A follower that held it
 there would need its gate above VIN. This is open.
-
-**The mode change trailed a step from the clamp.** Once the 10 µA plateau bursts at ss (at 0 °C
-with 1.35 V and at 70 °C), the step to 100 µA starts with the amplifier on its clamp. On the first
-cut's floor (commit 7ccdd8f, `signoff sim` of the function testbench at ss with 1.35 V and 70 °C,
-extracted), EAOUT left the clamp at 8.55 µs, 40 ns after the step, and the drive path reached the
-pass device's V_SG at 8.86 µs. On the mode path the copy of I_EA had held rest_m at 1.21 V, and
-the surplus brought it down to XMpass_m's source only at 9.18 µs. LINEAR rose at 9.37 µs, the first
-linear PH2 came 175 ns after the last skip PH2, VOUT fell to 2.135 V, and the C_C node wound 33 mV
-past its final level, so the 100 µA plateau drifted 14.3 mV (5.2 mV at 0 °C). Four parts cut the
-delay: a diode on rest_m (`XMcatch_m`) that holds it at 0.4 to 0.58 V in skip mode, an I_EA mirror
-of a quarter of the area, a clamp 0.5 u beyond the floor instead of 1 u, and a controller that
-starts the first linear cycle 75 ns after the last skip PH2 when PUMP_REQ is high at the change
-(Controller). On that floor rest_m then reached XMpass_m's source at 8.84 µs, LINEAR rose at
-9.08 µs, VOUT fell to 2.152 V and the C_C node wound 7.7 mV past its level, so the plateau drifted
-3.2 mV, and 1.9 mV at 0 °C. The diode alone gave 8.9 mV at 70 °C, with the smaller mirror 5.7 mV,
-and with the clamp too 7.1 mV, because the last skip cycle then fell 175 ns before a linear slot.
-With the controller but the clamp at 1 u it gave 4.6 mV. The figure moves by 2 to 3 mV with the
-clock's alignment to the step, because the gap between the last skip PH2 and the first linear one
-depends on the parity of the skip run. On the released floor the 100 µA plateau drifts −2.4 mV at
-ss_cold and −4.7 mV at ss with 1.35 V and 70 °C, and +0.1, +0.3 and +0.5 mV at tt, ff_hot and ff
-with 1.6 V and 0 °C, with the 10 µA plateau bursting at every point (`signoff sim`, extracted).
-The testbenches' EAOUT hold follows the clamp's reference, so its offset moved with the clamp,
-7.5 mV at every corner.
 
 **The floor and threshold units left their region.** An NMOS bypass of the floor lost its gate drive
 as ISUM_M rose, so the bypass is a transmission gate. The threshold units sat in triode at 0.12 V
@@ -745,11 +721,11 @@ rests on their rate, and dividing in both modes left 100 µA in skip mode (revie
 |---|---|---|
 | release_sync | rising | two-flop release of EN |
 | pump_req_sync, linear_sync, ready_sync | rising | one synchronising flop each |
-| slot | rising | toggles at every edge once released, and a linear cycle starts only where it is high; a change to linear mode with PUMP_REQ taken high sets it |
+| slot | rising | toggles at every edge once released, and a linear cycle starts only where it is high |
 | slow | rising | linear mode, follows linear_sync at an edge where phase_pos, phase_late and phase_neg agree |
 | phase_pos | rising | toggles at the start of every cycle |
 | phase_neg | falling | copy of phase_pos, which ends a skip cycle |
-| phase_late | rising | in linear mode a copy of phase_pos at every edge that starts no cycle, which ends a linear cycle; in skip mode the next phase_pos at every edge |
+| phase_late | rising | copy of phase_pos at every edge that starts no cycle, which ends a linear cycle |
 
 | Mode | Cycle starts at | PH2 high | Cycle |
 |---|---|---|---|
@@ -758,16 +734,11 @@ rests on their rate, and dividing in both modes left 100 µA in skip mode (revie
 
 PH2 = slow ? (phase_pos XOR phase_late) : (phase_pos XOR phase_neg), and PH1 = EN and not PH2, so
 C_FLY charges from EN on. Every decision uses PUMP_REQ, LINEAR and READY as taken at the previous
-rising edge, and no cycle starts without READY. The select moves only at an edge where phase_pos,
-phase_late and phase_neg agree, so both XORs are low, and in linear mode at most one input of the
-XORs moves at an edge, so PH2 is glitch-free. In skip mode phase_late follows phase_pos, so both
-inputs of the unselected XOR move at a skip start. The select follows the two XORs in a module that
-synthesis keeps whole (`rtl/emrip_phase_select.sv`), because a select ahead of one XOR had both
-inputs high at a mode change and a dip of the mux would pulse PH2. A linear cycle in progress runs
-its whole period, so a change to skip mode can come one edge late. A change to linear mode comes at
-the edge after LINEAR is taken, and with PUMP_REQ high the first linear cycle starts at the next
-edge, 75 ns after the last skip PH2 ends. Without a request the slots keep their cadence from
-release, so the first linear cycle can wait one edge more (review_k1).
+rising edge, and no cycle starts without READY. At each edge at most one input of the XORs and their
+select moves, so PH2 is glitch-free. The select follows the two XORs in a module that synthesis
+keeps whole (`rtl/emrip_phase_select.sv`), because a select ahead of one XOR had both inputs high at
+a mode change and a dip of the mux would pulse PH2. A linear cycle in progress runs its whole
+period, so the first cycle of a new mode can come one to three edges late (review_k1).
 
 **A controller that keeps cycles through a mode change was taken back.** It turned the select at
 the edge after the last skip cycle, so the first linear PH2 came 25 ns after the last skip PH2
