@@ -428,7 +428,8 @@ Review of the tracking floor and the cascoded skip comparator
      - Fixed. The drive-path floor is I_NARROW + I_PTAT − I_VIN, two Widlar stages fed from the
        bank and a share of (VIN − V_GS)/R that takes back the copies' supply gain. At ff with 1.6 V
        and 0 °C 100 µA runs in linear mode, and at ss with 1.35 V and 70 °C 10 µA skips. The 100 µA
-       plateau after that skip-mode plateau still drifts, at ss only (row function_ss_hot). A first
+       plateau after that skip-mode plateau still drifts at ss, −4.6 mV at 0 °C and −9.6 mV at
+       70 °C (rows function and function_ss_hot). A first
        cut of a floor that follows temperature was taken back (commit 7ccdd8f, E1 to E4).
      - rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot.
    * - Z4

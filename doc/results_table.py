@@ -53,9 +53,13 @@ def at_suffixes(row):
     at = row.get("at")
     if not at:
         return None
-    (name, values), = at.items()
-    values = values if isinstance(values, list) else [values]
-    return [f"_{name}_{float(value)!r}" for value in values]
+    # signoff names a point by each parameter in turn, an integer as written and a float by repr
+    points = [""]
+    for name, values in at.items():
+        values = values if isinstance(values, list) else [values]
+        points = [f"{point}_{name}_{value if isinstance(value, int) else float(value)!r}"
+                  for point in points for value in values]
+    return points
 
 
 def corner_values(spec_dir, row, corner):

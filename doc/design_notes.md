@@ -269,7 +269,10 @@ so in drive terms the window stays 1 u either side of the drive-path floor at ev
 
 **The crossings run as rows.** The three sign-off corners pair 1.6 V with 70 °C and 1.35 V with
 0 °C, so the rows function_ff_cold, function_ss_hot, efficiency_ff_cold and efficiency_ss_hot run
-ff with 1.6 V and 0 °C and ss with 1.35 V and 70 °C. At ff with 1.6 V and 0 °C the 100 µA plateau now runs in linear mode, and at ss with 1.35 V and 70 °C the 10 µA plateau skips, while the 100 µA plateau after it still drifts (row function_ss_hot).
+ff with 1.6 V and 0 °C and ss with 1.35 V and 70 °C. At ff with 1.6 V and 0 °C the 100 µA plateau now
+runs in linear mode, and the regulation testbench gives 48.29 %, and at ss with 1.35 V and 70 °C the
+10 µA plateau skips with three bursts, while the 100 µA plateau after it drifts −9.6 mV against
+4 mV (row function_ss_hot, clean-clone CI run of commit 716f970, extracted).
 
 **A rising mode change kicked VOUT up by 25 mV,** because a switch that shorted the V-I node to the
 summing diode pulled PDRV down by 0.23 V. Two PMOS switches now steer I_SKIP into the diode in skip
@@ -535,7 +538,27 @@ core's V_GS/R current less 5 u), which stayed within about 5 mV over 0 to 70 °C
 125 mV/V with VIN through the copies, so that at ff with 1.6 V and 0 °C a 100 µA load stayed in
 skip mode and at ss with 1.35 V and 70 °C a 10 µA load ran in linear mode. It is the second
 recorded attempt at a floor that follows temperature, after the cut of commit 7ccdd8f above, whose
-self-biased PTAT cell it replaces with stages fed from the bank. Its whole-pump figures are those of the datasheet's results table.
+self-biased PTAT cell it replaces with stages fed from the bank.
+
+The clean-clone CI run of commit 716f970 (extracted power stage) gives these figures, beside those
+of the tracking floor in the CI runs of commits 35c3716 and 7022708, whose circuit is the same:
+
+| Row | Floor that follows temperature | Tracking floor |
+|---|---|---|
+| function, plateaus at tt / ss_cold / ff_hot | 2 / 1 / 2 | 2 / 1 / 2 |
+| function, 10 µA plateau at ss_cold | four bursts | every cycle, no burst |
+| function, 100 µA drift at ss_cold | −4.6 mV | within 4 mV |
+| function_ff_cold | 2 | 1 |
+| function_ss_hot | 1, 10 µA skips, 100 µA drifts −9.6 mV | 1, 10 µA linear |
+| function_mismatch, samples meeting both | 2 of 10 | 0 of 10 |
+| efficiency, worst of three corners | 48.63 % at ff_hot | 48.53 % at ff_hot |
+| efficiency_ff_cold / efficiency_ss_hot | 48.29 / 59.72 % | 48.75 / 58.57 % |
+| noload_current | 38.17 µA | 37.36 µA |
+| load_step, worst | 57.8 mV at ss_cold | 63.3 mV at ss_cold |
+| phase_margin, worst | 54.1° at ff_hot | 55.4° at ff_hot |
+| vout, loads without a steady window | 3 of 15 | 2 of 15 |
+
+The model's no-load load regulation, a stretch row, reads 1.03 % at ss_cold against 0.5 %.
 
 Failures on the way, each fixed or dropped:
 
@@ -567,6 +590,29 @@ Failures on the way, each fixed or dropped:
   both steering switches are off. Without a capacitor on skip_d sample 3 stopped at 34.2 µs, with
   a 1/4 µm one samples 4 and 7 near 98 µs, and with the first cut's 4/4 µm one sample 5 at 37.2 µs.
   The 4/4 µm capacitor with steps held to 10 ns in that testbench ran all ten.
+
+### A cut of an earlier mode change is not released
+
+With the floor above, the 10 µA plateau skips at ss, and the step to 100 µA then starts from the
+amplifier's clamp, so the plateau drifts −4.6 mV at ss_cold and −9.6 mV at ss with 1.35 V and
+70 °C. A cut (commit d59d8e7, taken back by aebeb54) brought the mode change forward. On the first
+cut's floor (commit 7ccdd8f, `signoff sim` of the function testbench at ss with 1.35 V and 70 °C,
+extracted) EAOUT left the clamp 40 ns after the step and the drive path reached the pass device's
+V_SG at 8.86 µs, but the copy of I_EA had held the mode path's rest_m at 1.21 V, and the surplus
+brought it down to XMpass_m's source only at 9.18 µs. LINEAR rose at 9.37 µs, the first linear
+PH2 came 175 ns after the last skip PH2, VOUT fell to 2.135 V and the C_C node wound 33 mV past its
+final level. Four parts cut the delay there: a diode on rest_m that holds it 0.15 to 0.35 V above
+its working level in skip mode, an I_EA mirror of 4.75/4 µm in place of 9.5/8 µm (about 1 % σ
+in place of 0.5 %), a clamp 0.5 u beyond the floor in place of 1 u, and a controller that starts
+the first linear cycle 75 ns after the last skip PH2 when PUMP_REQ is high at the change. The
+diode alone gave 8.9 mV of drift, with the smaller mirror 5.7 mV, with the clamp too 7.1 mV and
+with all four 3.2 mV, and the figure moves by 2 to 3 mV with the clock's alignment to the step.
+In the clean-clone CI run of commit e2cd100, the same change on the released floor (extracted),
+function met both plateaus at tt, ss_cold and ff_hot (−2.4 mV at ss_cold), function_ss_hot drifted
+−4.7 mV, and the logic testbench, the flow and the three planted faults passed, but the startup
+run at ss_cold ended with its final window drifting +4.1 mV against 4 mV, where the released
+circuit's drifts +3.2 mV, so the startup row gave no figure there and the cut is taken back. Note
+that the startup run's final window at ss_cold still creeps on the released circuit too.
 
 ## Mode comparator
 
