@@ -61,7 +61,7 @@ wrdata ota_swing.txt v(eaout) v(xea.vfb) v(vref)
 meas dc balance_at when v(eaout)=0.8 cross=1
 
 * refine the balance over 2 mV in 20 uV steps
-* Near the balance EAOUT moves up to 50 mV per 0.5 mV step, so the coarse crossing alone left
+* Near the balance EAOUT moves up to 38 mV per 0.5 mV step, so the coarse crossing alone left
 * EAOUT 8 mV from its target on a mismatch sample at ss_cold.
 let fine_top = balance_at + 1m
 let fine_bottom = balance_at - 1m

@@ -2,8 +2,8 @@ Emrip regulation: steady state at one load
 .param iload=1e-4
 .param en_initial=0 ten=20n
 * The skip window opens at 4 us and must hold two burst starts. At no load, from the hold below,
-* the floor at ss_cold spaces the bursts about 10.6 us apart, and the second in the window starts
-* by about 22.7 us, so the run ends at 24 us. At 10 and 25 uA the first burst in the window follows
+* the floor at ss_cold spaces the bursts about 9.6 us apart, and the second in the window starts
+* by about 21.8 us, so the run ends at 24 us. At 10 and 25 uA the first burst in the window follows
 * the one at the hold's release, so 7.5 us holds two of them. The sweep's 5 uA keeps 10 us.
 .param tstop={iload < 5e-6 ? 24u : (iload < 8e-6 ? 10u : (iload < 40e-6 ? 7.5u : 6u))}
 .include circuit/emrip.spice

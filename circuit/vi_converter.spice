@@ -113,13 +113,13 @@ XMrest_d vi_drain_d bank_p VIN VIN sg13_hv_pmos w=3.6u l=3u ; I_REST = 17 u
 * density rises with temperature and spreads about 40 mV over process with the bank's currents,
 * where a wide pair barely spreads, a PTAT pair adds to the slope, and a share of (VIN - V_GS)/R
 * takes back the copies' gain. Each pair is a Widlar stage fed from the bank, so it has one
-* operating point and needs no start-up. Cascoded copies would hold the gain instead, but at
-* 1.35 V the ISUM_P cascode left its region at full drive and the held loop oscillated at ss_cold.
+* operating point and needs no start-up. The copies stay plain, because at 1.35 V a cascode on
+* the ISUM_P copy leaves its region at full drive.
 XMnarrow_feed1 narrow_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
 XMnarrow_feed2 narrow_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
 XMnarrow_a1 narrow_gate narrow_gate VIN VIN sg13_hv_pmos w=0.3u l=0.4u ; two instances, so two mismatch draws
 XMnarrow_a2 narrow_gate narrow_gate VIN VIN sg13_hv_pmos w=0.3u l=0.4u
-XMnarrow_b skip_d narrow_gate narrow_top VIN sg13_hv_pmos w=9.6u l=0.4u ; weak inversion, small drain on skip_d
+XMnarrow_b skip_d narrow_gate narrow_top VIN sg13_hv_pmos w=9.6u l=0.4u ; weak inversion
 XR_narrow VIN narrow_top VSS rppd w=0.5u l=28.3u b=19 ; 290 kohm, the R_N/4 kind
 XMptat_feed ptat_gate bank_n VSS VSS sg13_hv_nmos w=0.3u l=17u m=4 ; 4 u
 XMptat_a ptat_gate ptat_gate VIN VIN sg13_hv_pmos w=1u l=2u
@@ -132,7 +132,7 @@ XMvin_sink skip_d vin_sense VSS VSS sg13_hv_nmos w=1.2u l=4u ; 0.3 of (VIN - V_G
 
 * Steer the floor by mode and pass the surplus
 * Both steering switches are off for a few nanoseconds at a mode change, and skip_d then moved
-* enough to stop a mode_window sample on "timestep too small", so a small capacitor holds it.
+* enough to stop a mode_window sample on "timestep too small", so a capacitor holds it.
 XMskip_cap VSS skip_d VSS VSS sg13_hv_nmos w=4u l=4u ; about 40 fF
 XMsteer_sum sum_d LINEAR_V skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the diode in skip mode, PMOS because an NMOS lost its drive at 1.35 V and 0 C
 XMsteer_rest vi_drain_d linear_b skip_d VIN sg13_hv_pmos w=1u l=0.4u ; floor into the V-I node in linear mode

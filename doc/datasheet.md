@@ -52,7 +52,8 @@ The crossings that those corners leave out, ff with 1.6 V and 0 °C and ss with 
 are run as rows of their own, and the mode is right at both: 100 µA runs in linear mode and 10 µA
 in skip mode. At ss, at both temperatures, a step from 10 µA in skip mode to 100 µA still leaves
 VOUT drifting after the change to linear mode, by up to 9.6 mV over the plateau's window against
-4 mV (rows function and function_ss_hot, pending).
+4 mV (rows function and function_ss_hot, pending, clean-clone CI run of commit 716f970, extracted
+power stage).
 
 Tie EN low until VLOGIC and CLK are up. EN may also be tied high while the cell comes up, and the
 pump then starts once VIN is high enough for its bias core (about 1.0 V at ss_cold in the
@@ -95,7 +96,8 @@ lowers the efficiency from the row's 53.37, 60.32 and 48.53 % to about 50.7, 57.
 tt, ss_cold and ff_hot, so ff_hot keeps 0.8 points above the specification's 45 % (efficiency row
 and controller power from the CI run of commit 4d86a12, extracted power stage and routed netlist,
 added by hand arithmetic). With the same controller power at ff, efficiency_ff_cold's 48.29 % at
-1.6 V and 0 °C (CI run of commit 716f970) comes to about 45.6 %. The no-load supply current from VIN does not include it, because VLOGIC
+1.6 V and 0 °C (CI run of commit 716f970, extracted power stage) comes to about 45.6 % by the same
+hand arithmetic. The no-load supply current from VIN does not include it, because VLOGIC
 is a separate rail.
 
 ## Noise (an estimate from .noise)

@@ -583,7 +583,7 @@ Failures on the way, each fixed or dropped:
 - *The regulation testbench's windows no longer held.* With the EAOUT preset of 0.845 − 650·I_LOAD
   the 100 µA window at ss_cold drifted 4.2 mV, and with 0.845 − 450·I_LOAD the one at ff_hot drifted
   4.1 mV, so the preset is 0.845 − 550·I_LOAD. The stronger floor at ss_cold spaces the no-load
-  bursts about 10.6 µs apart, so the no-load runs last 24 µs.
+  bursts about 9.6 µs apart, so the no-load runs last 24 µs.
 - *The model testbench showed two bursts at no load* in its 30 µs window at tt, so the window is
   60 µs.
 - *Mode_window samples stopped on "timestep too small" at a mode change,* where skip_d moves while
